@@ -1,0 +1,36 @@
+"""Command line of the dramul tool."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from dramul import devices, sizes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="dramul")
+    parser.add_argument("--sizes", default=str(sizes.DEFAULT_PATH), help="sizes file (default %(default)s)")
+    commands = parser.add_subparsers(dest="command", required=True)
+    render = commands.add_parser("schematic", help="render the cell's xschem schematic")
+    render.add_argument("--out", default="xschem/stacked_multiplier.sch")
+    params = commands.add_parser("device-params", help="write the Tcl parameter file for layout/devices.tcl")
+    params.add_argument("--out", default="build/gds/devices/devices_params.tcl")
+    commands.add_parser("check-sizes", help="read the sizes file and report the first fault")
+    args = parser.parse_args(argv)
+
+    try:
+        loaded = sizes.load(args.sizes)
+        if args.command == "schematic":
+            # jinja2 lives in the project's venv only, and the layout steps run without it
+            from dramul import schematic
+            schematic.write(loaded, Path(args.out))
+        elif args.command == "device-params":
+            devices.write_tcl(loaded, Path(args.out))
+    except (sizes.SizesError, ValueError) as error:
+        print(f"dramul: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,49 @@
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from dramul.devices import device_list, unit_cell
+from dramul.sizes import load
+
+VALID = Path(__file__).parent / "cases" / "sizes_valid.toml"
+
+
+@pytest.fixture
+def sizes():
+    return load(VALID)
+
+
+def unit(cell):
+    return (cell["w"], cell["l"])
+
+
+def test_valid_sizes_give_shared_units(sizes):
+    cells = device_list(sizes)
+
+    assert set(cells) == {"triode_unit", "follower_unit", "dummy_triode", "dummy_follower", "divider_segment"}
+    assert unit(cells["triode_unit"]) == unit(cells["dummy_triode"]) == (5.0, 10.0)
+    assert unit(cells["follower_unit"]) == unit(cells["dummy_follower"]) == (5.0, 9.0)
+    assert unit(cells["divider_segment"]) == (0.69, 50.0)
+
+
+def test_halved_m1_gets_own_cell(sizes):
+    m1 = sizes.devices["M1"]
+    sizes = replace(sizes, devices={**sizes.devices, "M1": replace(m1, w=5.0)})
+
+    cells = device_list(sizes)
+
+    assert unit_cell(sizes, "M1") == "triode_unit_m1"
+    assert unit(cells["triode_unit_m1"]) == (2.5, 10.0)
+    assert unit(cells["triode_unit"]) == (5.0, 10.0)
+    assert all(unit_cell(sizes, name) == f"{device.role}_unit"
+               for name, device in sizes.devices.items() if name != "M1")
+    assert len(cells) == 6
+
+
+def test_unequal_segments_raise(sizes):
+    ru1 = sizes.resistors["RU1"]
+    sizes = replace(sizes, resistors={**sizes.resistors, "RU1": replace(ru1, l=60.0)})
+
+    with pytest.raises(ValueError):
+        device_list(sizes)

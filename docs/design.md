@@ -1,0 +1,81 @@
+# stacked_multiplier design notes
+
+The cell is the current-reused four-quadrant multiplier of "A Current-Reused Low-Power Four-Quadrant Multiplier with Single-Ended Current Output" (Section II.B, Fig. 2), built from 5 V thick-oxide nfet_g5v0d10v5 devices. Each half of the stack holds two branches, and each branch is a triode device (M1 to M4, gate on x) under a source follower (M5 to M8, gate on y). The upper half runs from vdd to z and the lower half from z to vss, so the same supply current serves both halves, and the current leaving z is (I1 + I3) - (I2 + I4). Pins and the input interface are in docs/interface.md.
+
+## First-cut sizes
+
+design/sizes.toml is hand-written from the estimate below, and the sizer will replace it. Every device has two fingers, and every finger is drawn as a unit of its own.
+
+| device | role | W (um) | L (um) | fingers | unit W (um) |
+|---|---|---|---|---|---|
+| M1 to M4 | triode | 17.5 | 17.5 | 2 | 8.75 |
+| M5 to M8 | follower | 17.5 | 15.75 | 2 | 8.75 |
+| RU1 to RU4, RL1 to RL4 | divider segment | 0.69 | 50 | | |
+
+### Branch at the centre of the input square
+
+Take a square-law device with threshold Vt and constant Kn = uCox W/L. Call the triode's gate drive V1 = vcm - Vt (its gate sits vcm above its own floor) and r the follower-to-triode ratio of W/L. The triode current Kt (V1 Vds - Vds^2 / 2) must equal the follower's (Kf / 2) Vov^2, and the follower's source is the triode's drain, so Vds = V1 - Vov at x = y = 0. Solving gives
+
+    Vov = V1 / sqrt(1 + r),    I_branch = (Kt / 2) V1^2 r / (1 + r)
+
+and the triode margin (Vgs - Vt) - Vds is simply Vov at the centre.
+
+### Triode margin
+
+At the worst corner of the input square (for M1, x = -150 mV and y = +150 mV) the triode's gate drops by 150 mV while the follower's gate, and so the triode's drain, rises by 150 mV. The margin there is about Vov - 0.3 V, so the follower's overdrive must stay above 0.35 V at the lowest supply. At 3.0 V and -40 C, V1 is only about 0.5 V, and a small r is needed. With r = 2 (triode 10/10, follower 10/5) the estimate gives a few millivolts. The study `studies/first_cut` found 3 mV at 3.0 V ss -40 C, and `studies/follower_length` found that r = 1.11 (follower 10/9) is the largest ratio that keeps 80 mV (the 50 mV row plus 30 mV of guard) at 3.0 V ss, sf and fs -40 C and ss 125 C. The tightest condition there is fs -40 C, not ss -40 C as the plan expected.
+
+### Supply current
+
+Both branches of the upper half carry the whole supply, so the supply is 2 I_branch plus the divider. The largest current is at 5.0 V ff -40 C, where Vt is lowest and mobility highest. Early schematic runs gave 189 uA at 5.0 V tt 27 C for the 10/10 and 10/5 pair, which matches `studies/first_cut` (192.4 uA with the divider, 188.1 uA without). The smaller ratio lowers the current by r / (1 + r), and the first cut draws 214.3 uA at 5.0 V ff -40 C (`studies/scaled_first_cut`, run s1.75_ff_5v_-40c), against the 300 uA row.
+
+### Offset
+
+The kit draws each device's threshold with a sigma of 8.2 mV / sqrt(W L) (W and L in um). A 0.5 mV shift on each of the four followers, in opposite senses on the two halves, moved Iout(0, 0) by 3.6 % of full scale at 5.0 V tt 27 C (`studies/placement_gradient`, run follower_step), which is about 1.8 % of full scale per millivolt and per device. With eight devices near 0.8 mV each, the estimate is sigma = sqrt(8) x 1.8 % x 0.8 = 4 % for the 10/10 and 10/9 pair. The 40-sample run `studies/offset_first_cut` gave 3.57 % at 27 C and 4.05 % at 125 C, so mean +/- 3 sigma at 125 C came to -12.5 %, outside the +/-10 % row.
+
+Scaling every W and L by s keeps r, the currents and Km, and divides the threshold sigma by s. We want mean +/- 3 sigma at 125 C within 7.7 %, which keeps the plan's 30 % guard band for the scatter between two 40-sample sets, and that needs s of at least 1.6. We took s = 1.75. The study `studies/scaled_first_cut` gave -7.06 % and +6.64 % at 125 C (runs s1.75_tt_5v_125c_seedNN, seeds 1 to 40), the same margins and supply as at s = 1, and Km of 153.2 uA/V2 at 5.0 V tt 27 C (full scale 3.447 uA). The larger s = 2 draws the cell at about 21,300 um2, over the 20,000 um2 area row.
+
+These offset figures come from tt with mismatch only. The plan runs mismatch at tt, while the locked specification asks for every corner, and the offset bench must close that gap (see doc/design_review.rst).
+
+### Bandwidth and divider
+
+Gate capacitance grows as s^2 at constant current, so the bandwidth falls as 1/s^2. At s = 1.75 the lowest figure was 298 MHz at 3.0 V ss 125 C (`studies/scaled_first_cut`, run s1.75_bw_ss_3v_125c), from device capacitance alone, against the 10 MHz row. The extracted wiring, 3814 fF over the whole cell in `signoff run`, is not in that figure, so the bandwidth row must be measured on the extracted netlist.
+
+The divider is two strings of four res_xhigh_po segments, 0.69 um wide and 50 um long, about 145 kohm each (2 kohm per square). The 1.16 Mohm in all carries 4.3 uA at 5.0 V, 2 % of the supply budget. Its errors move both halves' common mode together and give no offset (`studies/vcm_error`: vcm 5 mV off moved Iout(0, 0) by less than 0.0001 % of full scale and full scale by 0.08 %).
+
+## Layout
+
+layout/devices.tcl draws five cells with the kit's Magic generators: triode_unit and follower_unit (one finger each, with the generator's p+ guard ring), dummy_triode and dummy_follower (the same devices, wired as dummies by the assembly), and divider_segment. layout/assemble.py places them with klayout.db.
+
+![layout](stacked_multiplier_layout.png)
+
+The picture is made by `make picture` (docs/layout_picture.py in `klayout -zz`) from the layout of the sizes above.
+
+- The triode units (left) and the follower units (right) sit in two arrays of four rows and six columns. The middle rows hold the active units in common centroid, M1 M2 M3 M4 over M4 M3 M2 M1 and M5 M6 M7 M8 over M8 M7 M6 M5, and a dummy unit stands on every edge of each array.
+- One deep n-well lies under both arrays, with one n-well mesh on it. Each unit sits in its own hole of the mesh, so its p-well is isolated and closed off by n-well on every side. The mesh is tapped to vdd along the routing channel.
+- Each unit's p+ ring is tied to its source by local interconnect, so every body is on its own source net (z, n1 to n4 and vss). Dummies tie gate, source, drain and ring together on vss.
+- A p+ substrate ring on vss, with metal 1 over it, encloses the whole cell.
+- The divider segments stand to the right, interleaved as RU1 RL1 RU2 RL2 ... with a dummy segment at each end, and join in series on met1 tracks above and below.
+- Every net runs on a met1 track of one channel between the two active rows. Each unit reaches the channel with met2 straps from its gate, source and drain. The straps of the lower row sit 0.7 um inside those of the upper row, so that no two straps of one column meet. Every port and n1 to n4 are labelled on met1 in the top cell.
+
+The layout build also writes build/gds/stacked_multiplier.placement.csv, which gives the position of every unit.
+
+| choice | value | reason |
+|---|---|---|
+| p+ ring to n-well | 0.5 um | the kit's rules are 0.34 um from the n+ diffusion and 0.13 um from the p+ tap |
+| n-well between holes | 1.0 um | n-well width rule 0.84 um |
+| outer n-well wall | 1.5 um | deep n-well must enclose every hole by 1.03 um, and n-well overlaps its edge by 0.4 um |
+
+## Sign-off
+
+`signoff run signoff/stacked_multiplier.toml` ends in SIGNOFF OPEN. DRC (the kit's KLayout deck and Magic's full rules), LVS (16 devices and 12 ports) and extraction pass, and the cell measures 17,923 um2. Both fault entries trip their checks: cut_well_spacing fails DRC on the 0.34 um diffusion-to-n-well rule, and upper_body_tie_to_ground fails LVS on M1's body. Every specification row is open until its bench is written, as signoff/pending says.
+
+## Run times
+
+Measured on this machine (8 cores) from an empty build folder, with the venv already in place.
+
+| step | command | time |
+|---|---|---|
+| schematic and netlist | `make schematics` | 0.1 s |
+| device views | `make devices` | 0.5 s |
+| cell layout | `make gds` | 0.3 s |
+| sign-off, faults included | `signoff run signoff/stacked_multiplier.toml` | 20 s |
