@@ -47,3 +47,24 @@ def test_unequal_segments_raise(sizes):
 
     with pytest.raises(ValueError):
         device_list(sizes)
+
+
+@pytest.mark.parametrize("odd", ["M1", "M4"])
+def test_odd_device_is_found_in_either_position(sizes, odd):
+    device = sizes.devices[odd]
+    sizes = replace(sizes, devices={**sizes.devices, odd: replace(device, l=12.0)})
+
+    assert unit_cell(sizes, odd) == f"triode_unit_{odd.lower()}"
+    assert device_list(sizes)["triode_unit"]["l"] == 10.0
+
+
+def test_even_split_takes_the_same_reference_in_both_orders(sizes):
+    def with_long(names):
+        devices = dict(sizes.devices)
+        for name in names:
+            devices[name] = replace(devices[name], l=12.0)
+        return replace(sizes, devices=devices)
+
+    first, second = with_long(["M1", "M2"]), with_long(["M3", "M4"])
+
+    assert device_list(first)["triode_unit"] == device_list(second)["triode_unit"]

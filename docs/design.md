@@ -38,7 +38,7 @@ These offset figures come from tt with mismatch only. The plan runs mismatch at 
 
 ### Bandwidth and divider
 
-Gate capacitance grows as s^2 at constant current, so the bandwidth falls as 1/s^2. At s = 1.75 the lowest figure was 298 MHz at 3.0 V ss 125 C (`studies/scaled_first_cut`, run s1.75_bw_ss_3v_125c), from device capacitance alone, against the 10 MHz row. The extracted wiring, 3814 fF over the whole cell in `signoff run`, is not in that figure, so the bandwidth row must be measured on the extracted netlist.
+Gate capacitance grows as s^2 at constant current, so the bandwidth falls as 1/s^2. At s = 1.75 the lowest figure was 298 MHz at 3.0 V ss 125 C (`studies/scaled_first_cut`, run s1.75_bw_ss_3v_125c), from device capacitance alone, against the 10 MHz row. The extracted wiring, 3814 fF over the whole cell in `signoff run`, is not in that figure, so the bandwidth row must be measured on the extracted netlist. No hand calculation has been set against this figure yet. The response dips by about 1.5 dB and then rises above the band rather than rolling off, so a single-pole estimate does not describe it.
 
 The divider is two strings of four res_xhigh_po segments, 0.69 um wide and 50 um long, about 145 kohm each (2 kohm per square). The 1.16 Mohm in all carries 4.3 uA at 5.0 V, 2 % of the supply budget. Its errors move both halves' common mode together and give no offset (`studies/vcm_error`: vcm 5 mV off moved Iout(0, 0) by less than 0.0001 % of full scale and full scale by 0.08 %).
 
@@ -65,6 +65,8 @@ The layout build also writes build/gds/stacked_multiplier.placement.csv, which g
 | n-well between holes | 1.0 um | n-well width rule 0.84 um |
 | outer n-well wall | 1.5 um | deep n-well must enclose every hole by 1.03 um, and n-well overlaps its edge by 0.4 um |
 
+Note that a probe with the n-well moved to 0.1 um from one unit's p+ ring passed `signoff run`'s DRC, although Magic's rule deck gives 0.13 um for the p+ tap to n-well spacing (diff/tap.11) and flags it where the n-well overlaps the ring. We keep the 0.5 um of our own rule, and the planted fault cut_well_spacing moves the n-well to 0.2 um from the n+ diffusion, which the 0.34 um rule catches.
+
 ## Sign-off
 
 `signoff run signoff/stacked_multiplier.toml` ends in SIGNOFF OPEN. DRC (the kit's KLayout deck and Magic's full rules), LVS (16 devices and 12 ports) and extraction pass, and the cell measures 17,923 um2. Both fault entries trip their checks: cut_well_spacing fails DRC on the 0.34 um diffusion-to-n-well rule, and upper_body_tie_to_ground fails LVS on M1's body. Every specification row is open until its bench is written, as signoff/pending says.
@@ -79,3 +81,4 @@ Measured on this machine (8 cores) from an empty build folder, with the venv alr
 | device views | `make devices` | 0.5 s |
 | cell layout | `make gds` | 0.3 s |
 | sign-off, faults included | `signoff run signoff/stacked_multiplier.toml` | 20 s |
+| whole CI job on a fresh clone, venv install included | `.ci/run` | 52 s |
