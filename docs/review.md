@@ -5,7 +5,7 @@ Each finding of the design review of the plan (R1 to R10) is listed with the tes
 | id | finding | test or run in the project | state |
 |---|---|---|---|
 | R1 | The divider's error set the offset. | The input interface refers both halves to vcm (docs/interface.md), and the cell's LVS in `signoff run` confirms the divider between vdd, vcm and vss with vcm as a port. The study `studies/vcm_error` ran the schematic-level cell with vcm 5 mV high at 5.0 V tt 27 C (see docs/design.md). The bench run with vcm forced off inside sign-off, and the offset row with the divider's mismatch in it, come with the transfer and offset benches. | partly built |
-| R2 | The sizer checked mismatch only at 3.3 V, 27 C. | Not built. The sizing check (`make verify-sizes`) will run its 40 samples at 5.0 V, -40 and 125 C. `studies/offset_first_cut` ran the first cut at those points by hand-written deck, outside the sizer. | not built |
+| R2 | The sizer checked mismatch only at 3.3 V, 27 C. | Not built. The sizing check (`make verify-sizes`) will run its 40 samples at 5.0 V, -40 and 125 C. The studies `studies/offset_first_cut` and `studies/scaled_first_cut` ran 40 samples at tt, 5.0 V, -40, 27 and 125 C on schematic-level decks outside the sizer, and the first cut was chosen from them. | not built |
 | R3 | The CI budget counted runs but not time. | docs/design.md gives the measured times of the build and of `signoff run` on this machine. The studies load the continuous model files. The other stages (tables, sizing, benches, reference) are not built. | partly built |
 | R4 | One n-well ring could not isolate many p-wells. | The layout gives every unit its own hole in one n-well mesh over a shared deep n-well, each hole closed by n-well tapped to vdd. LVS in `signoff run` matches every body on its own net (n1 to n4, z, vss), and the fault `upper_body_tie_to_ground` is caught by LVS. The layout-check cases with two touching p-wells and with a missing enclosure wait for the layout check (`make layout-check`). | partly built |
 | R5 | Two different constants were both called K. | Not built. The equations step (`make equations`) and its follower-form test will carry Kn and Km apart. The studies fit Km from the grid and take full scale from it. | not built |
