@@ -327,9 +327,6 @@ def build(sizes, device_dir, out_path):
     thick_oxide = mesh.enlarged(HVI_MARGIN, HVI_MARGIN)
     builder.rect("hvi", thick_oxide)
 
-    # n-well tap under the vdd track
-    tap_y = track_y["vdd"]
-
     # divider segments beside the mesh
     segment = device_cells["divider_segment"]
     segment_box = segment.dbbox()
@@ -341,7 +338,7 @@ def build(sizes, device_dir, out_path):
     order.append(None)
     divider_x0 = mesh.right + DIVIDER_GAP - segment_box.left
     divider_y = (mesh.top + mesh.bottom) / 2
-    terminals = [b for b in _shapes(layout, segment, LAYERS["met1"])]
+    terminals = _shapes(layout, segment, LAYERS["met1"])
     terminal_top = max(terminals, key=lambda b: b.center().y)
     terminal_bottom = min(terminals, key=lambda b: b.center().y)
     segment_x = []
@@ -406,7 +403,7 @@ def build(sizes, device_dir, out_path):
 
     # divider vss tracks reach the ring's right side
     for side in ("top", "bottom"):
-        if ("vss" in side_nets[side]):
+        if "vss" in side_nets[side]:
             y = divider_tracks[(side, "vss")]
             builder.rect("met1", box(segment_x[0], y - TRACK_WIDTH / 2, outer.right, y + TRACK_WIDTH / 2))
 
