@@ -1,17 +1,9 @@
-PYTHON ?= python3
 TOP := ../..
 PLACEMENT := $(TOP)/build/gds/stacked_multiplier.placement.csv
+STUDY_INPUTS := $(PLACEMENT) $(TOP)/design/sizes.toml
 
-.PHONY: all clean
-
-all: results.md
-
-results.md: run.py ../bench.py $(PLACEMENT) $(TOP)/design/sizes.toml
-	$(PYTHON) run.py
+include ../study.mk
 
 # the layout build writes the placement beside the GDS
 $(PLACEMENT):
 	$(MAKE) -C $(TOP) gds
-
-clean:
-	rm -rf runs results.md
