@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 from dataclasses import replace
 from pathlib import Path
@@ -94,7 +93,6 @@ def spice_lines(path):
     return joined
 
 
-@pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem is not on PATH")
 def test_xschem_netlist_matches_cell(sizes, tmp_path):
     source = tmp_path / "stacked_multiplier.sch"
     schematic.write(sizes, source)
