@@ -103,7 +103,8 @@ def run(deck, vectors, folder):
     if not raw.exists() or raw.stat().st_size == 0:
         raise SpiceError(f"{netlist}: ngspice wrote no raw file; its log ends:\n{_tail(log)}")
 
-    data = RawRead(str(raw), verbose=False)
+    # read every trace in one pass, because each later get_trace would read the whole file again
+    data = RawRead(str(raw), traces_to_read="*", verbose=False)
     names = {name.lower(): name for name in data.get_trace_names()}
     result = {}
     for vector in vectors:
