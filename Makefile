@@ -16,11 +16,12 @@ DEVICE_PARAMS := build/gds/devices/devices_params.tcl
 DEVICES_STAMP := build/gds/devices/.done
 GDS := build/gds/$(CELL).gds
 PICTURE := docs/$(CELL)_layout.png
+TABLES := $(foreach process,tt ss ff sf fs,$(foreach temp,-40 27 125,build/tables/nfet_g5v0d10v5_$(process)_$(temp).npz))
 
 XSCHEM_FLAGS := -n -s -q -x -r --rcfile $(KIT)/libs.tech/xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}'
 
-.PHONY: all venv schematics devices gds picture signoff test unit clean
+.PHONY: all venv schematics devices gds picture tables signoff test unit clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -67,6 +68,12 @@ $(GDS): $(DEVICES_STAMP) layout/assemble.py $(SIZES) dramul/*.py
 
 picture: $(GDS)
 	klayout -zz -r docs/layout_picture.py -rd gds=$(GDS) -rd png=$(PICTURE)
+
+# device tables, WORKERS ngspice runs at a time (default DRAMUL_WORKERS or half the cores)
+tables: $(TABLES)
+
+$(TABLES) &: dramul/tables.py dramul/spice.py | venv
+	$(PYTHON) -m dramul.tables --out build/tables $(if $(WORKERS),--workers $(WORKERS))
 
 # sign-off
 signoff: $(NETLIST) $(GDS)
