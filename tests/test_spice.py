@@ -19,6 +19,14 @@ def test_vectors_come_back_by_name(tmp_path):
     assert result["i(v1)"] == pytest.approx([-0.5e-3])
 
 
+def test_sweep_vectors_come_back_whole(tmp_path):
+    result = spice.run(DIVIDER.replace(".op", ".dc V1 0 4 1"), ("v(top)", "v(mid)", "i(v1)"), tmp_path / "sweep")
+
+    assert result["v(top)"] == pytest.approx([0, 1, 2, 3, 4])
+    assert result["v(mid)"] == pytest.approx([0, 0.75, 1.5, 2.25, 3.0])
+    assert result["i(v1)"] == pytest.approx([0, -0.25e-3, -0.5e-3, -0.75e-3, -1e-3])
+
+
 def test_rejected_deck_names_the_deck_and_quotes_the_log(tmp_path):
     with pytest.raises(spice.SpiceError) as caught:
         spice.run(DIVIDER.replace(".op", ".opx"), ("v(mid)",), tmp_path / "bad")
