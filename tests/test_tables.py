@@ -116,7 +116,8 @@ def test_table_of_another_format_names_the_file(tmp_path):
     head, data = synthetic()
     head["format"] = tables.FORMAT + 1
     path = write_table(tmp_path, head=head, data=data)
-    assert str(path) in load_error(path) and "format" in load_error(path)
+    message = load_error(path)
+    assert str(path) in message and "format" in message
 
 
 def test_missing_field_names_the_file_and_field(tmp_path):
@@ -330,3 +331,39 @@ def test_quantities_follow_the_sweep(small_table):
     follower = along_vds(small_table, "follower_margin", 1.5)
     assert triode[1] > 0 > triode[2]
     assert follower[1] < 0 < follower[2]
+
+
+# command line
+
+@pytest.fixture
+def recorded_build(monkeypatch):
+    calls = []
+
+    def build(out, workers=None):
+        calls.append(workers)
+        return []
+
+    monkeypatch.setattr(tables, "build", build)
+    return calls
+
+
+def test_workers_come_from_the_option(recorded_build, monkeypatch, tmp_path):
+    monkeypatch.setenv("DRAMUL_WORKERS", "3")
+    assert tables.main(["--out", str(tmp_path), "--workers", "2"]) == 0
+    assert recorded_build == [2]
+
+
+def test_workers_come_from_the_environment(recorded_build, monkeypatch, tmp_path):
+    monkeypatch.setenv("DRAMUL_WORKERS", "3")
+    assert tables.main(["--out", str(tmp_path)]) == 0
+    assert recorded_build == [3]
+
+
+def test_failed_build_exits_non_zero_with_its_message(monkeypatch, capsys, tmp_path):
+    def build(out, workers=None):
+        raise TablesError("run ss_125: the swept voltages are not the table's grid in Vgs-major order")
+
+    monkeypatch.setattr(tables, "build", build)
+
+    assert tables.main(["--out", str(tmp_path)]) == 1
+    assert "run ss_125" in capsys.readouterr().err
