@@ -10,6 +10,8 @@ DRAMUL := $(VENV)/bin/dramul
 SIZES := design/sizes.toml
 CELL := stacked_multiplier
 
+EQUATIONS := build/equations/report.txt
+
 SCHEMATIC := xschem/$(CELL).sch
 NETLIST := build/netlist/$(CELL).spice
 DEVICE_PARAMS := build/gds/devices/devices_params.tcl
@@ -20,10 +22,10 @@ PICTURE := docs/$(CELL)_layout.png
 XSCHEM_FLAGS := -n -s -q -x -r --rcfile $(KIT)/libs.tech/xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}'
 
-.PHONY: all venv schematics devices gds picture signoff test unit clean
+.PHONY: all venv equations schematics devices gds picture signoff test unit clean
 .DELETE_ON_ERROR:
 
-all: signoff
+all: equations signoff
 
 venv: $(VENV)/.installed
 
@@ -31,6 +33,12 @@ $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
+
+# equations
+equations: $(EQUATIONS)
+
+$(EQUATIONS): dramul/equations.py dramul/cell.py dramul/output.py | venv
+	$(PYTHON) -m dramul.equations --out $@
 
 # schematic and netlist
 schematics: $(NETLIST)
@@ -76,7 +84,7 @@ signoff: $(NETLIST) $(GDS)
 unit: venv
 	$(PYTHON) -m pytest -q
 
-test: unit $(NETLIST) $(GDS)
+test: unit $(EQUATIONS) $(NETLIST) $(GDS)
 	signoff run signoff/$(CELL).toml
 
 clean:
