@@ -10,6 +10,8 @@ DRAMUL := $(VENV)/bin/dramul
 SIZES := design/sizes.toml
 CELL := stacked_multiplier
 
+EQUATIONS := build/equations/report.txt
+
 SCHEMATIC := xschem/$(CELL).sch
 NETLIST := build/netlist/$(CELL).spice
 DEVICE_PARAMS := build/gds/devices/devices_params.tcl
@@ -21,10 +23,10 @@ TABLES := $(foreach process,tt ss ff sf fs,$(foreach temp,-40 27 125,build/table
 XSCHEM_FLAGS := -n -s -q -x -r --rcfile $(KIT)/libs.tech/xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}'
 
-.PHONY: all venv schematics devices gds picture tables signoff test unit clean
+.PHONY: all venv equations tables schematics devices gds picture signoff test unit clean
 .DELETE_ON_ERROR:
 
-all: signoff
+all: equations tables signoff
 
 venv: $(VENV)/.installed
 
@@ -32,6 +34,12 @@ $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
+
+# equations
+equations: $(EQUATIONS)
+
+$(EQUATIONS): dramul/equations.py dramul/cell.py dramul/output.py | venv
+	$(PYTHON) -m dramul.equations --out $@
 
 # schematic and netlist
 schematics: $(NETLIST)
@@ -83,7 +91,7 @@ signoff: $(NETLIST) $(GDS)
 unit: venv
 	$(PYTHON) -m pytest -q
 
-test: unit $(NETLIST) $(GDS)
+test: unit $(EQUATIONS) $(TABLES) $(NETLIST) $(GDS)
 	signoff run signoff/$(CELL).toml
 
 clean:
