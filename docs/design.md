@@ -2,6 +2,26 @@
 
 The cell is the current-reused four-quadrant multiplier of "A Current-Reused Low-Power Four-Quadrant Multiplier with Single-Ended Current Output" (Section II.B, Fig. 2), built from 5 V thick-oxide nfet_g5v0d10v5 devices. Each half of the stack holds two branches, and each branch is a triode device (M1 to M4, gate on x) under a source follower (M5 to M8, gate on y). The upper half runs from vdd to z and the lower half from z to vss, so the same supply current serves both halves, and the current leaving z is (I1 + I3) - (I2 + I4). Pins and the input interface are in docs/interface.md.
 
+## Equations
+
+`make equations` (dramul/equations.py) writes build/equations/report.txt with the paper's equations in sympy. Equations (1) to (4) of Section II.A, with Vsy+ = Y + y - VT and Vsy- = Y - y - VT, reduce through (5) to Io = 4 Kn x y, and so does the stacked difference at z of Section II.B, summed from each triode's node voltages with V(z) dropping out. Kn is uCox W/L of a triode device. Km is the cell's gain fitted over the input grid on the benches, and every full scale and percentage uses Km.
+
+The paper's followers have no overdrive. The follower form puts Vsy = Y +/- y - VT - Vov,f(I) with Vov,f = sqrt(2 I / Kf), and the branch balance is then a quadratic in Vov,f. With X = Y and Kf = r Kn the centre gain depends on r alone:
+
+    Km(0) / (4 Kn) = (s - 1)^2 (s + 1) (s + 2) / s^4,    s = sqrt(1 + r)
+
+which gives 0.39 at the first cut's r = 10/9, so Km sits well below 4 Kn. Equation (6) becomes VDD = 2 (VT + Vds,lin + Vov,f + y) with the follower, and the triode margin at a corner of the input square is Vov,f - x - y, so the least supply must carry the overdrive that the margin needs.
+
+tests/test_equations.py checks (5) against level-1 devices whose drains are forced to Vsy+ and Vsy-, and the follower form against a level-1 stacked cell with z at VDD/2, both within 1 % (they agree to 1e-8 here, because level-1 devices with LAMBDA = 0 follow the square law exactly). A copy of the equations with Kn halved, with Vsy+ and Vsy- swapped, with the follower's square law missing its 1/2 or with the overdrive's sign flipped misses by 50 % or more, and the same tests show that each copy fails. These checks say nothing about the kit's BSIM4 devices.
+
+## Device tables
+
+`make tables` (dramul/tables.py) sweeps nfet_g5v0d10v5 with its body on its source over Vgs and Vds from 0 to 3.0 V in 25 mV steps, which covers every bias of the cell (the largest gate-to-floor voltage is VDD/2 + 150 mV). One deck a process and temperature holds 15 devices side by side, lengths 10, 12.5, 15, 17.5 and 20 um (the kit bins this device up to L = 20.2 um) and finger widths 5, 8.75 and 12.5 um, each in one nested DC sweep. That is 15 decks and 225 device sweeps, written as build/tables/nfet_g5v0d10v5_PROCESS_TEMP.npz. Each table holds ID/W, gm/ID, gds, Vth, Vdsat and Cgg, and the two region margins of the specification.
+
+The kit's BSIM4 Vdsat of these long devices is about 0.77 of Vgs - Vth (0.548 V against 0.708 V at tt 27 C, Vgs = 1.5 V, L = 17.5 um), so both are kept. The triode margin of the specification is (Vgs - Vth) - Vds and uses Vth. The follower margin is Vds - Vdsat and uses the model's Vdsat. A triode device can therefore reach the model's saturation before its specified margin reaches zero. Note also that for this device the kit's sf corner is the fastest and fs the slowest (threshold shifts of -45 and +45 mV, against -20 and +20 mV at ff and ss), which is why fs at -40 C binds the triode margin.
+
+The loader checks each table's header (format, device, process, temperature, grid) against what is asked and stops with the file's name on a missing, truncated or mislabelled table. tests/test_tables.py compares one table point at ss 125 C with a direct operating point of the same device, within 1 % for ID, gm and Vth.
+
 ## First-cut sizes
 
 design/sizes.toml is hand-written from the estimate below, and the sizer will replace it. Every device has two fingers, and every finger is drawn as a unit of its own.
@@ -77,6 +97,9 @@ Measured on this machine (8 cores) from an empty build folder, with the venv alr
 
 | step | command | time |
 |---|---|---|
+| equations | `make equations` | 3.8 s (no ngspice) |
+| device tables, 15 decks | `make tables WORKERS=2` | 22 s (41 s of CPU) |
+| device tables, 15 decks | `make tables WORKERS=8` | 8 to 15 s |
 | schematic and netlist | `make schematics` | 0.1 s |
 | device views | `make devices` | 0.5 s |
 | cell layout | `make gds` | 0.3 s |
