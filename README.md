@@ -31,4 +31,5 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until then 
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test inputs (`cases/`) and the planted faults (`faults/`) |
 | `studies/` | short ngspice studies behind the sizes and the design notes |
-| `docs/` | design notes, interface, review table and a picture of the layout |
+| `docs/` | design notes, interface and a picture of the layout |
+| `doc/design_review.rst` | the design review table, one row a finding |
