@@ -1,4 +1,4 @@
-"""Connectivity of the stacked multiplier, from the plan's device and pin tables."""
+"""Devices and pins of the stacked multiplier."""
 
 from dataclasses import dataclass
 
@@ -40,11 +40,6 @@ PINS = (
     ("yp_lo", "ipin", "vcm + y"),
     ("yn_lo", "ipin", "vcm - y"),
 )
-
-INTERNAL_NETS = ("n1", "n2", "n3", "n4")
-
-# divider strings: upper from vdd to vcm, lower from vcm to vss
-DIVIDER_ROLES = {"divider_upper": ("vdd", "vcm"), "divider_lower": ("vcm", "vss")}
 
 
 def transistor(name):

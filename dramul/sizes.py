@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from dramul.cell import DIVIDER_ROLES, TRANSISTORS
+from dramul.cell import TRANSISTORS
 
 DEFAULT_PATH = Path("design/sizes.toml")
 
@@ -162,6 +162,7 @@ def load(path=DEFAULT_PATH):
     if not isinstance(resistor_tables, dict):
         raise SizesError(f"{path}: resistor table is missing")
     resistors = {name: _resistor(path, name, table) for name, table in resistor_tables.items()}
+    lengths = []
     for role, prefix in (("divider_upper", "RU"), ("divider_lower", "RL")):
         numbers = sorted(int(name[2:]) for name, r in resistors.items() if r.role == role)
         if not numbers:
@@ -170,7 +171,8 @@ def load(path=DEFAULT_PATH):
         if numbers != expected:
             gap = next(n for n in expected if n not in numbers)
             raise SizesError(f"{path}: resistor.{prefix}{gap} is missing")
-    upper, lower = (len([r for r in resistors.values() if r.role == role]) for role in DIVIDER_ROLES)
+        lengths.append(len(numbers))
+    upper, lower = lengths
     if upper != lower:
         raise SizesError(f"{path}: resistor strings differ in length ({upper} upper, {lower} lower segments)")
     return Sizes(path, devices, resistors)

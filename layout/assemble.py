@@ -1,11 +1,4 @@
-"""Assembles the stacked multiplier from the device GDS that layout/devices.tcl drew.
-
-Triode and follower units sit in two common-centroid arrays (ABCD over DCBA) ringed by dummy
-units. Every unit has its own isolated p-well, a hole in one n-well mesh over a shared deep
-n-well, and the generator's p+ ring in that hole is tied to the unit's source. One routing
-channel between the two active rows carries every net on met1, and each unit reaches it
-with met2 straps.
-"""
+"""Assembles the stacked multiplier from the device views that layout/devices.tcl drew."""
 
 import argparse
 import math
@@ -17,12 +10,13 @@ from pathlib import Path
 import klayout.db as db
 
 from dramul import sizes as sizes_module
-from dramul.sizes import divider_chain
 from dramul.cell import transistor
-from dramul.devices import device_list, unit_cell
+from dramul.devices import device_list
+from dramul.output import write_atomic
+from dramul.placement import PAD, TRACK_PITCH, TRACK_WIDTH, TRACKS, Outline, PlacementError, check_unit_count, place
+from dramul.sizes import GRID, divider_chain
 
 CELL = "stacked_multiplier"
-GRID = 0.005
 
 # GDS layers of sky130
 LAYERS = {
@@ -33,34 +27,28 @@ LAYERS = {
     "met1_label": (68, 5), "met2_label": (69, 5), "boundary": (235, 4),
 }
 
-# layout rules and choices, in um
-HOLE_MARGIN = 0.5          # unit's p+ ring to the n-well edge of its hole
-INNER_WALL = 1.0           # n-well between neighbouring holes
+# layout choices, in um
 OUTER_WALL = 1.5           # n-well from the outermost holes to the mesh edge
 DNWELL_INSET = 0.4         # n-well overlaps the deep n-well edge outside
 HVI_MARGIN = 0.6
 RING_GAP = 1.0             # thick-oxide marker edge to the substrate ring
 RING_TAP = 0.6
-TRACK_WIDTH = 0.32
-TRACK_PITCH = 0.6
 STRAP_WIDTH = 0.32
-PAD = 0.32
-VIA1 = 0.15
-LICON = 0.17
-MCON = 0.17
 RETURN_OFFSET = 0.7        # lower-row straps sit beside the upper-row ones
 DIVIDER_PITCH = 2.3
 DIVIDER_GAP = 2.0          # n-well mesh to the first divider segment
+DIVIDER_RING_GAP = 1.5     # last divider segment to the substrate ring
+TRUNK_OFFSET = 1.5         # vdd trunk beyond the ends of the channel tracks
 
-# common centroid, ABCD over DCBA
-TRIODE_ROWS = (("M1", "M2", "M3", "M4"), ("M4", "M3", "M2", "M1"))
-FOLLOWER_ROWS = (("M5", "M6", "M7", "M8"), ("M8", "M7", "M6", "M5"))
-
-# channel tracks, top to bottom, with vdd in the middle over the n-well tap
-TRACKS = ("xp_hi", "xn_hi", "xp_lo", "xn_lo", "n1", "n3", "z", "vdd",
-          "vss", "n2", "n4", "yp_hi", "yn_hi", "yp_lo", "yn_lo")
-PORT_LABELS = ("vdd", "vss", "z", "xp_hi", "xn_hi", "yp_hi", "yn_hi", "xp_lo", "xn_lo",
-               "yp_lo", "yn_lo", "n1", "n2", "n3", "n4")
+# kit rules, in um
+VIA1 = 0.15
+LICON = 0.17
+LICON_SPACE = 0.17         # licon.2
+MCON = 0.17
+MCON_SPACE = 0.19          # ct.2
+IMPLANT_ENCLOSURE = 0.125  # psd.5b and nsd.5b, implant past tap
+TAP_CUT_ENCLOSURE = 0.12   # licon.7, tap past licon on one of two adjacent sides
+CUT_ENCLOSURE = 0.06       # m1.5, met1 past mcon on one of two adjacent sides
 
 
 def snap(value):
@@ -120,17 +108,6 @@ def read_geometry(layout, cell):
 
 
 @dataclass
-class Tile:
-    name: str               # M1a, dummy, ...
-    device: str             # M1 ... M8, or "" for a dummy
-    cell: str
-    x: float
-    y: float
-    row: str                # top_dummy, upper, lower, bottom_dummy
-    geometry: Geometry = None
-
-
-@dataclass
 class Builder:
     layout: db.Layout
     top: db.Cell
@@ -186,56 +163,11 @@ class Builder:
         self.rect("met2", box(x - half, min(y_from, y_to) - PAD / 2, x + half, max(y_from, y_to) + PAD / 2))
 
 
-def place_arrays(sizes, geometries):
-    """Returns the tiles and the hole size of each array column."""
-    tiles = []
-    columns = []
-    x = 0.0
-    for rows, role in ((TRIODE_ROWS, "triode"), (FOLLOWER_ROWS, "follower")):
-        cells = [unit_cell(sizes, name) for name in rows[0]] + [f"dummy_{role}"]
-        half_width = max(geometries[c].tap_outer.right for c in cells) + HOLE_MARGIN
-        names = [None] + list(rows[0]) + [None]
-        for column in range(len(names)):
-            if columns:
-                x += columns[-1][1] + INNER_WALL + half_width
-            columns.append((x, half_width))
-            for row, order in (("top_dummy", None), ("upper", rows[0]), ("lower", rows[1]),
-                               ("bottom_dummy", None)):
-                device = order[column - 1] if order and 0 < column < len(names) - 1 else ""
-                cell = unit_cell(sizes, device) if device else f"dummy_{role}"
-                tiles.append(Tile("", device, cell, x, 0.0, row))
-    counts = {}
-    for tile in tiles:
-        tile.geometry = geometries[tile.cell]
-        if tile.device:
-            counts[tile.device] = counts.get(tile.device, 0) + 1
-            tile.name = f"{tile.device}{'abcdefgh'[counts[tile.device] - 1]}"
-        else:
-            tile.name = "dummy"
-    return tiles, columns
-
-
-def check_fingers(sizes, tiles):
-    for name, device in sizes.devices.items():
-        placed = sum(1 for tile in tiles if tile.device == name)
-        if placed != device.fingers:
-            raise SystemExit(f"assemble.py: {sizes.path}: device.{name}.fingers is {device.fingers}, "
-                             f"but the common-centroid arrays place {placed} units of it")
-
-
-def row_heights(tiles):
-    half = {}
-    for tile in tiles:
-        half[tile.row] = max(half.get(tile.row, 0.0), tile.geometry.tap_outer.top + HOLE_MARGIN)
-    return half
-
-
-def strap_points(tile, downward):
+def strap_points(tile, geometry, downward):
     """Via positions on the gate, source and drain of a unit, each with the strip it sits on.
 
     Lower-row vias sit RETURN_OFFSET inside the strips so that no strap of the lower row lines
     up with one of the upper row in the same column."""
-    geometry = tile.geometry
     shift = 0.0 if downward else RETURN_OFFSET
     gate = geometry.gate_bottom if downward else geometry.gate_top
     gate_x = -0.4 if downward else 0.4
@@ -248,22 +180,25 @@ def strap_points(tile, downward):
     }
 
 
-def tie_source_to_ring(builder, tile):
-    geometry = tile.geometry
+def tie_source_to_ring(builder, tile, geometry):
     half = min(1.0, geometry.source.height() / 4)
     builder.rect("li", box(tile.x + geometry.ring_inner.left - 0.05, tile.y - half,
                            tile.x + geometry.source_li.center().x, tile.y + half))
 
 
-def tie_dummy(builder, tile):
-    geometry = tile.geometry
-    tie_source_to_ring(builder, tile)
+def tie_dummy(builder, tile, geometry):
+    tie_source_to_ring(builder, tile, geometry)
     half = min(1.0, geometry.drain.height() / 4)
     builder.rect("li", box(tile.x + geometry.drain_li.center().x, tile.y - half,
                            tile.x + geometry.ring_inner.right + 0.05, tile.y + half))
     gate = geometry.gate_top
     builder.rect("li", box(tile.x - 0.3, tile.y + gate.center().y,
                            tile.x + 0.3, tile.y + geometry.ring_inner.top + 0.05))
+
+
+def outline(geometry):
+    return Outline(geometry.tap_outer.right, geometry.tap_outer.top,
+                   abs(geometry.gate_bottom.bottom), geometry.gate_top.top)
 
 
 def extend_pad(builder, point):
@@ -273,10 +208,34 @@ def extend_pad(builder, point):
         builder.rect("met1", box(strip_x, y - PAD / 2, x, y + PAD / 2))
 
 
-def build(sizes, device_dir, out_path):
+@dataclass
+class Divider:
+    order: list             # resistor entries left to right, None for an end dummy
+    x: list                 # segment origins
+    y: float
+    ends: list              # (side, x, net) at both ends of every segment
+    tracks: dict            # (side, net) to track y
+    right: float            # right edge of the last segment
+
+
+@dataclass
+class Ring:
+    inner: db.DBox
+    outer: db.DBox
+    y: dict                 # centre line of the top and bottom sides
+
+
+@dataclass
+class Span:
+    left: float
+    right: float
+    trunk_x: float
+
+
+def read_devices(sizes, device_dir):
     layout = db.Layout()
     layout.dbu = 0.001
-    device_cells = {}
+    cells = {}
     for name in device_list(sizes):
         path = Path(device_dir) / f"{name}.gds"
         if not path.exists():
@@ -285,72 +244,36 @@ def build(sizes, device_dir, out_path):
         cell = layout.cell(name)
         if cell is None:
             raise SystemExit(f"assemble.py: {path} holds no cell {name}")
-        device_cells[name] = cell
-    geometries = {name: read_geometry(layout, cell)
-                  for name, cell in device_cells.items() if name != "divider_segment"}
+        cells[name] = cell
+    return layout, cells
 
-    top = layout.create_cell(CELL)
-    builder = Builder(layout, top)
 
-    tiles, columns = place_arrays(sizes, geometries)
-    check_fingers(sizes, tiles)
-    half = row_heights(tiles)
-
-    # rows and channel
-    upper_gate = max(abs(t.geometry.gate_bottom.bottom) for t in tiles if t.row == "upper") + PAD / 2
-    lower_gate = max(t.geometry.gate_top.top for t in tiles if t.row == "lower") + PAD / 2
-    first_track = upper_gate + 0.28 + TRACK_WIDTH / 2
-    last_track = lower_gate + 0.28 + TRACK_WIDTH / 2
-    channel = first_track + (len(TRACKS) - 1) * TRACK_PITCH + last_track
-    row_y = {"upper": 0.0}
-    row_y["lower"] = -channel
-    row_y["top_dummy"] = half["upper"] + INNER_WALL + half["top_dummy"]
-    row_y["bottom_dummy"] = row_y["lower"] - half["lower"] - INNER_WALL - half["bottom_dummy"]
-    track_y = {net: -first_track - index * TRACK_PITCH for index, net in enumerate(TRACKS)}
-    for tile in tiles:
-        tile.y = row_y[tile.row]
-
-    # devices
-    for tile in tiles:
+def place_rows(builder, placement, device_cells):
+    for tile in placement.tiles:
         cell = device_cells[tile.cell]
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(tile.x, tile.y)))
+        builder.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(tile.x, tile.y)))
 
-    # isolated p-wells in one n-well mesh over a deep n-well
+
+def draw_wells(builder, placement):
+    """Isolated p-wells as holes in one n-well mesh over a deep n-well. Returns the mesh and the thick-oxide marker."""
     holes = db.Region()
-    for tile in tiles:
-        column_half = next(h for x, h in columns if abs(x - tile.x) < 1e-6)
-        hole = box(tile.x - column_half, tile.y - half[tile.row], tile.x + column_half, tile.y + half[tile.row])
+    for tile in placement.tiles:
+        column_half = next(h for x, h in placement.columns if abs(x - tile.x) < 1e-6)
+        row_half = placement.half_height[tile.row]
+        hole = box(tile.x - column_half, tile.y - row_half, tile.x + column_half, tile.y + row_half)
         holes += builder.to_region(hole)
-    mesh = holes.bbox().to_dtype(layout.dbu).enlarged(OUTER_WALL, OUTER_WALL)
+    mesh = holes.bbox().to_dtype(builder.layout.dbu).enlarged(OUTER_WALL, OUTER_WALL)
     builder.region("nwell", builder.to_region(mesh) - holes)
     builder.rect("dnwell", mesh.enlarged(-DNWELL_INSET, -DNWELL_INSET))
     thick_oxide = mesh.enlarged(HVI_MARGIN, HVI_MARGIN)
     builder.rect("hvi", thick_oxide)
+    return mesh, thick_oxide
 
-    # divider segments beside the mesh
-    segment = device_cells["divider_segment"]
-    segment_box = segment.dbbox()
-    strings = [divider_chain(sizes, "divider_upper", "vdd", "vcm", "du"),
-               divider_chain(sizes, "divider_lower", "vcm", "vss", "dl")]
-    order = [None]
-    for pair in zip(*strings):
-        order.extend(pair)
-    order.append(None)
-    divider_x0 = mesh.right + DIVIDER_GAP - segment_box.left
-    divider_y = (mesh.top + mesh.bottom) / 2
-    terminals = _shapes(layout, segment, LAYERS["met1"])
-    terminal_top = max(terminals, key=lambda b: b.center().y)
-    terminal_bottom = min(terminals, key=lambda b: b.center().y)
-    segment_x = []
-    for index, entry in enumerate(order):
-        x = divider_x0 + index * DIVIDER_PITCH
-        segment_x.append(x)
-        top.insert(db.DCellInstArray(segment.cell_index(), db.DTrans(x, divider_y)))
 
-    # divider nets at each end of each segment
-    ends = []   # (side, x, net)
-    for index, entry in enumerate(order):
-        x = segment_x[index]
+def segment_ends(order, xs, strings):
+    """Nets at the top and bottom end of each divider segment, with the end dummies on vss."""
+    ends = []
+    for entry, x in zip(order, xs):
         if entry is None:
             ends += [("top", x, "vss"), ("bottom", x, "vss")]
             continue
@@ -360,123 +283,180 @@ def build(sizes, device_dir, out_path):
         # joints alternate bottom, top, bottom, ... so the first segment's top is the string's start
         top_net, bottom_net = (upper_net, lower_net) if position % 2 == 0 else (lower_net, upper_net)
         ends += [("top", x, top_net), ("bottom", x, bottom_net)]
+    return ends
 
-    side_nets = {"top": [], "bottom": []}
+
+def divider_track_order(nets):
+    """Joints nearest the segments, then vcm, vdd and vss outside, so that vdd and vss reach the trunk and the ring."""
+    inner = [net for net in nets if net not in ("vss", "vdd", "vcm")]
+    return inner + [net for net in ("vcm", "vdd", "vss") if net in nets]
+
+
+def draw_divider(builder, sizes, segment, mesh):
+    """Both strings interleaved beside the mesh, with an end dummy on each side, and their joints on met1 tracks."""
+    segment_box = segment.dbbox()
+    strings = [divider_chain(sizes, "divider_upper", "vdd", "vcm", "du"),
+               divider_chain(sizes, "divider_lower", "vcm", "vss", "dl")]
+    order = [None]
+    for pair in zip(*strings):
+        order.extend(pair)
+    order.append(None)
+    x0 = mesh.right + DIVIDER_GAP - segment_box.left
+    y = (mesh.top + mesh.bottom) / 2
+    xs = [x0 + index * DIVIDER_PITCH for index in range(len(order))]
+    for x in xs:
+        builder.top.insert(db.DCellInstArray(segment.cell_index(), db.DTrans(x, y)))
+    ends = segment_ends(order, xs, strings)
+
+    terminals = _shapes(builder.layout, segment, LAYERS["met1"])
+    terminal = {"top": max(terminals, key=lambda b: b.center().y),
+                "bottom": min(terminals, key=lambda b: b.center().y)}
+    tracks = {}
+    for side, sign in (("top", 1), ("bottom", -1)):
+        edge = y + (segment_box.top if sign > 0 else segment_box.bottom)
+        nets = []
+        for end_side, _, net in ends:
+            if end_side == side and net not in nets:
+                nets.append(net)
+        for index, net in enumerate(divider_track_order(nets)):
+            tracks[(side, net)] = edge + sign * (0.6 + index * TRACK_PITCH)
     for side, x, net in ends:
-        if net not in side_nets[side]:
-            side_nets[side].append(net)
-    # shared nets on the far tracks so that vss and vdd can reach the ring and the trunk
-    def track_order(nets):
-        inner = [n for n in nets if n not in ("vss", "vdd", "vcm")]
-        return inner + [n for n in ("vcm", "vdd", "vss") if n in nets]
+        builder.strap(x, y + terminal[side].center().y, tracks[(side, net)])
+    for (side, net), track_y in tracks.items():
+        xs_on = [x for s, x, n in ends if s == side and n == net]
+        builder.rect("met1", box(min(xs_on) - PAD / 2, track_y - TRACK_WIDTH / 2,
+                                 max(xs_on) + PAD / 2, track_y + TRACK_WIDTH / 2))
+    return Divider(order, xs, y, ends, tracks, xs[-1] + segment_box.right)
 
-    divider_tracks = {}
-    for side, sign, terminal in (("top", 1, terminal_top), ("bottom", -1, terminal_bottom)):
-        edge = divider_y + (segment_box.top if sign > 0 else segment_box.bottom)
-        for index, net in enumerate(track_order(side_nets[side])):
-            divider_tracks[(side, net)] = edge + sign * (0.6 + index * TRACK_PITCH)
-    for side, x, net in ends:
-        terminal = terminal_top if side == "top" else terminal_bottom
-        builder.strap(x, divider_y + terminal.center().y, divider_tracks[(side, net)])
-    for (side, net), y in divider_tracks.items():
-        xs = [x for s, x, n in ends if s == side and n == net]
-        builder.rect("met1", box(min(xs) - PAD / 2, y - TRACK_WIDTH / 2, max(xs) + PAD / 2, y + TRACK_WIDTH / 2))
 
-    # substrate ring on vss
-    divider_right = segment_x[-1] + segment_box.right
-    divider_top = max(y for y in divider_tracks.values()) + 0.6
-    divider_bottom = min(y for y in divider_tracks.values()) - 0.6
+def draw_substrate_ring(builder, thick_oxide, divider):
+    """A p+ ring on vss around the thick-oxide marker and the divider."""
+    divider_top = max(divider.tracks.values()) + 0.6
+    divider_bottom = min(divider.tracks.values()) - 0.6
     inner = box(thick_oxide.left - RING_GAP, min(thick_oxide.bottom - RING_GAP, divider_bottom),
-                divider_right + 1.5, max(thick_oxide.top + RING_GAP, divider_top))
+                divider.right + DIVIDER_RING_GAP, max(thick_oxide.top + RING_GAP, divider_top))
     outer = inner.enlarged(RING_TAP, RING_TAP)
     ring = builder.to_region(outer) - builder.to_region(inner)
     builder.region("tap", ring)
-    builder.region("psdm", builder.to_region(outer.enlarged(0.125, 0.125)) - builder.to_region(inner.enlarged(-0.125, -0.125)))
+    builder.region("psdm", builder.to_region(outer.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
+                   - builder.to_region(inner.enlarged(-IMPLANT_ENCLOSURE, -IMPLANT_ENCLOSURE)))
     builder.region("li", ring)
     builder.region("met1", ring)
     for side in (box(inner.left, outer.top, inner.right, inner.top), box(inner.left, inner.bottom, inner.right, outer.bottom),
                  box(outer.left, inner.bottom, inner.left, inner.top), box(inner.right, inner.bottom, outer.right, inner.top)):
-        builder.contacts("licon", side, LICON, LICON, 0.06)
-        builder.contacts("mcon", side, MCON, 0.19, 0.06)
-    builder.rect("boundary", outer.enlarged(0.125, 0.125))
-    ring_y = {"top": (inner.top + outer.top) / 2, "bottom": (inner.bottom + outer.bottom) / 2}
+        builder.contacts("licon", side, LICON, LICON_SPACE, CUT_ENCLOSURE)
+        builder.contacts("mcon", side, MCON, MCON_SPACE, CUT_ENCLOSURE)
+    builder.rect("boundary", outer.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
 
-    # divider vss tracks reach the ring's right side
+    # divider vss tracks out to the ring's right side
     for side in ("top", "bottom"):
-        if "vss" in side_nets[side]:
-            y = divider_tracks[(side, "vss")]
-            builder.rect("met1", box(segment_x[0], y - TRACK_WIDTH / 2, outer.right, y + TRACK_WIDTH / 2))
+        if (side, "vss") in divider.tracks:
+            y = divider.tracks[(side, "vss")]
+            builder.rect("met1", box(divider.x[0], y - TRACK_WIDTH / 2, outer.right, y + TRACK_WIDTH / 2))
+    return Ring(inner, outer, {"top": (inner.top + outer.top) / 2, "bottom": (inner.bottom + outer.bottom) / 2})
 
-    # unit wiring
+
+def route_units(builder, placement, geometries, ring):
+    """Straps each unit's terminals to its channel, and dummies to vss. Returns the strap positions of each net."""
+    rows = {row.name: row for row in placement.rows}
     used = {net: [] for net in TRACKS}
-    for tile in tiles:
+    for tile in placement.tiles:
+        geometry = geometries[tile.cell]
+        row = rows[tile.row]
+        points = strap_points(tile, geometry, row.downward)
         if tile.device:
             device = transistor(tile.device)
-            tie_source_to_ring(builder, tile)
-            downward = tile.row == "upper"
-            for terminal, point in strap_points(tile, downward).items():
+            tie_source_to_ring(builder, tile, geometry)
+            for terminal, point in points.items():
                 net = getattr(device, terminal)
                 extend_pad(builder, point)
-                builder.strap(point[0], point[1], track_y[net])
+                builder.strap(point[0], point[1], placement.channels[row.channel][net])
                 used[net].append(point[0])
         else:
-            tie_dummy(builder, tile)
-            point = strap_points(tile, tile.row in ("upper", "top_dummy"))["source"]
+            tie_dummy(builder, tile, geometry)
+            point = points["source"]
             extend_pad(builder, point)
-            if tile.row in ("upper", "lower"):
-                builder.strap(point[0], point[1], track_y["vss"])
+            if row.channel >= 0:
+                builder.strap(point[0], point[1], placement.channels[row.channel]["vss"])
                 used["vss"].append(point[0])
             else:
-                builder.strap(point[0], point[1], ring_y["bottom" if tile.row == "bottom_dummy" else "top"])
+                builder.strap(point[0], point[1], ring.y["top" if row.downward else "bottom"])
+    return used
 
-    # channel tracks
+
+def draw_channel(builder, placement, used, ring, divider):
+    """met1 tracks across the straps, vss out to the ring and vdd over to a trunk up to the divider."""
     left = min(min(xs) for xs in used.values() if xs) - 1.0
     right = max(max(xs) for xs in used.values() if xs) + 1.0
-    trunk_x = right + 1.5
-    for net, y in track_y.items():
-        start = inner.left if net == "vss" else left
-        end = trunk_x + PAD / 2 if net == "vdd" else right
-        builder.rect("met1", box(start, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2))
+    trunk_x = right + TRUNK_OFFSET
+    for tracks in placement.channels:
+        for net, y in tracks.items():
+            start = ring.inner.left if net == "vss" else left
+            end = trunk_x + PAD / 2 if net == "vdd" else right
+            builder.rect("met1", box(start, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2))
 
-    # n-well tap under the vdd track
-    tap_y = track_y["vdd"]
-    tap = box(left + 0.5, tap_y - 0.3, right - 0.5, tap_y + 0.3)
-    builder.rect("tap", tap)
-    builder.rect("nsdm", tap.enlarged(0.125, 0.125))
-    builder.contacts("licon", tap, LICON, LICON, 0.12)
-    builder.rect("li", tap.enlarged(0, -0.1))
-    builder.contacts("mcon", box(tap.left, tap_y - 0.15, tap.right, tap_y + 0.15), MCON, 0.19, 0.06)
-
-    # vdd trunk to the divider
-    vdd_track = divider_tracks[("top", "vdd")]
-    builder.strap(trunk_x, track_y["vdd"], vdd_track)
-    vdd_xs = [x for side, x, net in ends if side == "top" and net == "vdd"]
+    vdd_track = divider.tracks[("top", "vdd")]
+    builder.strap(trunk_x, placement.channels[0]["vdd"], vdd_track)
+    vdd_xs = [x for side, x, net in divider.ends if side == "top" and net == "vdd"]
     builder.rect("met1", box(trunk_x, vdd_track - TRACK_WIDTH / 2, max(vdd_xs), vdd_track + TRACK_WIDTH / 2))
+    return Span(left, right, trunk_x)
 
-    # labels on metal
-    for net in PORT_LABELS:
-        builder.label("met1_label", net, right - 0.5, track_y[net])
-    vcm_side = "top" if ("top", "vcm") in divider_tracks else "bottom"
-    vcm_xs = [x for s, x, n in ends if s == vcm_side and n == "vcm"]
-    builder.label("met1_label", "vcm", sum(vcm_xs) / len(vcm_xs), divider_tracks[(vcm_side, "vcm")])
 
-    # write whole or not at all
+def draw_well_taps(builder, placement, span):
+    """n+ taps of the n-well mesh under each vdd track."""
+    for tracks in placement.channels:
+        y = tracks["vdd"]
+        tap = box(span.left + 0.5, y - 0.3, span.right - 0.5, y + 0.3)
+        builder.rect("tap", tap)
+        builder.rect("nsdm", tap.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
+        builder.contacts("licon", tap, LICON, LICON_SPACE, TAP_CUT_ENCLOSURE)
+        builder.rect("li", tap.enlarged(0, -0.1))
+        builder.contacts("mcon", box(tap.left, y - 0.15, tap.right, y + 0.15), MCON, MCON_SPACE, CUT_ENCLOSURE)
+
+
+def label_nets(builder, placement, span, divider):
+    tracks = placement.channels[0]
+    for net in TRACKS:
+        builder.label("met1_label", net, span.right - 0.5, tracks[net])
+    side = "top" if ("top", "vcm") in divider.tracks else "bottom"
+    xs = [x for s, x, n in divider.ends if s == side and n == "vcm"]
+    builder.label("met1_label", "vcm", sum(xs) / len(xs), divider.tracks[(side, "vcm")])
+
+
+def write_outputs(layout, placement, divider, out_path):
+    """The placement beside the GDS, each written whole or not at all."""
     out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    placement = out_path.with_suffix(".placement.csv")
     rows = ["unit,device,cell,row,x_um,y_um"]
-    rows += [f"{t.name},{t.device},{t.cell},{t.row},{t.x:.3f},{t.y:.3f}" for t in tiles]
+    rows += [f"{t.name},{t.device},{t.cell},{t.row},{t.x:.3f},{t.y:.3f}" for t in placement.tiles]
     rows += [f"{entry[0].name if entry else 'dummy'},{entry[0].name if entry else ''},divider_segment,divider,"
-             f"{x:.3f},{divider_y:.3f}" for entry, x in zip(order, segment_x)]
-    placement.with_name(placement.name + ".partial").write_text("\n".join(rows) + "\n")
-    os.replace(placement.with_name(placement.name + ".partial"), placement)
+             f"{x:.3f},{divider.y:.3f}" for entry, x in zip(divider.order, divider.x)]
+    write_atomic(out_path.with_suffix(".placement.csv"), "\n".join(rows) + "\n")
+
     partial = out_path.with_name(out_path.name + ".partial")
     options = db.SaveLayoutOptions()
     options.select_all_cells()
     layout.write(str(partial), options)
     os.replace(partial, out_path)
-    width, height = outer.width(), outer.height()
-    print(f"wrote {out_path}: {width:.2f} x {height:.2f} um")
+
+
+def build(sizes, device_dir, out_path):
+    layout, device_cells = read_devices(sizes, device_dir)
+    geometries = {name: read_geometry(layout, cell)
+                  for name, cell in device_cells.items() if name != "divider_segment"}
+    placement = place(sizes, {name: outline(geometry) for name, geometry in geometries.items()})
+    builder = Builder(layout, layout.create_cell(CELL))
+
+    place_rows(builder, placement, device_cells)
+    mesh, thick_oxide = draw_wells(builder, placement)
+    divider = draw_divider(builder, sizes, device_cells["divider_segment"], mesh)
+    ring = draw_substrate_ring(builder, thick_oxide, divider)
+    used = route_units(builder, placement, geometries, ring)
+    span = draw_channel(builder, placement, used, ring, divider)
+    draw_well_taps(builder, placement, span)
+    label_nets(builder, placement, span, divider)
+
+    write_outputs(layout, placement, divider, out_path)
+    print(f"wrote {out_path}: {ring.outer.width():.2f} x {ring.outer.height():.2f} um")
 
 
 def main():
@@ -487,10 +467,11 @@ def main():
     args = parser.parse_args()
     try:
         loaded = sizes_module.load(args.sizes)
-    except sizes_module.SizesError as error:
+        check_unit_count(loaded)
+        build(loaded, args.devices, args.out)
+    except (sizes_module.SizesError, PlacementError) as error:
         print(f"assemble.py: {error}", file=sys.stderr)
         return 1
-    build(loaded, args.devices, args.out)
     return 0
 
 
