@@ -1,4 +1,4 @@
-# Dramul build. `make` runs the main job, `make test` the unit tests and one sign-off run.
+# Dramul build
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
@@ -17,8 +17,8 @@ DEVICES_STAMP := build/gds/devices/.done
 GDS := build/gds/$(CELL).gds
 PICTURE := docs/$(CELL)_layout.png
 
-XSCHEM_FLAGS := -n -s -q -x -r --rcfile $(KIT)/libs.tech/xschem/xschemrc \
-	--tcl 'set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}'
+include xschem/flags.mk
+XSCHEM_RCFILE := $(KIT)/libs.tech/xschem/xschemrc
 
 .PHONY: all venv schematics devices gds picture signoff test unit clean
 .DELETE_ON_ERROR:
@@ -38,10 +38,10 @@ schematics: $(NETLIST)
 $(SCHEMATIC): $(SIZES) templates/$(CELL).sch.j2 dramul/*.py | venv
 	$(DRAMUL) --sizes $(SIZES) schematic --out $@
 
-$(NETLIST): $(SCHEMATIC)
+$(NETLIST): $(SCHEMATIC) xschem/flags.mk
 	mkdir -p $(dir $@) $(HOME)/.xschem
 	rm -f $@
-	xschem $(XSCHEM_FLAGS) -o $(abspath $(dir $@)) -N $(notdir $@) $(SCHEMATIC) > build/netlist/xschem.log 2>&1 \
+	xschem $(XSCHEM_FLAGS) --rcfile $(XSCHEM_RCFILE) -o $(abspath $(dir $@)) -N $(notdir $@) $(SCHEMATIC) > build/netlist/xschem.log 2>&1 \
 		|| { cat build/netlist/xschem.log; exit 1; }
 	grep -q '^.subckt $(CELL) ' $@ || { echo "xschem wrote no $(CELL) subcircuit"; exit 1; }
 

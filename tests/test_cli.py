@@ -1,19 +1,8 @@
-from pathlib import Path
-
 import pytest
 
 from dramul.cli import main
 
-VALID = Path(__file__).parent / "cases" / "sizes_valid.toml"
-
 COMMANDS = {"schematic": "stacked_multiplier.sch", "device-params": "devices_params.tcl"}
-
-
-@pytest.fixture
-def garbled(tmp_path):
-    path = tmp_path / "sizes.toml"
-    path.write_text(VALID.read_text().replace("w = 10.0", 'w = "ten"', 1))
-    return path
 
 
 def run(sizes_path, command, out):
@@ -45,9 +34,8 @@ def test_garbled_sizes_keep_older_output(tmp_path, garbled, command):
     assert list(folder.iterdir()) == [out]
 
 
-def test_unequal_segments_write_no_device_params(tmp_path, capsys):
-    sizes_path = tmp_path / "sizes.toml"
-    sizes_path.write_text(VALID.read_text().replace("l = 50.0", "l = 60.0", 1))
+def test_unequal_segments_write_no_device_params(tmp_path, write_sizes, valid_text, capsys):
+    sizes_path = write_sizes(valid_text.replace("l = 50.0", "l = 60.0", 1))
     folder = tmp_path / "out"
     folder.mkdir()
 

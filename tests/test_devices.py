@@ -1,17 +1,8 @@
 from dataclasses import replace
-from pathlib import Path
 
 import pytest
 
 from dramul.devices import device_list, unit_cell
-from dramul.sizes import load
-
-VALID = Path(__file__).parent / "cases" / "sizes_valid.toml"
-
-
-@pytest.fixture
-def sizes():
-    return load(VALID)
 
 
 def unit(cell):

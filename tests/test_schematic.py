@@ -1,24 +1,16 @@
 import os
 import re
+import shlex
 import subprocess
 from dataclasses import replace
 from pathlib import Path
-
-import pytest
 
 from dramul import schematic
 from dramul.cell import PINS, TRANSISTORS
 from dramul.sizes import load
 
-VALID = Path(__file__).parent / "cases" / "sizes_valid.toml"
-
 INSTANCE = re.compile(r"^C \{(?P<symbol>[^}]*)\} \S+ \S+ \S+ \S+ \{(?P<attributes>[^}]*)\}", re.M)
 ATTRIBUTE = re.compile(r'(\w+)=("[^"]*"|\S+)')
-
-
-@pytest.fixture
-def sizes():
-    return load(VALID)
 
 
 def instances(text):
@@ -74,9 +66,8 @@ def test_halved_m1_changes_m1_only(sizes):
 
 
 # six significant digits of {:g} drop the last grid step of a length past 1000 um
-def test_long_segment_keeps_its_length(tmp_path):
-    path = tmp_path / "sizes.toml"
-    path.write_text(VALID.read_text().replace("l = 50.0", "l = 1000.005", 1))
+def test_long_segment_keeps_its_length(write_sizes, valid_text):
+    path = write_sizes(valid_text.replace("l = 50.0", "l = 1000.005", 1))
 
     placed = by_name(schematic.render(load(path)))
 
@@ -93,14 +84,23 @@ def spice_lines(path):
     return joined
 
 
-def test_xschem_netlist_matches_cell(sizes, tmp_path):
+def xschem_flags(root):
+    """The flags of xschem/flags.mk, which the Makefile includes."""
+    path = root / "xschem" / "flags.mk"
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition(":=")
+        if name.strip() == "XSCHEM_FLAGS":
+            return shlex.split(value)
+    raise AssertionError(f"{path}: XSCHEM_FLAGS is missing")
+
+
+def test_xschem_netlist_matches_cell(sizes, tmp_path, root):
     source = tmp_path / "stacked_multiplier.sch"
     schematic.write(sizes, source)
     (Path.home() / ".xschem").mkdir(exist_ok=True)
     rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem/xschemrc"
 
-    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "-r", "--rcfile", str(rcfile),
-                    "--tcl", "set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}",
+    subprocess.run(["xschem", *xschem_flags(root), "--rcfile", str(rcfile),
                     "-o", str(tmp_path), "-N", "stacked_multiplier.spice", str(source)],
                    cwd=tmp_path, check=True, capture_output=True, timeout=120)
     lines = spice_lines(tmp_path / "stacked_multiplier.spice")
@@ -118,7 +118,7 @@ def test_xschem_netlist_matches_cell(sizes, tmp_path):
         assert (float(parameters["L"]), float(parameters["W"]), int(parameters["nf"])) == (size.l, size.w, size.fingers)
 
 
-def test_committed_schematic_matches_the_sizes(monkeypatch):
-    monkeypatch.chdir(Path(__file__).resolve().parent.parent)
+def test_committed_schematic_matches_the_sizes(monkeypatch, root):
+    monkeypatch.chdir(root)
     committed = Path("xschem/stacked_multiplier.sch").read_text()
     assert committed == schematic.render(load("design/sizes.toml"))

@@ -1,10 +1,6 @@
-from pathlib import Path
-
 import pytest
 
 from dramul.sizes import SizesError, load
-
-VALID = Path(__file__).parent / "cases" / "sizes_valid.toml"
 
 
 def change(text, table, old, new):
@@ -22,21 +18,13 @@ def drop(text, *tables):
     return "\n\n".join(kept)
 
 
-def write(tmp_path, text):
-    path = tmp_path / "sizes.toml"
-    path.write_text(text)
-    return path
-
-
 def load_error(path):
     with pytest.raises(SizesError) as caught:
         load(path)
     return str(caught.value)
 
 
-def test_valid_file_loads_devices_and_divider():
-    sizes = load(VALID)
-
+def test_valid_file_loads_devices_and_divider(sizes):
     m1, m5 = sizes.devices["M1"], sizes.devices["M5"]
     assert (m1.role, m1.w, m1.l, m1.fingers, m1.unit_w) == ("triode", 10.0, 10.0, 2, 5.0)
     assert (m5.role, m5.w, m5.l, m5.fingers, m5.unit_w) == ("follower", 10.0, 9.0, 2, 5.0)
@@ -49,21 +37,20 @@ def test_missing_file_names_path(tmp_path):
     assert str(path) in load_error(path)
 
 
-def test_garbled_value_names_path_and_key(tmp_path):
-    path = write(tmp_path, change(VALID.read_text(), "device.M1", "w = 10.0", 'w = "ten"'))
-    message = load_error(path)
-    assert str(path) in message and "device.M1.w" in message
+def test_garbled_value_names_path_and_key(garbled):
+    message = load_error(garbled)
+    assert str(garbled) in message and "device.M1.w" in message
 
 
 # tomllib reports only a line and column, so that is what we look for here
-def test_garbled_syntax_names_path_and_line(tmp_path):
-    path = write(tmp_path, change(VALID.read_text(), "device.M1", "w = 10.0", "w = 10.0.0"))
+def test_garbled_syntax_names_path_and_line(write_sizes, valid_text):
+    path = write_sizes(change(valid_text, "device.M1", "w = 10.0", "w = 10.0.0"))
     message = load_error(path)
     assert str(path) in message and "line 6" in message
 
 
-def test_missing_device_names_path_and_key(tmp_path):
-    path = write(tmp_path, drop(VALID.read_text(), "device.M3"))
+def test_missing_device_names_path_and_key(write_sizes, valid_text):
+    path = write_sizes(drop(valid_text, "device.M3"))
     message = load_error(path)
     assert str(path) in message and "device.M3" in message
 
@@ -85,8 +72,8 @@ LIMITS = {
 
 
 @pytest.mark.parametrize("table, old, new, error", LIMITS.values(), ids=LIMITS.keys())
-def test_limit(tmp_path, table, old, new, error):
-    path = write(tmp_path, change(VALID.read_text(), table, old, new))
+def test_limit(write_sizes, valid_text, table, old, new, error):
+    path = write_sizes(change(valid_text, table, old, new))
     if error is None:
         load(path)
     else:
@@ -102,8 +89,8 @@ STRINGS = {
 
 
 @pytest.mark.parametrize("tables, error", STRINGS.values(), ids=STRINGS.keys())
-def test_divider_strings(tmp_path, tables, error):
-    path = write(tmp_path, drop(VALID.read_text(), *tables))
+def test_divider_strings(write_sizes, valid_text, tables, error):
+    path = write_sizes(drop(valid_text, *tables))
     if error is None:
         assert len(load(path).resistors) == 6
     else:
