@@ -17,8 +17,9 @@ TRACKS = ("xp_hi", "xn_hi", "xp_lo", "xn_lo", "n1", "n3", "z", "vdd",
           "vss", "n2", "n4", "yp_hi", "yn_hi", "yp_lo", "yn_lo")
 
 ARRAYS = (("triode", ("M1", "M2", "M3", "M4")), ("follower", ("M5", "M6", "M7", "M8")))
-UNIT_COUNTS = (2,)
-UNIT_LETTERS = "ab"
+UNIT_COUNTS = (2, 4)
+UNIT_LETTERS = "abcd"
+PAIRS = (("upper", "lower"), ("second_upper", "second_lower"))
 
 
 class PlacementError(Exception):
@@ -62,20 +63,36 @@ class Placement:
     channels: list          # one dict a channel, net to track y
 
 
-def rows_for():
-    """Rows top to bottom: ABCD over DCBA about one channel, with a dummy row above and below."""
-    return (Row("top_dummy", 0, -1, True), Row("upper", 1, 0, True), Row("lower", -1, 0, False),
-            Row("bottom_dummy", 0, -1, False))
+def rows_for(pairs):
+    """Rows top to bottom, a dummy row at each end. Each pair of rows faces its own channel, the first
+    ABCD over DCBA and the second mirrored, so that four rows are symmetric about the array's centre."""
+    rows = [Row("top_dummy", 0, -1, True)]
+    for channel, (upper, lower) in enumerate(PAIRS[:pairs]):
+        order = -1 if channel % 2 else 1
+        rows += [Row(upper, order, channel, True), Row(lower, -order, channel, False)]
+    rows.append(Row("bottom_dummy", 0, -1, False))
+    return tuple(rows)
 
 
-def check_unit_count(sizes):
-    for name, device in sizes.devices.items():
-        if device.fingers not in UNIT_COUNTS:
-            raise PlacementError(f"{sizes.path}: device.{name}.fingers is {device.fingers}, but the "
-                                 f"common-centroid arrays take 2 units a device")
+def unit_counts(sizes):
+    """Units a device in each array, from the finger counts in the sizes."""
+    counts = {}
+    for role, devices in ARRAYS:
+        first = sizes.devices[devices[0]]
+        for name in devices:
+            fingers = sizes.devices[name].fingers
+            if fingers not in UNIT_COUNTS:
+                raise PlacementError(f"{sizes.path}: device.{name}.fingers is {fingers}, but the "
+                                     f"common-centroid arrays take 2 or 4 units a device")
+            if fingers != first.fingers:
+                raise PlacementError(f"{sizes.path}: device.{name}.fingers is {fingers}, but "
+                                     f"device.{first.name}.fingers is {first.fingers}, and the devices "
+                                     f"of one array must have the same count")
+        counts[role] = first.fingers
+    return counts
 
 
-def _columns(sizes, outlines, rows):
+def _columns(sizes, outlines, counts, rows):
     tiles = []
     columns = []
     x = 0.0
@@ -87,23 +104,23 @@ def _columns(sizes, outlines, rows):
                 x += columns[-1][1] + INNER_WALL + half_width
             columns.append((x, half_width))
             for row in rows:
-                active = row.order != 0 and 0 < column <= len(devices)
+                active = row.order != 0 and row.channel < counts[role] // 2 and 0 < column <= len(devices)
                 device = devices[::row.order][column - 1] if active else ""
                 cell = unit_cell(sizes, device) if device else f"dummy_{role}"
                 tiles.append(Tile("dummy", device, cell, x, 0.0, row.name))
-    counts = {}
+    seen = {}
     for tile in tiles:
         if tile.device:
-            counts[tile.device] = counts.get(tile.device, 0) + 1
-            tile.name = f"{tile.device}{UNIT_LETTERS[counts[tile.device] - 1]}"
+            seen[tile.device] = seen.get(tile.device, 0) + 1
+            tile.name = f"{tile.device}{UNIT_LETTERS[seen[tile.device] - 1]}"
     return tiles, columns
 
 
 def place(sizes, outlines):
     """Places every unit. outlines maps each device cell that the sizes name to its Outline."""
-    check_unit_count(sizes)
-    rows = rows_for()
-    tiles, columns = _columns(sizes, outlines, rows)
+    counts = unit_counts(sizes)
+    rows = rows_for(max(counts.values()) // 2)
+    tiles, columns = _columns(sizes, outlines, counts, rows)
 
     half = {}
     for tile in tiles:

@@ -13,7 +13,8 @@ from dramul import sizes as sizes_module
 from dramul.cell import transistor
 from dramul.devices import device_list
 from dramul.output import write_atomic
-from dramul.placement import PAD, TRACK_PITCH, TRACK_WIDTH, TRACKS, Outline, PlacementError, check_unit_count, place
+from dramul.placement import (PAD, TRACK_CLEARANCE, TRACK_PITCH, TRACK_WIDTH, TRACKS, Outline, PlacementError, place,
+                              unit_counts)
 from dramul.sizes import GRID, divider_chain
 
 CELL = "stacked_multiplier"
@@ -37,6 +38,7 @@ STRAP_WIDTH = 0.32
 RETURN_OFFSET = 0.7        # lower-row straps sit beside the upper-row ones
 DIVIDER_PITCH = 2.3
 DIVIDER_GAP = 2.0          # n-well mesh to the first divider segment
+DIVIDER_TRACK_GAP = 0.6    # segment ends to their first track, and last track to the ring
 DIVIDER_RING_GAP = 1.5     # last divider segment to the substrate ring
 TRUNK_OFFSET = 1.5         # vdd trunk beyond the ends of the channel tracks
 
@@ -292,7 +294,7 @@ def divider_track_order(nets):
     return inner + [net for net in ("vcm", "vdd", "vss") if net in nets]
 
 
-def draw_divider(builder, sizes, segment, mesh):
+def draw_divider(builder, sizes, segment, mesh, units_top):
     """Both strings interleaved beside the mesh, with an end dummy on each side, and their joints on met1 tracks."""
     segment_box = segment.dbbox()
     strings = [divider_chain(sizes, "divider_upper", "vdd", "vcm", "du"),
@@ -302,7 +304,10 @@ def draw_divider(builder, sizes, segment, mesh):
         order.extend(pair)
     order.append(None)
     x0 = mesh.right + DIVIDER_GAP - segment_box.left
-    y = (mesh.top + mesh.bottom) / 2
+    # The vdd trunk reaches the divider along its top tracks, over the last column of units. Where the
+    # mesh is taller than the segments, the divider is raised until those tracks clear the units' metal.
+    y = max((mesh.top + mesh.bottom) / 2,
+            units_top + TRACK_CLEARANCE + TRACK_WIDTH / 2 - DIVIDER_TRACK_GAP - segment_box.top)
     xs = [x0 + index * DIVIDER_PITCH for index in range(len(order))]
     for x in xs:
         builder.top.insert(db.DCellInstArray(segment.cell_index(), db.DTrans(x, y)))
@@ -319,7 +324,7 @@ def draw_divider(builder, sizes, segment, mesh):
             if end_side == side and net not in nets:
                 nets.append(net)
         for index, net in enumerate(divider_track_order(nets)):
-            tracks[(side, net)] = edge + sign * (0.6 + index * TRACK_PITCH)
+            tracks[(side, net)] = edge + sign * (DIVIDER_TRACK_GAP + index * TRACK_PITCH)
     for side, x, net in ends:
         builder.strap(x, y + terminal[side].center().y, tracks[(side, net)])
     for (side, net), track_y in tracks.items():
@@ -331,8 +336,8 @@ def draw_divider(builder, sizes, segment, mesh):
 
 def draw_substrate_ring(builder, thick_oxide, divider):
     """A p+ ring on vss around the thick-oxide marker and the divider."""
-    divider_top = max(divider.tracks.values()) + 0.6
-    divider_bottom = min(divider.tracks.values()) - 0.6
+    divider_top = max(divider.tracks.values()) + DIVIDER_TRACK_GAP
+    divider_bottom = min(divider.tracks.values()) - DIVIDER_TRACK_GAP
     inner = box(thick_oxide.left - RING_GAP, min(thick_oxide.bottom - RING_GAP, divider_bottom),
                 divider.right + DIVIDER_RING_GAP, max(thick_oxide.top + RING_GAP, divider_top))
     outer = inner.enlarged(RING_TAP, RING_TAP)
@@ -385,15 +390,27 @@ def route_units(builder, placement, geometries, ring):
 
 
 def draw_channel(builder, placement, used, ring, divider):
-    """met1 tracks across the straps, vss out to the ring and vdd over to a trunk up to the divider."""
+    """met1 tracks across the straps, vss out to the ring and vdd over to a trunk up to the divider.
+    A second channel joins the first on met2 straps beyond the track ends, one a net."""
     left = min(min(xs) for xs in used.values() if xs) - 1.0
     right = max(max(xs) for xs in used.values() if xs) + 1.0
-    trunk_x = right + TRUNK_OFFSET
+    joins = {}
+    if len(placement.channels) > 1:
+        joins = {net: right + TRUNK_OFFSET + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
+    trunk_x = max(joins.values(), default=right) + TRUNK_OFFSET
     for tracks in placement.channels:
         for net, y in tracks.items():
             start = ring.inner.left if net == "vss" else left
-            end = trunk_x + PAD / 2 if net == "vdd" else right
+            if net == "vdd":
+                end = trunk_x + PAD / 2
+            elif net in joins:
+                end = joins[net] + PAD / 2
+            else:
+                end = right
             builder.rect("met1", box(start, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2))
+    for net, x in joins.items():
+        for upper, lower in zip(placement.channels, placement.channels[1:]):
+            builder.strap(x, upper[net], lower[net])
 
     vdd_track = divider.tracks[("top", "vdd")]
     builder.strap(trunk_x, placement.channels[0]["vdd"], vdd_track)
@@ -448,7 +465,8 @@ def build(sizes, device_dir, out_path):
 
     place_rows(builder, placement, device_cells)
     mesh, thick_oxide = draw_wells(builder, placement)
-    divider = draw_divider(builder, sizes, device_cells["divider_segment"], mesh)
+    units_top = max(tile.y + geometries[tile.cell].gate_top.top for tile in placement.tiles)
+    divider = draw_divider(builder, sizes, device_cells["divider_segment"], mesh, units_top)
     ring = draw_substrate_ring(builder, thick_oxide, divider)
     used = route_units(builder, placement, geometries, ring)
     span = draw_channel(builder, placement, used, ring, divider)
@@ -467,7 +485,7 @@ def main():
     args = parser.parse_args()
     try:
         loaded = sizes_module.load(args.sizes)
-        check_unit_count(loaded)
+        unit_counts(loaded)  # refused before any device view is read
         build(loaded, args.devices, args.out)
     except (sizes_module.SizesError, PlacementError) as error:
         print(f"assemble.py: {error}", file=sys.stderr)

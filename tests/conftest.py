@@ -1,3 +1,5 @@
+import os
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -6,9 +8,10 @@ from dramul.sizes import load
 
 ROOT = Path(__file__).resolve().parent.parent
 VALID = Path(__file__).parent / "cases" / "sizes_valid.toml"
+KIT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 
-@pytest.fixture
+@pytest.fixture(scope="session")
 def root():
     return ROOT
 
@@ -41,3 +44,13 @@ def write_sizes(tmp_path):
 def garbled(write_sizes, valid_text):
     """The valid sizes with M1's width spelled out in words."""
     return write_sizes(valid_text.replace("w = 10.0", 'w = "ten"', 1))
+
+
+# the kit's Python is a tool the build needs, so a missing one fails the tests that use it
+@pytest.fixture(scope="session")
+def assemble():
+    def run(sizes, devices, out):
+        return subprocess.run([KIT_PYTHON, "layout/assemble.py", "--sizes", str(sizes), "--devices", str(devices),
+                               "--out", str(out)],
+                              cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)}, capture_output=True, text=True)
+    return run

@@ -1,21 +1,3 @@
-import os
-import subprocess
-
-import pytest
-
-KIT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
-
-
-# the kit's Python is a tool the build needs, so a missing one fails these tests
-@pytest.fixture
-def assemble(root):
-    def run(sizes, devices, out):
-        return subprocess.run([KIT_PYTHON, "layout/assemble.py", "--sizes", str(sizes), "--devices", str(devices),
-                               "--out", str(out)],
-                              cwd=root, env={**os.environ, "PYTHONPATH": str(root)}, capture_output=True, text=True)
-    return run
-
-
 def test_garbled_sizes_stop_the_assembly_and_write_nothing(tmp_path, garbled, assemble):
     out = tmp_path / "out" / "cell.gds"
 

@@ -1,0 +1,90 @@
+# The first-cut sizes of design/sizes.toml with every device drawn as four units.
+# Widths and lengths in um.
+
+[device.M1]
+role = "triode"
+w = 17.5
+l = 17.5
+fingers = 4
+
+[device.M2]
+role = "triode"
+w = 17.5
+l = 17.5
+fingers = 4
+
+[device.M3]
+role = "triode"
+w = 17.5
+l = 17.5
+fingers = 4
+
+[device.M4]
+role = "triode"
+w = 17.5
+l = 17.5
+fingers = 4
+
+[device.M5]
+role = "follower"
+w = 17.5
+l = 15.75
+fingers = 4
+
+[device.M6]
+role = "follower"
+w = 17.5
+l = 15.75
+fingers = 4
+
+[device.M7]
+role = "follower"
+w = 17.5
+l = 15.75
+fingers = 4
+
+[device.M8]
+role = "follower"
+w = 17.5
+l = 15.75
+fingers = 4
+
+[resistor.RU1]
+role = "divider_upper"
+w = 0.69
+l = 50.0
+
+[resistor.RU2]
+role = "divider_upper"
+w = 0.69
+l = 50.0
+
+[resistor.RU3]
+role = "divider_upper"
+w = 0.69
+l = 50.0
+
+[resistor.RU4]
+role = "divider_upper"
+w = 0.69
+l = 50.0
+
+[resistor.RL1]
+role = "divider_lower"
+w = 0.69
+l = 50.0
+
+[resistor.RL2]
+role = "divider_lower"
+w = 0.69
+l = 50.0
+
+[resistor.RL3]
+role = "divider_lower"
+w = 0.69
+l = 50.0
+
+[resistor.RL4]
+role = "divider_lower"
+w = 0.69
+l = 50.0
