@@ -304,8 +304,8 @@ def draw_divider(builder, sizes, segment, mesh, units_top):
         order.extend(pair)
     order.append(None)
     x0 = mesh.right + DIVIDER_GAP - segment_box.left
-    # The vdd trunk reaches the divider along its top tracks, over the last column of units. Where the
-    # mesh is taller than the segments, the divider is raised until those tracks clear the units' metal.
+    # The vdd trunk reaches the divider along its top tracks, over the last column of units, so the divider
+    # is raised where those tracks would otherwise cross the units' metal (four units a device do that).
     y = max((mesh.top + mesh.bottom) / 2,
             units_top + TRACK_CLEARANCE + TRACK_WIDTH / 2 - DIVIDER_TRACK_GAP - segment_box.top)
     xs = [x0 + index * DIVIDER_PITCH for index in range(len(order))]
