@@ -23,7 +23,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until then 
 
 | path | contents |
 |---|---|
-| `dramul/` | the Python package (sizes loader, schematic rendering, device list, command line) |
+| `dramul/` | the Python package (batch ngspice runner, equations, device tables, sizes loader, placement, schematic rendering, device list, command line) |
 | `templates/` | jinja2 template of the xschem schematic |
 | `xschem/` | rendered schematic, generated and committed |
 | `design/sizes.toml` | device and divider sizes |

@@ -77,7 +77,9 @@ The picture is made by `make picture` (docs/layout_picture.py in `klayout -zz`) 
 - The divider segments stand to the right, interleaved as RU1 RL1 RU2 RL2 ... with a dummy segment at each end, and join in series on met1 tracks above and below.
 - Every net runs on a met1 track of one channel between the two active rows. Each unit reaches the channel with met2 straps from its gate, source and drain. The straps of the lower row sit 0.7 um inside those of the upper row, so that no two straps of one column meet. Every port and n1 to n4 are labelled on met1 in the top cell.
 
-The layout build also writes build/gds/stacked_multiplier.placement.csv, which gives the position of every unit.
+The placement arithmetic is in dramul/placement.py, which needs only each device cell's extent and so runs without drawing. The layout build writes build/gds/stacked_multiplier.placement.csv, which gives the position of every unit, and tests/test_placement.py checks that the units of each of M1 to M8 share the array's centroid.
+
+A device may also be drawn as four units. The array then holds two row pairs, ABCD over DCBA and below it DCBA over ABCD, which keeps every device on the array's centroid and also cancels a gradient's x y cross term. Each pair has its own channel, and the two channels are joined by one met2 strap a net just past the ends of the tracks. A probe of the first cut at four units a device (a scratch build, not committed) passed DRC and LVS in `signoff run` at 19,552 um2, against 17,923 um2 at two units. With four units in one array and two in the other, the smaller array's second pair is filled with dummies, and the probe measured 26,817 um2, over the 20,000 um2 area row.
 
 | choice | value | reason |
 |---|---|---|
