@@ -12,15 +12,20 @@ CELL := stacked_multiplier
 
 SCHEMATIC := xschem/$(CELL).sch
 NETLIST := build/netlist/$(CELL).spice
+SYMBOL := xschem/$(CELL).sym
+BENCHES := transfer region
+BENCH_SHEETS := $(BENCHES:%=xschem/%.sch)
+BENCH_NETLISTS := $(BENCHES:%=build/benches/%.spice)
 DEVICE_PARAMS := build/gds/devices/devices_params.tcl
 DEVICES_STAMP := build/gds/devices/.done
 GDS := build/gds/$(CELL).gds
 PICTURE := docs/$(CELL)_layout.png
 
-XSCHEM_FLAGS := -n -s -q -x -r --rcfile $(KIT)/libs.tech/xschem/xschemrc \
-	--tcl 'set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}'
+# xschem honours only the last --tcl, so each rule passes one with these settings in it
+XSCHEM_FLAGS := -n -s -q -x -r --rcfile $(KIT)/libs.tech/xschem/xschemrc
+XSCHEM_TCL := set undo_type memory; set bespice_listen_port {}
 
-.PHONY: all venv schematics devices gds picture signoff test unit clean
+.PHONY: all venv schematics benches devices gds picture signoff test unit clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -41,9 +46,26 @@ $(SCHEMATIC): $(SIZES) templates/$(CELL).sch.j2 dramul/*.py | venv
 $(NETLIST): $(SCHEMATIC)
 	mkdir -p $(dir $@) $(HOME)/.xschem
 	rm -f $@
-	xschem $(XSCHEM_FLAGS) -o $(abspath $(dir $@)) -N $(notdir $@) $(SCHEMATIC) > build/netlist/xschem.log 2>&1 \
+	xschem $(XSCHEM_FLAGS) --tcl 'set top_is_subckt 1; $(XSCHEM_TCL)' \
+		-o $(abspath $(dir $@)) -N $(notdir $@) $(SCHEMATIC) > build/netlist/xschem.log 2>&1 \
 		|| { cat build/netlist/xschem.log; exit 1; }
 	grep -q '^.subckt $(CELL) ' $@ || { echo "xschem wrote no $(CELL) subcircuit"; exit 1; }
+
+# testbenches: sheets rendered from templates/, netlisted into plain ngspice decks
+benches: $(BENCH_NETLISTS)
+
+$(SYMBOL) $(BENCH_SHEETS) &: templates/bench.sch.j2 templates/$(CELL).sym.j2 $(BENCHES:%=templates/%.sch.j2) \
+		dramul/*.py | venv
+	$(DRAMUL) benches --out xschem
+
+build/benches/%.spice: xschem/%.sch $(SYMBOL) $(SCHEMATIC)
+	mkdir -p $(dir $@) $(HOME)/.xschem
+	rm -f $@
+	xschem $(XSCHEM_FLAGS) --tcl 'set top_is_subckt 0; $(XSCHEM_TCL); append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+		-o $(abspath $(dir $@)) -N $(notdir $@) $< > build/benches/$*.log 2>&1 \
+		|| { cat build/benches/$*.log; exit 1; }
+	grep -q '^xdut ' $@ || { echo "xschem placed no xdut in $@"; exit 1; }
+	! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; exit 1; }
 
 # device views
 devices: $(DEVICES_STAMP)
@@ -69,14 +91,14 @@ picture: $(GDS)
 	klayout -zz -r docs/layout_picture.py -rd gds=$(GDS) -rd png=$(PICTURE)
 
 # sign-off
-signoff: $(NETLIST) $(GDS)
+signoff: $(NETLIST) $(BENCH_NETLISTS) $(GDS)
 	signoff run signoff/$(CELL).toml
 
 # the unit tests run first, so that they see the committed schematic before make renders it again
 unit: venv
 	$(PYTHON) -m pytest -q
 
-test: unit $(NETLIST) $(GDS)
+test: unit $(NETLIST) $(BENCH_NETLISTS) $(GDS)
 	signoff run signoff/$(CELL).toml
 
 clean:

@@ -43,6 +43,10 @@ PINS = (
 
 INTERNAL_NETS = ("n1", "n2", "n3", "n4")
 
+# input square of the specification: x and y from -150 to +150 mV in 25 mV steps, in volts
+INPUT_EDGE = 0.15
+INPUT_STEP = 0.025
+
 # divider strings: upper from vdd to vcm, lower from vcm to vss
 DIVIDER_ROLES = {"divider_upper": ("vdd", "vcm"), "divider_lower": ("vcm", "vss")}
 

@@ -16,9 +16,15 @@ def main(argv=None):
     params = commands.add_parser("device-params", help="write the Tcl parameter file for layout/devices.tcl")
     params.add_argument("--out", default="build/gds/devices/devices_params.tcl")
     commands.add_parser("check-sizes", help="read the sizes file and report the first fault")
+    sheets = commands.add_parser("benches", help="render the cell's symbol and the testbench sheets")
+    sheets.add_argument("--out", default="xschem", help="folder of the sheets (default %(default)s)")
     args = parser.parse_args(argv)
 
     try:
+        if args.command == "benches":
+            from dramul import benches
+            benches.write(Path(args.out))
+            return 0
         loaded = sizes.load(args.sizes)
         if args.command == "schematic":
             # jinja2 lives in the project's venv only, and the layout steps run without it
