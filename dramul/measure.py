@@ -5,14 +5,18 @@ Each bench has one function here that returns its figures and one subcommand of
 that prints them as `name = number` lines. Anything it cannot read or trust exits non-zero."""
 
 import argparse
+import csv
 import math
 import os
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from dramul.cell import INPUT_EDGE, INPUT_STEP
+from dramul import spice
+from dramul.cell import INPUT_EDGE, INPUT_STEP, TRANSISTORS
 
 
 class MeasureError(Exception):
@@ -150,6 +154,243 @@ def _transfer_command(args):
     return transfer(Path(args.data) if args.data else run_folder() / TRANSFER_DATA)
 
 
+# region bench
+
+REGION_BENCH = Path("build/benches/region.spice")
+REGION_TABLE = "region.csv"
+CELL = "stacked_multiplier"
+QUANTITIES = ("vgs", "vds", "vth", "vdsat")
+OFF_NETS = ("vss", "0")
+CORNERS = {(sx * INPUT_EDGE, sy * INPUT_EDGE) for sx in (-1, 1) for sy in (-1, 1)}
+QUOTED = re.compile(r"'[^']*'|\{[^}]*\}")
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    role: str
+    gate: str
+    drain: str
+    source: str
+    body: str
+    swapped: bool = False
+
+    @property
+    def kind(self):
+        return next(device.role for device in TRANSISTORS if device.name == self.role)
+
+
+def spice_lines(path):
+    """The lines of a SPICE file with continuations joined and comments dropped, each with its line number."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
+    joined = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not joined:
+                raise MeasureError(f"{path}: line {number} continues no line")
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[1:])
+        else:
+            joined.append((number, stripped))
+    return joined
+
+
+def cell_calls(path, cell=CELL):
+    """Every subcircuit call inside the cell's .subckt, as (line number, name, nets, model)."""
+    calls, inside, found = [], False, False
+    for number, line in spice_lines(path):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+            continue
+        if words[0] == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if words[0].startswith("m"):
+            raise MeasureError(f"{path}: line {number}: {line.split()[0]} is a bare MOSFET, where the kit's "
+                               "devices are subcircuit calls")
+        if not words[0].startswith("x"):
+            continue
+        tokens = QUOTED.sub("q", line).split()
+        ends = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+        if ends < 3:
+            raise MeasureError(f"{path}: line {number}: {tokens[0]} names no nets and model")
+        calls.append((number, tokens[0], [net.lower() for net in tokens[1:ends - 1]], tokens[ends - 1].lower()))
+    if not found:
+        raise MeasureError(f"{path}: there is no .subckt {cell}")
+    return calls
+
+
+def is_dummy(gate, source):
+    """A dummy's gate is tied off, to ground or to its own source."""
+    return gate in OFF_NETS or gate == source
+
+
+def match_role(gate, drain, source):
+    for device in TRANSISTORS:
+        if (device.gate, device.drain, device.source) == (gate, drain, source):
+            return device.name, False
+        if (device.gate, device.drain, device.source) == (gate, source, drain):
+            return device.name, True
+    return None, False
+
+
+def cell_instances(path, cell=CELL):
+    """The cell's transistors, each mapped to its role by gate, drain and source, and the dummies left out.
+
+    The body is not part of the match, so a device whose body is tied wrongly keeps its role
+    and is measured with the threshold it really has."""
+    path = Path(path)
+    instances, dummies = [], []
+    for number, name, nets, model in cell_calls(path, cell):
+        if model != spice.DEVICE:
+            if "fet" in model:
+                raise MeasureError(f"{path}: line {number}: {name} is a {model}, and the cell is drawn "
+                                   f"from {spice.DEVICE} alone")
+            continue
+        if len(nets) != 4:
+            raise MeasureError(f"{path}: line {number}: {name} has {len(nets)} nets, where the device has "
+                               "drain, gate, source and body")
+        drain, gate, source, body = nets
+        if is_dummy(gate, source):
+            dummies.append(name)
+            continue
+        role, swapped = match_role(gate, drain, source)
+        if role is None:
+            raise MeasureError(f"{path}: line {number}: {name} (gate {gate}, drain {drain}, source {source}) "
+                               "matches no role of M1 to M8 and is no dummy")
+        instances.append(Instance(name, role, gate, drain, source, body, swapped))
+
+    missing = [device.name for device in TRANSISTORS if not any(i.role == device.name for i in instances)]
+    if missing:
+        raise MeasureError(f"{path}: no instance of {', '.join(missing)} in .subckt {cell}")
+    return instances, dummies
+
+
+def bench_body(path, cell=CELL):
+    """The region bench's deck without its title, its own copy of the cell and its .end.
+
+    Returns the body and the name of the cell's instance in it."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
+    body, inside, dut = [], False, None
+    for line in lines[1:]:
+        words = line.lower().split()
+        if words and words[0] == ".subckt":
+            inside = True
+            continue
+        if words and words[0] == ".ends":
+            inside = False
+            continue
+        if inside or (words and words[0] == ".end"):
+            continue
+        if words and words[0].startswith("x") and QUOTED.sub("q", line).split()[-1].lower() == cell:
+            dut = words[0]
+        body.append(line)
+    if dut is None:
+        raise MeasureError(f"{path}: no instance of {cell} outside its .subckt")
+    if not any(line.lower().startswith(".dc ") for line in body):
+        raise MeasureError(f"{path}: no .dc analysis")
+    return "\n".join(body), dut
+
+
+def probe(dut, instance, quantity):
+    return f"@m.{dut}.{instance.lower()}.m{spice.DEVICE}[{quantity}]"
+
+
+def region_deck(bench, header, netlist, dut, instances):
+    saves = [".save v(x) v(y)"]
+    for instance in instances:
+        saves.append(".save " + " ".join(probe(dut, instance.name, q) for q in QUANTITIES))
+    return "\n".join([f"region operating points of {len(instances)} instances",
+                      f".include {header}", f".include {netlist}", bench, *saves, ".end", ""])
+
+
+def region_points(folder, vectors):
+    points = list(zip(np.round(vectors["v(x)"], 6), np.round(vectors["v(y)"], 6)))
+    if len(points) != 4 or set(points) != {(round(x, 6), round(y, 6)) for x, y in CORNERS}:
+        raise MeasureError(f"{folder}: the operating points lie at {points}, not at the four corners "
+                           f"of the +/-{INPUT_EDGE * 1e3:g} mV square")
+    return points
+
+
+def region_margins(folder, dut, instances, vectors):
+    """One row an instance and operating point, with the three margins in volts."""
+    points = region_points(folder, vectors)
+    rows = []
+    for instance in instances:
+        values = {q: vectors[f"v({probe(dut, instance.name, q)})"] for q in QUANTITIES}
+        for index, (x, y) in enumerate(points):
+            vgs, vds, vth, vdsat = (float(values[q][index]) for q in QUANTITIES)
+            if instance.swapped:
+                vgs, vds = vgs - vds, -vds
+            if not all(math.isfinite(v) for v in (vgs, vds, vth, vdsat)):
+                raise MeasureError(f"{folder}: {instance.name} at x = {x:g}, y = {y:g} has a value that is not finite")
+            row = {"instance": instance.name, "role": instance.role, "body": instance.body, "x": x, "y": y,
+                   "vgs": vgs, "vds": vds, "vth": vth, "vdsat": vdsat}
+            if instance.kind == "triode":
+                row["triode_margin"] = (vgs - vth) - vds
+                row["triode_vdsat_margin"] = vdsat - vds
+            else:
+                row["follower_margin"] = vds - vdsat
+            rows.append(row)
+    return rows
+
+
+def least(rows, key):
+    return min((row for row in rows if key in row), key=lambda row: row[key])
+
+
+def region_figures(rows):
+    return {
+        "triode_margin_mv": 1e3 * least(rows, "triode_margin")["triode_margin"],
+        "follower_margin_mv": 1e3 * least(rows, "follower_margin")["follower_margin"],
+        "triode_vdsat_margin_mv": 1e3 * least(rows, "triode_vdsat_margin")["triode_vdsat_margin"],
+    }
+
+
+def write_region_table(path, rows):
+    fields = ("instance", "role", "body", "x", "y", "vgs", "vds", "vth", "vdsat",
+              "triode_margin", "follower_margin", "triode_vdsat_margin")
+    with open(path, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=fields)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def region(bench, header, netlist, folder, cell=CELL):
+    """Triode and follower margins of every instance of the netlist at the four corners of the input square."""
+    folder = Path(folder)
+    instances, _ = cell_instances(netlist, cell)
+    body, dut = bench_body(bench, cell)
+    deck = region_deck(body, header, netlist, dut, instances)
+    wanted = ["v(x)", "v(y)"] + [f"v({probe(dut, i.name, q)})" for i in instances for q in QUANTITIES]
+    try:
+        vectors = spice.run(deck, wanted, folder)
+    except spice.SpiceError as error:
+        raise MeasureError(str(error)) from None
+    rows = region_margins(folder, dut, instances, vectors)
+    write_region_table(folder / REGION_TABLE, rows)
+    return region_figures(rows)
+
+
+def _region_command(args):
+    folder = run_folder() / "region"
+    return region(args.bench, environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST"), folder)
+
+
 # command line
 
 def _parser():
@@ -160,6 +401,11 @@ def _parser():
     transfer_command = benches.add_parser("transfer", help="figures of the transfer bench")
     transfer_command.add_argument("data", nargs="?", help=f"wrdata file (default $SIGNOFF_DIR/{TRANSFER_DATA})")
     transfer_command.set_defaults(handler=_transfer_command)
+
+    region_command = benches.add_parser("region", help="the region bench, run on $SIGNOFF_NETLIST")
+    region_command.add_argument("--bench", default=str(REGION_BENCH),
+                                help="netlisted region bench (default %(default)s)")
+    region_command.set_defaults(handler=_region_command)
     return parser
 
 
