@@ -1,8 +1,4 @@
-"""Figures of the testbenches, from what each deck wrote in its run folder.
-
-Each bench has one function here that returns its figures and one subcommand of
-`python -m dramul.measure` that signoff runs after the deck (or in place of it) and
-that prints them as `name = number` lines. Anything it cannot read or trust exits non-zero."""
+"""Bench figures, one function and one `python -m dramul.measure` subcommand a bench."""
 
 import argparse
 import csv
@@ -16,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from dramul import spice
-from dramul.cell import INPUT_EDGE, INPUT_STEP, TRANSISTORS
+from dramul.cell import INPUT_EDGE, INPUT_STEP, TRANSISTORS, transistor
 
 
 class MeasureError(Exception):
@@ -177,7 +173,7 @@ class Instance:
 
     @property
     def kind(self):
-        return next(device.role for device in TRANSISTORS if device.name == self.role)
+        return transistor(self.role).role
 
 
 def spice_lines(path):
