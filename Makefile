@@ -14,6 +14,10 @@ EQUATIONS := build/equations/report.txt
 
 SCHEMATIC := xschem/$(CELL).sch
 NETLIST := build/netlist/$(CELL).spice
+SYMBOL := xschem/$(CELL).sym
+BENCHES := transfer region
+BENCH_SHEETS := $(BENCHES:%=xschem/%.sch)
+BENCH_NETLISTS := $(BENCHES:%=build/benches/%.spice)
 DEVICE_PARAMS := build/gds/devices/devices_params.tcl
 DEVICES_STAMP := build/gds/devices/.done
 GDS := build/gds/$(CELL).gds
@@ -23,7 +27,7 @@ TABLES := $(foreach process,tt ss ff sf fs,$(foreach temp,-40 27 125,build/table
 include xschem/flags.mk
 XSCHEM_RCFILE := $(KIT)/libs.tech/xschem/xschemrc
 
-.PHONY: all venv equations tables schematics devices gds picture signoff test unit clean
+.PHONY: all venv equations tables schematics benches devices gds picture signoff test unit clean
 .DELETE_ON_ERROR:
 
 all: equations tables signoff
@@ -50,9 +54,26 @@ $(SCHEMATIC): $(SIZES) templates/$(CELL).sch.j2 dramul/*.py | venv
 $(NETLIST): $(SCHEMATIC) xschem/flags.mk
 	mkdir -p $(dir $@) $(HOME)/.xschem
 	rm -f $@
-	xschem $(XSCHEM_FLAGS) --rcfile $(XSCHEM_RCFILE) -o $(abspath $(dir $@)) -N $(notdir $@) $(SCHEMATIC) > build/netlist/xschem.log 2>&1 \
+	xschem $(XSCHEM_FLAGS) --rcfile $(XSCHEM_RCFILE) --tcl 'set top_is_subckt 1; $(XSCHEM_TCL)' \
+		-o $(abspath $(dir $@)) -N $(notdir $@) $(SCHEMATIC) > build/netlist/xschem.log 2>&1 \
 		|| { cat build/netlist/xschem.log; exit 1; }
 	grep -q '^.subckt $(CELL) ' $@ || { echo "xschem wrote no $(CELL) subcircuit"; exit 1; }
+
+# testbenches: sheets rendered from templates/, netlisted into plain ngspice decks
+benches: $(BENCH_NETLISTS)
+
+$(SYMBOL) $(BENCH_SHEETS) &: templates/bench.sch.j2 templates/$(CELL).sym.j2 $(BENCHES:%=templates/%.sch.j2) \
+		dramul/*.py | venv
+	$(DRAMUL) benches --out xschem
+
+build/benches/%.spice: xschem/%.sch $(SYMBOL) $(SCHEMATIC) xschem/flags.mk
+	mkdir -p $(dir $@) $(HOME)/.xschem
+	rm -f $@
+	xschem $(XSCHEM_FLAGS) --rcfile $(XSCHEM_RCFILE) --tcl 'set top_is_subckt 0; $(XSCHEM_TCL); append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+		-o $(abspath $(dir $@)) -N $(notdir $@) $< > build/benches/$*.log 2>&1 \
+		|| { cat build/benches/$*.log; exit 1; }
+	grep -q '^xdut ' $@ || { echo "xschem placed no xdut in $@"; exit 1; }
+	! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; exit 1; }
 
 # device views
 devices: $(DEVICES_STAMP)
@@ -84,14 +105,14 @@ $(TABLES) &: dramul/tables.py dramul/spice.py | venv
 	$(PYTHON) -m dramul.tables --out build/tables $(if $(WORKERS),--workers $(WORKERS))
 
 # sign-off
-signoff: $(NETLIST) $(GDS)
+signoff: $(NETLIST) $(BENCH_NETLISTS) $(GDS)
 	signoff run signoff/$(CELL).toml
 
 # the unit tests run first, so that they see the committed schematic before make renders it again
 unit: venv
 	$(PYTHON) -m pytest -q
 
-test: unit $(EQUATIONS) $(TABLES) $(NETLIST) $(GDS)
+test: unit $(EQUATIONS) $(TABLES) $(NETLIST) $(BENCH_NETLISTS) $(GDS)
 	signoff run signoff/$(CELL).toml
 
 clean:

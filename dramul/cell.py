@@ -41,6 +41,10 @@ PINS = (
     ("yn_lo", "ipin", "vcm - y"),
 )
 
+# input square of the specification: x and y from -150 to +150 mV in 25 mV steps, in volts
+INPUT_EDGE = 0.15
+INPUT_STEP = 0.025
+
 
 def transistor(name):
     for device in TRANSISTORS:

@@ -1,10 +1,9 @@
-import os
 import re
-import shlex
 import subprocess
 from dataclasses import replace
 from pathlib import Path
 
+from bench_decks import RCFILE, xschem_settings
 from dramul import schematic
 from dramul.cell import PINS, TRANSISTORS
 from dramul.sizes import load
@@ -84,23 +83,13 @@ def spice_lines(path):
     return joined
 
 
-def xschem_flags(root):
-    """The flags of xschem/flags.mk, which the Makefile includes."""
-    path = root / "xschem" / "flags.mk"
-    for line in path.read_text().splitlines():
-        name, _, value = line.partition(":=")
-        if name.strip() == "XSCHEM_FLAGS":
-            return shlex.split(value)
-    raise AssertionError(f"{path}: XSCHEM_FLAGS is missing")
-
-
-def test_xschem_netlist_matches_cell(sizes, tmp_path, root):
+def test_xschem_netlist_matches_cell(sizes, tmp_path):
     source = tmp_path / "stacked_multiplier.sch"
     schematic.write(sizes, source)
     (Path.home() / ".xschem").mkdir(exist_ok=True)
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem/xschemrc"
 
-    subprocess.run(["xschem", *xschem_flags(root), "--rcfile", str(rcfile),
+    flags, settings = xschem_settings()
+    subprocess.run(["xschem", *flags, "--rcfile", str(RCFILE), "--tcl", f"set top_is_subckt 1; {settings}",
                     "-o", str(tmp_path), "-N", "stacked_multiplier.spice", str(source)],
                    cwd=tmp_path, check=True, capture_output=True, timeout=120)
     lines = spice_lines(tmp_path / "stacked_multiplier.spice")
