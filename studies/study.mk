@@ -1,11 +1,15 @@
 # Shared rules of the studies: each folder's run.py writes its results.md.
-PYTHON ?= python3
+TOP ?= ../..
+PYTHON ?= $(TOP)/.venv/bin/python
+DRAMUL_WORKERS ?= 2
+export DRAMUL_WORKERS
 
 .PHONY: all clean
 
 all: results.md
 
-results.md: run.py ../bench.py $(STUDY_INPUTS)
+results.md: run.py $(wildcard $(TOP)/dramul/*.py) $(TOP)/design/sizes.toml \
+		$(TOP)/signoff/stacked_multiplier.limits.toml $(STUDY_INPUTS)
 	$(PYTHON) run.py
 
 clean:

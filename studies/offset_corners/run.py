@@ -1,56 +1,45 @@
 #!/usr/bin/env python3
-"""Offset spread under mismatch at tt and at ff, 5.0 V 27 C."""
+"""Offset spread of the early sizes under mismatch at tt and at ff."""
 
-import sys
 from pathlib import Path
 
 import numpy as np
 
+from dramul import study
+from dramul.study import HIGH_VDD, ROOM, Condition
+
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parent))
 
-import bench  # noqa: E402
-
+SIZES = {"triode": (10.0, 10.0), "follower": (10.0, 5.0)}
 SEEDS = range(1, 41)
-
-# The kit's *_mm sections set MC_MM_SWITCH=1 on top of the corner's own
-# parameter file, so ff_mm is ff with mismatch.
-CORNERS = {"tt": "tt_mm", "ff": "ff_mm"}
+CONDITIONS = {process: Condition(process, HIGH_VDD, ROOM) for process in ("tt", "ff")}
 
 
 def main():
-    cases = [bench.Case(name=f"{corner}_seed{seed:02d}", corner=section, seed=seed)
-             for corner, section in CORNERS.items() for seed in SEEDS]
-    results = bench.run_all(cases, HERE / "runs")
+    sizes = study.resized(study.design_sizes(), **SIZES)
+    results = study.measure(HERE, {f"{process}_seed{seed:02d}": study.Grid(condition, sizes, seed=seed)
+                                   for process, condition in CONDITIONS.items() for seed in SEEDS})
 
-    offsets = {corner: np.array([r["offset_pct"] for r in results if r["case"].corner == section])
-               for corner, section in CORNERS.items()}
-    scales = {corner: np.array([r["full_scale_ua"] for r in results if r["case"].corner == section])
-              for corner, section in CORNERS.items()}
+    def chosen(process, figure):
+        return np.array([results[f"{process}_seed{seed:02d}"][figure] for seed in SEEDS])
 
     lines = [
-        f"Written by run.py. 5.0 V 27 C, seeds {SEEDS[0]} to {SEEDS[-1]} at each corner "
-        "(runs tt_seedNN and ff_seedNN).",
-        "",
-        "| corner | samples | mean (%) | sigma (%) | mean - 3 sigma (%) | mean + 3 sigma (%) | mean FS (uA) |",
+        f"| corner | {study.SPREAD_HEADER} | mean FS (uA) |",
         "|---|---|---|---|---|---|---|",
+        *(f"| {process} | {study.spread_cells(chosen(process, 'offset_pct'))} "
+          f"| {chosen(process, 'full_scale_ua').mean():.3f} |" for process in CONDITIONS),
     ]
-    for corner, values in offsets.items():
-        mean, sigma = values.mean(), values.std(ddof=1)
-        lines.append(f"| {corner} | {values.size} | {mean:+.3f} | {sigma:.3f} | {mean - 3 * sigma:+.2f} "
-                     f"| {mean + 3 * sigma:+.2f} | {scales[corner].mean():.3f} |")
 
-    # Same seed draws the same mismatch at both corners, so the samples pair up.
-    ratio = offsets["ff"] / offsets["tt"]
-    sigma_ratio = offsets["ff"].std(ddof=1) / offsets["tt"].std(ddof=1)
+    # a seed draws the same mismatch at both corners, so the samples pair up
+    tt, ff = chosen("tt", "offset_pct"), chosen("ff", "offset_pct")
+    ratio = ff / tt
     lines += [
         "",
-        f"Sigma at ff over sigma at tt is {sigma_ratio:.3f}. Per seed, the ff offset over the tt offset "
-        f"has a median of {np.median(ratio):.3f} (range {ratio.min():.3f} to {ratio.max():.3f}).",
+        f"Sigma at ff over sigma at tt is {ff.std(ddof=1) / tt.std(ddof=1):.3f}. Per seed, the ff offset over the "
+        f"tt offset has a median of {np.median(ratio):.3f} (range {ratio.min():.3f} to {ratio.max():.3f}).",
     ]
-    text = "\n".join(lines) + "\n"
-    (HERE / "results.md").write_text(text)
-    print(text, end="")
+    study.publish(HERE, f"{HIGH_VDD:.1f} V {ROOM:g} C, seeds {SEEDS[0]} to {SEEDS[-1]} at each corner "
+                        "(runs tt_seedNN and ff_seedNN).", lines)
 
 
 if __name__ == "__main__":

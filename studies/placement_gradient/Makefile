@@ -1,6 +1,6 @@
 TOP := ../..
 PLACEMENT := $(TOP)/build/gds/stacked_multiplier.placement.csv
-STUDY_INPUTS := $(PLACEMENT) $(TOP)/design/sizes.toml
+STUDY_INPUTS := $(PLACEMENT)
 
 include ../study.mk
 

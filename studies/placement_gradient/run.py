@@ -1,39 +1,30 @@
 #!/usr/bin/env python3
-"""Iout(0, 0) under a linear threshold gradient over the placed units."""
+"""Iout(0, 0) of the design sizes under a linear threshold gradient over the placed units."""
 
 import csv
-import sys
-import tomllib
 from pathlib import Path
 
+from dramul import study
+from dramul.study import HIGH_VDD, ROOM, Condition
+
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parent))
 
-import bench  # noqa: E402
-
-TOP = HERE.parents[1]
-PLACEMENT = TOP / "build/gds/stacked_multiplier.placement.csv"
-SIZES = TOP / "design/sizes.toml"
+PLACEMENT = study.TOP / "build/gds/stacked_multiplier.placement.csv"
+CONDITION = Condition("tt", HIGH_VDD, ROOM)
 ACROSS_FOLLOWERS = 1e-3
 HALF_STEP = 0.5e-3
 UPPER, LOWER = ("M5", "M7"), ("M6", "M8")
 UPPER_TRIODES, LOWER_TRIODES = ("M1", "M3"), ("M2", "M4")
 AXES = ("x", "y")
-ROLES = {name: role for name, *_, role in bench.DEVICES}
+
+NOTES = (
+    "Rerun on dramul/study.py and the kit's continuous model files. Every figure is as in the run before, except "
+    "that the y_drawn change reads -0.000 where it read +0.000. The units are now written in device order, which "
+    "moves the numerical noise, and the change stays under 1 fA either way.",
+)
 
 # follower columns left to right, as (upper row, lower row)
 UNMATCHED_COLUMNS = (("M5", "M7"), ("M7", "M5"), ("M6", "M8"), ("M8", "M6"))
-
-
-def read_sizes():
-    by_role = {}
-    for spec in tomllib.loads(SIZES.read_text())["device"].values():
-        by_role.setdefault(spec["role"], set()).add((spec["l"], spec["w"], spec["fingers"]))
-    if any(len(found) != 1 for found in by_role.values()):
-        raise SystemExit(f"{SIZES}: devices of one role differ in size")
-    (triode,), (follower,) = by_role["triode"], by_role["follower"]
-    return bench.Sizes(triode_length=triode[0], triode_width=triode[1], triode_fingers=triode[2],
-                       follower_length=follower[0], follower_width=follower[1], follower_fingers=follower[2])
 
 
 def read_placement():
@@ -74,11 +65,11 @@ def gradient(drawn, axis):
 def device_units(placement, sizes):
     units = {}
     for name, unit in sorted(placement.items()):
-        units.setdefault(unit["device"].lower(), []).append(name.lower())
+        units.setdefault(unit["device"], []).append(name)
     for device, names in units.items():
-        fingers = sizes.of(ROLES[device])[2]
+        fingers = sizes.devices[device].fingers
         if len(names) != fingers:
-            raise SystemExit(f"{device} has {len(names)} placed units but {fingers} fingers in sizes.toml")
+            raise SystemExit(f"{PLACEMENT}: {device} has {len(names)} placed units but {fingers} fingers in sizes.toml")
     return {device: tuple(names) for device, names in units.items()}
 
 
@@ -90,19 +81,15 @@ def step(device):
     return 0.0
 
 
-def alter_delvto(shifts):
-    return [f"alter {bench.probe(unit, 'delvto')}={shift:.6g}" for unit, shift in shifts.items() if shift]
-
-
 def pair_difference(placement, shifts, upper, lower):
     def mean(devices):
-        values = [shifts[name.lower()] for name, unit in placement.items() if unit["device"] in devices]
+        values = [shifts[name] for name, unit in placement.items() if unit["device"] in devices]
         return sum(values) / len(values)
     return mean(upper) - mean(lower)
 
 
 def main():
-    sizes = read_sizes()
+    sizes = study.design_sizes()
     drawn = read_placement()
     placements = {"drawn": drawn, "unmatched": unmatched(drawn)}
     gradients = {axis: gradient(drawn, axis) for axis in AXES}
@@ -111,33 +98,28 @@ def main():
     plan = [("nominal", "drawn", None), ("follower_step", "drawn", "step"),
             ("x_drawn", "drawn", "x"), ("y_drawn", "drawn", "y"), ("x_unmatched", "unmatched", "x")]
 
-    cases, shifts = [], {}
+    grids, shifts = {}, {}
     for name, placement_name, kind in plan:
         placement = placements[placement_name]
         if kind in AXES:
             slope, centre = gradients[kind]
-            shift = {unit.lower(): slope * (spec[kind] - centre) for unit, spec in placement.items()}
+            shift = {unit: slope * (spec[kind] - centre) for unit, spec in placement.items()}
         elif kind == "step":
-            shift = {unit.lower(): step(spec["device"]) for unit, spec in placement.items()}
+            shift = {unit: step(spec["device"]) for unit, spec in placement.items()}
         else:
-            shift = {unit.lower(): 0.0 for unit in placement}
+            shift = {unit: 0.0 for unit in placement}
         shifts[name] = shift
-        cases.append(bench.Case(name=name, sizes=sizes, units=device_units(placement, sizes),
-                                setup=alter_delvto(shift)))
-
-    # one ngspice at a time
-    results = {r["case"].name: r for r in bench.run_all(cases, HERE / "runs", workers=1)}
+        grids[name] = study.Grid(CONDITION, sizes, units=device_units(placement, sizes), delvto=shift)
+    results = study.measure(HERE, grids)
     nominal = results["nominal"]
 
     x_slope, x_centre = gradients["x"]
     y_slope, y_centre = gradients["y"]
+    triode, follower = (study.role_size(sizes, role) for role in ("triode", "follower"))
     lines = [
-        f"Written by run.py from the placement in build/gds. Decks run: {', '.join(name for name, *_ in plan)}.",
-        "",
-        f"All decks are at 5.0 V tt 27 C without mismatch, triode units W = "
-        f"{sizes.triode_width / sizes.triode_fingers:g} um L = {sizes.triode_length:g} um and follower units W = "
-        f"{sizes.follower_width / sizes.follower_fingers:g} um "
-        f"L = {sizes.follower_length:g} um, one instance per placed unit.",
+        f"All decks are at {CONDITION.label} without mismatch, triode units W = {triode[0] / triode[2]:g} um "
+        f"L = {triode[1]:g} um and follower units W = {follower[0] / follower[2]:g} um L = {follower[1]:g} um, "
+        "one instance per placed unit.",
         f"The x gradient is {x_slope * 1e6:.2f} uV/um about x0 = {x_centre:.2f} um and the y gradient "
         f"{y_slope * 1e6:.2f} uV/um about y0 = {y_centre:.2f} um (the centre of the device units). "
         "Each gives 1 mV between the outermost follower unit centres in its direction.",
@@ -164,9 +146,8 @@ def main():
         first, second = drawn[unit], placements["unmatched"][unit]
         lines.append(f"| {unit} | {first['x']:.2f} | {first['row']} | {second['x']:.2f} | {second['row']} |")
 
-    text = "\n".join(lines) + "\n"
-    (HERE / "results.md").write_text(text)
-    print(text, end="")
+    study.publish(HERE, f"From the placement in build/gds. Decks run: {', '.join(name for name, *_ in plan)}.",
+                  lines, NOTES)
 
 
 if __name__ == "__main__":
