@@ -9,8 +9,11 @@ export DRAMUL_WORKERS
 all: results.md
 
 results.md: run.py $(wildcard $(TOP)/dramul/*.py) $(TOP)/design/sizes.toml \
-		$(TOP)/signoff/stacked_multiplier.limits.toml $(STUDY_INPUTS)
+		$(TOP)/signoff/stacked_multiplier.limits.toml $(STUDY_INPUTS) | $(TOP)/.venv/.installed
 	$(PYTHON) run.py
+
+$(TOP)/.venv/.installed:
+	$(MAKE) -C $(TOP) venv
 
 clean:
 	rm -rf runs results.md

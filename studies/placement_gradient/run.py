@@ -19,8 +19,8 @@ AXES = ("x", "y")
 
 NOTES = (
     "Rerun on dramul/study.py and the kit's continuous model files. Every figure is as in the run before, except "
-    "that the y_drawn change reads -0.000 where it read +0.000. The units are now written in device order, which "
-    "moves the numerical noise, and the change stays under 1 fA either way.",
+    "that the y_drawn change reads -0.000 where it read +0.000. It stays under 1 fA in both runs, so only the sign "
+    "of the numerical noise moved.",
 )
 
 # follower columns left to right, as (upper row, lower row)

@@ -30,8 +30,6 @@ OFFSET_LIMITS_PCT = (study.LIMITS.minimum("offset"), study.LIMITS.maximum("offse
 BANDWIDTH_LIMIT_MHZ = study.LIMITS.minimum("bandwidth")
 
 NOTES = (
-    "These bandwidths come from device capacitance alone, because the cell has no capacitors of its own. The layout "
-    "wiring is not in the decks, and AD, AS, PD and PS stay at the kit's default of zero.",
     "Rerun on dramul/study.py and the kit's continuous model files, with every figure as in the run before, which "
     "loaded the library's sections. The slow_passives_high rows now load ss devices with the high resistor and "
     "capacitor parameters of that corner, where the run before had to use the plain ss section. They still repeat "
@@ -207,6 +205,9 @@ def main():
           f"| {b['condition'].temp:g} | {b['low_frequency_ua_per_v']:.2f} | {b['km_x_ua_per_v']:.2f} "
           f"| {bandwidth_text(b)} | {b['exit']} | {b['dip_db']:+.2f} | {b['peak_db']:+.2f} | {b['run']} |"
           for entry in entries for b in entry["bandwidth"]),
+        "",
+        "These bandwidths come from device capacitance alone, because the cell has no capacitors of its own. The "
+        "layout wiring is not in the decks, and AD, AS, PD and PS stay at the kit's default of zero.",
         "",
         "## Summary",
         "",
