@@ -1,4 +1,4 @@
-Written by run.py. 3 decks at 5.0 V tt 27 C, triode W/L 17.5/17.5 and follower W/L 17.5/15.75, z held at VDD/2 and every input copy built from V(vcm).
+Written by run.py. 3 decks at 5.0 V tt 27 C, triode W/L 17.5/17.5 and follower W/L 17.5/15.75 from design/sizes.toml, z held at VDD/2 and every input copy built from V(vcm).
 
 | vcm error (mV) | Iout(0, 0) (nA) | Iout(0, 0) (% of FS) | full scale (uA) | FS change (%) | run |
 |---|---|---|---|---|---|
