@@ -180,23 +180,30 @@ class Grid:
     delvto: dict | None = None
 
 
-def grid_run(name, grid):
-    """The deck of a grid, with every instance's region quantities saved at each point."""
-    probes = [probe(unit, quantity) for unit, *_ in instances(grid.sizes, grid.units) for quantity in PROBES]
-    alters = [f"alter {probe(unit, 'delvto')}={shift:.6g}" for unit, shift in (grid.delvto or {}).items() if shift]
-    deck = f"""stacked multiplier {name}
-{grid.condition.header(grid.seed)}
-{circuit(grid.sizes, grid.condition.vdd, vcm=grid.vcm, units=grid.units, gate_shifts=grid.gate_shifts)}
-.save {" ".join(GRID_VECTORS)} {" ".join(probes)}
+def deck(name, header, body, saves, commands):
+    """A batch deck whose control block runs commands and writes the saved vectors to the run's raw file."""
+    control = "\n".join(commands)
+    return f"""stacked multiplier {name}
+{header}
+{body}
+.save {" ".join(saves)}
 .control
-{chr(10).join(alters)}
-dc vx {-EDGE:g} {EDGE:g} {STEP:g} vy {-EDGE:g} {EDGE:g} {STEP:g}
+{control}
 write
 quit
 .endc
 .end
 """
-    return spice.Run(name, deck, GRID_VECTORS + tuple(f"v({p})" for p in probes))
+
+
+def grid_run(name, grid):
+    """The deck of a grid, with every instance's region quantities saved at each point."""
+    probes = [probe(unit, q) for unit, *_ in instances(grid.sizes, grid.units) for q in PROBES]
+    alters = [f"alter {probe(unit, 'delvto')}={shift:.6g}" for unit, shift in (grid.delvto or {}).items() if shift]
+    body = circuit(grid.sizes, grid.condition.vdd, vcm=grid.vcm, units=grid.units, gate_shifts=grid.gate_shifts)
+    sweep = f"dc vx {-EDGE:g} {EDGE:g} {STEP:g} vy {-EDGE:g} {EDGE:g} {STEP:g}"
+    text = deck(name, grid.condition.header(grid.seed), body, GRID_VECTORS + tuple(probes), [*alters, sweep])
+    return spice.Run(name, text, GRID_VECTORS + tuple(f"v({p})" for p in probes))
 
 
 def workers():

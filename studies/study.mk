@@ -9,11 +9,9 @@ export DRAMUL_WORKERS
 all: results.md
 
 results.md: run.py $(wildcard $(TOP)/dramul/*.py) $(TOP)/design/sizes.toml \
-		$(TOP)/signoff/stacked_multiplier.limits.toml $(STUDY_INPUTS) | $(TOP)/.venv/.installed
+		$(TOP)/signoff/stacked_multiplier.limits.toml $(STUDY_INPUTS)
+	test -x $(PYTHON) || $(MAKE) -C $(TOP) venv
 	$(PYTHON) run.py
-
-$(TOP)/.venv/.installed:
-	$(MAKE) -C $(TOP) venv
 
 clean:
 	rm -rf runs results.md

@@ -49,25 +49,17 @@ def test_garbled_syntax_names_path(tmp_path):
     assert str(path) in message and "not valid TOML" in message
 
 
-def test_garbled_bound_names_path_and_key(tmp_path):
-    path = changed(tmp_path, "max = 300", 'max = "300"')
+@pytest.mark.parametrize("old, new, key", [
+    ("max = 300", 'max = "300"', "spec.supply_current.max"),
+    ('process = "tt"', 'process = "nokit"', "corner.typical.process"),
+    ('res = "high"', 'res = "hot"', "corner.slow_passives_high.res"),
+    ("vdd = [3.0, 3.3, 5.0]", 'vdd = [3.0, "3.3", 5.0]', "spec.supply_current.at.vdd[1]"),
+    ("temp = 27\n", "", "corner.typical.temp"),
+])
+def test_garbled_value_names_path_and_key(tmp_path, old, new, key):
+    path = changed(tmp_path, old, new)
     message = load_error(path)
-    assert str(path) in message and "spec.supply_current.max" in message
-
-
-def test_unknown_process_names_the_corner(tmp_path):
-    path = changed(tmp_path, 'process = "tt"', 'process = "nokit"')
-    assert "corner.typical.process" in load_error(path)
-
-
-def test_garbled_passives_name_the_corner(tmp_path):
-    path = changed(tmp_path, 'res = "high"', 'res = "hot"')
-    assert "corner.slow_passives_high.res" in load_error(path)
-
-
-def test_garbled_supply_point_names_the_row(tmp_path):
-    path = changed(tmp_path, "vdd = [3.0, 3.3, 5.0]", 'vdd = [3.0, "3.3", 5.0]')
-    assert "spec.supply_current.at.vdd[1]" in load_error(path)
+    assert str(path) in message and key in message
 
 
 def test_corner_defined_twice_fails(tmp_path):

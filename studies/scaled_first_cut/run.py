@@ -47,18 +47,9 @@ MISMATCH_MV_UM = 8.2
 
 def bandwidth_run(name, condition, sizes):
     # y carries the AC signal, + on the yp copies and - on the yn copies through the behavioural sources
-    deck = f"""stacked multiplier {name}
-{condition.header()}
-{study.circuit(sizes, condition.vdd, x=BANDWIDTH_X, y_ac=True)}
-.save i(vz)
-.control
-ac dec {POINTS_PER_DECADE} {SWEEP_START:g} {SWEEP_STOP:g}
-write
-quit
-.endc
-.end
-"""
-    return spice.Run(name, deck, ("frequency", "i(vz)"))
+    body = study.circuit(sizes, condition.vdd, x=BANDWIDTH_X, y_ac=True)
+    sweep = f"ac dec {POINTS_PER_DECADE} {SWEEP_START:g} {SWEEP_STOP:g}"
+    return spice.Run(name, study.deck(name, condition.header(), body, ("i(vz)",), [sweep]), ("frequency", "i(vz)"))
 
 
 def dc_name(scale, name, condition):
