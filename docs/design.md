@@ -42,25 +42,23 @@ and the triode margin (Vgs - Vt) - Vds is simply Vov at the centre.
 
 ### Triode margin
 
-At the worst corner of the input square (for M1, x = -150 mV and y = +150 mV) the triode's gate drops by 150 mV while the follower's gate, and so the triode's drain, rises by 150 mV. The margin there is about Vov - 0.3 V, so the follower's overdrive must stay above 0.35 V at the lowest supply. At 3.0 V and -40 C, V1 is only about 0.5 V, and a small r is needed. With r = 2 (triode 10/10, follower 10/5) the estimate gives a few millivolts. The study `studies/first_cut` found 3 mV at 3.0 V ss -40 C, and `studies/follower_length` found that r = 1.11 (follower 10/9) is the largest ratio that keeps 80 mV (the 50 mV row plus 30 mV of guard) at 3.0 V ss, sf and fs -40 C and ss 125 C. The tightest condition there is fs -40 C, not ss -40 C as the plan expected.
+At the worst corner of the input square (for M1, x = -150 mV and y = +150 mV) the triode's gate drops by 150 mV while the follower's gate, and so the triode's drain, rises by 150 mV. The margin there is about Vov - 0.3 V, so the follower's overdrive must stay above 0.35 V at the lowest supply. At 3.0 V and -40 C, V1 is only about 0.5 V, and a small r is needed. With r = 2 (triode 10/10, follower 10/5) the estimate gives a few millivolts, and the study early_sizes (run l10_ss_3v_-40c) confirms that the early sizes miss the row at 3.0 V ss -40 C. The study follower_length found that r = 1.11 (follower 10/9) is the largest ratio that keeps the 50 mV row plus 30 mV of guard at 3.0 V ss, sf and fs -40 C and ss 125 C, and that fs at -40 C binds, not ss as first expected (the kit's fs corner is its slowest for this device, see Device tables).
 
 ### Supply current
 
-Both branches of the upper half carry the whole supply, so the supply is 2 I_branch plus the divider. The largest current is at 5.0 V ff -40 C, where Vt is lowest and mobility highest. Early schematic runs gave 189 uA at 5.0 V tt 27 C for the 10/10 and 10/5 pair, which matches `studies/first_cut` (192.4 uA with the divider, 188.1 uA without). The smaller ratio lowers the current by r / (1 + r), and the first cut draws 214.3 uA at 5.0 V ff -40 C (`studies/scaled_first_cut`, run s1.75_ff_5v_-40c), against the 300 uA row.
+Both branches of the upper half carry the whole supply, so the supply is 2 I_branch plus the divider. The smaller ratio lowers the current by r / (1 + r). The study scaled_first_cut gives the first cut's supply at 5.0 V ff -40 C (run s1.75_ff_5v_-40c), and the extracted figures are under Sign-off below.
 
 ### Offset
 
-The kit draws each device's threshold with a sigma of 8.2 mV / sqrt(W L) (W and L in um). A 0.5 mV shift on each of the four followers, in opposite senses on the two halves, moved Iout(0, 0) by 3.6 % of full scale at 5.0 V tt 27 C (`studies/placement_gradient`, run follower_step), which is about 1.8 % of full scale per millivolt and per device. With eight devices near 0.8 mV each, the estimate is sigma = sqrt(8) x 1.8 % x 0.8 = 4 % for the 10/10 and 10/9 pair. The 40-sample run `studies/offset_first_cut` gave 3.57 % at 27 C and 4.05 % at 125 C, so mean +/- 3 sigma at 125 C came to -12.5 %, outside the +/-10 % row.
+The kit draws each device's threshold with a sigma of 8.2 mV / sqrt(W L) (W and L in um). The study placement_gradient (run follower_step) measures how far a threshold step between the follower pairs moves Iout(0, 0), and with eight devices the square-root sum of those sensitivities gives the offset sigma. At the 10/10 and 10/9 pair the 40-sample study offset_follower_length (runs tt_5v_TEMPc_seedNN) misses the +/-10 % row, most at 125 C, where the full scale is smallest.
 
-Scaling every W and L by s keeps r, the currents and Km, and divides the threshold sigma by s. We want mean +/- 3 sigma at 125 C within 7.7 %, which keeps the plan's 30 % guard band for the scatter between two 40-sample sets, and that needs s of at least 1.6. We took s = 1.75. The study `studies/scaled_first_cut` gave -7.06 % and +6.64 % at 125 C (runs s1.75_tt_5v_125c_seedNN, seeds 1 to 40), the same margins and supply as at s = 1, and Km of 153.2 uA/V2 at 5.0 V tt 27 C (full scale 3.447 uA). The larger s = 2 draws the cell at about 21,300 um2, over the 20,000 um2 area row.
-
-These offset figures come from tt with mismatch only. The plan runs mismatch at tt, while the locked specification asks for every corner, and the offset bench must close that gap (see doc/design_review.rst).
+Scaling every W and L by s keeps r, the currents and Km, and divides the threshold sigma by s. We aimed for mean +/- 3 sigma at 125 C within 7.7 %, which keeps a 30 % guard band for the scatter between two 40-sample sets, and that needs s of at least 1.6. We took s = 1.75. The study scaled_first_cut (runs s1.75_tt_5v_125c_seedNN) gives its offset at 125 C with the same margins and supply as at s = 1. The larger s = 2 is drawn at about 21,200 um2, over the 20,000 um2 area row.
 
 ### Bandwidth and divider
 
-Gate capacitance grows as s^2 at constant current, so the bandwidth falls as 1/s^2. At s = 1.75 the lowest figure was 298 MHz at 3.0 V ss 125 C (`studies/scaled_first_cut`, run s1.75_bw_ss_3v_125c), from device capacitance alone, against the 10 MHz row. The extracted wiring, 3814 fF over the whole cell in `signoff run`, is not in that figure, so the bandwidth row must be measured on the extracted netlist. No hand calculation has been set against this figure yet. The response dips by about 1.5 dB and then rises above the band rather than rolling off, so a single-pole estimate does not describe it.
+Gate capacitance grows as s^2 at constant current, so the bandwidth falls as 1/s^2. The study scaled_first_cut (run s1.75_bw_ss_3v_125c) gives the schematic-level bandwidth at 3.0 V ss 125 C from device capacitance alone, and its response dips in the tens of MHz and then rises out of the band rather than rolling off. The extracted wiring is not in that figure, so the bandwidth row is measured on the extracted netlist.
 
-The divider is two strings of four res_xhigh_po segments, 0.69 um wide and 50 um long, about 145 kohm each (2 kohm per square). The 1.16 Mohm in all carries 4.3 uA at 5.0 V, 2 % of the supply budget. Its errors move both halves' common mode together and give no offset (`studies/vcm_error`: vcm 5 mV off moved Iout(0, 0) by less than 0.0001 % of full scale and full scale by 0.08 %).
+The divider is two strings of four res_xhigh_po segments, 0.69 um wide and 50 um long, about 145 kohm each (2 kohm per square), so 1.16 Mohm in all carries about 4.3 uA at 5.0 V. Its errors move both halves' common mode together and give no offset. The study vcm_error (runs tt_5v_27c_vcm+5mv and tt_5v_27c_vcm-5mv) moves vcm by 5 mV and shows Iout(0, 0) staying far under 0.5 % of full scale.
 
 ## Layout
 
