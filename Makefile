@@ -17,16 +17,17 @@ NETLIST := build/netlist/$(CELL).spice
 DEVICE_PARAMS := build/gds/devices/devices_params.tcl
 DEVICES_STAMP := build/gds/devices/.done
 GDS := build/gds/$(CELL).gds
+LAYOUT_CHECK := build/layout_check/report.txt
 PICTURE := docs/$(CELL)_layout.png
 TABLES := $(foreach process,tt ss ff sf fs,$(foreach temp,-40 27 125,build/tables/nfet_g5v0d10v5_$(process)_$(temp).npz))
 
 include xschem/flags.mk
 XSCHEM_RCFILE := $(KIT)/libs.tech/xschem/xschemrc
 
-.PHONY: all venv equations tables schematics devices gds picture signoff test unit clean
+.PHONY: all venv equations tables schematics devices gds layout-check picture signoff test unit clean
 .DELETE_ON_ERROR:
 
-all: equations tables signoff
+all: equations tables layout-check signoff
 
 venv: $(VENV)/.installed
 
@@ -74,6 +75,10 @@ $(GDS): $(DEVICES_STAMP) layout/assemble.py $(SIZES) dramul/*.py
 	PYTHONPATH=$(CURDIR) $(PYTHON_EXE) layout/assemble.py --sizes $(SIZES) \
 		--devices $(dir $(DEVICES_STAMP)) --out $@
 
+# layout check, on the kit's Python like the layout steps
+layout-check: $(GDS)
+	PYTHONPATH=$(CURDIR) $(PYTHON_EXE) -m dramul.layout_check --gds $(GDS) --sizes $(SIZES) --out $(LAYOUT_CHECK)
+
 picture: $(GDS)
 	klayout -zz -r docs/layout_picture.py -rd gds=$(GDS) -rd png=$(PICTURE)
 
@@ -91,7 +96,7 @@ signoff: $(NETLIST) $(GDS)
 unit: venv
 	$(PYTHON) -m pytest -q
 
-test: unit $(EQUATIONS) $(TABLES) $(NETLIST) $(GDS)
+test: unit $(EQUATIONS) $(TABLES) $(NETLIST) $(GDS) layout-check
 	signoff run signoff/$(CELL).toml
 
 clean:
