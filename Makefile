@@ -24,7 +24,7 @@ TABLES := $(foreach process,tt ss ff sf fs,$(foreach temp,-40 27 125,build/table
 include xschem/flags.mk
 XSCHEM_RCFILE := $(KIT)/libs.tech/xschem/xschemrc
 
-.PHONY: all venv equations tables schematics devices gds layout-check picture signoff test unit clean
+.PHONY: all venv equations tables schematics devices gds layout-check tap-probe picture signoff test unit clean
 .DELETE_ON_ERROR:
 
 all: equations tables layout-check signoff
@@ -78,6 +78,16 @@ $(GDS): $(DEVICES_STAMP) layout/assemble.py $(SIZES) dramul/*.py
 # layout check, on the kit's Python like the layout steps
 layout-check: $(GDS)
 	PYTHONPATH=$(CURDIR) $(PYTHON_EXE) -m dramul.layout_check --gds $(GDS) --sizes $(SIZES) --out $(LAYOUT_CHECK)
+
+# A copy of the project with the n-well 0.1 um from every p+ tie ring, built under build/tap_probe.
+# Sign-off's DRC passes it although diff/tap.11 asks for 0.13 um, so the layout check measures that spacing.
+TAP_PROBE := build/tap_probe
+tap-probe:
+	rm -rf $(TAP_PROBE)
+	mkdir -p $(TAP_PROBE)
+	git ls-files | tar -cf - -T - | tar -xf - -C $(TAP_PROBE)
+	patch -d $(TAP_PROBE) -p1 < tests/cases/tap_to_nwell_probe.patch
+	$(MAKE) -C $(TAP_PROBE) gds
 
 picture: $(GDS)
 	klayout -zz -r docs/layout_picture.py -rd gds=$(GDS) -rd png=$(PICTURE)
