@@ -177,7 +177,7 @@ def test_a_unit_one_column_off_its_centroid_fails(tmp_path, cell):
                                             "tolerance 0.005 um")]
 
 
-# M1a moves by twice the offset of the centroid
+# M1 has two units, so its centroid moves by half of the shift of M1a
 @pytest.mark.parametrize("shift, passed", [(0.010, True), (0.015, False)], ids=["one_grid_step", "past_one_step"])
 def test_the_centroid_tolerance_is_one_grid_step(tmp_path, cell, shift, passed):
     run = check_broken(tmp_path, cell, "moved_unit", "--shift", str(shift))
