@@ -21,16 +21,17 @@ BENCH_NETLISTS := $(BENCHES:%=build/benches/%.spice)
 DEVICE_PARAMS := build/gds/devices/devices_params.tcl
 DEVICES_STAMP := build/gds/devices/.done
 GDS := build/gds/$(CELL).gds
+LAYOUT_CHECK := build/layout_check/report.txt
 PICTURE := docs/$(CELL)_layout.png
 TABLES := $(foreach process,tt ss ff sf fs,$(foreach temp,-40 27 125,build/tables/nfet_g5v0d10v5_$(process)_$(temp).npz))
 
 include xschem/flags.mk
 XSCHEM_RCFILE := $(KIT)/libs.tech/xschem/xschemrc
 
-.PHONY: all venv equations tables schematics benches devices gds picture signoff test unit clean
+.PHONY: all venv equations tables schematics benches devices gds layout-check tap-probe picture signoff test unit clean
 .DELETE_ON_ERROR:
 
-all: equations tables signoff
+all: equations tables layout-check signoff
 
 venv: $(VENV)/.installed
 
@@ -95,6 +96,20 @@ $(GDS): $(DEVICES_STAMP) layout/assemble.py $(SIZES) dramul/*.py
 	PYTHONPATH=$(CURDIR) $(PYTHON_EXE) layout/assemble.py --sizes $(SIZES) \
 		--devices $(dir $(DEVICES_STAMP)) --out $@
 
+# layout check, on the kit's Python like the layout steps
+layout-check: $(GDS)
+	PYTHONPATH=$(CURDIR) $(PYTHON_EXE) -m dramul.layout_check --gds $(GDS) --sizes $(SIZES) --out $(LAYOUT_CHECK)
+
+# A copy of the project with the n-well 0.1 um from every p+ tie ring, built under build/tap_probe.
+# Sign-off's DRC passes it although diff/tap.11 asks for 0.13 um, so the layout check measures that spacing.
+TAP_PROBE := build/tap_probe
+tap-probe:
+	rm -rf $(TAP_PROBE)
+	mkdir -p $(TAP_PROBE)
+	git ls-files | tar -cf - -T - | tar -xf - -C $(TAP_PROBE)
+	patch -d $(TAP_PROBE) -p1 < tests/cases/tap_to_nwell_probe.patch
+	$(MAKE) -C $(TAP_PROBE) gds
+
 picture: $(GDS)
 	klayout -zz -r docs/layout_picture.py -rd gds=$(GDS) -rd png=$(PICTURE)
 
@@ -112,7 +127,7 @@ signoff: $(NETLIST) $(BENCH_NETLISTS) $(GDS)
 unit: venv
 	$(PYTHON) -m pytest -q
 
-test: unit $(EQUATIONS) $(TABLES) $(NETLIST) $(BENCH_NETLISTS) $(GDS)
+test: unit $(EQUATIONS) $(TABLES) $(NETLIST) $(BENCH_NETLISTS) $(GDS) layout-check
 	signoff run signoff/$(CELL).toml
 
 clean:
