@@ -37,8 +37,8 @@ Severity is high where the case would have made a sign-off row fail or a check g
      - One n-well ring could not isolate many p-wells, because inside a deep n-well all area not covered by n-well is one p-well.
      - high: the body ties of z, n1 to n4 and vss would have been shorted, failing LVS.
      - Every unit sits in its own hole of an n-well mesh tapped to vdd.
-     - LVS in ``signoff run`` matches every body on its own net, and the fault ``upper_body_tie_to_ground`` is caught by LVS. The layout-check cases with two touching p-wells and a missing enclosure wait for the layout check.
-     - partly built
+     - LVS in ``signoff run`` matches every body on its own net. ``make layout-check`` finds every unit alone in its isolated p-well with a closed n-well enclosure on vdd. tests/test_layout_check.py: ``test_two_touching_p_wells_fail``, ``test_a_missing_n_well_enclosure_fails`` and ``test_an_untapped_n_well_fails``.
+     - built
    * - R5
      - Two constants were both called K. At tt, 27 C, 3.3 V the device's 4 Kn is near 1950 uA/V2 while the fitted gain was 656 uA/V2.
      - medium: a full scale taken from 4 Kn would be three times too high. Simulated figures were not affected.
@@ -55,8 +55,8 @@ Severity is high where the case would have made a sign-off row fail or a check g
      - The body-tie fault could void the region run instead of failing it, if instances were mapped by all four nets.
      - medium: a crash is no catch.
      - Roles are keyed on gate, drain and source, and the body is read as data.
-     - The fault ``upper_body_tie_to_ground`` is caught by LVS. The region measurement and its case with M1's body on vss come with the region bench.
-     - partly built
+     - The fault ``upper_body_tie_to_ground`` is caught by LVS, by spec:triode_margin and by the layout check, which prints the M1a tie ring on vss instead of z. tests/test_measure_region.py: ``test_body_on_vss_still_gives_a_figure_at_its_real_threshold``. The follower_margin entry does not trip, because only M1's body moves, and it is a listed miss in ``signoff/pending``.
+     - built, one listed miss
    * - R8
      - The feedthrough rows measure almost nothing at nominal, because matched halves give zero feedthrough by symmetry.
      - medium: feedthrough from mismatch would have gone unmeasured.
@@ -85,8 +85,8 @@ Severity is high where the case would have made a sign-off row fail or a check g
      - Followers outside the common centroid. A 1 mV step between the upper and lower follower pairs moved Iout(0, 0) by 2.07 % of full scale at W/L 10/5 um (study ``follower_gradient``) and by 3.63 % at the first-cut sizes (study ``placement_gradient``).
      - high: a gradient goes straight into the offset, and mismatch samples can't show it.
      - Every device is split into two units, and the followers sit in a common-centroid array of their own with edge dummies. On the drawn placement a 1 mV gradient moved Iout(0, 0) by under 1 fA (study ``placement_gradient``).
-     - Study ``placement_gradient``. The layout check's centroid test waits for the layout check.
-     - partly built
+     - Study ``placement_gradient``. tests/test_placement.py checks the centroid of each device in the computed placement, and ``make layout-check`` on the drawn cell (tests/test_layout_check.py: ``test_a_unit_one_column_off_its_centroid_fails`` and ``test_the_centroid_tolerance_is_one_grid_step``).
+     - built
    * - S2
      - The offset was checked at the typical corner only, while the locked specification asks for every corner.
      - low: the same 40 seeds gave a sigma 0.9 % larger at ff than at tt at 5.0 V 27 C (study ``offset_corners``).

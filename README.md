@@ -10,6 +10,7 @@ Both commands work on a fresh clone. They create a virtual environment in `.venv
 |---|---|
 | `make` | renders the schematic and netlists it, draws the devices and the cell layout, and runs sign-off |
 | `make test` | runs the unit tests, then one `signoff run signoff/stacked_multiplier.toml` |
+| `make layout-check` | runs the project's own layout check on the cell and writes `build/layout_check/report.txt` (part of `make` and `make test`) |
 
 ## Tools
 
