@@ -85,7 +85,11 @@ A device may also be drawn as four units. The array then holds two row pairs, AB
 | n-well between holes | 1.0 um | n-well width rule 0.84 um |
 | outer n-well wall | 1.5 um | deep n-well must enclose every hole by 1.03 um, and n-well overlaps its edge by 0.4 um |
 
-Note that a probe with the n-well moved to 0.1 um from one unit's p+ ring passed `signoff run`'s DRC, although Magic's rule deck gives 0.13 um for the p+ tap to n-well spacing (diff/tap.11) and flags it where the n-well overlaps the ring. We keep the 0.5 um of our own rule, and the planted fault cut_well_spacing moves the n-well to 0.2 um from the n+ diffusion, which the 0.34 um rule catches.
+### Layout check
+
+`make layout-check` (dramul/layout_check.py on klayout.db) reads the GDS, extracts its nets on the kit's layers with the met1 labels as net names, and takes the expected units from design/sizes.toml and the placement, never from the layout. It writes build/layout_check/report.txt with one line a unit, tie ring and enclosure, and a line each for the substrate ring, every device's centroid and the p+ tap to n-well spacing. For every unit it confirms one transistor alone in its isolated p-well, a closed p+ tie ring on the device's source net (vss for a dummy), and a closed n-well enclosure tapped to vdd. It also confirms the closed substrate ring on vss and that the units of each of M1 to M8 share their array's centroid within 5 nm. Anything it can't read stops it with exit 2 and no report.
+
+The kit's diff/tap.11 asks for 0.13 um between a p+ tap and n-well. A copy of the cell with every n-well 0.1 um from its p+ ring (`make tap-probe` builds it under build/tap_probe) passes the DRC of `signoff run`, while KLayout's own region check finds 192 edge pairs under 0.13 um there. Note that the kit's sky130A.lydrc ships with its front-end rules switched off. The layout check measures that spacing on the cell as the stand-in, and signoff/pending keeps a 'tool:' row for it. Our layout keeps 0.5 um, and the planted fault cut_well_spacing moves the n-well to 0.2 um from the n+ diffusion, which the 0.34 um rule catches.
 
 ## Sign-off
 
