@@ -3,12 +3,10 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
 from dramul.cell import INPUT_EDGE, INPUT_STEP, PINS
 from dramul.output import write_atomic
+from dramul.schematic import environment
 
-TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 SYMBOL = "stacked_multiplier.sym"
 
 DIRECTIONS = {"ipin": "in", "opin": "out", "iopin": "inout"}
@@ -54,16 +52,6 @@ BENCHES = (
 )
 
 
-def _environment():
-    return jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-        trim_blocks=True,
-        lstrip_blocks=True,
-    )
-
-
 def pin_places():
     """Each pin's end point on the symbol: inputs on the left, supplies and outputs on the right."""
     left = [name for name, kind, _ in PINS if kind == "ipin"]
@@ -88,7 +76,7 @@ def render_symbol():
             "inner": side * SYMBOL_HALF_WIDTH,
             "label_x": side * (SYMBOL_HALF_WIDTH - 5), "flip": 1 if side > 0 else 0,
         })
-    template = _environment().get_template(f"{SYMBOL}.j2")
+    template = environment().get_template(f"{SYMBOL}.j2")
     return template.render(pins=pins, half_width=SYMBOL_HALF_WIDTH, half_height=half_height)
 
 
@@ -106,7 +94,7 @@ def _bench_parts():
 
 
 def render_bench(bench):
-    template = _environment().get_template(f"{bench.name}.sch.j2")
+    template = environment().get_template(f"{bench.name}.sch.j2")
     return template.render(template=f"{bench.name}.sch.j2", title=bench.title,
                            **_bench_parts(), **bench.settings)
 

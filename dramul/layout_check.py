@@ -11,7 +11,7 @@ import klayout.db as db
 
 from dramul import sizes as sizes_module
 from dramul.cell import transistor
-from dramul.output import write_atomic
+from dramul.output import read_text, write_atomic
 from dramul.sizes import GRID
 
 CELL = "stacked_multiplier"
@@ -152,12 +152,7 @@ def _compare_units(path, tiles, segments, sizes):
 
 def read_placement(path, sizes):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise InputError(f"{path}: file not found; make gds writes it beside the GDS") from None
-    except OSError as error:
-        raise InputError(f"{path}: can't be read ({error.strerror})") from None
+    text = read_text(path, InputError, "; make gds writes it beside the GDS")
 
     reader = csv.DictReader(text.splitlines())
     if reader.fieldnames != PLACEMENT_COLUMNS:

@@ -1,10 +1,10 @@
 """Loader for the locked limits file: its corners, supply points, temperatures and row bounds."""
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from dramul.output import read_toml
 from dramul.spice import PROCESSES
 
 DEFAULT_PATH = Path("signoff/stacked_multiplier.limits.toml")
@@ -139,14 +139,7 @@ def _by_name(path, kind, tables, parse):
 
 def load(path=DEFAULT_PATH):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise LimitsError(f"{path}: file not found") from None
-    except OSError as error:
-        raise LimitsError(f"{path}: can't be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LimitsError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, LimitsError)
 
     for table in ("corner", "spec"):
         if not isinstance(data.get(table), list) or not data[table]:

@@ -1,6 +1,7 @@
-"""Output files are written whole or not at all."""
+"""Input files are read with errors that name them, and output files are written whole or not at all."""
 
 import os
+import tomllib
 import tempfile
 from pathlib import Path
 
@@ -16,3 +17,22 @@ def write_atomic(path, text):
     except BaseException:
         os.unlink(temporary)
         raise
+
+
+def read_text(path, error, hint=""):
+    """The text of an input file, or error (an exception class) naming the file."""
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise error(f"{path}: file not found{hint}") from None
+    except OSError as failure:
+        raise error(f"{path}: can't be read ({failure.strerror})") from None
+
+
+def read_toml(path, error):
+    """The tables of a TOML input file, or error naming the file."""
+    text = read_text(path, error)
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"{path}: not valid TOML ({failure})") from None

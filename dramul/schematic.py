@@ -15,7 +15,7 @@ COLUMNS = {"M5": (0, -250), "M1": (0, -130), "M7": (250, -250), "M3": (250, -130
            "M6": (0, 130), "M2": (0, 250), "M8": (250, 130), "M4": (250, 250)}
 
 
-def _environment():
+def environment():
     return jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined,
@@ -48,7 +48,7 @@ def render(sizes):
     pins = [{"name": name, "symbol": symbol, "x": 600, "y": -300 + 40 * index}
             for index, (name, symbol, _) in enumerate(PINS)]
 
-    template = _environment().get_template("stacked_multiplier.sch.j2")
+    template = environment().get_template("stacked_multiplier.sch.j2")
     return template.render(sizes_path=sizes.path.as_posix(), transistors=transistors,
                            resistors=resistors, pins=pins)
 

@@ -2,11 +2,11 @@
 
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from dramul.cell import TRANSISTORS
+from dramul.output import read_toml
 
 DEFAULT_PATH = Path("design/sizes.toml")
 
@@ -134,16 +134,7 @@ def _resistor(path, name, table):
 
 def load(path=DEFAULT_PATH):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise SizesError(f"{path}: file not found") from None
-    except OSError as error:
-        raise SizesError(f"{path}: can't be read ({error.strerror})") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, SizesError)
 
     _unknown(path, "the file", data, {"device", "resistor"})
     device_tables = data.get("device")
