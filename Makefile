@@ -13,7 +13,7 @@ CELL := stacked_multiplier
 SCHEMATIC := xschem/$(CELL).sch
 NETLIST := build/netlist/$(CELL).spice
 SYMBOL := xschem/$(CELL).sym
-BENCHES := transfer region
+BENCHES := transfer region offset bandwidth tempco
 BENCH_SHEETS := $(BENCHES:%=xschem/%.sch)
 BENCH_NETLISTS := $(BENCHES:%=build/benches/%.spice)
 DEVICE_PARAMS := build/gds/devices/devices_params.tcl

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import jinja2
 
+from dramul import measure
 from dramul.cell import INPUT_EDGE, INPUT_STEP, PINS
 from dramul.output import write_atomic
 
@@ -51,6 +52,7 @@ BENCHES = (
           {"low": -INPUT_EDGE, "high": INPUT_EDGE, "step": INPUT_STEP, "data": "transfer.txt"}),
     Bench("region", "region: operating points at the four corners of the input square",
           {"low": -INPUT_EDGE, "high": INPUT_EDGE, "span": 2 * INPUT_EDGE}),
+    *(Bench(name, title, settings) for name, (title, settings) in measure.SHEETS.items()),
 )
 
 

@@ -406,6 +406,8 @@ def _parser():
     region_command.add_argument("--bench", default=str(REGION_BENCH),
                                 help="netlisted region bench (default %(default)s)")
     region_command.set_defaults(handler=_region_command)
+
+    add_mismatch_and_ac_commands(benches)
     return parser
 
 
@@ -418,6 +420,215 @@ def main(argv=None):
         return 1
     sys.stdout.write(figure_lines(figures))
     return 0
+
+# offset bench
+
+OFFSET_DATA = "offset.txt"
+OFFSET_COLUMNS = ("v(x)", "v(y)", "i(vz)")
+OFFSET_AXIS = (-INPUT_EDGE, 0.0, INPUT_EDGE)
+OFFSET_POINTS = tuple((x, y) for x in OFFSET_AXIS for y in OFFSET_AXIS)
+POINT_TOLERANCE = 1e-6
+
+
+def offset_currents(path, columns):
+    """Iout at each of the nine operating points, keyed by (x, y) in volts."""
+    currents = {}
+    for x, y, current in zip(columns["v(x)"], columns["v(y)"], columns["i(vz)"]):
+        point = next((p for p in OFFSET_POINTS
+                      if abs(p[0] - x) < POINT_TOLERANCE and abs(p[1] - y) < POINT_TOLERANCE), None)
+        if point is None:
+            raise MeasureError(f"{path}: the point x = {x:g}, y = {y:g} is not one of the offset bench's nine")
+        if point in currents:
+            raise MeasureError(f"{path}: the point x = {x:g}, y = {y:g} appears twice")
+        currents[point] = float(current)
+    missing = [p for p in OFFSET_POINTS if p not in currents]
+    if missing:
+        listed = ", ".join(f"({x * 1e3:+g}, {y * 1e3:+g}) mV" for x, y in missing)
+        raise MeasureError(f"{path}: no operating point at {listed}")
+    return currents
+
+
+def offset_figures(path, currents):
+    edge = INPUT_EDGE
+    corners = (currents[(edge, edge)] + currents[(-edge, -edge)]
+               - currents[(edge, -edge)] - currents[(-edge, edge)])
+    km = corners / (4 * edge ** 2)
+    if not math.isfinite(km):
+        raise MeasureError(f"{path}: the four corners of the input square give Km = {km}")
+    if km <= 0:
+        raise MeasureError(f"{path}: the four corners of the input square give Km = {km * 1e6:.4g} uA/V2, "
+                           "of the wrong sign (positive Iout leaves the cell at z when x and y have the same sign)")
+    full_scale = km * edge ** 2
+    return {
+        "offset_pct": 100 * currents[(0.0, 0.0)] / full_scale,
+        "x_feedthrough_signed_pct": 100 * (currents[(edge, 0.0)] - currents[(-edge, 0.0)]) / 2 / full_scale,
+        "y_feedthrough_signed_pct": 100 * (currents[(0.0, edge)] - currents[(0.0, -edge)]) / 2 / full_scale,
+        "full_scale_ua": full_scale * 1e6,
+        "km_ua_per_v2": km * 1e6,
+    }
+
+
+def offset(path):
+    """Offset and signed feedthrough of one mismatch sample, in % of that sample's own full scale."""
+    path = Path(path)
+    columns = read_columns(path, OFFSET_COLUMNS)
+    return offset_figures(path, offset_currents(path, columns))
+
+
+def _offset_command(args):
+    return offset(Path(args.data) if args.data else run_folder() / OFFSET_DATA)
+
+
+# bandwidth bench
+
+BANDWIDTH_DATA = "bandwidth.txt"
+BANDWIDTH_BIAS = "bandwidth_bias.txt"
+BANDWIDTH_COLUMNS = ("frequency", "iout_re", "iout_im", "y_re", "y_im")
+BANDWIDTH_X = 0.1
+SWEEP_START = 1e3
+SWEEP_STOP = 1e9
+POINTS_PER_DECADE = 100
+BAND_DB = 3.0
+FREQUENCY_TOLERANCE = 1e-6
+
+
+@dataclass(frozen=True)
+class Band:
+    """Where the response first leaves the band, or the top of the sweep when it never does."""
+    hz: float
+    edge_db: float | None
+
+    @property
+    def bound(self):
+        return self.edge_db is None
+
+
+def sweep_points():
+    return round(math.log10(SWEEP_STOP / SWEEP_START) * POINTS_PER_DECADE) + 1
+
+
+def ac_response(path):
+    """Frequency and abs(Iout / y) over the whole sweep."""
+    path = Path(path)
+    columns = read_columns(path, BANDWIDTH_COLUMNS)
+    frequency = columns["frequency"]
+    if frequency.size != sweep_points():
+        raise MeasureError(f"{path}: {frequency.size} frequency points, where the sweep from "
+                           f"{SWEEP_START:g} to {SWEEP_STOP:g} Hz at {POINTS_PER_DECADE} a decade has {sweep_points()}")
+    for name, value, wanted in (("first", frequency[0], SWEEP_START), ("last", frequency[-1], SWEEP_STOP)):
+        if abs(value / wanted - 1) > FREQUENCY_TOLERANCE:
+            raise MeasureError(f"{path}: the {name} frequency is {value:g} Hz, not {wanted:g} Hz")
+    if not (np.diff(frequency) > 0).all():
+        raise MeasureError(f"{path}: the frequencies do not rise from row to row")
+
+    drive = np.hypot(columns["y_re"], columns["y_im"])
+    if (drive <= 0).any():
+        raise MeasureError(f"{path}: y is zero at {frequency[np.argmin(drive)]:g} Hz")
+    gain = np.hypot(columns["iout_re"], columns["iout_im"]) / drive
+    if gain[0] <= 0:
+        raise MeasureError(f"{path}: Iout is zero at {frequency[0]:g} Hz, so there is no band to leave")
+    return frequency, gain
+
+
+def band_edge(frequency, gain):
+    """The lowest frequency at which the gain leaves +/-3 dB of its first value, interpolated in log frequency."""
+    with np.errstate(divide="ignore"):
+        level = 20 * np.log10(gain / gain[0])
+    outside = np.flatnonzero(np.abs(level) > BAND_DB)
+    if outside.size == 0:
+        return Band(float(frequency[-1]), None)
+
+    last = outside[0]
+    edge = math.copysign(BAND_DB, level[last])
+    fraction = (edge - level[last - 1]) / (level[last] - level[last - 1])
+    low, high = math.log10(frequency[last - 1]), math.log10(frequency[last])
+    return Band(10 ** (low + fraction * (high - low)), edge)
+
+
+def bias_check(path):
+    x = read_columns(path, ("v(x)",))["v(x)"]
+    if x.size != 1 or abs(x[0] - BANDWIDTH_X) > POINT_TOLERANCE:
+        raise MeasureError(f"{path}: the AC run is biased at x = {', '.join(f'{v:g}' for v in x)} V, "
+                           f"not at {BANDWIDTH_X:g} V")
+
+
+def bandwidth(folder):
+    """The band edge of Iout / y from the bandwidth bench's AC run."""
+    folder = Path(folder)
+    bias_check(folder / BANDWIDTH_BIAS)
+    return band_edge(*ac_response(folder / BANDWIDTH_DATA))
+
+
+def bound_note():
+    return (f"note: bandwidth_mhz is a lower bound, because abs(Iout / y) stays within {BAND_DB:g} dB "
+            f"of its {SWEEP_START:g} Hz value up to the top of the sweep\n")
+
+
+def bandwidth_figures(band):
+    figures = {"bandwidth_mhz": band.hz / 1e6}
+    if not band.bound:
+        figures["edge_db"] = band.edge_db
+    return figures
+
+
+def _bandwidth_command(args):
+    band = bandwidth(Path(args.folder) if args.folder else run_folder())
+    if band.bound:
+        sys.stdout.write(bound_note())
+    return bandwidth_figures(band)
+
+
+# temperature bench
+
+TEMPERATURES = (-40, 27, 125)
+
+
+def temperature_name(temp):
+    return f"m{-temp}c" if temp < 0 else f"{temp}c"
+
+
+def tempco_data(temp):
+    return f"tempco_{temperature_name(temp)}.txt"
+
+
+def tempco(folder):
+    """Km from the 13x13 grid at each temperature, and the largest over the least."""
+    folder = Path(folder)
+    gains = {temp: transfer(folder / tempco_data(temp))["km_ua_per_v2"] for temp in TEMPERATURES}
+    figures = {f"km_{temperature_name(temp)}_ua_per_v2": km for temp, km in gains.items()}
+    figures["k_ratio"] = max(gains.values()) / min(gains.values())
+    return figures
+
+
+def _tempco_command(args):
+    return tempco(Path(args.folder) if args.folder else run_folder())
+
+
+# bench sheets: title and template settings of each
+SHEETS = {
+    "offset": ("offset: the centre, the corners of the input square and the ends of both axes",
+               {"low": -INPUT_EDGE, "high": INPUT_EDGE, "edge": INPUT_EDGE, "data": OFFSET_DATA}),
+    "bandwidth": ("bandwidth: Iout / y from the four y copies in antiphase at x = 100 mV",
+                  {"x": BANDWIDTH_X, "start": f"{SWEEP_START:g}", "stop": f"{SWEEP_STOP:g}",
+                   "per_decade": POINTS_PER_DECADE, "bias": BANDWIDTH_BIAS, "data": BANDWIDTH_DATA}),
+    "tempco": ("tempco: Km over the 13x13 grid at -40, 27 and 125 C",
+               {"low": -INPUT_EDGE, "high": INPUT_EDGE, "step": INPUT_STEP,
+                "points": [{"temp": temp, "data": tempco_data(temp)} for temp in TEMPERATURES]}),
+}
+
+
+def add_mismatch_and_ac_commands(benches):
+    offset_command = benches.add_parser("offset", help="figures of the offset bench")
+    offset_command.add_argument("data", nargs="?", help=f"wrdata file (default $SIGNOFF_DIR/{OFFSET_DATA})")
+    offset_command.set_defaults(handler=_offset_command)
+
+    bandwidth_command = benches.add_parser("bandwidth", help="figures of the bandwidth bench")
+    bandwidth_command.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    bandwidth_command.set_defaults(handler=_bandwidth_command)
+
+    tempco_command = benches.add_parser("tempco", help="figures of the temperature bench")
+    tempco_command.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    tempco_command.set_defaults(handler=_tempco_command)
 
 
 if __name__ == "__main__":
