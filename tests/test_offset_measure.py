@@ -1,0 +1,124 @@
+from pathlib import Path
+
+import pytest
+
+from dramul import measure
+
+CASES = Path(__file__).parent / "cases"
+KNOWN = CASES / "offset_known.txt"
+
+
+def variant(tmp_path, old, new):
+    path = tmp_path / "offset.txt"
+    text = KNOWN.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+# Iout = 200 uA/V2 x y + 225 nA + 0.3 uA/V x - 0.6 uA/V y, so full scale is 4.5 uA
+def test_known_sample():
+    figures = measure.offset(KNOWN)
+
+    assert figures["km_ua_per_v2"] == pytest.approx(200, rel=1e-9)
+    assert figures["full_scale_ua"] == pytest.approx(4.5, rel=1e-9)
+    assert figures["offset_pct"] == pytest.approx(5.0, rel=1e-9)
+    assert figures["x_feedthrough_signed_pct"] == pytest.approx(1.0, rel=1e-9)
+    assert figures["y_feedthrough_signed_pct"] == pytest.approx(-2.0, rel=1e-9)
+
+
+def test_rows_in_any_order_give_the_same_figures(tmp_path):
+    lines = KNOWN.read_text().splitlines()
+    path = tmp_path / "offset.txt"
+    path.write_text("\n".join([lines[0], *reversed(lines[1:])]) + "\n")
+
+    assert measure.offset(path) == measure.offset(KNOWN)
+
+
+def test_full_scale_of_the_wrong_sign_fails():
+    with pytest.raises(measure.MeasureError, match="wrong sign") as caught:
+        measure.offset(CASES / "offset_wrong_sign.txt")
+    assert "offset_wrong_sign.txt" in str(caught.value)
+
+
+def sample(km):
+    """The known sample's wrdata text with its gain replaced by km, in A/V2."""
+    lines = KNOWN.read_text().splitlines()
+    rows = [lines[0]]
+    for line in lines[1:]:
+        _, x, y, _ = (float(field) for field in line.split())
+        current = km * x * y + 225e-9 + 0.3e-6 * x - 0.6e-6 * y
+        rows.append(f"{x: .10e} {x: .10e} {y: .10e} {current: .16e}")
+    return "\n".join(rows) + "\n"
+
+
+def test_sample_model_reproduces_the_known_case(tmp_path):
+    path = tmp_path / "offset.txt"
+    path.write_text(sample(200e-6))
+    assert measure.offset(path) == pytest.approx(measure.offset(KNOWN), rel=1e-9)
+
+
+def test_gain_just_above_zero_passes_and_just_below_fails(tmp_path):
+    path = tmp_path / "offset.txt"
+    path.write_text(sample(1e-9))
+    assert measure.offset(path)["km_ua_per_v2"] == pytest.approx(1e-3, rel=1e-6)
+
+    path.write_text(sample(-1e-9))
+    with pytest.raises(measure.MeasureError, match="wrong sign"):
+        measure.offset(path)
+
+
+def test_missing_operating_point_fails():
+    with pytest.raises(measure.MeasureError, match=r"no operating point at \(\+0, \+0\) mV") as caught:
+        measure.offset(CASES / "offset_missing_point.txt")
+    assert "offset_missing_point.txt" in str(caught.value)
+
+
+def test_repeated_operating_point_fails(tmp_path):
+    lines = KNOWN.read_text().splitlines()
+    path = tmp_path / "offset.txt"
+    path.write_text("\n".join(lines + [lines[5]]) + "\n")
+
+    with pytest.raises(measure.MeasureError, match="appears twice"):
+        measure.offset(path)
+
+
+def test_point_off_the_nine_fails_and_within_tolerance_passes(tmp_path):
+    centre = " 0.0000000000e+00  0.0000000000e+00  0.0000000000e+00"
+    inside = variant(tmp_path, centre, " 0.0000000000e+00  5.0000000000e-07  0.0000000000e+00")
+    assert measure.offset(inside)["offset_pct"] == pytest.approx(5.0)
+
+    outside = variant(tmp_path, centre, " 0.0000000000e+00  2.0000000000e-06  0.0000000000e+00")
+    with pytest.raises(measure.MeasureError, match="not one of the offset bench's nine"):
+        measure.offset(outside)
+
+
+def test_garbled_row_fails(tmp_path):
+    path = variant(tmp_path, "2.2500000000e-07", "2.25OOe-07")
+    with pytest.raises(measure.MeasureError, match="line 6 is not a row of numbers"):
+        measure.offset(path)
+
+
+def test_missing_column_fails(tmp_path):
+    path = variant(tmp_path, "i(vz)", "i(vdd)")
+    with pytest.raises(measure.MeasureError, match=r"lacks column i\(vz\)"):
+        measure.offset(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="cannot be read"):
+        measure.offset(tmp_path / "offset.txt")
+
+
+def test_command_prints_every_figure(capsys):
+    assert measure.main(["offset", str(KNOWN)]) == 0
+
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"offset_pct", "x_feedthrough_signed_pct", "y_feedthrough_signed_pct",
+                            "full_scale_ua", "km_ua_per_v2"}
+    assert float(printed["offset_pct"]) == pytest.approx(5.0)
+
+
+def test_command_exits_non_zero_and_names_the_file(tmp_path, capsys):
+    assert measure.main(["offset", str(CASES / "offset_missing_point.txt")]) != 0
+    assert "offset_missing_point.txt" in capsys.readouterr().err
