@@ -422,57 +422,19 @@ def main(argv=None):
     return 0
 
 # offset bench
+# signoff calls dramul/offset.py directly, once a sample, because it runs without numpy
 
-OFFSET_DATA = "offset.txt"
-OFFSET_COLUMNS = ("v(x)", "v(y)", "i(vz)")
-OFFSET_AXIS = (-INPUT_EDGE, 0.0, INPUT_EDGE)
-OFFSET_POINTS = tuple((x, y) for x in OFFSET_AXIS for y in OFFSET_AXIS)
-POINT_TOLERANCE = 1e-6
+from dramul import offset as offset_sample  # noqa: E402
 
-
-def offset_currents(path, columns):
-    """Iout at each of the nine operating points, keyed by (x, y) in volts."""
-    currents = {}
-    for x, y, current in zip(columns["v(x)"], columns["v(y)"], columns["i(vz)"]):
-        point = next((p for p in OFFSET_POINTS
-                      if abs(p[0] - x) < POINT_TOLERANCE and abs(p[1] - y) < POINT_TOLERANCE), None)
-        if point is None:
-            raise MeasureError(f"{path}: the point x = {x:g}, y = {y:g} is not one of the offset bench's nine")
-        if point in currents:
-            raise MeasureError(f"{path}: the point x = {x:g}, y = {y:g} appears twice")
-        currents[point] = float(current)
-    missing = [p for p in OFFSET_POINTS if p not in currents]
-    if missing:
-        listed = ", ".join(f"({x * 1e3:+g}, {y * 1e3:+g}) mV" for x, y in missing)
-        raise MeasureError(f"{path}: no operating point at {listed}")
-    return currents
-
-
-def offset_figures(path, currents):
-    edge = INPUT_EDGE
-    corners = (currents[(edge, edge)] + currents[(-edge, -edge)]
-               - currents[(edge, -edge)] - currents[(-edge, edge)])
-    km = corners / (4 * edge ** 2)
-    if not math.isfinite(km):
-        raise MeasureError(f"{path}: the four corners of the input square give Km = {km}")
-    if km <= 0:
-        raise MeasureError(f"{path}: the four corners of the input square give Km = {km * 1e6:.4g} uA/V2, "
-                           "of the wrong sign (positive Iout leaves the cell at z when x and y have the same sign)")
-    full_scale = km * edge ** 2
-    return {
-        "offset_pct": 100 * currents[(0.0, 0.0)] / full_scale,
-        "x_feedthrough_signed_pct": 100 * (currents[(edge, 0.0)] - currents[(-edge, 0.0)]) / 2 / full_scale,
-        "y_feedthrough_signed_pct": 100 * (currents[(0.0, edge)] - currents[(0.0, -edge)]) / 2 / full_scale,
-        "full_scale_ua": full_scale * 1e6,
-        "km_ua_per_v2": km * 1e6,
-    }
+OFFSET_DATA = offset_sample.DATA
 
 
 def offset(path):
     """Offset and signed feedthrough of one mismatch sample, in % of that sample's own full scale."""
-    path = Path(path)
-    columns = read_columns(path, OFFSET_COLUMNS)
-    return offset_figures(path, offset_currents(path, columns))
+    try:
+        return offset_sample.offset(path)
+    except offset_sample.OffsetError as error:
+        raise MeasureError(str(error)) from None
 
 
 def _offset_command(args):
@@ -485,6 +447,7 @@ BANDWIDTH_DATA = "bandwidth.txt"
 BANDWIDTH_BIAS = "bandwidth_bias.txt"
 BANDWIDTH_COLUMNS = ("frequency", "iout_re", "iout_im", "y_re", "y_im")
 BANDWIDTH_X = 0.1
+BIAS_TOLERANCE = 1e-6
 SWEEP_START = 1e3
 SWEEP_STOP = 1e9
 POINTS_PER_DECADE = 100
@@ -547,7 +510,7 @@ def band_edge(frequency, gain):
 
 def bias_check(path):
     x = read_columns(path, ("v(x)",))["v(x)"]
-    if x.size != 1 or abs(x[0] - BANDWIDTH_X) > POINT_TOLERANCE:
+    if x.size != 1 or abs(x[0] - BANDWIDTH_X) > BIAS_TOLERANCE:
         raise MeasureError(f"{path}: the AC run is biased at x = {', '.join(f'{v:g}' for v in x)} V, "
                            f"not at {BANDWIDTH_X:g} V")
 

@@ -1,8 +1,12 @@
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from dramul import measure
+from dramul import offset as offset_sample
 
 CASES = Path(__file__).parent / "cases"
 KNOWN = CASES / "offset_known.txt"
@@ -122,3 +126,31 @@ def test_command_prints_every_figure(capsys):
 def test_command_exits_non_zero_and_names_the_file(tmp_path, capsys):
     assert measure.main(["offset", str(CASES / "offset_missing_point.txt")]) != 0
     assert "offset_missing_point.txt" in capsys.readouterr().err
+
+
+def test_signoff_entry_reads_the_run_folder(tmp_path, monkeypatch, capsys):
+    shutil.copy(KNOWN, tmp_path / offset_sample.DATA)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    assert offset_sample.main([]) == 0
+
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["y_feedthrough_signed_pct"]) == pytest.approx(-2.0)
+
+
+def test_signoff_entry_without_a_run_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+
+    assert offset_sample.main([]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_signoff_entry_fails_on_a_missing_point(capsys):
+    assert offset_sample.main([str(CASES / "offset_missing_point.txt")]) == 1
+    assert "offset_missing_point.txt: no operating point" in capsys.readouterr().err
+
+
+def test_signoff_entry_imports_no_numpy():
+    found = subprocess.run([sys.executable, "-c", "import sys, dramul.offset; print('numpy' in sys.modules)"],
+                           capture_output=True, text=True, check=True)
+    assert found.stdout.strip() == "False"

@@ -1,0 +1,121 @@
+"""Offset and signed feedthrough of one mismatch sample, from the offset bench's nine operating points.
+
+signoff runs this once a sample, 2,520 times for the offset row alone, so it imports neither numpy nor
+the rest of dramul.measure: their import took 0.3 s a run here, against 0.07 s for this module."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from dramul.cell import INPUT_EDGE
+
+DATA = "offset.txt"
+COLUMNS = ("v(x)", "v(y)", "i(vz)")
+AXIS = (-INPUT_EDGE, 0.0, INPUT_EDGE)
+POINTS = tuple((x, y) for x in AXIS for y in AXIS)
+POINT_TOLERANCE = 1e-6
+
+
+class OffsetError(Exception):
+    pass
+
+
+def read_columns(path, names):
+    """The named columns of a wrdata file, as lists of floats."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise OffsetError(f"{path}: cannot be read ({error.strerror})") from None
+    if not lines:
+        raise OffsetError(f"{path}: the file is empty")
+
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise OffsetError(f"{path}: line 1 lacks column {', '.join(missing)} (it has {' '.join(header)})")
+
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise OffsetError(f"{path}: line {number} has {len(fields)} fields, the header {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise OffsetError(f"{path}: line {number} is not a row of numbers: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise OffsetError(f"{path}: line {number} holds a value that is not finite: {line.strip()!r}")
+        for name in names:
+            columns[name].append(values[header.index(name)])
+    return columns
+
+
+def currents(path, columns):
+    """Iout at each of the nine operating points, keyed by (x, y) in volts."""
+    found = {}
+    for x, y, current in zip(columns["v(x)"], columns["v(y)"], columns["i(vz)"]):
+        point = next((p for p in POINTS if abs(p[0] - x) < POINT_TOLERANCE and abs(p[1] - y) < POINT_TOLERANCE),
+                     None)
+        if point is None:
+            raise OffsetError(f"{path}: the point x = {x:g}, y = {y:g} is not one of the offset bench's nine")
+        if point in found:
+            raise OffsetError(f"{path}: the point x = {x:g}, y = {y:g} appears twice")
+        found[point] = current
+    missing = [p for p in POINTS if p not in found]
+    if missing:
+        listed = ", ".join(f"({x * 1e3:+g}, {y * 1e3:+g}) mV" for x, y in missing)
+        raise OffsetError(f"{path}: no operating point at {listed}")
+    return found
+
+
+def figures(path, found):
+    """Km from the four corners of the input square, and every figure in % of the sample's own full scale."""
+    edge = INPUT_EDGE
+    corners = found[(edge, edge)] + found[(-edge, -edge)] - found[(edge, -edge)] - found[(-edge, edge)]
+    km = corners / (4 * edge ** 2)
+    if not math.isfinite(km):
+        raise OffsetError(f"{path}: the four corners of the input square give Km = {km}")
+    if km <= 0:
+        raise OffsetError(f"{path}: the four corners of the input square give Km = {km * 1e6:.4g} uA/V2, "
+                          "of the wrong sign (positive Iout leaves the cell at z when x and y have the same sign)")
+    full_scale = km * edge ** 2
+    return {
+        "offset_pct": 100 * found[(0.0, 0.0)] / full_scale,
+        "x_feedthrough_signed_pct": 100 * (found[(edge, 0.0)] - found[(-edge, 0.0)]) / 2 / full_scale,
+        "y_feedthrough_signed_pct": 100 * (found[(0.0, edge)] - found[(0.0, -edge)]) / 2 / full_scale,
+        "full_scale_ua": full_scale * 1e6,
+        "km_ua_per_v2": km * 1e6,
+    }
+
+
+def offset(path):
+    path = Path(path)
+    return figures(path, currents(path, read_columns(path, COLUMNS)))
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) > 1:
+        print("usage: python -m dramul.offset [wrdata file]", file=sys.stderr)
+        return 2
+    try:
+        if argv:
+            path = Path(argv[0])
+        elif os.environ.get("SIGNOFF_DIR"):
+            path = Path(os.environ["SIGNOFF_DIR"]) / DATA
+        else:
+            raise OffsetError("SIGNOFF_DIR is not set; the figures are measured in signoff's run folder")
+        result = offset(path)
+    except OffsetError as error:
+        print(f"measure offset: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write("".join(f"{name} = {value:.6g}\n" for name, value in result.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
