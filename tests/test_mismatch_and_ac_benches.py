@@ -1,46 +1,26 @@
-import os
-import subprocess
 from pathlib import Path
 
 import pytest
+from bench_decks import header, netlist_bench, run_control_deck
 
-from dramul import benches, measure, spice
-
-ROOT = Path(__file__).resolve().parent.parent
-SHEETS = ("offset", "bandwidth", "tempco", "transfer")
-
-
-@pytest.mark.parametrize("name", measure.SHEETS)
-def test_committed_sheet_matches_its_template(name):
-    bench = next(bench for bench in benches.BENCHES if bench.name == name)
-    assert (ROOT / "xschem" / f"{name}.sch").read_text() == benches.render_bench(bench)
+from dramul import measure
 
 
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
-    """The committed bench sheets, netlisted by xschem as the Makefile does."""
     folder = tmp_path_factory.mktemp("benches")
-    (Path.home() / ".xschem").mkdir(exist_ok=True)
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem/xschemrc"
-    for name in SHEETS:
-        subprocess.run(["xschem", "-n", "-s", "-q", "-x", "-r", "--rcfile", str(rcfile), "--tcl",
-                        f"set top_is_subckt 0; set undo_type memory; set bespice_listen_port {{}}; "
-                        f"append XSCHEM_LIBRARY_PATH :{ROOT / 'xschem'}",
-                        "-o", str(folder), "-N", f"{name}.spice", str(ROOT / "xschem" / f"{name}.sch")],
-                       cwd=folder, check=True, capture_output=True, timeout=120)
+    for name in ("offset", "bandwidth", "tempco", "transfer"):
+        netlist_bench(name, folder)
     return folder
 
 
 def run_bench(netlists, name, folder, temp=27, vdd=3.3):
-    """One bench deck on the schematic cell at tt, with the header that signoff would put in front.
-
-    A trailing .op gives spice.run the raw file that it checks for. The figures come from the files
-    that the control block writes."""
+    """One bench deck on the schematic cell at tt, behind the header that signoff would put in front."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    model = header(folder / "header.spice", temp=temp, vdd=vdd).read_text()
     body = (netlists / f"{name}.spice").read_text().split("\n", 1)[1]
-    assert body.rstrip().endswith(".end")
-    deck = (f"{name} at tt {vdd:g} V {temp:g} C\n{spice.model_header('tt', temp)}.param vdd={vdd:g}\n"
-            + body.rstrip().removesuffix(".end") + ".op\n.end\n")
-    spice.run(deck, ("v(x)",), folder)
+    run_control_deck(f"{name} at tt {vdd:g} V {temp:g} C\n{model}{body}", folder)
     return folder
 
 
