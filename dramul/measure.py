@@ -417,6 +417,7 @@ def main(argv=None):
     sys.stdout.write(figure_lines(figures))
     return 0
 
+
 # offset bench
 # signoff calls dramul/offset.py directly, once a sample, because it runs without numpy
 

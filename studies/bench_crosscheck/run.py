@@ -4,7 +4,6 @@
 import csv
 import math
 import re
-import sys
 from pathlib import Path
 
 import jinja2
