@@ -2,15 +2,18 @@ TOP := ../..
 PYTHON := $(TOP)/.venv/bin/python
 SIM := $(TOP)/build/signoff/stacked_multiplier.sim.bandwidth
 EXTRACTED := $(SIM)/netlists/stacked_multiplier.spice
+GDS := $(TOP)/build/gds/stacked_multiplier.gds
 BENCH_DECKS := $(TOP)/build/benches/offset.spice $(TOP)/build/benches/bandwidth.spice
 STUDY_INPUTS := $(EXTRACTED) $(BENCH_DECKS) transient.spice.j2 threshold_steps.spice.j2
 
 include ../study.mk
 
 # signoff sim extracts the layout and runs the bandwidth bench at the study's corner
-$(EXTRACTED): $(BENCH_DECKS)
-	cd $(TOP) && $(MAKE) gds && signoff sim signoff/stacked_multiplier.toml bandwidth \
-		--corner slow_nmos_fast_pmos --at vdd=5.0
+$(EXTRACTED): $(GDS) $(BENCH_DECKS)
+	cd $(TOP) && signoff sim signoff/stacked_multiplier.toml bandwidth --corner slow_nmos_fast_pmos --at vdd=5.0
+
+$(GDS):
+	$(MAKE) -C $(TOP) gds
 
 $(BENCH_DECKS):
 	$(MAKE) -C $(TOP) benches
