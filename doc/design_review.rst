@@ -25,8 +25,8 @@ Severity is high where the case would have made a sign-off row fail or a check g
      - The sizer checked mismatch only at 3.3 V, 27 C, while the offset per mV of mismatch is two to four times larger at 5.0 V, 125 C.
      - high: a design accepted at 9 % would read 20 to 30 % at sign-off.
      - The sizing check runs its 40 samples at tt, 5.0 V, -40 and 125 C, with a 30 % guard band, and the Pelgrom estimate is scaled by branch current over full scale.
-     - Not built. Studies ``offset_follower_length`` and ``scaled_first_cut`` ran 40 samples at tt 5.0 V, -40, 27 and 125 C outside the sizer, and the first cut was chosen from them.
-     - not built
+     - The offset bench runs 40 fixed-seed samples at all seven corners and all nine supply and temperature points on the extracted cell in ``signoff run`` (2,520 runs), and every corner's worst case is at 5.0 V 125 C. Study ``bench_crosscheck`` sets a Pelgrom estimate from each finger's threshold sensitivity against 40 samples at tt 5.0 V 27 C (within a factor of 1.5). The sizing check's own 40-sample rounds come with the sizer.
+     - partly built
    * - R3
      - The CI budget counted runs but not time. The full library sections take 4 to 14 s a deck.
      - high: CI would have taken one to four hours and never landed.
@@ -49,8 +49,8 @@ Severity is high where the case would have made a sign-off row fail or a check g
      - The half-width fault might not fail the offset row, because its main effect is a mean shift that a spread alone need not show.
      - medium: a fault of the specification would have gone uncaught.
      - The locked offset row is signed, from -10 to +10 %, so the mean counts.
-     - Not built. The fault ``half_triode_width`` comes with the offset bench.
-     - not built
+     - The fault entry ``half_triode_width_offset`` fails spec:offset through its mean, and ``half_triode_width_x_feedthrough`` fails spec:x_feedthrough, both in ``signoff run``.
+     - built
    * - R7
      - The body-tie fault could void the region run instead of failing it, if instances were mapped by all four nets.
      - medium: a crash is no catch.
@@ -61,8 +61,8 @@ Severity is high where the case would have made a sign-off row fail or a check g
      - The feedthrough rows measure almost nothing at nominal, because matched halves give zero feedthrough by symmetry.
      - medium: feedthrough from mismatch would have gone unmeasured.
      - Two stretch rows measure signed feedthrough under mismatch from the offset bench.
-     - Not built. The offset bench will print both signed figures for each sample.
-     - not built
+     - The offset bench prints x_feedthrough_signed_pct and y_feedthrough_signed_pct for every sample, and ``signoff run`` holds them to the two stretch rows. The nominal rows read under 1e-6 % of full scale at all 63 points on the extracted cell, as expected by symmetry.
+     - built
    * - R9
      - The sizer's search and tables had no bound. A scalar root per grid point costs about 2 s a candidate, and 0 to 5.5 V tables came to 1.6 GB.
      - medium: CI time and disk.
@@ -73,8 +73,8 @@ Severity is high where the case would have made a sign-off row fail or a check g
      - The bandwidth figure could be missing on a fast cell, because Iout / y can dip and then rise without a -3 dB crossing.
      - medium: the row would have failed on a cell far above 10 MHz.
      - The bandwidth is the lowest frequency at which the response leaves +/-3 dB, and the top of the sweep is a printed lower bound where it never leaves.
-     - Not built. The measurement cases come with the bandwidth bench.
-     - not built
+     - tests/test_bandwidth_measure.py: a single pole placed within 2 %, a response that dips and then rises past +3 dB, two edges in both orders, and a response that never leaves the band (the top of the sweep, printed as a lower bound). Every point of the extracted cell leaves through +3 dB, so the bound case has been seen in the tests only.
+     - built
    * - R11
      - A miss written as a pending row of our own fails the lock, because the project's copy of the locked list may only drop or narrow rows and add 'tool:' rows.
      - medium: every ``signoff run`` would fail on the lock.
@@ -91,5 +91,5 @@ Severity is high where the case would have made a sign-off row fail or a check g
      - The offset was checked at the typical corner only, while the locked specification asks for every corner.
      - low: the same 40 seeds gave a sigma 0.9 % larger at ff than at tt at 5.0 V 27 C (study ``offset_corners``).
      - The locked offset row names all seven corners.
-     - Not built. The offset bench runs its 40 samples at every corner.
-     - not built
+     - The offset row in ``signoff run`` runs its 40 samples at all seven corners.
+     - built
