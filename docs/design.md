@@ -91,6 +91,33 @@ A device may also be drawn as four units. The array then holds two row pairs, AB
 
 The kit's diff/tap.11 asks for 0.13 um between a p+ tap and n-well. A copy of the cell with every n-well 0.1 um from its p+ ring (`make tap-probe` builds it under build/tap_probe) passes the DRC of `signoff run`, while KLayout's own region check finds 192 edge pairs under 0.13 um there. Note that the kit's sky130A.lydrc ships with its front-end rules switched off. The layout check measures that spacing on the cell as the stand-in, and signoff/pending keeps a 'tool:' row for it. Our layout keeps 0.5 um, and the planted fault cut_well_spacing moves the n-well to 0.2 um from the n+ diffusion, which the 0.34 um rule catches.
 
+## Testbenches
+
+Each testbench is an xschem sheet rendered from a template in templates/ (dramul/benches.py) and netlisted in batch into build/benches/, so that the same deck runs on the schematic netlist (`signoff sim ... --schematic`) and on the extracted cell in `signoff run`. The cell is placed as the symbol xdut. vdd comes from {vdd}, z is held at VDD/2 by an ideal source (the virtual ground of docs/interface.md), and the eight gate copies are behavioural sources built from V(vcm), V(z), x and y. The ideal sources belong to the benches only, never to the cell.
+
+| bench | what it runs | figures |
+|---|---|---|
+| transfer | one nested DC sweep of the 13x13 grid | supply_ua, km_ua_per_v2, full_scale_ua, linearity_pct, x_feedthrough_pct, y_feedthrough_pct |
+| region | a command bench: the operating point at the four corners of the input square, every instance probed | triode_margin_mv, follower_margin_mv, triode_vdsat_margin_mv (no row) |
+| offset | nine operating points (centre, square corners, axis ends) a mismatch sample | offset_pct, x_feedthrough_signed_pct, y_feedthrough_signed_pct, full_scale_ua |
+| bandwidth | AC from all four y copies in antiphase, x = 100 mV, 1 kHz to 1 GHz at 100 points a decade | bandwidth_mhz |
+| tempco | the 13x13 grid at -40, 27 and 125 C in one deck | km at each temperature, k_ratio |
+
+The figures are computed by dramul/measure.py (and dramul/offset.py, which the offset bench's 2,520 runs call without loading numpy) from what each deck wrote. A missing or short data file, an unparsed line, a non-finite fit or a Km of the wrong sign makes the script exit non-zero, so the run fails instead of printing a figure.
+
+The region bench reads the netlist that signoff hands it. Magic renumbers the devices of the extracted cell, so every nfet_g5v0d10v5 instance is mapped to its role (M1 to M8) by its gate, drain and source nets, and its body is read as data. A device whose body is tied wrongly therefore still gives a margin at its real threshold. A dummy (gate on vss or on its own source) is left out, and an instance that fits no role or a role with no instance fails the run. The triode margin of the specification is (Vgs - Vth) - Vds. Because the kit's Vdsat of these long devices lies about a quarter below Vgs - Vth, the bench also prints the triode margin against the model's own Vdsat (Vdsat - Vds) as a figure with no row. At the worst point it is slightly negative, so the model places that M4 unit just into saturation while the specified margin still reads about 90 mV.
+
+The bandwidth is the lowest frequency at which abs(Iout / y) leaves +/-3 dB of its 1 kHz value, found by interpolation. The +3 dB edge counts, because the response of this cell rises at high frequency through capacitive feed-forward from the y copies. Where it never leaves the band, the figure is the top of the sweep with a printed note that it is a lower bound. The temperature bench changes the temperature inside one deck. The kit's resistor models read the temperature only when the deck is loaded, so the divider stays at the corner's temperature, which does not move Km because vcm is a ratio of equal strings.
+
+Each figure that signoff does not re-simulate was compared once with a second calculation:
+
+| figure | compared with | where |
+|---|---|---|
+| triode and follower margin | a separate operating point, the margin worked out from its node voltages and reported Vth or Vdsat (within 2 mV) | tests/test_bench_hand_checks.py |
+| Km | the square-law branch, Km = 4 Kt r (s - 1)(s + 2) / s^4 with s = sqrt(1 + r) and Kt from M1's operating point (within 25 %) | tests/test_bench_hand_checks.py |
+| bandwidth | a transient run with a small sine on y, its amplitude fitted at each frequency (within 0.8 to 1.25 times) | study bench_crosscheck |
+| offset sigma | a Pelgrom estimate from the kit's 8.2 mV um threshold mismatch and each finger's threshold sensitivity (within a factor of 1.5) | study bench_crosscheck |
+
 ## Sign-off
 
 `signoff run signoff/stacked_multiplier.toml` ends in SIGNOFF OPEN. DRC (the kit's KLayout deck and Magic's full rules), LVS (16 devices and 12 ports) and extraction pass, and the cell measures 17,923 um2. Both fault entries trip their checks: cut_well_spacing fails DRC on the 0.34 um diffusion-to-n-well rule, and upper_body_tie_to_ground fails LVS on M1's body. Every specification row is open until its bench is written, as signoff/pending says.
