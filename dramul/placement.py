@@ -1,8 +1,10 @@
 """Unit placement of the stacked multiplier's common-centroid arrays, computed without drawing."""
 
+import math
 from dataclasses import dataclass
 
 from dramul.devices import unit_cell
+from dramul.sizes import GRID, divider_chain
 
 # layout choices, in um
 HOLE_MARGIN = 0.5          # unit's p+ ring to the n-well edge of its hole
@@ -15,6 +17,34 @@ TRACK_CLEARANCE = 0.28     # gate strip to the outer track, twice the met1 spaci
 # channel tracks, top to bottom, with vdd in the middle over the n-well tap
 TRACKS = ("xp_hi", "xn_hi", "xp_lo", "xn_lo", "n1", "n3", "z", "vdd",
           "vss", "n2", "n4", "yp_hi", "yn_hi", "yp_lo", "yn_lo")
+
+# cell outline around the arrays, in um
+OUTER_WALL = 1.5           # n-well from the outermost holes to the mesh edge
+HVI_MARGIN = 0.6
+RING_GAP = 1.0             # thick-oxide marker edge to the substrate ring
+RING_TAP = 0.6
+DIVIDER_PITCH = 2.3
+DIVIDER_GAP = 2.0          # n-well mesh to the first divider segment
+DIVIDER_TRACK_GAP = 0.6    # segment ends to their first track, and last track to the ring
+DIVIDER_RING_GAP = 1.5     # last divider segment to the substrate ring
+IMPLANT_ENCLOSURE = 0.125  # psd.5b, the ring's implant past its tap, which bounds the cell
+
+# The kit generator's guarded one-finger nfet_g5v0d10v5, from the rules that its mos_draw uses, in um.
+# The gate length runs along x and the width along y.
+DIFF_EXTENSION = 0.29      # diffusion past the gate, under the source and drain contacts
+DIFF_TAP_SPACE = 0.38      # diffusion to the guard ring's diffusion
+DIFF_GATE_SPACE = 0.38     # gate poly to the guard ring's diffusion
+GATE_TO_POLY_CONTACT = 0.275
+POLY_SURROUND = 0.08
+CONTACT = 0.17
+DIFF_SURROUND = 0.06
+GATE_STRIP_HALF = 0.115    # half the met1 strip over the poly contacts, mcon plus 0.03 on each side
+RING_HALF = DIFF_SURROUND + CONTACT / 2
+
+# The divider segment (res_xhigh_po) as the kit's generator and Magic's GDS output draw it, measured on the
+# drawn cell: the xhigh_po marker reaches 0.29 um past the poly on the sides and 2.28 um past the body at the ends.
+SEGMENT_SIDE = 0.29
+SEGMENT_END = 2.28
 
 ARRAYS = (("triode", ("M1", "M2", "M3", "M4")), ("follower", ("M5", "M6", "M7", "M8")))
 UNIT_COUNTS = (2, 4)
@@ -34,6 +64,30 @@ class Outline:
     half_height: float
     gate_below: float       # far edge of the lower gate strip, below the origin
     gate_above: float       # far edge of the upper gate strip, above it
+
+
+@dataclass(frozen=True)
+class Box:
+    left: float
+    bottom: float
+    right: float
+    top: float
+
+    def enlarged(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.left - dx, self.bottom - dy, self.right + dx, self.top + dy)
+
+    @property
+    def width(self):
+        return self.right - self.left
+
+    @property
+    def height(self):
+        return self.top - self.bottom
+
+    @property
+    def area(self):
+        return self.width * self.height
 
 
 @dataclass(frozen=True)
@@ -145,3 +199,140 @@ def place(sizes, outlines):
     for tile in tiles:
         tile.y = row_y[tile.row]
     return Placement(tiles, columns, rows, half, channels)
+
+
+# device cells without their views
+
+def drawn_half(size):
+    """Half a width or length as the generator draws it about the origin. Magic rounds each half up to
+    the 5 nm grid, so a size that is an odd multiple of 5 nm comes out 5 nm larger."""
+    return math.ceil(round(size / 2 / GRID, 6)) * GRID
+
+
+def unit_outline(w, l):
+    """Outline of the generator's guarded unit of finger width w and length l. The ring's tap lies one
+    spacing past the diffusion along x and past the poly contacts along y."""
+    poly_end = drawn_half(w) + GATE_TO_POLY_CONTACT + CONTACT / 2 + POLY_SURROUND
+    gate_strip = drawn_half(w) + GATE_TO_POLY_CONTACT + GATE_STRIP_HALF
+    return Outline(half_width=drawn_half(l) + DIFF_EXTENSION + DIFF_TAP_SPACE + 2 * RING_HALF,
+                   half_height=poly_end + DIFF_GATE_SPACE + 2 * RING_HALF,
+                   gate_below=gate_strip, gate_above=gate_strip)
+
+
+def segment_box(w, l):
+    """Extent of a divider segment's cell about its origin."""
+    return Box(-w / 2 - SEGMENT_SIDE, -l / 2 - SEGMENT_END, w / 2 + SEGMENT_SIDE, l / 2 + SEGMENT_END)
+
+
+# wells, divider and substrate ring
+
+def hole_boxes(placement):
+    """The isolated p-well of every unit, a hole in the n-well mesh."""
+    holes = []
+    for tile in placement.tiles:
+        column_half = next(h for x, h in placement.columns if abs(x - tile.x) < 1e-6)
+        row_half = placement.half_height[tile.row]
+        holes.append(Box(tile.x - column_half, tile.y - row_half, tile.x + column_half, tile.y + row_half))
+    return holes
+
+
+def mesh_box(placement):
+    holes = hole_boxes(placement)
+    return Box(min(h.left for h in holes), min(h.bottom for h in holes),
+               max(h.right for h in holes), max(h.top for h in holes)).enlarged(OUTER_WALL)
+
+
+def thick_oxide_box(mesh):
+    return mesh.enlarged(HVI_MARGIN)
+
+
+def units_top(placement, outlines):
+    """Top edge of the highest gate strip."""
+    return max(tile.y + outlines[tile.cell].gate_above for tile in placement.tiles)
+
+
+@dataclass
+class Divider:
+    order: list             # resistor entries left to right, None for an end dummy
+    x: list                 # segment origins
+    y: float
+    ends: list              # (side, x, net) at both ends of every segment
+    tracks: dict            # (side, net) to track y
+    right: float            # right edge of the last segment
+
+
+def divider_strings(sizes):
+    return [divider_chain(sizes, "divider_upper", "vdd", "vcm", "du"),
+            divider_chain(sizes, "divider_lower", "vcm", "vss", "dl")]
+
+
+def segment_ends(order, xs, strings):
+    """Nets at the top and bottom end of each divider segment, with the end dummies on vss."""
+    ends = []
+    for entry, x in zip(order, xs):
+        if entry is None:
+            ends += [("top", x, "vss"), ("bottom", x, "vss")]
+            continue
+        resistor, upper_net, lower_net = entry
+        chain = strings[0] if resistor.role == "divider_upper" else strings[1]
+        position = [item[0].name for item in chain].index(resistor.name)
+        # joints alternate bottom, top, bottom, ... so the first segment's top is the string's start
+        top_net, bottom_net = (upper_net, lower_net) if position % 2 == 0 else (lower_net, upper_net)
+        ends += [("top", x, top_net), ("bottom", x, bottom_net)]
+    return ends
+
+
+def divider_track_order(nets):
+    """Joints nearest the segments, then vcm, vdd and vss outside, so that vdd and vss reach the trunk and the ring."""
+    inner = [net for net in nets if net not in ("vss", "vdd", "vcm")]
+    return inner + [net for net in ("vcm", "vdd", "vss") if net in nets]
+
+
+def place_divider(sizes, segment, mesh, top_of_units):
+    """Both strings interleaved beside the mesh, an end dummy on each side, and the met1 tracks of their joints.
+    segment is the segment cell's Box about its origin."""
+    strings = divider_strings(sizes)
+    order = [None]
+    for pair in zip(*strings):
+        order.extend(pair)
+    order.append(None)
+    x0 = mesh.right + DIVIDER_GAP - segment.left
+    # The vdd trunk reaches the divider along its top tracks, over the last column of units, so the divider
+    # is raised where those tracks would otherwise cross the units' metal (four units a device do that).
+    y = max((mesh.top + mesh.bottom) / 2,
+            top_of_units + TRACK_CLEARANCE + TRACK_WIDTH / 2 - DIVIDER_TRACK_GAP - segment.top)
+    xs = [x0 + index * DIVIDER_PITCH for index in range(len(order))]
+    ends = segment_ends(order, xs, strings)
+
+    tracks = {}
+    for side, sign in (("top", 1), ("bottom", -1)):
+        edge = y + (segment.top if sign > 0 else segment.bottom)
+        nets = []
+        for end_side, _, net in ends:
+            if end_side == side and net not in nets:
+                nets.append(net)
+        for index, net in enumerate(divider_track_order(nets)):
+            tracks[(side, net)] = edge + sign * (DIVIDER_TRACK_GAP + index * TRACK_PITCH)
+    return Divider(order, xs, y, ends, tracks, xs[-1] + segment.right)
+
+
+def ring_boxes(thick_oxide, divider):
+    """Inner and outer edge of the substrate ring around the thick-oxide marker and the divider."""
+    divider_top = max(divider.tracks.values()) + DIVIDER_TRACK_GAP
+    divider_bottom = min(divider.tracks.values()) - DIVIDER_TRACK_GAP
+    inner = Box(thick_oxide.left - RING_GAP, min(thick_oxide.bottom - RING_GAP, divider_bottom),
+                divider.right + DIVIDER_RING_GAP, max(thick_oxide.top + RING_GAP, divider_top))
+    return inner, inner.enlarged(RING_TAP)
+
+
+def boundary(ring_outer):
+    return ring_outer.enlarged(IMPLANT_ENCLOSURE)
+
+
+def cell_boundary(sizes, outlines, segment):
+    """The cell's boundary from the placement alone, as the assembly draws it."""
+    placement = place(sizes, outlines)
+    mesh = mesh_box(placement)
+    divider = place_divider(sizes, segment, mesh, units_top(placement, outlines))
+    _, outer = ring_boxes(thick_oxide_box(mesh), divider)
+    return boundary(outer)

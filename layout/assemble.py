@@ -13,9 +13,10 @@ from dramul import sizes as sizes_module
 from dramul.cell import transistor
 from dramul.devices import device_list
 from dramul.output import write_atomic
-from dramul.placement import (PAD, TRACK_CLEARANCE, TRACK_PITCH, TRACK_WIDTH, TRACKS, Outline, PlacementError, place,
-                              unit_counts)
-from dramul.sizes import GRID, divider_chain
+from dramul.placement import (IMPLANT_ENCLOSURE, PAD, TRACK_PITCH, TRACK_WIDTH, TRACKS, Box, Outline, PlacementError,
+                              boundary, hole_boxes, mesh_box, place, place_divider, ring_boxes, thick_oxide_box,
+                              unit_counts, units_top)
+from dramul.sizes import GRID
 
 CELL = "stacked_multiplier"
 
@@ -29,17 +30,9 @@ LAYERS = {
 }
 
 # layout choices, in um
-OUTER_WALL = 1.5           # n-well from the outermost holes to the mesh edge
 DNWELL_INSET = 0.4         # n-well overlaps the deep n-well edge outside
-HVI_MARGIN = 0.6
-RING_GAP = 1.0             # thick-oxide marker edge to the substrate ring
-RING_TAP = 0.6
 STRAP_WIDTH = 0.32
 RETURN_OFFSET = 0.7        # lower-row straps sit beside the upper-row ones
-DIVIDER_PITCH = 2.3
-DIVIDER_GAP = 2.0          # n-well mesh to the first divider segment
-DIVIDER_TRACK_GAP = 0.6    # segment ends to their first track, and last track to the ring
-DIVIDER_RING_GAP = 1.5     # last divider segment to the substrate ring
 TRUNK_OFFSET = 1.5         # vdd trunk beyond the ends of the channel tracks
 
 # kit rules, in um
@@ -48,7 +41,6 @@ LICON = 0.17
 LICON_SPACE = 0.17         # licon.2
 MCON = 0.17
 MCON_SPACE = 0.19          # ct.2
-IMPLANT_ENCLOSURE = 0.125  # psd.5b and nsd.5b, implant past tap
 TAP_CUT_ENCLOSURE = 0.12   # licon.7, tap past licon on one of two adjacent sides
 CUT_ENCLOSURE = 0.06       # m1.5, met1 past mcon on one of two adjacent sides
 
@@ -59,6 +51,10 @@ def snap(value):
 
 def box(x1, y1, x2, y2):
     return db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def dbox(plain):
+    return db.DBox(plain.left, plain.bottom, plain.right, plain.top)
 
 
 @dataclass
@@ -211,16 +207,6 @@ def extend_pad(builder, point):
 
 
 @dataclass
-class Divider:
-    order: list             # resistor entries left to right, None for an end dummy
-    x: list                 # segment origins
-    y: float
-    ends: list              # (side, x, net) at both ends of every segment
-    tracks: dict            # (side, net) to track y
-    right: float            # right edge of the last segment
-
-
-@dataclass
 class Ring:
     inner: db.DBox
     outer: db.DBox
@@ -259,88 +245,40 @@ def place_rows(builder, placement, device_cells):
 def draw_wells(builder, placement):
     """Isolated p-wells as holes in one n-well mesh over a deep n-well. Returns the mesh and the thick-oxide marker."""
     holes = db.Region()
-    for tile in placement.tiles:
-        column_half = next(h for x, h in placement.columns if abs(x - tile.x) < 1e-6)
-        row_half = placement.half_height[tile.row]
-        hole = box(tile.x - column_half, tile.y - row_half, tile.x + column_half, tile.y + row_half)
+    for tile, plain in zip(placement.tiles, hole_boxes(placement)):
+        hole = dbox(plain)
         holes += builder.to_region(hole)
-    mesh = holes.bbox().to_dtype(builder.layout.dbu).enlarged(OUTER_WALL, OUTER_WALL)
-    builder.region("nwell", builder.to_region(mesh) - holes)
-    builder.rect("dnwell", mesh.enlarged(-DNWELL_INSET, -DNWELL_INSET))
-    thick_oxide = mesh.enlarged(HVI_MARGIN, HVI_MARGIN)
-    builder.rect("hvi", thick_oxide)
+    mesh = mesh_box(placement)
+    builder.region("nwell", builder.to_region(dbox(mesh)) - holes)
+    builder.rect("dnwell", dbox(mesh.enlarged(-DNWELL_INSET)))
+    thick_oxide = thick_oxide_box(mesh)
+    builder.rect("hvi", dbox(thick_oxide))
     return mesh, thick_oxide
 
 
-def segment_ends(order, xs, strings):
-    """Nets at the top and bottom end of each divider segment, with the end dummies on vss."""
-    ends = []
-    for entry, x in zip(order, xs):
-        if entry is None:
-            ends += [("top", x, "vss"), ("bottom", x, "vss")]
-            continue
-        resistor, upper_net, lower_net = entry
-        chain = strings[0] if resistor.role == "divider_upper" else strings[1]
-        position = [item[0].name for item in chain].index(resistor.name)
-        # joints alternate bottom, top, bottom, ... so the first segment's top is the string's start
-        top_net, bottom_net = (upper_net, lower_net) if position % 2 == 0 else (lower_net, upper_net)
-        ends += [("top", x, top_net), ("bottom", x, bottom_net)]
-    return ends
-
-
-def divider_track_order(nets):
-    """Joints nearest the segments, then vcm, vdd and vss outside, so that vdd and vss reach the trunk and the ring."""
-    inner = [net for net in nets if net not in ("vss", "vdd", "vcm")]
-    return inner + [net for net in ("vcm", "vdd", "vss") if net in nets]
-
-
-def draw_divider(builder, sizes, segment, mesh, units_top):
+def draw_divider(builder, sizes, segment, mesh, top_of_units):
     """Both strings interleaved beside the mesh, with an end dummy on each side, and their joints on met1 tracks."""
-    segment_box = segment.dbbox()
-    strings = [divider_chain(sizes, "divider_upper", "vdd", "vcm", "du"),
-               divider_chain(sizes, "divider_lower", "vcm", "vss", "dl")]
-    order = [None]
-    for pair in zip(*strings):
-        order.extend(pair)
-    order.append(None)
-    x0 = mesh.right + DIVIDER_GAP - segment_box.left
-    # The vdd trunk reaches the divider along its top tracks, over the last column of units, so the divider
-    # is raised where those tracks would otherwise cross the units' metal (four units a device do that).
-    y = max((mesh.top + mesh.bottom) / 2,
-            units_top + TRACK_CLEARANCE + TRACK_WIDTH / 2 - DIVIDER_TRACK_GAP - segment_box.top)
-    xs = [x0 + index * DIVIDER_PITCH for index in range(len(order))]
-    for x in xs:
-        builder.top.insert(db.DCellInstArray(segment.cell_index(), db.DTrans(x, y)))
-    ends = segment_ends(order, xs, strings)
+    drawn = segment.dbbox()
+    divider = place_divider(sizes, Box(drawn.left, drawn.bottom, drawn.right, drawn.top), mesh, top_of_units)
+    for x in divider.x:
+        builder.top.insert(db.DCellInstArray(segment.cell_index(), db.DTrans(x, divider.y)))
 
     terminals = _shapes(builder.layout, segment, LAYERS["met1"])
     terminal = {"top": max(terminals, key=lambda b: b.center().y),
                 "bottom": min(terminals, key=lambda b: b.center().y)}
-    tracks = {}
-    for side, sign in (("top", 1), ("bottom", -1)):
-        edge = y + (segment_box.top if sign > 0 else segment_box.bottom)
-        nets = []
-        for end_side, _, net in ends:
-            if end_side == side and net not in nets:
-                nets.append(net)
-        for index, net in enumerate(divider_track_order(nets)):
-            tracks[(side, net)] = edge + sign * (DIVIDER_TRACK_GAP + index * TRACK_PITCH)
-    for side, x, net in ends:
-        builder.strap(x, y + terminal[side].center().y, tracks[(side, net)])
-    for (side, net), track_y in tracks.items():
-        xs_on = [x for s, x, n in ends if s == side and n == net]
+    for side, x, net in divider.ends:
+        builder.strap(x, divider.y + terminal[side].center().y, divider.tracks[(side, net)])
+    for (side, net), track_y in divider.tracks.items():
+        xs_on = [x for s, x, n in divider.ends if s == side and n == net]
         builder.rect("met1", box(min(xs_on) - PAD / 2, track_y - TRACK_WIDTH / 2,
                                  max(xs_on) + PAD / 2, track_y + TRACK_WIDTH / 2))
-    return Divider(order, xs, y, ends, tracks, xs[-1] + segment_box.right)
+    return divider
 
 
 def draw_substrate_ring(builder, thick_oxide, divider):
     """A p+ ring on vss around the thick-oxide marker and the divider."""
-    divider_top = max(divider.tracks.values()) + DIVIDER_TRACK_GAP
-    divider_bottom = min(divider.tracks.values()) - DIVIDER_TRACK_GAP
-    inner = box(thick_oxide.left - RING_GAP, min(thick_oxide.bottom - RING_GAP, divider_bottom),
-                divider.right + DIVIDER_RING_GAP, max(thick_oxide.top + RING_GAP, divider_top))
-    outer = inner.enlarged(RING_TAP, RING_TAP)
+    plain_inner, plain_outer = ring_boxes(thick_oxide, divider)
+    inner, outer = dbox(plain_inner), dbox(plain_outer)
     ring = builder.to_region(outer) - builder.to_region(inner)
     builder.region("tap", ring)
     builder.region("psdm", builder.to_region(outer.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
@@ -351,7 +289,7 @@ def draw_substrate_ring(builder, thick_oxide, divider):
                  box(outer.left, inner.bottom, inner.left, inner.top), box(inner.right, inner.bottom, outer.right, inner.top)):
         builder.contacts("licon", side, LICON, LICON_SPACE, CUT_ENCLOSURE)
         builder.contacts("mcon", side, MCON, MCON_SPACE, CUT_ENCLOSURE)
-    builder.rect("boundary", outer.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
+    builder.rect("boundary", dbox(boundary(plain_outer)))
 
     # divider vss tracks out to the ring's right side
     for side in ("top", "bottom"):
@@ -460,13 +398,13 @@ def build(sizes, device_dir, out_path):
     layout, device_cells = read_devices(sizes, device_dir)
     geometries = {name: read_geometry(layout, cell)
                   for name, cell in device_cells.items() if name != "divider_segment"}
-    placement = place(sizes, {name: outline(geometry) for name, geometry in geometries.items()})
+    outlines = {name: outline(geometry) for name, geometry in geometries.items()}
+    placement = place(sizes, outlines)
     builder = Builder(layout, layout.create_cell(CELL))
 
     place_rows(builder, placement, device_cells)
     mesh, thick_oxide = draw_wells(builder, placement)
-    units_top = max(tile.y + geometries[tile.cell].gate_top.top for tile in placement.tiles)
-    divider = draw_divider(builder, sizes, device_cells["divider_segment"], mesh, units_top)
+    divider = draw_divider(builder, sizes, device_cells["divider_segment"], mesh, units_top(placement, outlines))
     ring = draw_substrate_ring(builder, thick_oxide, divider)
     used = route_units(builder, placement, geometries, ring)
     span = draw_channel(builder, placement, used, ring, divider)

@@ -1,4 +1,5 @@
 import csv
+import json
 import os
 import subprocess
 from collections import Counter
@@ -19,9 +20,8 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 
 
 def outlines(sizes):
-    """Outlines in the shape of the generator's guarded nfet, which measures 9.71 by 5.485 um about its
-    origin at w = 8.75 um and l = 17.5 um, so that no device view is needed."""
-    return {name: Outline(cell["l"] / 2 + 0.96, cell["w"] / 2 + 1.11, cell["w"] / 2 + 0.39, cell["w"] / 2 + 0.39)
+    """Outlines from the generator's rules, so that no device view is needed."""
+    return {name: placement.unit_outline(cell["w"], cell["l"])
             for name, cell in device_list(sizes).items() if cell["kind"] == "nfet"}
 
 
@@ -163,3 +163,69 @@ def test_the_drawn_placement_keeps_every_centroid(built):
 
     assert Counter(t.device for t in tiles if t.device) == {n: d.fingers for n, d in load(case).devices.items()}
     assert centroid_misses(tiles) == []
+
+
+# the outline of the cell without its views
+
+MEASURE = """
+import json, sys
+import klayout.db as db
+sys.path.insert(0, "layout")
+import assemble
+folder, gds = sys.argv[1], sys.argv[2]
+outlines = {}
+for name in sys.argv[3:]:
+    layout = db.Layout()
+    layout.read(f"{folder}/{name}.gds")
+    cell = layout.cell(name)
+    if name == "divider_segment":
+        box = cell.dbbox()
+        outlines[name] = [box.left, box.bottom, box.right, box.top]
+    else:
+        outline = assemble.outline(assemble.read_geometry(layout, cell))
+        outlines[name] = [outline.half_width, outline.half_height, outline.gate_below, outline.gate_above]
+layout = db.Layout()
+layout.read(gds)
+boundary = db.Region(layout.top_cell().shapes(layout.find_layer(235, 4))).bbox().to_dtype(layout.dbu)
+print(json.dumps({"outlines": outlines, "boundary": [boundary.width(), boundary.height()]}))
+"""
+
+
+@pytest.fixture(scope="module")
+def measured(built, root):
+    """Outlines of the drawn device views and the drawn cell's boundary, read with the kit's Python."""
+    case, folder, result = built
+    assert result.returncode == 0, result.stderr
+    names = list(device_list(load(case)))
+    run = subprocess.run([os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3"), "-c", MEASURE, str(folder),
+                          str(folder / "cell.gds"), *names],
+                         cwd=root, env={**os.environ, "PYTHONPATH": str(root)}, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return case, json.loads(run.stdout)
+
+
+def test_generator_outlines_match_the_drawn_views(measured):
+    case, drawn = measured
+    for name, cell in device_list(load(case)).items():
+        if cell["kind"] == "nfet":
+            expected = placement.unit_outline(cell["w"], cell["l"])
+            assert drawn["outlines"][name] == pytest.approx(
+                [expected.half_width, expected.half_height, expected.gate_below, expected.gate_above], abs=1e-6)
+        else:
+            box = placement.segment_box(cell["w"], cell["l"])
+            assert drawn["outlines"][name] == pytest.approx([box.left, box.bottom, box.right, box.top], abs=1e-6)
+
+
+def test_placement_arithmetic_gives_the_drawn_area(measured):
+    case, drawn = measured
+    sizes = load(case)
+    cells = device_list(sizes)
+    outlines = {name: placement.unit_outline(cell["w"], cell["l"]) for name, cell in cells.items()
+                if cell["kind"] == "nfet"}
+    segment = cells["divider_segment"]
+
+    estimate = placement.cell_boundary(sizes, outlines, placement.segment_box(segment["w"], segment["l"]))
+
+    width, height = drawn["boundary"]
+    assert estimate.area == pytest.approx(width * height, rel=0.02)
+    assert (estimate.width, estimate.height) == pytest.approx((width, height), abs=1e-3)
