@@ -1,0 +1,609 @@
+"""Predicted figures of one set of sizes, solved on the device tables at every corner, supply and temperature.
+
+Each branch is a triode device under a follower. Both halves sit on VDD/2 with their bodies on their
+sources, so the branch seen from its own floor is the same in either half: the triode's gate at
+vcm + x, the follower's gate at vcm + y and its drain at VDD/2. The internal node is found where the
+two currents meet, by bisection over the tables' 25 mV intervals and a linear root inside the last.
+"""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from dramul import characterise, placement, tables
+from dramul.devices import device_list
+from dramul.sizes import Device, Resistor, Sizes
+
+LIMITS_PATH = Path("signoff/stacked_multiplier.limits.toml")
+BANDS_PATH = Path("design/guard_bands.toml")
+TABLES_PATH = Path("build/tables")
+CHARACTERISATION_PATH = Path("build/sizing/characterisation.npz")
+
+INPUT_EDGE = 0.15
+INPUT_STEPS = 6             # grid points either side of zero, 25 mV apart
+BANDWIDTH_X = 0.1
+SWEEP = (1e3, 1e9, 50)      # bandwidth sweep: first and last frequency, points a decade
+
+# binding rows of the specification and the predicted figure that each is held to
+ROWS = {
+    "supply_current": "supply_ua",
+    "triode_margin": "triode_margin_mv",
+    "follower_margin": "follower_margin_mv",
+    "linearity": "linearity_pct",
+    "x_feedthrough": "x_feedthrough_pct",
+    "y_feedthrough": "y_feedthrough_pct",
+    "offset": "offset_pct",
+    "bandwidth": "bandwidth_mhz",
+}
+AREA_ROW = "area"
+
+
+class SizingError(Exception):
+    pass
+
+
+# limits and guard bands
+
+@dataclass(frozen=True)
+class Limit:
+    name: str
+    low: float | None
+    high: float | None
+    corners: tuple
+    vdd: tuple
+    temp: tuple
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    res: str | None
+
+
+@dataclass(frozen=True)
+class Condition:
+    corner: str
+    process: str
+    res: str | None
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Limits:
+    path: Path
+    corners: tuple
+    rows: dict
+    area: Limit
+
+    def conditions(self):
+        """Every corner, supply and temperature of the binding rows, corner by corner."""
+        first = self.rows["supply_current"]
+        return [Condition(corner.name, corner.process, corner.res, vdd, temp)
+                for corner in self.corners for vdd in first.vdd for temp in first.temp]
+
+
+def _toml(path, what):
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no such {what}") from None
+    except OSError as error:
+        raise SizingError(f"{path}: can't be read ({error.strerror})") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path}: not valid TOML ({error})") from None
+
+
+def _bound(path, name, row, key):
+    value = row.get(key)
+    if value is None:
+        return None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{path}: spec {name}.{key} must be a number, not {value!r}")
+    return float(value)
+
+
+def _values(path, name, at, key):
+    values = at.get(key)
+    if not isinstance(values, list) or not values or \
+            not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in values):
+        raise SizingError(f"{path}: spec {name}.at.{key} must be a list of numbers")
+    return tuple(float(v) for v in values)
+
+
+def load_limits(path=LIMITS_PATH):
+    path = Path(path)
+    data = _toml(path, "limits file")
+    corners = []
+    for entry in data.get("corner", []):
+        try:
+            res = entry.get("res")
+            corners.append(Corner(str(entry["name"]), str(entry["process"]), None if res is None else str(res)))
+        except (KeyError, AttributeError, TypeError):
+            raise SizingError(f"{path}: a [[corner]] lacks its name or process") from None
+    if not corners:
+        raise SizingError(f"{path}: no [[corner]] entries")
+    names = [corner.name for corner in corners]
+
+    specs = {}
+    for entry in data.get("spec", []):
+        if isinstance(entry, dict) and "name" in entry:
+            specs[entry["name"]] = entry
+    rows = {}
+    for name in (*ROWS, AREA_ROW):
+        if name not in specs:
+            raise SizingError(f"{path}: no [[spec]] row named {name!r}")
+        row = specs[name]
+        low, high = _bound(path, name, row, "min"), _bound(path, name, row, "max")
+        if low is None and high is None:
+            raise SizingError(f"{path}: spec {name} has neither min nor max")
+        if name == AREA_ROW:
+            area = Limit(name, low, high, (), (), ())
+            continue
+        at = row.get("at")
+        if not isinstance(at, dict):
+            raise SizingError(f"{path}: spec {name} has no at = {{vdd = [...], temp = [...]}}")
+        listed = row.get("corners", names)
+        unknown = [corner for corner in listed if corner not in names]
+        if unknown:
+            raise SizingError(f"{path}: spec {name} names corner {unknown[0]!r}, which is no [[corner]]")
+        rows[name] = Limit(name, low, high, tuple(listed), _values(path, name, at, "vdd"),
+                           _values(path, name, at, "temp"))
+    first = rows["supply_current"]
+    for row in rows.values():
+        if (row.vdd, row.temp) != (first.vdd, first.temp):
+            raise SizingError(f"{path}: spec {row.name} is held at other supplies or temperatures than "
+                              "supply_current, and the sizer solves one set of conditions")
+    return Limits(path, tuple(corners), rows, area)
+
+
+@dataclass(frozen=True)
+class Band:
+    row: str
+    kind: str               # "relative" or "absolute", in the row's own unit
+    value: float
+    reason: str
+    history: tuple = ()
+
+    def amount(self, figure):
+        return self.value * abs(figure) if self.kind == "relative" else self.value
+
+
+BAND_KEYS = {"relative", "absolute", "reason", "history"}
+
+
+def load_bands(path=BANDS_PATH, rows=tuple(ROWS)):
+    """One guard band a binding row, each with the reason for its size."""
+    path = Path(path)
+    data = _toml(path, "guard-band file")
+    bands = {}
+    for name, entry in data.items():
+        if name not in rows:
+            raise SizingError(f"{path}: [{name}] is no binding row of the specification")
+        if not isinstance(entry, dict):
+            raise SizingError(f"{path}: {name} must be a table")
+        extra = sorted(set(entry) - BAND_KEYS)
+        if extra:
+            raise SizingError(f"{path}: {name} has unknown keys {', '.join(extra)}")
+        kinds = [kind for kind in ("relative", "absolute") if kind in entry]
+        if len(kinds) != 1:
+            raise SizingError(f"{path}: {name} needs exactly one of relative or absolute")
+        value = entry[kinds[0]]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise SizingError(f"{path}: {name}.{kinds[0]} must be a number of at least 0, not {value!r}")
+        reason = entry.get("reason")
+        if not isinstance(reason, str) or not reason.strip():
+            raise SizingError(f"{path}: {name}.reason is missing")
+        history = entry.get("history", [])
+        if not isinstance(history, list) or not all(isinstance(line, str) for line in history):
+            raise SizingError(f"{path}: {name}.history must be a list of strings")
+        bands[name] = Band(name, kinds[0], float(value), reason.strip(), tuple(history))
+    missing = [name for name in rows if name not in bands]
+    if missing:
+        raise SizingError(f"{path}: no band for {', '.join(missing)}")
+    return bands
+
+
+# candidate sizes
+
+@dataclass(frozen=True)
+class Candidate:
+    triode_length: float
+    triode_finger: float
+    triode_fingers: int
+    follower_length: float
+    follower_finger: float
+    follower_fingers: int
+    segments: int
+    segment_width: float = characterise.SEGMENT_WIDTH
+    segment_length: float = characterise.SEGMENT_LENGTH
+
+    @property
+    def triode_width(self):
+        return round(self.triode_finger * self.triode_fingers, 6)
+
+    @property
+    def follower_width(self):
+        return round(self.follower_finger * self.follower_fingers, 6)
+
+    @property
+    def ratio(self):
+        """Follower W/L over triode W/L."""
+        return (self.follower_width / self.follower_length) / (self.triode_width / self.triode_length)
+
+    @property
+    def gate_area(self):
+        return 4 * (self.triode_width * self.triode_length + self.follower_width * self.follower_length)
+
+    def key(self):
+        return (self.triode_length, self.follower_length, self.triode_fingers, self.follower_fingers,
+                self.triode_finger, self.follower_finger, self.segments)
+
+    def sizes(self, path=Path("candidate")):
+        """The candidate as the sizes loader gives it, every device of a role alike."""
+        devices = {}
+        for name, role, width, length, fingers in (
+                *((n, "triode", self.triode_width, self.triode_length, self.triode_fingers)
+                  for n in ("M1", "M2", "M3", "M4")),
+                *((n, "follower", self.follower_width, self.follower_length, self.follower_fingers)
+                  for n in ("M5", "M6", "M7", "M8"))):
+            devices[name] = Device(name, role, width, length, fingers)
+        resistors = {}
+        for prefix, role in (("RU", "divider_upper"), ("RL", "divider_lower")):
+            for index in range(1, self.segments + 1):
+                name = f"{prefix}{index}"
+                resistors[name] = Resistor(name, role, self.segment_width, self.segment_length)
+        return Sizes(Path(path), devices, resistors)
+
+
+def area_um2(candidate):
+    """Cell area from the assembly's placement arithmetic, with the generator's unit outlines."""
+    sizes = candidate.sizes()
+    outlines = {name: placement.unit_outline(cell["w"], cell["l"])
+                for name, cell in device_list(sizes).items() if cell["kind"] == "nfet"}
+    segment = placement.segment_box(candidate.segment_width, candidate.segment_length)
+    return placement.cell_boundary(sizes, outlines, segment).area
+
+
+# device tables
+
+FIELDS = ("id_per_w", "gm_per_id", "gds", "cgg", "triode_margin", "follower_margin")
+
+
+@dataclass
+class Model:
+    """Every table the conditions need, stacked, with the kit figures beside them."""
+    conditions: list
+    points: list            # (process, temperature) of each stacked table
+    point_of: np.ndarray    # stacked table of each condition
+    lengths: tuple
+    finger_widths: tuple
+    grid: np.ndarray
+    data: dict              # field: (point, length, finger width, vgs, vds)
+    kit: characterise.Characterisation
+
+    @property
+    def step(self):
+        return float(self.grid[1] - self.grid[0])
+
+
+def load_model(limits, tables_path=TABLES_PATH, characterisation_path=CHARACTERISATION_PATH):
+    conditions = limits.conditions()
+    points = sorted({(c.process, c.temp) for c in conditions}, key=lambda p: (p[0], p[1]))
+    loaded = []
+    for process, temperature in points:
+        try:
+            loaded.append(tables.load_corner(tables_path, process, temperature))
+        except tables.TablesError as error:
+            raise SizingError(str(error)) from None
+    first = loaded[0]
+    for table in loaded[1:]:
+        if (table.lengths, table.finger_widths) != (first.lengths, first.finger_widths) or \
+                not np.array_equal(table.vgs, first.vgs):
+            raise SizingError(f"{table.path}: its grid or geometry differs from {first.path}")
+    data = {field: np.stack([table.data[field] for table in loaded]) for field in FIELDS}
+    point_of = np.array([points.index((c.process, c.temp)) for c in conditions])
+
+    try:
+        kit = characterise.load(characterisation_path)
+    except characterise.CharacteriseError as error:
+        raise SizingError(str(error)) from None
+    for process, temperature in points:
+        if process not in kit.processes or temperature not in kit.temperatures:
+            raise SizingError(f"{kit.path}: holds no threshold steps at {process} {temperature:g} C")
+    if tuple(kit.lengths) != tuple(first.lengths):
+        raise SizingError(f"{kit.path}: its lengths {kit.lengths} are not the tables' {first.lengths}")
+    model = Model(conditions, points, point_of, first.lengths, first.finger_widths, first.vgs, data, kit)
+    for condition in conditions:
+        half = condition.vdd / 2 / model.step
+        if abs(half - round(half)) > 1e-6:
+            raise SizingError(f"{limits.path}: VDD/2 at {condition.vdd:g} V is not on the tables' "
+                              f"{1e3 * model.step:g} mV grid")
+    return model
+
+
+@dataclass(frozen=True)
+class Unit:
+    """Where a device of one length and finger width sits in the stacked tables. A table's gds and Cgg
+    belong to one unit of the table's own finger width, and the blend of two widths stands for the
+    finger width between them."""
+    length: int
+    below: int
+    above: int
+    share: float            # weight of the wider table width
+    finger: float           # um
+    fingers: int
+
+    @property
+    def width(self):
+        return self.finger * self.fingers
+
+    def gather(self, model, field, point, vgs, vds):
+        values = model.data[field]
+        low = values[point, self.length, self.below, vgs, vds]
+        if self.share == 0:
+            return low
+        return low + self.share * (values[point, self.length, self.above, vgs, vds] - low)
+
+
+def unit(model, length, finger, fingers):
+    matches = [index for index, value in enumerate(model.lengths) if abs(value - length) < 1e-9]
+    if not matches:
+        raise SizingError(f"length {length:g} um is not one of the tables' lengths {model.lengths}")
+    widths = model.finger_widths
+    if not widths[0] - 1e-9 <= finger <= widths[-1] + 1e-9:
+        raise SizingError(f"finger width {finger:g} um is outside the tables' {widths[0]:g} to {widths[-1]:g} um")
+    above = next(index for index, value in enumerate(widths) if value >= finger - 1e-9)
+    below = max(above - 1, 0)
+    share = 0.0 if above == below else (finger - widths[below]) / (widths[above] - widths[below])
+    if share >= 1 - 1e-12:
+        below, share = above, 0.0
+    return Unit(matches[0], below, above, share, finger, fingers)
+
+
+# branch solve
+
+@dataclass
+class Bias:
+    """Grid indices of one branch at every condition (axis 0) and input point (x on axis 1, y on axis 2)."""
+    point: np.ndarray       # stacked table
+    vcm: np.ndarray         # VDD/2, the follower's drain
+    gate: np.ndarray        # triode gate, vcm + x
+    y: np.ndarray           # follower gate above vcm
+
+    def triode(self, k):
+        return self.gate, k
+
+    # the follower's gate sits y above vcm and its drain at vcm, so it moves along a diagonal of the grid
+    def follower(self, k):
+        return self.vcm + self.y - k, self.vcm - k
+
+    def at(self, x_index, y_index):
+        return Bias(*(a[:, x_index, y_index] for a in (self.point, self.vcm, self.gate, self.y)))
+
+
+def bias(model, steps=INPUT_STEPS):
+    offsets = np.arange(-steps, steps + 1)
+    centre = np.array([round(c.vdd / 2 / model.step) for c in model.conditions])
+    shape = (len(model.conditions), offsets.size, offsets.size)
+    vcm = np.broadcast_to(centre[:, None, None], shape)
+    return Bias(np.broadcast_to(model.point_of[:, None, None], shape), vcm, vcm + offsets[None, :, None],
+                np.broadcast_to(offsets[None, None, :], shape))
+
+
+@dataclass
+class Branch:
+    """One branch solved at every condition and input point."""
+    bias: Bias
+    lower: np.ndarray       # grid index below the node
+    fraction: np.ndarray    # position of the node inside its interval
+    current: np.ndarray     # A
+    node: np.ndarray        # V, triode drain above the half's floor
+    triode_margin: np.ndarray
+    follower_margin: np.ndarray
+
+    def at(self, x_index, y_index):
+        return Branch(self.bias.at(x_index, y_index),
+                      *(a[:, x_index, y_index] for a in (self.lower, self.fraction, self.current, self.node,
+                                                         self.triode_margin, self.follower_margin)))
+
+
+def interpolate(model, device, field, point, indices, lower, fraction):
+    """A table field at the solved node, linear between the two grid points about it."""
+    start = device.gather(model, field, point, *indices(lower))
+    end = device.gather(model, field, point, *indices(lower + 1))
+    return start + (end - start) * fraction
+
+
+def solve_branch(model, triode, follower, steps=INPUT_STEPS):
+    where = bias(model, steps)
+
+    def triode_current(k):
+        return triode.width * triode.gather(model, "id_per_w", where.point, *where.triode(k))
+
+    def follower_current(k):
+        return follower.width * follower.gather(model, "id_per_w", where.point, *where.follower(k))
+
+    # the node lies between the floor (no triode current) and vcm (no follower current)
+    low = np.zeros_like(where.vcm)
+    high = where.vcm.copy()
+    for _ in range(int(math.ceil(math.log2(max(int(where.vcm.max()), 2))))):
+        middle = (low + high) // 2
+        below = triode_current(middle) < follower_current(middle)
+        low = np.where(below, middle, low)
+        high = np.where(below, high, middle)
+    if np.any(high - low != 1):
+        raise SizingError("the branch solve did not close on one grid interval")
+
+    t0, t1 = triode_current(low), triode_current(low + 1)
+    f0, f1 = follower_current(low), follower_current(low + 1)
+    fraction = (f0 - t0) / ((t1 - t0) - (f1 - f0))
+    if np.any((fraction < -1e-9) | (fraction > 1 + 1e-9)):
+        raise SizingError("the branch currents do not cross inside the interval found")
+    return Branch(where, low, fraction, t0 + (t1 - t0) * fraction, (low + fraction) * model.step,
+                  interpolate(model, triode, "triode_margin", where.point, where.triode, low, fraction),
+                  interpolate(model, follower, "follower_margin", where.point, where.follower, low, fraction))
+
+
+def small_signal(model, device, branch, indices):
+    """Current, gm, gds and Cgg of a whole device at the solved node of a branch (one input point)."""
+    point, low, fraction = branch.bias.point, branch.lower, branch.fraction
+    current = device.width * interpolate(model, device, "id_per_w", point, indices, low, fraction)
+    return {
+        "current": current,
+        "gm": current * interpolate(model, device, "gm_per_id", point, indices, low, fraction),
+        "gds": device.fingers * interpolate(model, device, "gds", point, indices, low, fraction),
+        "cgg": device.fingers * interpolate(model, device, "cgg", point, indices, low, fraction),
+        "vgs": model.step * (indices(low)[0] + fraction * (indices(low + 1)[0] - indices(low)[0])),
+        "vds": model.step * (indices(low)[1] + fraction * (indices(low + 1)[1] - indices(low)[1])),
+    }
+
+
+# figures
+
+def divider_current(model, segments):
+    kit = model.kit
+    if not 1 <= segments <= kit.divider_current.shape[2]:
+        raise SizingError(f"{kit.path}: holds divider strings of 1 to {kit.divider_current.shape[2]} "
+                          f"segments, not {segments}")
+    values = []
+    for condition in model.conditions:
+        corner = kit.divider_corners.index("nominal" if condition.res is None else condition.res)
+        values.append(kit.divider_current[corner, kit.temperatures.index(condition.temp), segments - 1,
+                                          kit.supplies.index(condition.vdd)])
+    return np.array(values)
+
+
+def transfer(model, branch, divider):
+    """Supply, gain, linearity and feedthrough from the branch over the grid, as the transfer bench takes them."""
+    currents = branch.current
+    flipped = currents[:, ::-1, ::-1]
+    output = currents + flipped - currents[:, ::-1, :] - currents[:, :, ::-1]
+    inputs = model.step * np.arange(-INPUT_STEPS, INPUT_STEPS + 1)
+    product = inputs[:, None] * inputs[None, :]
+    km = np.sum(output * product, axis=(1, 2)) / np.sum(product * product)
+    if not np.all(np.isfinite(km)) or np.any(km <= 0):
+        raise SizingError("the predicted Km is not finite and positive at every condition")
+    full_scale = km * INPUT_EDGE ** 2
+    centre = INPUT_STEPS
+    on_x = np.abs(output[:, :, centre] - output[:, centre, centre, None]).max(axis=1)
+    on_y = np.abs(output[:, centre, :] - output[:, centre, centre, None]).max(axis=1)
+    corners = np.ix_(range(len(model.conditions)), (0, -1), (0, -1))
+    return {
+        "supply_ua": 1e6 * ((currents + flipped).max(axis=(1, 2)) + divider),
+        "divider_ua": 1e6 * divider,
+        "km_ua_per_v2": 1e6 * km,
+        "full_scale_ua": 1e6 * full_scale,
+        "linearity_pct": 100 * np.abs(output - km[:, None, None] * product).max(axis=(1, 2)) / full_scale,
+        "x_feedthrough_pct": 100 * on_x / full_scale,
+        "y_feedthrough_pct": 100 * on_y / full_scale,
+        "triode_margin_mv": 1e3 * branch.triode_margin[corners].min(axis=(1, 2)),
+        "follower_margin_mv": 1e3 * branch.follower_margin[corners].min(axis=(1, 2)),
+        "offset_mean_pct": 100 * output[:, centre, centre] / full_scale,
+    }
+
+
+def threshold_ratio(model, length_index, vgs, vds):
+    """The kit's threshold-step ratio at each condition's bias, bilinear on its coarser grid."""
+    kit = model.kit
+    process = np.array([kit.processes.index(c.process) for c in model.conditions])
+    temperature = np.array([kit.temperatures.index(c.temp) for c in model.conditions])
+    step = kit.grid[1] - kit.grid[0]
+    top = kit.grid.size - 2
+    gate = np.clip(vgs / step, 0, top + 1)
+    drain = np.clip(vds / step, 0, top + 1)
+    g0 = np.minimum(np.floor(gate).astype(int), top)
+    d0 = np.minimum(np.floor(drain).astype(int), top)
+    a, b = gate - g0, drain - d0
+    table = kit.threshold_ratio[process, temperature, length_index]
+    rows = np.arange(len(model.conditions))
+    return ((1 - a) * (1 - b) * table[rows, g0, d0] + a * (1 - b) * table[rows, g0 + 1, d0]
+            + (1 - a) * b * table[rows, g0, d0 + 1] + a * b * table[rows, g0 + 1, d0 + 1])
+
+
+def offset(model, candidate, triode, follower, branch, figures):
+    """Sigma of Iout(0, 0) from each device's threshold step and the kit's mismatch (Pelgrom)."""
+    centre = branch.at(INPUT_STEPS, INPUT_STEPS)
+    upper = small_signal(model, triode, centre, centre.bias.triode)
+    lower = small_signal(model, follower, centre, centre.bias.follower)
+    triode_step = -threshold_ratio(model, triode.length, upper["vgs"], upper["vds"]) * upper["gm"]
+    follower_step = -threshold_ratio(model, follower.length, lower["vgs"], lower["vds"]) * lower["gm"]
+
+    # the node moves until both currents agree again
+    conductance = upper["gds"] + lower["gm"] + lower["gds"]
+    triode_gain = triode_step * (lower["gm"] + lower["gds"]) / conductance
+    follower_gain = follower_step * upper["gds"] / conductance
+
+    pelgrom = model.kit.pelgrom
+    triode_sigma = pelgrom / math.sqrt(candidate.triode_width * candidate.triode_length)
+    follower_sigma = pelgrom / math.sqrt(candidate.follower_width * candidate.follower_length)
+    branch_sigma = np.hypot(triode_gain * triode_sigma, follower_gain * follower_sigma)
+    # four branches, each with its own two devices
+    sigma = 100 * 2 * branch_sigma / (1e-6 * figures["full_scale_ua"])
+    mean = figures["offset_mean_pct"]
+    return {"offset_sigma_pct": sigma, "offset_low_pct": mean - 3 * sigma, "offset_high_pct": mean + 3 * sigma,
+            "triode_threshold_ratio": -triode_step / upper["gm"],
+            "follower_threshold_ratio": -follower_step / lower["gm"]}
+
+
+def frequencies():
+    first, last, per_decade = SWEEP
+    decades = math.log10(last / first)
+    return np.logspace(math.log10(first), math.log10(last), int(round(decades * per_decade)) + 1)
+
+
+def branch_response(upper, lower, omega):
+    """Small-signal current of one branch per volt on its follower's gate, seen at z from each half.
+
+    The follower's gate couples to the node through its whole Cgg (its body is on its source), and the
+    triode's drain takes half of the triode's Cgg. The upper half gives z the triode's current, the
+    lower half the follower's channel current."""
+    s = 1j * omega[None, :]
+    gds, gm, gds_f = upper["gds"][:, None], lower["gm"][:, None], lower["gds"][:, None]
+    coupling = lower["cgg"][:, None]
+    node = coupling + upper["cgg"][:, None] / 2
+    swing = (gm + s * coupling) / (gds + gm + gds_f + s * node)
+    return gds * swing, gm - (gm + gds_f) * swing
+
+
+def bandwidth(model, triode, follower, branch):
+    """Lowest frequency at which Iout / y leaves +/-3 dB of its first value, at x = +/-BANDWIDTH_X."""
+    steps = round(BANDWIDTH_X / model.step)
+    omega = 2 * math.pi * frequencies()
+    responses = []
+    for x_index in (INPUT_STEPS + steps, INPUT_STEPS - steps):
+        point = branch.at(x_index, INPUT_STEPS)
+        responses.append(branch_response(small_signal(model, triode, point, point.bias.triode),
+                                         small_signal(model, follower, point, point.bias.follower), omega))
+    (up_plus, low_plus), (up_minus, low_minus) = responses
+    response = (up_plus - up_minus) + (low_plus - low_minus)
+    gain = 20 * np.log10(np.abs(response) / np.abs(response[:, :1]))
+    outside = np.abs(gain) > 3
+    result = np.full(len(model.conditions), frequencies()[-1] / 1e6)
+    for row in np.flatnonzero(outside.any(axis=1)):
+        index = int(np.argmax(outside[row]))
+        result[row] = frequencies()[index] / 1e6
+    return {"bandwidth_mhz": result}
+
+
+@dataclass
+class Prediction:
+    candidate: Candidate
+    conditions: list
+    figures: dict           # name: one value a condition
+    area: float
+
+
+def predict(model, candidate):
+    triode = unit(model, candidate.triode_length, candidate.triode_finger, candidate.triode_fingers)
+    follower = unit(model, candidate.follower_length, candidate.follower_finger, candidate.follower_fingers)
+    branch = solve_branch(model, triode, follower)
+    figures = transfer(model, branch, divider_current(model, candidate.segments))
+    figures.update(offset(model, candidate, triode, follower, branch, figures))
+    figures.update(bandwidth(model, triode, follower, branch))
+    return Prediction(candidate, model.conditions, figures, area_um2(candidate))
