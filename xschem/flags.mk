@@ -1,2 +1,4 @@
-# xschem batch netlisting flags, read by the Makefile and by tests/test_schematic.py
-XSCHEM_FLAGS := -n -s -q -x -r --tcl 'set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}'
+# xschem batch flags, read by the Makefile and by the tests that netlist with xschem
+XSCHEM_FLAGS := -n -s -q -x -r
+# xschem honours only the last --tcl, so each call passes these settings inside its own one
+XSCHEM_TCL := set undo_type memory; set bespice_listen_port {}

@@ -1,0 +1,420 @@
+"""Bench figures, one function and one `python -m dramul.measure` subcommand a bench."""
+
+import argparse
+import csv
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from dramul import spice
+from dramul.cell import INPUT_EDGE, INPUT_STEP, TRANSISTORS, transistor
+
+
+class MeasureError(Exception):
+    pass
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set; the figures are measured in signoff's run folder")
+    return Path(folder)
+
+
+def environment_path(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set; this bench runs under signoff")
+    return Path(value)
+
+
+def figure_lines(figures):
+    return "".join(f"{name} = {value:.6g}\n" for name, value in figures.items())
+
+
+# wrdata tables
+
+def read_columns(path, names):
+    """The named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
+    if not lines:
+        raise MeasureError(f"{path}: the file is empty")
+
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: line 1 lacks column {', '.join(missing)} (it has {' '.join(header)})")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}: line {number} has {len(fields)} fields, the header {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} is not a row of numbers: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}: line {number} holds a value that is not finite: {line.strip()!r}")
+        rows.append(values)
+
+    table = np.array(rows, dtype=float).reshape(-1, len(header))
+    return {name: table[:, header.index(name)] for name in names}
+
+
+# transfer bench
+
+TRANSFER_DATA = "transfer.txt"
+TRANSFER_COLUMNS = ("v(x)", "v(y)", "i(vz)", "i(vdd)")
+GRID = np.round(np.arange(-INPUT_EDGE, INPUT_EDGE + INPUT_STEP / 2, INPUT_STEP), 6)
+GRID_TOLERANCE = 1e-6
+
+
+def grid_index(path, name, values):
+    """The grid step of every value, which must lie on the input grid."""
+    index = np.rint((values - GRID[0]) / INPUT_STEP).astype(int)
+    inside = (index >= 0) & (index < GRID.size)
+    on_grid = inside & (np.abs(GRID[np.clip(index, 0, GRID.size - 1)] - values) < GRID_TOLERANCE)
+    if not on_grid.all():
+        first = int(np.argmin(on_grid))
+        raise MeasureError(f"{path}: {name} = {values[first]:g} at row {first + 1} is off the "
+                           f"{INPUT_STEP * 1e3:g} mV grid from {GRID[0]:g} to {GRID[-1]:g} V")
+    return index
+
+
+def transfer_grid(path, columns):
+    """Iout and the supply current on the x, y grid, as arrays indexed [x, y]."""
+    size = GRID.size
+    rows = columns["v(x)"].size
+    if rows != size * size:
+        raise MeasureError(f"{path}: {rows} rows, where the {size}x{size} grid needs {size * size}")
+    x_index = grid_index(path, "v(x)", columns["v(x)"])
+    y_index = grid_index(path, "v(y)", columns["v(y)"])
+    seen = np.zeros((size, size), dtype=int)
+    np.add.at(seen, (x_index, y_index), 1)
+    if (seen != 1).any():
+        x, y = np.argwhere(seen != 1)[0]
+        raise MeasureError(f"{path}: the point x = {GRID[x]:g}, y = {GRID[y]:g} appears {seen[x, y]} times")
+
+    output = np.empty((size, size))
+    supply = np.empty((size, size))
+    output[x_index, y_index] = columns["i(vz)"]
+    supply[x_index, y_index] = -columns["i(vdd)"]
+    return output, supply
+
+
+def transfer_figures(path, output, supply):
+    x, y = np.meshgrid(GRID, GRID, indexing="ij")
+    product = x * y
+    km = float(np.sum(output * product) / np.sum(product * product))
+    if not math.isfinite(km):
+        raise MeasureError(f"{path}: the fit of Iout = Km x y gives Km = {km}")
+    if km <= 0:
+        raise MeasureError(f"{path}: the fit gives Km = {km * 1e6:.4g} uA/V2, of the wrong sign "
+                           "(positive Iout leaves the cell at z when x and y have the same sign)")
+    full_scale = km * INPUT_EDGE ** 2
+
+    centre = GRID.size // 2
+    on_x = np.abs(output[:, centre] - output[centre, centre])
+    on_y = np.abs(output[centre, :] - output[centre, centre])
+    return {
+        "supply_ua": float(supply.max()) * 1e6,
+        "km_ua_per_v2": km * 1e6,
+        "full_scale_ua": full_scale * 1e6,
+        "linearity_pct": 100 * float(np.abs(output - km * product).max()) / full_scale,
+        "x_feedthrough_pct": 100 * float(on_x.max()) / full_scale,
+        "y_feedthrough_pct": 100 * float(on_y.max()) / full_scale,
+    }
+
+
+def transfer(path):
+    """Supply current, gain, linearity and feedthrough from the transfer bench's 13x13 grid."""
+    path = Path(path)
+    columns = read_columns(path, TRANSFER_COLUMNS)
+    output, supply = transfer_grid(path, columns)
+    return transfer_figures(path, output, supply)
+
+
+def _transfer_command(args):
+    return transfer(Path(args.data) if args.data else run_folder() / TRANSFER_DATA)
+
+
+# region bench
+
+REGION_BENCH = Path("build/benches/region.spice")
+REGION_TABLE = "region.csv"
+CELL = "stacked_multiplier"
+QUANTITIES = ("vgs", "vds", "vth", "vdsat")
+OFF_NETS = ("vss", "0")
+CORNERS = {(sx * INPUT_EDGE, sy * INPUT_EDGE) for sx in (-1, 1) for sy in (-1, 1)}
+QUOTED = re.compile(r"'[^']*'|\{[^}]*\}")
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    role: str
+    gate: str
+    drain: str
+    source: str
+    body: str
+    swapped: bool = False
+
+    @property
+    def kind(self):
+        return transistor(self.role).role
+
+
+def spice_lines(path):
+    """The lines of a SPICE file with continuations joined and comments dropped, each with its line number."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
+    joined = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not joined:
+                raise MeasureError(f"{path}: line {number} continues no line")
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[1:])
+        else:
+            joined.append((number, stripped))
+    return joined
+
+
+def cell_calls(path, cell=CELL):
+    """Every subcircuit call inside the cell's .subckt, as (line number, name, nets, model)."""
+    calls, inside, found = [], False, False
+    for number, line in spice_lines(path):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+            continue
+        if words[0] == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if words[0].startswith("m"):
+            raise MeasureError(f"{path}: line {number}: {line.split()[0]} is a bare MOSFET, where the kit's "
+                               "devices are subcircuit calls")
+        if not words[0].startswith("x"):
+            continue
+        tokens = QUOTED.sub("q", line).split()
+        ends = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+        if ends < 3:
+            raise MeasureError(f"{path}: line {number}: {tokens[0]} names no nets and model")
+        calls.append((number, tokens[0], [net.lower() for net in tokens[1:ends - 1]], tokens[ends - 1].lower()))
+    if not found:
+        raise MeasureError(f"{path}: there is no .subckt {cell}")
+    return calls
+
+
+def is_dummy(gate, source):
+    """A dummy's gate is tied off, to ground or to its own source."""
+    return gate in OFF_NETS or gate == source
+
+
+def match_role(gate, drain, source):
+    for device in TRANSISTORS:
+        if (device.gate, device.drain, device.source) == (gate, drain, source):
+            return device.name, False
+        if (device.gate, device.drain, device.source) == (gate, source, drain):
+            return device.name, True
+    return None, False
+
+
+def cell_instances(path, cell=CELL):
+    """The cell's transistors, each mapped to its role by gate, drain and source, and the dummies left out.
+
+    The body is not part of the match, so a device whose body is tied wrongly keeps its role
+    and is measured with the threshold it really has."""
+    path = Path(path)
+    instances, dummies = [], []
+    for number, name, nets, model in cell_calls(path, cell):
+        if model != spice.DEVICE:
+            if "fet" in model:
+                raise MeasureError(f"{path}: line {number}: {name} is a {model}, and the cell is drawn "
+                                   f"from {spice.DEVICE} alone")
+            continue
+        if len(nets) != 4:
+            raise MeasureError(f"{path}: line {number}: {name} has {len(nets)} nets, where the device has "
+                               "drain, gate, source and body")
+        drain, gate, source, body = nets
+        if is_dummy(gate, source):
+            dummies.append(name)
+            continue
+        role, swapped = match_role(gate, drain, source)
+        if role is None:
+            raise MeasureError(f"{path}: line {number}: {name} (gate {gate}, drain {drain}, source {source}) "
+                               "matches no role of M1 to M8 and is no dummy")
+        instances.append(Instance(name, role, gate, drain, source, body, swapped))
+
+    missing = [device.name for device in TRANSISTORS if not any(i.role == device.name for i in instances)]
+    if missing:
+        raise MeasureError(f"{path}: no instance of {', '.join(missing)} in .subckt {cell}")
+    return instances, dummies
+
+
+def bench_body(path, cell=CELL):
+    """The region bench's deck without its title, its own copy of the cell and its .end.
+
+    Returns the body and the name of the cell's instance in it."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
+    body, inside, dut = [], False, None
+    for line in lines[1:]:
+        words = line.lower().split()
+        if words and words[0] == ".subckt":
+            inside = True
+            continue
+        if words and words[0] == ".ends":
+            inside = False
+            continue
+        if inside or (words and words[0] == ".end"):
+            continue
+        if words and words[0].startswith("x") and QUOTED.sub("q", line).split()[-1].lower() == cell:
+            dut = words[0]
+        body.append(line)
+    if dut is None:
+        raise MeasureError(f"{path}: no instance of {cell} outside its .subckt")
+    if not any(line.lower().startswith(".dc ") for line in body):
+        raise MeasureError(f"{path}: no .dc analysis")
+    return "\n".join(body), dut
+
+
+def probe(dut, instance, quantity):
+    return f"@m.{dut}.{instance.lower()}.m{spice.DEVICE}[{quantity}]"
+
+
+def region_deck(bench, header, netlist, dut, instances):
+    saves = [".save v(x) v(y)"]
+    for instance in instances:
+        saves.append(".save " + " ".join(probe(dut, instance.name, q) for q in QUANTITIES))
+    return "\n".join([f"region operating points of {len(instances)} instances",
+                      f".include {header}", f".include {netlist}", bench, *saves, ".end", ""])
+
+
+def region_points(folder, vectors):
+    points = list(zip(np.round(vectors["v(x)"], 6), np.round(vectors["v(y)"], 6)))
+    if len(points) != 4 or set(points) != {(round(x, 6), round(y, 6)) for x, y in CORNERS}:
+        raise MeasureError(f"{folder}: the operating points lie at {points}, not at the four corners "
+                           f"of the +/-{INPUT_EDGE * 1e3:g} mV square")
+    return points
+
+
+def region_margins(folder, dut, instances, vectors):
+    """One row an instance and operating point, with the three margins in volts."""
+    points = region_points(folder, vectors)
+    rows = []
+    for instance in instances:
+        values = {q: vectors[f"v({probe(dut, instance.name, q)})"] for q in QUANTITIES}
+        for index, (x, y) in enumerate(points):
+            vgs, vds, vth, vdsat = (float(values[q][index]) for q in QUANTITIES)
+            if instance.swapped:
+                vgs, vds = vgs - vds, -vds
+            if not all(math.isfinite(v) for v in (vgs, vds, vth, vdsat)):
+                raise MeasureError(f"{folder}: {instance.name} at x = {x:g}, y = {y:g} has a value that is not finite")
+            row = {"instance": instance.name, "role": instance.role, "body": instance.body, "x": x, "y": y,
+                   "vgs": vgs, "vds": vds, "vth": vth, "vdsat": vdsat}
+            if instance.kind == "triode":
+                row["triode_margin"] = (vgs - vth) - vds
+                row["triode_vdsat_margin"] = vdsat - vds
+            else:
+                row["follower_margin"] = vds - vdsat
+            rows.append(row)
+    return rows
+
+
+def least(rows, key):
+    return min((row for row in rows if key in row), key=lambda row: row[key])
+
+
+def region_figures(rows):
+    return {
+        "triode_margin_mv": 1e3 * least(rows, "triode_margin")["triode_margin"],
+        "follower_margin_mv": 1e3 * least(rows, "follower_margin")["follower_margin"],
+        "triode_vdsat_margin_mv": 1e3 * least(rows, "triode_vdsat_margin")["triode_vdsat_margin"],
+    }
+
+
+def write_region_table(path, rows):
+    fields = ("instance", "role", "body", "x", "y", "vgs", "vds", "vth", "vdsat",
+              "triode_margin", "follower_margin", "triode_vdsat_margin")
+    with open(path, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=fields)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def region(bench, header, netlist, folder, cell=CELL):
+    """Triode and follower margins of every instance of the netlist at the four corners of the input square."""
+    folder = Path(folder)
+    instances, _ = cell_instances(netlist, cell)
+    body, dut = bench_body(bench, cell)
+    deck = region_deck(body, header, netlist, dut, instances)
+    wanted = ["v(x)", "v(y)"] + [f"v({probe(dut, i.name, q)})" for i in instances for q in QUANTITIES]
+    try:
+        vectors = spice.run(deck, wanted, folder)
+    except spice.SpiceError as error:
+        raise MeasureError(str(error)) from None
+    rows = region_margins(folder, dut, instances, vectors)
+    write_region_table(folder / REGION_TABLE, rows)
+    return region_figures(rows)
+
+
+def _region_command(args):
+    folder = run_folder() / "region"
+    return region(args.bench, environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST"), folder)
+
+
+# command line
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="python -m dramul.measure",
+                                     description="print a bench's figures as name = number lines")
+    benches = parser.add_subparsers(dest="bench", required=True)
+
+    transfer_command = benches.add_parser("transfer", help="figures of the transfer bench")
+    transfer_command.add_argument("data", nargs="?", help=f"wrdata file (default $SIGNOFF_DIR/{TRANSFER_DATA})")
+    transfer_command.set_defaults(handler=_transfer_command)
+
+    region_command = benches.add_parser("region", help="the region bench, run on $SIGNOFF_NETLIST")
+    region_command.add_argument("--bench", default=str(REGION_BENCH),
+                                help="netlisted region bench (default %(default)s)")
+    region_command.set_defaults(handler=_region_command)
+    return parser
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+    try:
+        figures = args.handler(args)
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(figure_lines(figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
