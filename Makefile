@@ -23,14 +23,17 @@ DEVICES_STAMP := build/gds/devices/.done
 GDS := build/gds/$(CELL).gds
 PICTURE := docs/$(CELL)_layout.png
 TABLES := $(foreach process,tt ss ff sf fs,$(foreach temp,-40 27 125,build/tables/nfet_g5v0d10v5_$(process)_$(temp).npz))
+SIZING := build/sizing
+CHARACTERISATION := $(SIZING)/characterisation.npz
+BUILT_SIZES := $(SIZING)/sizes.toml
 
 include xschem/flags.mk
 XSCHEM_RCFILE := $(KIT)/libs.tech/xschem/xschemrc
 
-.PHONY: all venv equations tables schematics benches devices gds picture signoff test unit clean
+.PHONY: all venv equations tables sizes verify-sizes schematics benches devices gds picture signoff test unit clean
 .DELETE_ON_ERROR:
 
-all: equations tables signoff
+all: equations tables sizes signoff
 
 venv: $(VENV)/.installed
 
@@ -104,6 +107,16 @@ tables: $(TABLES)
 $(TABLES) &: dramul/tables.py dramul/spice.py | venv
 	$(PYTHON) -m dramul.tables --out build/tables $(if $(WORKERS),--workers $(WORKERS))
 
+# sizer: the kit's threshold steps, mismatch and divider once, then the table solve and the search
+sizes: $(BUILT_SIZES)
+
+$(CHARACTERISATION): dramul/characterise.py dramul/spice.py dramul/tables.py | venv
+	$(PYTHON) -m dramul.characterise --out $(SIZING) $(if $(WORKERS),--workers $(WORKERS))
+
+$(BUILT_SIZES): $(TABLES) $(CHARACTERISATION) dramul/sizing.py dramul/search.py dramul/placement.py \
+		dramul/sizes.py dramul/devices.py signoff/$(CELL).limits.toml design/guard_bands.toml | venv
+	$(PYTHON) -m dramul.search --out $(SIZING) $(if $(WORKERS),--workers $(WORKERS))
+
 # sign-off
 signoff: $(NETLIST) $(BENCH_NETLISTS) $(GDS)
 	signoff run signoff/$(CELL).toml
@@ -112,7 +125,7 @@ signoff: $(NETLIST) $(BENCH_NETLISTS) $(GDS)
 unit: venv
 	$(PYTHON) -m pytest -q
 
-test: unit $(EQUATIONS) $(TABLES) $(NETLIST) $(BENCH_NETLISTS) $(GDS)
+test: unit $(EQUATIONS) $(TABLES) $(BUILT_SIZES) $(NETLIST) $(BENCH_NETLISTS) $(GDS)
 	signoff run signoff/$(CELL).toml
 
 clean:

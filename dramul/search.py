@@ -130,8 +130,9 @@ def score_all(model, limits, bands, candidates, workers):
 # choice
 
 def order(score):
-    """The fixed order of preference: least area, then least gate area, then the candidate's own key."""
-    return (round(score.area, 2), round(score.candidate.gate_area, 2), score.candidate.key())
+    """The fixed order of preference: least cell area (to 0.1 um2), then the most gate area, which lowers the
+    offset at no cost in cell area, then the candidate's own key (lengths, finger counts, finger widths)."""
+    return (round(score.area, 1), -round(score.candidate.gate_area, 2), score.candidate.key())
 
 
 def choose(scores, limits):

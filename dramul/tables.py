@@ -26,9 +26,10 @@ STEP = 0.025
 # bin around today's 15.75 and 17.5 um. The units are drawn with nf = 1, and the finger widths
 # bracket today's 8.75 um unit. The width bins meet at 5 and 7 um. At Vgs = 1.2 V and Vds = 1.5 V
 # over the 15 corners, ID/W stepped by up to 0.5 % at 5 um (5 um itself takes the bin above) and
-# by less than 0.05 % at 7 um, so a finger width between two entries interpolates smoothly.
+# by less than 0.05 % at 7 um. Vth falls by about 6 mV from 5 to 7 um and is flat above, so 7 um is
+# a table width of its own: a line through 5 and 8.75 um read Vth 2.6 mV high at 6.65 um (fs -40 C).
 LENGTHS = (10.0, 12.5, 15.0, 17.5, 20.0)
-FINGER_WIDTHS = (5.0, 8.75, 12.5)
+FINGER_WIDTHS = (5.0, 7.0, 8.75, 12.5)
 
 FIELDS = ("id_per_w", "gm_per_id", "gds", "vth", "vdsat", "cgg", "triode_margin", "follower_margin")
 UNITS = {

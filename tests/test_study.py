@@ -1,4 +1,5 @@
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,7 +7,7 @@ import pytest
 from dramul import spice, study
 from dramul.study import EDGE, GRID, Condition, StudyError
 
-SIZES = study.design_sizes()
+SIZES = study.load_sizes(Path(__file__).parent / "cases" / "sizes_first_cut.toml")
 
 
 def sweep():
