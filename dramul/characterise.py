@@ -139,13 +139,13 @@ def threshold_ratio(up_run, up, down_run, down, lengths, grid):
 
 # mismatch deck
 
-def mismatch_deck(seed=SEED):
+def mismatch_deck(seed=SEED, copies=MISMATCH_COPIES):
     lines = [f"{DEVICE} and {RESISTOR} mismatch, seed {seed}",
              spice.model_header(MISMATCH_PROCESS, MISMATCH_TEMPERATURE, seed=seed).rstrip(),
              f"Vb b 0 {MISMATCH_BIAS:g}"]
     saves = []
     for group, (length, width) in enumerate(MISMATCH_GEOMETRIES):
-        for copy in range(MISMATCH_COPIES):
+        for copy in range(copies):
             name = f"{group}_{copy}"
             lines.append(f"X{name} b b 0 0 {DEVICE} L={length:g} W={width:g} nf=1")
             saves.append(f"{_instance(name)}[vth]")
@@ -158,18 +158,18 @@ def mismatch_deck(seed=SEED):
     return "\n".join(lines) + "\n"
 
 
-def mismatch_vectors():
+def mismatch_vectors(copies=MISMATCH_COPIES):
     names = [f"v({_instance(f'{group}_{copy}')}[vth])"
-             for group in range(len(MISMATCH_GEOMETRIES)) for copy in range(MISMATCH_COPIES)]
+             for group in range(len(MISMATCH_GEOMETRIES)) for copy in range(copies)]
     names += [f"i(vs{copy})" for copy in range(SEGMENT_COPIES)]
     return tuple(names)
 
 
-def mismatch_figures(run, vectors):
+def mismatch_figures(run, vectors, copies=MISMATCH_COPIES):
     sigma = []
     for group, (length, width) in enumerate(MISMATCH_GEOMETRIES):
         vth = np.array([float(np.ravel(vectors[f"v({_instance(f'{group}_{copy}')}[vth])"])[0])
-                        for copy in range(MISMATCH_COPIES)])
+                        for copy in range(copies)])
         if not np.all(np.isfinite(vth)) or np.std(vth) == 0:
             raise CharacteriseError(f"run {run.name}: the {length:g}/{width:g} um copies show no threshold "
                                     "spread, so the kit's mismatch was not switched on")
