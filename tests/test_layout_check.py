@@ -9,7 +9,7 @@ from conftest import KIT_PYTHON, ROOT
 
 CASES = ROOT / "tests" / "cases"
 FOUR_UNITS = CASES / "sizes_four_units.toml"
-SIZES = ROOT / "design" / "sizes.toml"
+SIZES = CASES / "sizes_first_cut.toml"
 UNITS = [f"M{number}{letter}" for number in range(1, 9) for letter in "ab"]
 ENV = {**os.environ, "PYTHONPATH": str(ROOT)}
 
