@@ -32,6 +32,7 @@ class Row:
     max: float | None
     supplies: tuple
     temperatures: tuple
+    corners: tuple = ()     # the corners that the row names, or none for every corner
 
 
 @dataclass(frozen=True)
@@ -124,7 +125,10 @@ def _row(path, index, table):
         raise LimitsError(f"{path}: {key}.at must be a table")
     supplies = _numbers(path, f"{key}.at.vdd", at["vdd"]) if "vdd" in at else ()
     temperatures = _numbers(path, f"{key}.at.temp", at["temp"]) if "temp" in at else ()
-    return Row(name, bounds["min"], bounds["max"], supplies, temperatures)
+    corners = table.get("corners", [])
+    if not isinstance(corners, list) or not all(isinstance(corner, str) and corner for corner in corners):
+        raise LimitsError(f"{path}: {key}.corners must be a list of corner names")
+    return Row(name, bounds["min"], bounds["max"], supplies, temperatures, tuple(corners))
 
 
 def _by_name(path, kind, tables, parse):
@@ -146,6 +150,10 @@ def load(path=DEFAULT_PATH):
             raise LimitsError(f"{path}: {table} list is missing")
     corners = _by_name(path, "corner", data["corner"], _corner)
     rows = _by_name(path, "spec", data["spec"], _row)
+    for row in rows.values():
+        unknown = [corner for corner in row.corners if corner not in corners]
+        if unknown:
+            raise LimitsError(f"{path}: spec.{row.name}.corners names {unknown[0]!r}, which is no corner")
     limits = Limits(path, corners, rows)
     if not limits.supplies or not limits.temperatures:
         raise LimitsError(f"{path}: no spec row names its supply points and temperatures (at.vdd, at.temp)")

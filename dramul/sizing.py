@@ -7,14 +7,14 @@ two currents meet, by bisection over the tables' 25 mV intervals and a linear ro
 """
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from dramul import characterise, placement, tables
+from dramul import characterise, limits, placement, tables
 from dramul.devices import device_list
+from dramul.output import read_toml
 from dramul.sizes import Device, Resistor, Sizes
 
 LIMITS_PATH = Path("signoff/stacked_multiplier.limits.toml")
@@ -53,8 +53,6 @@ class Limit:
     low: float | None
     high: float | None
     corners: tuple
-    vdd: tuple
-    temp: tuple
 
 
 @dataclass(frozen=True)
@@ -77,89 +75,38 @@ class Condition:
 class Limits:
     path: Path
     corners: tuple
+    supplies: tuple
+    temperatures: tuple
     rows: dict
     area: Limit
 
     def conditions(self):
         """Every corner, supply and temperature of the binding rows, corner by corner."""
-        first = self.rows["supply_current"]
         return [Condition(corner.name, corner.process, corner.res, vdd, temp)
-                for corner in self.corners for vdd in first.vdd for temp in first.temp]
-
-
-def _toml(path, what):
-    path = Path(path)
-    try:
-        return tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"{path}: no such {what}") from None
-    except OSError as error:
-        raise SizingError(f"{path}: can't be read ({error.strerror})") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizingError(f"{path}: not valid TOML ({error})") from None
-
-
-def _bound(path, name, row, key):
-    value = row.get(key)
-    if value is None:
-        return None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SizingError(f"{path}: spec {name}.{key} must be a number, not {value!r}")
-    return float(value)
-
-
-def _values(path, name, at, key):
-    values = at.get(key)
-    if not isinstance(values, list) or not values or \
-            not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in values):
-        raise SizingError(f"{path}: spec {name}.at.{key} must be a list of numbers")
-    return tuple(float(v) for v in values)
+                for corner in self.corners for vdd in self.supplies for temp in self.temperatures]
 
 
 def load_limits(path=LIMITS_PATH):
+    """The binding rows and the area row of the locked limits, all held at one set of conditions."""
     path = Path(path)
-    data = _toml(path, "limits file")
-    corners = []
-    for entry in data.get("corner", []):
-        try:
-            res = entry.get("res")
-            corners.append(Corner(str(entry["name"]), str(entry["process"]), None if res is None else str(res)))
-        except (KeyError, AttributeError, TypeError):
-            raise SizingError(f"{path}: a [[corner]] lacks its name or process") from None
-    if not corners:
-        raise SizingError(f"{path}: no [[corner]] entries")
-    names = [corner.name for corner in corners]
-
-    specs = {}
-    for entry in data.get("spec", []):
-        if isinstance(entry, dict) and "name" in entry:
-            specs[entry["name"]] = entry
-    rows = {}
+    try:
+        loaded = limits.load(path)
+    except limits.LimitsError as error:
+        raise SizingError(str(error)) from None
     for name in (*ROWS, AREA_ROW):
-        if name not in specs:
+        if name not in loaded.rows:
             raise SizingError(f"{path}: no [[spec]] row named {name!r}")
-        row = specs[name]
-        low, high = _bound(path, name, row, "min"), _bound(path, name, row, "max")
-        if low is None and high is None:
-            raise SizingError(f"{path}: spec {name} has neither min nor max")
-        if name == AREA_ROW:
-            area = Limit(name, low, high, (), (), ())
-            continue
-        at = row.get("at")
-        if not isinstance(at, dict):
-            raise SizingError(f"{path}: spec {name} has no at = {{vdd = [...], temp = [...]}}")
-        listed = row.get("corners", names)
-        unknown = [corner for corner in listed if corner not in names]
-        if unknown:
-            raise SizingError(f"{path}: spec {name} names corner {unknown[0]!r}, which is no [[corner]]")
-        rows[name] = Limit(name, low, high, tuple(listed), _values(path, name, at, "vdd"),
-                           _values(path, name, at, "temp"))
-    first = rows["supply_current"]
-    for row in rows.values():
-        if (row.vdd, row.temp) != (first.vdd, first.temp):
-            raise SizingError(f"{path}: spec {row.name} is held at other supplies or temperatures than "
-                              "supply_current, and the sizer solves one set of conditions")
-    return Limits(path, tuple(corners), rows, area)
+    corners = tuple(Corner(c.name, c.process, c.res) for c in loaded.corners.values())
+    first = loaded.rows["supply_current"]
+    rows = {}
+    for name in ROWS:
+        row = loaded.rows[name]
+        if (row.supplies, row.temperatures) != (first.supplies, first.temperatures):
+            raise SizingError(f"{path}: spec {name} is held at other supplies or temperatures than supply_current, "
+                              "and the sizer solves one set of conditions")
+        rows[name] = Limit(name, row.min, row.max, row.corners or tuple(c.name for c in corners))
+    area = loaded.rows[AREA_ROW]
+    return Limits(path, corners, first.supplies, first.temperatures, rows, Limit(AREA_ROW, area.min, area.max, ()))
 
 
 @dataclass(frozen=True)
@@ -180,7 +127,7 @@ BAND_KEYS = {"relative", "absolute", "reason", "history"}
 def load_bands(path=BANDS_PATH, rows=tuple(ROWS)):
     """One guard band a binding row, each with the reason for its size."""
     path = Path(path)
-    data = _toml(path, "guard-band file")
+    data = read_toml(path, SizingError)
     bands = {}
     for name, entry in data.items():
         if name not in rows:

@@ -87,3 +87,15 @@ def test_unknown_row_and_corner_fail():
         limits.minimum("nokit")
     with pytest.raises(LimitsError, match="corner 'nokit'"):
         limits.corner("nokit")
+
+
+def test_row_names_its_corners_or_none():
+    limits = load(LOCKED)
+    assert limits.rows["offset"].corners == tuple(limits.corners)
+    assert limits.rows["supply_current"].corners == ()
+
+
+def test_row_naming_an_unknown_corner_names_path_and_row(tmp_path):
+    path = changed(tmp_path, 'corners = ["typical", ', 'corners = ["nokit_typical", ')
+    message = load_error(path)
+    assert str(path) in message and "spec.offset.corners" in message and "nokit_typical" in message
