@@ -133,6 +133,10 @@ $(BUILT_SIZES): $(TABLES) $(CHARACTERISATION) dramul/sizing.py dramul/search.py 
 		dramul/sizes.py dramul/devices.py signoff/$(CELL).limits.toml design/guard_bands.toml | venv
 	$(PYTHON) -m dramul.search --out $(SIZING) $(if $(WORKERS),--workers $(WORKERS))
 
+# sizing check, outside CI: the benches on the sized schematic through signoff sim, at most three rounds
+verify-sizes: $(TABLES) | venv
+	$(PYTHON) -m dramul.verify --workers $(or $(WORKERS),2)
+
 # sign-off
 signoff: $(NETLIST) $(BENCH_NETLISTS) $(GDS)
 	signoff run signoff/$(CELL).toml

@@ -380,9 +380,9 @@ def sizes_text(candidate, command="make sizes"):
     return "\n".join(lines) + "\n"
 
 
-PREDICTED = ("supply_ua", "divider_ua", "km_ua_per_v2", "full_scale_ua", "linearity_pct", "x_feedthrough_pct",
-             "y_feedthrough_pct", "triode_margin_mv", "follower_margin_mv", "offset_mean_pct", "offset_sigma_pct",
-             "offset_low_pct", "offset_high_pct", "bandwidth_mhz")
+PREDICTED = ("supply_ua", "divider_ua", "km_ua_per_v2", "full_scale_ua", "offset_full_scale_ua", "linearity_pct",
+             "x_feedthrough_pct", "y_feedthrough_pct", "triode_margin_mv", "follower_margin_mv", "offset_mean_pct",
+             "offset_sigma_pct", "offset_low_pct", "offset_high_pct", "bandwidth_mhz")
 
 
 def prediction_csv(prediction):

@@ -441,6 +441,8 @@ def transfer(model, branch, divider):
     on_x = np.abs(output[:, :, centre] - output[:, centre, centre, None]).max(axis=1)
     on_y = np.abs(output[:, centre, :] - output[:, centre, centre, None]).max(axis=1)
     corners = np.ix_(range(len(model.conditions)), (0, -1), (0, -1))
+    # the offset bench takes its full scale from the four corners of the input square alone
+    square = output[:, -1, -1] + output[:, 0, 0] - output[:, -1, 0] - output[:, 0, -1]
     return {
         "supply_ua": 1e6 * ((currents + flipped).max(axis=(1, 2)) + divider),
         "divider_ua": 1e6 * divider,
@@ -451,7 +453,8 @@ def transfer(model, branch, divider):
         "y_feedthrough_pct": 100 * on_y / full_scale,
         "triode_margin_mv": 1e3 * branch.triode_margin[corners].min(axis=(1, 2)),
         "follower_margin_mv": 1e3 * branch.follower_margin[corners].min(axis=(1, 2)),
-        "offset_mean_pct": 100 * output[:, centre, centre] / full_scale,
+        "offset_full_scale_ua": 1e6 * square / 4,
+        "offset_mean_pct": 100 * output[:, centre, centre] / (square / 4),
     }
 
 
@@ -491,7 +494,7 @@ def offset(model, candidate, triode, follower, branch, figures):
     follower_sigma = pelgrom / math.sqrt(candidate.follower_width * candidate.follower_length)
     branch_sigma = np.hypot(triode_gain * triode_sigma, follower_gain * follower_sigma)
     # four branches, each with its own two devices
-    sigma = 100 * 2 * branch_sigma / (1e-6 * figures["full_scale_ua"])
+    sigma = 100 * 2 * branch_sigma / (1e-6 * figures["offset_full_scale_ua"])
     mean = figures["offset_mean_pct"]
     return {"offset_sigma_pct": sigma, "offset_low_pct": mean - 3 * sigma, "offset_high_pct": mean + 3 * sigma,
             "triode_threshold_ratio": -triode_step / upper["gm"],

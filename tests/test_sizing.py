@@ -307,7 +307,7 @@ def test_offset_sigma_matches_a_mismatch_run(tt_five_volts, tmp_path):
     branch = sizing.solve_branch(model, triode, follower)
     figures = sizing.transfer(model, branch, np.zeros(1))
     predicted = sizing.offset(model, candidate, triode, follower, branch, figures)
-    sigma_ua = predicted["offset_sigma_pct"][0] / 100 * figures["full_scale_ua"][0]
+    sigma_ua = predicted["offset_sigma_pct"][0] / 100 * figures["offset_full_scale_ua"][0]
 
     result = spice.run(cells_deck(5.0, CELLS, SEED + 1), [f"i(vs{cell})" for cell in range(CELLS)], tmp_path / "cells")
     # the sense source carries the current that leaves each cell at z

@@ -1,0 +1,375 @@
+"""`make verify-sizes`: the project's benches on the sized schematic through signoff, against the sizer's figures.
+
+Each round builds the sizes, renders and netlists the schematic and benches, runs `signoff sim ... --schematic`
+once a bench, and reads the figures from the spec/values.csv that signoff leaves. A band grows where the
+schematic's figure falls outside the prediction by more than the band, and the next round sizes again."""
+
+import argparse
+import csv
+import math
+import re
+import shutil
+import statistics
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from dramul import search, sizing
+from dramul.output import read_text, write_atomic
+from dramul.sizing import ROWS, SizingError
+
+CONFIG = Path("signoff/stacked_multiplier.toml")
+OUT = Path("build/sizing")
+SIZES = Path("design/sizes.toml")
+ROUNDS = 3
+GROWTH = 1.25               # a grown band covers the largest optimism seen, with a quarter to spare
+
+# bench: the rows it measures, and its mismatch samples
+BENCHES = {
+    "transfer": (("supply_current", "linearity", "x_feedthrough", "y_feedthrough"), None),
+    "region": (("triode_margin", "follower_margin"), None),
+    "offset": (("offset",), 40),
+    "bandwidth": (("bandwidth",), None),
+}
+
+# predicted column of each row, and the side of its limit
+COLUMNS = {name: checks for name, checks in search.CHECKS.items()}
+WHERE = re.compile(r"^(?P<corner>\S+) temp=(?P<temp>-?[\d.]+) vdd=(?P<vdd>[\d.]+)(?P<rest>.*)$")
+FIGURE_LINE = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S+)\s*$")
+
+
+class VerifyError(Exception):
+    pass
+
+
+# reading what signoff left
+
+def condition_key(text, path):
+    match = WHERE.match(text.strip())
+    if not match:
+        raise VerifyError(f"{path}: the place {text!r} is not 'CORNER temp=T vdd=V'")
+    return match["corner"], float(match["vdd"]), float(match["temp"])
+
+
+def read_values(path):
+    """Values of each row at each condition, as lists (one a mismatch sample)."""
+    text = read_text(path, VerifyError, " (signoff sim leaves it)")
+    rows = list(csv.DictReader(text.splitlines()))
+    if not rows or not {"row", "where", "value"} <= set(rows[0]):
+        raise VerifyError(f"{path}: no row, where and value columns")
+    values = {}
+    for number, entry in enumerate(rows, start=2):
+        try:
+            value = float(entry["value"])
+        except (TypeError, ValueError):
+            raise VerifyError(f"{path}: line {number}: value {entry['value']!r} is not a number") from None
+        if not math.isfinite(value):
+            raise VerifyError(f"{path}: line {number}: value {entry['value']!r} is not finite")
+        values.setdefault(entry["row"], {}).setdefault(condition_key(entry["where"], path), []).append(value)
+    return values
+
+
+def read_printed(folder, bench, name):
+    """One printed figure of every run of a bench, from the post or command log of each run folder."""
+    root = Path(folder) / "spec" / bench
+    if not root.is_dir():
+        raise VerifyError(f"{root}: no run folders of the {bench} bench")
+    found = {}
+    for run in sorted(root.iterdir()):
+        match = re.match(r"^(?P<corner>.+)_temp_(?P<temp>-?[\d.]+)_vdd_(?P<vdd>[\d.]+)(?P<rest>.*)$", run.name)
+        if not match:
+            continue
+        for log in ("post.log", "command.log"):
+            path = run / log
+            if not path.is_file():
+                continue
+            for line in path.read_text(errors="replace").splitlines():
+                figure = FIGURE_LINE.match(line)
+                if figure and figure["name"] == name:
+                    key = (match["corner"], float(match["vdd"]), float(match["temp"]))
+                    found.setdefault(key, []).append(float(figure["value"]))
+    if not found:
+        raise VerifyError(f"{root}: no run printed {name}")
+    return found
+
+
+def read_prediction(path):
+    text = read_text(path, VerifyError, " (make sizes writes it)")
+    table = {}
+    for entry in csv.DictReader(text.splitlines()):
+        key = (entry["corner"], float(entry["vdd_v"]), float(entry["temp_c"]))
+        table[key] = {name: float(value) for name, value in entry.items()
+                      if name not in ("corner", "process", "res", "vdd_v", "temp_c")}
+    if not table:
+        raise VerifyError(f"{path}: no predicted figures")
+    return table
+
+
+# comparison
+
+@dataclass
+class Compared:
+    row: str
+    figure: str
+    side: str
+    points: list = field(default_factory=list)   # (condition, predicted, simulated)
+
+    def worst(self, index):
+        key = (lambda p: p[index]) if self.side == "low" else (lambda p: -p[index])
+        return min(self.points, key=key)
+
+    def optimism(self):
+        """Largest amount by which the schematic is worse than the prediction, and where."""
+        sign = 1 if self.side == "high" else -1
+        return max(((sign * (simulated - predicted), condition, predicted, simulated)
+                    for condition, predicted, simulated in self.points), key=lambda item: item[0])
+
+    def error(self):
+        return max(((abs(simulated - predicted), condition, predicted, simulated)
+                    for condition, predicted, simulated in self.points), key=lambda item: item[0])
+
+
+def offset_samples(values):
+    """Mean and sigma of each condition's samples, and the low and high ends of mean +/- 3 sigma."""
+    found = {}
+    for key, samples in values.items():
+        if len(samples) < 2:
+            raise VerifyError(f"offset at {key}: {len(samples)} sample, so no sigma")
+        mean, sigma = statistics.fmean(samples), statistics.stdev(samples)
+        found[key] = (mean, sigma, mean - 3 * sigma, mean + 3 * sigma)
+    return found
+
+
+def compare(limits, prediction, values):
+    compared = {}
+    for name in ROWS:
+        if name not in values:
+            continue
+        if name == "offset":
+            stats = offset_samples(values[name])
+            for figure, side, index in (("offset_low_pct", "low", 2), ("offset_high_pct", "high", 3)):
+                entry = Compared(name, figure, side)
+                for key, row in stats.items():
+                    entry.points.append((key, prediction[key][figure], row[index]))
+                compared[(name, figure)] = entry
+            continue
+        for figure, side in COLUMNS[name]:
+            entry = Compared(name, figure, side)
+            for key, samples in values[name].items():
+                if key not in prediction:
+                    raise VerifyError(f"{name} at {key}: the prediction has no such condition")
+                entry.points.append((key, prediction[key][figure], samples[0]))
+            compared[(name, figure)] = entry
+    return compared
+
+
+def grown_bands(bands, compared, round_number, run):
+    """Bands that the schematic's figures outran, each grown to cover them, with the round recorded."""
+    grown = {}
+    for (name, figure), entry in compared.items():
+        band = grown.get(name, bands[name])
+        amount, condition, predicted, simulated = entry.optimism()
+        if amount <= band.amount(predicted) + 1e-12:
+            continue
+        if band.kind == "relative":
+            value = round(math.ceil(GROWTH * amount / abs(predicted) * 100) / 100, 2)
+        else:
+            value = round(math.ceil(GROWTH * amount * 10) / 10, 1)
+        value = max(value, band.value)
+        corner, vdd, temp = condition
+        note = (f"round {round_number} ({run}): {figure} {simulated:.4g} on the schematic against {predicted:.4g} "
+                f"predicted at {corner} {vdd:g} V {temp:g} C; {band.kind} {band.value:g} -> {value:g}")
+        grown[name] = sizing.Band(name, band.kind, value, band.reason, band.history + (note,))
+    return grown
+
+
+def bands_text(bands):
+    lines = ["# Guard bands of the sizer, one a binding row of signoff/stacked_multiplier.limits.toml. A band is in the",
+             "# row's own unit (absolute) or a fraction of the predicted figure (relative), and moves the prediction "
+             "towards",
+             "# the limit. `make verify-sizes` grows a band where the schematic's figure misses it, and records the "
+             "round."]
+    for name in ROWS:
+        band = bands[name]
+        lines += ["", f"[{name}]", f"{band.kind} = {band.value:g}", f'reason = "{band.reason}"']
+        if band.history:
+            lines.append("history = [")
+            lines += [f'    "{note}",' for note in band.history]
+            lines.append("]")
+    return "\n".join(lines) + "\n"
+
+
+# running
+
+def run_command(command, log):
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as stream:
+        result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0:
+        tail = "\n".join(log.read_text(errors="replace").splitlines()[-15:])
+        raise VerifyError(f"{' '.join(command)} exited {result.returncode}; {log} ends:\n{tail}")
+
+
+def configured_benches(config):
+    text = read_text(config, VerifyError)
+    names = re.findall(r'^\s*name\s*=\s*"([^"]+)"', text, flags=re.MULTILINE)
+    return [bench for bench in BENCHES if bench in names]
+
+
+def size_and_build(out, workers, log_folder):
+    """make sizes, the sizer's output as the design's sizes, and the schematic and benches netlisted from it."""
+    run_command(["make", "--no-print-directory", "sizes", f"WORKERS={workers}"], log_folder / "sizes.log")
+    built = out / "sizes.toml"
+    if built.read_text() != (SIZES.read_text() if SIZES.exists() else ""):
+        shutil.copyfile(built, SIZES)
+    run_command(["make", "--no-print-directory", "schematics", "benches"], log_folder / "build.log")
+
+
+def simulate(benches, workers, folder):
+    values = {}
+    for bench in benches:
+        rows, samples = BENCHES[bench]
+        target = folder / bench
+        command = ["signoff", "sim", "-j", str(workers), "--out", str(target), str(CONFIG), bench, "--schematic"]
+        if samples:
+            command += ["--samples", str(samples)]
+        run_command(command, folder / f"{bench}.log")
+        found = read_values(target / "spec" / "values.csv")
+        for name in rows:
+            if name not in found:
+                raise VerifyError(f"{target / 'spec' / 'values.csv'}: no values of row {name}")
+            values[name] = found[name]
+    return values
+
+
+def accuracy(prediction, values, folder, benches):
+    """Largest model errors against the aims of the sizer: currents and Km, margins and offset sigma."""
+    lines = []
+    if "transfer" in benches:
+        for name, figure, kind in (("supply current", "supply_current", "relative"),
+                                   ("linearity", "linearity", "absolute")):
+            points = [(key, prediction[key][search.CHECKS[figure][0][0]], samples[0])
+                      for key, samples in values[figure].items()]
+            lines.append(largest(name, points, kind))
+        km = read_printed(folder / "transfer", "transfer", "km_ua_per_v2")
+        lines.append(largest("Km", [(key, prediction[key]["km_ua_per_v2"], samples[0]) for key, samples in km.items()],
+                             "relative"))
+    if "region" in benches:
+        for name, figure in (("triode margin", "triode_margin"), ("follower margin", "follower_margin")):
+            points = [(key, prediction[key][f"{figure}_mv"], samples[0]) for key, samples in values[figure].items()]
+            lines.append(largest(name, points, "absolute"))
+    if "offset" in benches:
+        stats = offset_samples(values["offset"])
+        points = [(key, prediction[key]["offset_sigma_pct"], row[1]) for key, row in stats.items()]
+        lines.append(largest("offset sigma", points, "factor"))
+    return lines
+
+
+def largest(name, points, kind):
+    def size(point):
+        _, predicted, simulated = point
+        if kind == "relative":
+            return abs(simulated / predicted - 1)
+        if kind == "factor":
+            return max(simulated / predicted, predicted / simulated)
+        return abs(simulated - predicted)
+    key, predicted, simulated = max(points, key=size)
+    return name, kind, size((key, predicted, simulated)), key, predicted, simulated
+
+
+# report
+
+def describe(condition):
+    corner, vdd, temp = condition
+    return f"{corner} {vdd:g} V {temp:g} C"
+
+
+AIMS = {"supply current": 0.02, "Km": 0.02, "linearity": None, "triode margin": 10.0, "follower margin": 10.0,
+        "offset sigma": 1.3}
+
+
+def report(limits, bands, compared, model_errors, rounds, benches, missing):
+    lines = ["# Sizing check", "",
+             "Written by `make verify-sizes`. Every figure below is the sizer's prediction against `signoff sim "
+             "--schematic` on the sized cell, at every corner, supply and temperature of the row.", ""]
+    lines += ["| round | run | bands grown |", "|---|---|---|"]
+    for number, run, grown in rounds:
+        lines.append(f"| {number} | {run} | {', '.join(grown) or 'none'} |")
+    lines += ["", "| row | figure | limit | band | worst predicted | worst on the schematic | largest error | status |",
+              "|---|---|---|---|---|---|---|---|"]
+    for (name, figure), entry in compared.items():
+        limit = limits.rows[name]
+        bound = limit.high if entry.side == "high" else limit.low
+        band = bands[name]
+        predicted = entry.worst(1)
+        simulated = entry.worst(2)
+        error, condition, at_predicted, at_simulated = entry.error()
+        met = all((p[2] <= bound) if entry.side == "high" else (p[2] >= bound) for p in entry.points)
+        lines.append(f"| {name} | {figure} | {'at most' if entry.side == 'high' else 'at least'} {bound:g} | "
+                     f"{band.kind} {band.value:g} | {predicted[1]:.4g} at {describe(predicted[0])} | "
+                     f"{simulated[2]:.4g} at {describe(simulated[0])} | {error:.3g} at {describe(condition)} "
+                     f"({at_predicted:.4g} against {at_simulated:.4g}) | {'met' if met else 'missed'} |")
+    for name in missing:
+        lines.append(f"| {name} | | | | | | | not run: its bench is not in {CONFIG} |")
+    lines += ["", "## Model accuracy", "",
+              "| figure | largest error | where | predicted | on the schematic | aim |", "|---|---|---|---|---|---|"]
+    for name, kind, size, condition, predicted, simulated in model_errors:
+        shown = {"relative": f"{100 * size:.2f} %", "absolute": f"{size:.3g}", "factor": f"x {size:.3f}"}[kind]
+        aim = AIMS.get(name)
+        aim_text = "" if aim is None else (f"{100 * aim:g} %" if kind == "relative" else
+                                           (f"x {aim:g}" if kind == "factor" else f"{aim:g} mV"))
+        lines.append(f"| {name} | {shown} | {describe(condition)} | {predicted:.4g} | {simulated:.4g} | {aim_text} |")
+    return "\n".join(lines) + "\n"
+
+
+def verify(out, workers, rounds=ROUNDS):
+    out = Path(out)
+    benches = configured_benches(CONFIG)
+    missing = [row for bench, (rows, _) in BENCHES.items() if bench not in benches for row in rows]
+    history = []
+    for number in range(1, rounds + 1):
+        folder = out / "verify" / f"round{number}"
+        if folder.exists():
+            shutil.rmtree(folder)
+        size_and_build(out, workers, folder)
+        limits = sizing.load_limits(sizing.LIMITS_PATH)
+        bands = sizing.load_bands(sizing.BANDS_PATH)
+        prediction = read_prediction(out / "prediction.csv")
+        values = simulate(benches, workers, folder)
+        compared = compare(limits, prediction, values)
+        grown = grown_bands(bands, compared, number, folder.as_posix())
+        history.append((number, folder.as_posix(), sorted(grown)))
+        if grown:
+            bands = {**bands, **grown}
+            write_atomic(sizing.BANDS_PATH, bands_text(bands))
+            if number < rounds:
+                continue
+        errors = accuracy(prediction, values, folder, benches)
+        write_atomic(out / "report.md", report(limits, bands, compared, errors, history, benches, missing))
+        if grown:
+            raise VerifyError(f"bands still grew in round {rounds}: {', '.join(sorted(grown))}; see {out / 'report.md'}")
+        return out / "report.md", missing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m dramul.verify")
+    parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--workers", type=int, default=2, help="cores that signoff sim and the sizer use")
+    args = parser.parse_args(argv)
+    start = time.monotonic()
+    try:
+        path, missing = verify(args.out, args.workers)
+    except (VerifyError, SizingError) as error:
+        print(f"dramul.verify: {error}", file=sys.stderr)
+        return 1
+    print(f"dramul.verify: wrote {path} in {time.monotonic() - start:.0f} s")
+    if missing:
+        print(f"dramul.verify: rows not run, their benches are not configured: {', '.join(missing)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
