@@ -1,0 +1,97 @@
+# Sizing
+
+`make sizes` solves the widths, lengths and finger counts of M1 to M8 and the divider segments from the device tables, the locked limits and the guard bands, and writes build/sizing/sizes.toml. design/sizes.toml is that file, committed, and the `[[rebuilt]]` entry of the sign-off configuration fails CI when the sizer no longer reproduces it. The sizer also writes build/sizing/prediction.csv, with every predicted figure at each of the 63 corner, supply and temperature points, and build/sizing/candidates.csv, with every candidate and its slack on each row.
+
+## Sizes
+
+| device | role | W (um) | L (um) | fingers | finger width (um) |
+|---|---|---|---|---|---|
+| M1 to M4 | triode | 11.86 | 10 | 2 | 5.93 |
+| M5 to M8 | follower | 18.6 | 12.5 | 2 | 9.3 |
+| RU1 to RU4, RL1 to RL4 | divider segment | 0.69 | 50 | | |
+
+The follower-to-triode W/L ratio is 1.255. Two rows bind. The triode margin at fs, 3.0 V, -40 C bounds the ratio (61.4 mV predicted against 50 mV and its 10 mV band), and the offset at sf, 5.0 V, 125 C sets the width (mean +/- 3 sigma of -7.65 to +7.65 %, within 10 % with its 30 % band). The supply current peaks at 273 uA (sf, 5.0 V, -40 C), the follower margin stays above 590 mV and the linearity under 1.8 %. The predicted cell area is 14,218 um2, against 17,923 um2 for the first cut.
+
+## Branch solve
+
+Each branch is a triode device under a follower. Both halves sit on VDD/2 with every body on its own source, so seen from its own floor each branch is the same in either half: the triode's gate at vcm + x, the follower's gate at vcm + y and its drain at VDD/2. The node v between them is where the two currents meet,
+
+    Wt Jt(vcm + x, v) = Wf Jf(vcm + y - v, VDD/2 - v)
+
+with J the table's ID/W at (Vgs, Vds). VDD/2 falls on the tables' 25 mV grid at 3.0, 3.3 and 5.0 V, and so do x and y. The triode then moves along one row of its table, and the follower along a diagonal, because its Vds - Vgs is -y whatever v is. We bisect over the grid intervals between the floor and VDD/2 (seven halvings), and take the root of the straight lines between the two grid points of the last interval. That is the exact root of the linear interpolant, for all 169 input points at all 63 conditions in one set of numpy arrays, in about 10 ms a candidate.
+
+A finger width between two table widths takes a straight line between them. The kit's width bins meet at 5 and 7 um, and Vth falls by about 6 mV from 5 to 7 um and is flat above, so the tables hold 5, 7, 8.75 and 12.5 um. Without the 7 um entry the triode margin of a 5.93 um finger read 3 mV low.
+
+The generator draws a finger width that is an odd multiple of 5 nm 5 nm wider, because Magic rounds each half up to the grid. The search therefore steps the finger width by 10 nm.
+
+## Figures
+
+At each condition the four branches give
+
+    Iout(x, y) = B(x, y) + B(-x, -y) - B(-x, y) - B(x, -y)
+    supply = max over the grid of B(x, y) + B(-x, -y), plus the divider current
+
+Km is the least-squares fit of Iout = Km x y over the grid, full scale is Km (150 mV)^2, and linearity and both feedthroughs follow the transfer bench's definitions. The triode margin is the table's (Vgs - Vth) - Vds at the solved node and the follower margin its Vds - Vdsat, each the least over the four branches at the corners of the input square, which is where the region bench measures them.
+
+### Offset
+
+The kit's only mismatch term for this device is an AGAUSS draw in each instance's delvto, and delvto is not a gate step. A threshold step also moves the model's mobility degradation, so the current changes by rho gm per volt of threshold, where a gate step gives gm. `make sizes` measures rho on the tables' grid at 50 mV, from two DC sweeps a process and temperature with the kit's process term of the threshold stepped by +/-5 mV, the step read back from the model's own vth. rho is 1.01 to 1.06 for the followers in saturation and rises to 1.26 for a triode device at 5.0 V, 125 C.
+
+With the node free to move, a threshold step on one device of a branch moves the branch current by
+
+    dB/dVt(triode)   = -rho_t gm_t (gm_f + gds_f) / (gds_t + gm_f + gds_f)
+    dB/dVt(follower) = -rho_f gm_f gds_t / (gds_t + gm_f + gds_f)
+
+and with sigma_Vt = A / sqrt(W L) for each device, independent in the four branches,
+
+    sigma(Iout(0, 0)) = 2 sqrt((dB/dVt(triode) sigma_t)^2 + (dB/dVt(follower) sigma_f)^2)
+
+The offset bench divides each sample's Iout(0, 0) by a full scale from the four corners of the input square alone, so the prediction does the same. A comes from one fixed-seed mismatch run (seed 1) of 500 copies at each of three geometries, L/W = 10/5, 17.5/8.75 and 20/12.5 um, fitted to sigma = A / sqrt(W L). The run gave 8.46, 7.96 and 7.87 mV um at the three geometries and A = 8.28 mV um, against the kit's 8.2 mV um. The nominal cell is symmetric, so the predicted mean is zero and the row's figure is +/-3 sigma.
+
+### Bandwidth
+
+Each branch is taken as one node: conductance gds_t + gm_f + gds_f, the follower's whole Cgg to its gate (its body is on its source) and half the triode's Cgg to ground. The upper half hands z the triode's current and the lower half the follower's channel current, and Iout / y at x = +/-100 mV is the difference of the two branches of each half. The bandwidth is the first frequency, on the bench's sweep of 1 kHz to 1 GHz at 50 points a decade, at which the response leaves +/-3 dB of its first value, or 1 GHz. This model leaves out the triodes' drain capacitance to z, which lifts the measured response out of the band near 300 MHz, so it is far optimistic. The row's limit is 10 MHz and its band is 90 %.
+
+### Area
+
+The cell area comes from the assembly's own placement arithmetic in dramul/placement.py (units, wells, divider and substrate ring, the same functions that layout/assemble.py draws from), without drawing. The unit outlines follow the rules of the kit generator's mos_draw (diffusion extension 0.29 um, diffusion to tap 0.38 um, gate poly to tap 0.38 um, poly contact 0.275 um past the gate, 0.17 um contacts with 0.06 um surround). The divider segment's box, 0.29 um past its poly at the sides and 2.28 um past its body at the ends, was measured once on the drawn cell. The estimate equals the drawn boundary to 1 nm for the two sizes cases and the committed sizes, so it is well inside the 2 % asked of it.
+
+## Search
+
+The search first finds which rows bind, at L = 15 um for both devices and 8.75 um fingers.
+
+1. Every width is doubled. A row whose worst figure moves by more than 5 % of its logarithm is a scale row, with the exponent seen: the supply current (+0.99) and the offset (-0.50). The others are ratio rows.
+2. The follower-to-triode ratio is scanned from 0.6 to 2.8 in 40 steps. The ratio rows hold from 1.00 (linearity and bandwidth below that) to 1.271, where the triode margin closes the range.
+3. For each of the 25 pairs of table lengths, each scale row's worst figure is taken as value times k^exponent, and the least width scale k that keeps them all is found. The offset sets it at every pair where one exists. The three pairs of a 10 um follower under a triode device of 15 um or less draw more than the supply row allows at the width that the offset needs, and drop out. A triode finger below the tables' 5 um is raised to 5 um.
+4. For each pair and each finger count (2 or 4), the triode finger at that width is rounded up to 10 nm, and the largest follower finger that keeps the ratio rows is found by bisection on the 10 nm grid.
+
+The candidate list then takes, at each point found, five triode fingers from the least width up to 10 % above it, each with the follower finger at the largest ratio and 1.5 % below it, finger widths inside the tables' 5 to 12.5 um. That is 360 candidates at the committed limits and bands, of which 220 keep every binding row inside its limit by its guard band. Each is solved at all 63 conditions.
+
+The least cell area wins. Areas equal to 0.1 um2 go to the larger gate area, which lowers the offset at no cost in area, and then to the shorter triode length, shorter follower length, fewer fingers and narrower fingers, in that order. Equal areas are common, because the divider or the taller array sets the cell's height. Where no candidate is feasible the sizer stops and names the row that blocks every candidate, or the row that blocks most of them, with the closest figure it saw.
+
+### Divider
+
+The divider keeps 0.69 um segments 50 um long, and the segment count a string is the least that meets two budgets. Its current must stay within 2 % of the supply limit (6 uA) at every condition, and 3 sigma of vcm from the segments' mismatch within 0.5 % of VDD. The kit's res_xhigh_po is simulated for strings of 1 to 8 segments a half at nominal, low and high resistance, and the mismatch run above holds 200 segments, which gave 0.77 % a segment. Four segments draw 4.67 uA at 5.0 V with low resistance, three would draw 6.23 uA, and the vcm budget alone would allow three. The kit's res_xhigh_po model puts its temperature coefficient on a resistor that ngspice evaluates as a behavioural source, so the divider current does not change with temperature in these runs. The upper string's substrate bias moves vcm 1 to 2 mV above VDD/2, which the solve leaves out.
+
+## Guard bands
+
+design/guard_bands.toml holds one band a binding row, each with its reason, as an absolute amount in the row's unit or a fraction of the predicted figure. A band moves the prediction towards the limit: a supply of 294.2 uA fails the 300 uA row with its 2 % band, and 294.1 uA passes. `make verify-sizes` grows a band where the schematic's figure is worse than the prediction by more than the band, to 1.25 times what it saw, and writes the round into the band's history.
+
+## Worked example: fs, 3.0 V, -40 C
+
+This is where the triode margin binds. vcm is 1.5 V, grid index 60. At x = -150 mV and y = +150 mV the triode's gate is at 1.35 V and the follower's at 1.65 V with its drain at 1.5 V. The bisection closes on the interval from 350 to 375 mV, and the currents meet 38 % of the way along it, at v = 359.5 mV and 14.52 uA. The triode's table Vth there gives (1.35 V - Vth) - 0.3595 V = 61.4 mV, the least over the four corner branches. At the centre the node is at 183.2 mV with 16.57 uA a branch, and the triode's gds (66.5 uS) and the follower's gm (80.6 uS) give dB/dVt of -21.0 uA/V for the triode and -36.8 uA/V for the follower (rho 1.03 and 1.01). With sigma_Vt of 0.76 and 0.54 mV, sigma(Iout(0, 0)) is 51 nA, or 0.60 % of the 8.59 uA full scale. The supply peaks at x = y = +150 mV, where the upper half's branches carry 26.17 and 9.13 uA, and with the divider's 2.38 uA it is 37.7 uA. Km is 377.5 uA/V2.
+
+## Sizing check
+
+`make verify-sizes` runs outside CI. It sizes, renders and netlists the schematic and benches from the sizer's output, and runs `signoff sim signoff/stacked_multiplier.toml BENCH --schematic` once a bench, with 40 mismatch samples for the offset bench, at every corner, supply and temperature. It reads the row figures from the spec/values.csv that signoff leaves (and Km from each transfer run's printed figures), and writes build/sizing/report.md with predicted against simulated figures for every row and the largest error of each. A band that grows sends the check back to the sizer, for at most three rounds.
+
+## Run time
+
+Measured on this machine (8 cores, shared), from an empty build/sizing with the tables in place.
+
+| command | candidates | ngspice runs | wall | CPU |
+|---|---|---|---|---|
+| `make sizes WORKERS=2` | 360 | 40 | 16.1 s | 27.6 s |
+| `make sizes WORKERS=8` | 360 | 40 | 10.6 s | 30.2 s |
+
+Of this, the kit figures (40 ngspice runs) take 9.4 s wall and 16.7 s of ngspice CPU with two workers. The search takes 6.3 s, and its locating step runs in one process.
