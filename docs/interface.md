@@ -30,7 +30,14 @@ Each input must arrive as two differential copies, one for each half, and each c
 
 Both halves are referred to vcm on purpose. The cell is very sensitive to a difference between the two halves' gate common modes: at 5.0 V, 1 mV of difference moves Iout(0, 0) by 3 to 10 % of full scale. When both copies are built from vcm, an error of the divider moves the common mode of both halves together. That changes the gain Km slightly but gives no offset. An error of z reaches the triode drains only through the followers' output conductance.
 
-The divider itself is two equal strings of res_xhigh_po segments, vdd to vcm and vcm to vss, drawn interleaved with a dummy segment at each end. It draws about 4.3 uA at 5.0 V (1.16 Mohm in all).
+The divider itself is two equal strings of res_xhigh_po segments, vdd to vcm and vcm to vss, drawn interleaved with a dummy segment at each end. Its budget is part of the interface:
+
+| budget | value |
+|---|---|
+| divider current, at every corner, supply and temperature | at most 2 % of the 300 uA supply limit (6 uA) |
+| vcm error from the segments' mismatch, 3 sigma | at most 0.5 % of VDD (25 mV at 5.0 V) |
+
+The sizer picks the least segment count that meets both. Four segments of 0.69 by 50 um a string draw 3.97 uA at 5.0 V with nominal resistors and 4.67 uA with low ones, and hold vcm within 0.41 % of VDD. The substrate bias of the upper string sits vcm 1 to 2 mV above VDD/2.
 
 ## Driver rail
 

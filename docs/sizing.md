@@ -71,7 +71,7 @@ The least cell area wins. Areas equal to 0.1 um2 go to the larger gate area, whi
 
 ### Divider
 
-The divider keeps 0.69 um segments 50 um long, and the segment count a string is the least that meets two budgets. Its current must stay within 2 % of the supply limit (6 uA) at every condition, and 3 sigma of vcm from the segments' mismatch within 0.5 % of VDD. The kit's res_xhigh_po is simulated for strings of 1 to 8 segments a half at nominal, low and high resistance, and the mismatch run above holds 200 segments, which gave 0.77 % a segment. Four segments draw 4.67 uA at 5.0 V with low resistance, three would draw 6.23 uA, and the vcm budget alone would allow three. The kit's res_xhigh_po model puts its temperature coefficient on a resistor that ngspice evaluates as a behavioural source, so the divider current does not change with temperature in these runs. The upper string's substrate bias moves vcm 1 to 2 mV above VDD/2, which the solve leaves out.
+The divider keeps 0.69 um segments 50 um long, and the segment count a string is the least that meets the current and vcm budgets of the interface notes (Input copies). 3 sigma of vcm is taken as 3 sqrt(2) sigma_seg / (4 sqrt(n)) of VDD for n segments of relative sigma sigma_seg a string. The kit's res_xhigh_po is simulated for strings of 1 to 8 segments a half at nominal, low and high resistance, and the mismatch run above holds 200 segments, which gave 0.77 % a segment. Four segments draw 4.67 uA at 5.0 V with low resistance, three would draw 6.23 uA, and the vcm budget alone would allow three. The kit's res_xhigh_po model puts its temperature coefficient on a resistor that ngspice evaluates as a behavioural source, so the divider current does not change with temperature in these runs. The upper string's substrate bias moves vcm 1 to 2 mV above VDD/2, which the solve leaves out.
 
 ## Guard bands
 
