@@ -4,18 +4,17 @@ import argparse
 import csv
 import io
 import math
-import os
 import resource
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from multiprocessing import get_context
 from pathlib import Path
 
 import numpy as np
 
-from dramul import characterise, sizing, spice
+from dramul import sizing, spice
 from dramul.output import write_atomic
 from dramul.sizes import GRID, format_um
 from dramul.sizing import ROWS, Candidate, SizingError
@@ -413,7 +412,7 @@ def candidates_csv(scores, chosen):
 def summary(located, scores, chosen, segments):
     c = chosen.candidate
     bounds = sorted(set(located.scale_bound.values()) - {"no width"})
-    lines = [f"scale rows (exponent of the worst figure against width): "
+    lines = ["scale rows (exponent of the worst figure against width): "
              + ", ".join(f"{name} {exponent:+.2f}" for name, exponent in located.scale_rows.items())
              + f"; the least width is set by {', '.join(bounds) or 'none'}",
              f"ratio rows: {', '.join(located.ratio_rows)}; the ratio is bounded by {located.ratio_bound or 'none'} "

@@ -112,13 +112,15 @@ def test_no_feasible_candidate_names_the_row_that_blocks_every_one():
 
 
 def test_without_a_common_block_the_row_failing_most_is_named():
-    scores = [scored(14000.0, supply_ua=310.0), scored(15000.0, supply_ua=310.0, linearity_pct=4.0),
-              scored(16000.0, linearity_pct=4.0, offset_high_pct=9.0)]
+    scores = [scored(14000.0, supply_ua=310.0), scored(15000.0, linearity_pct=4.0),
+              scored(16000.0, linearity_pct=3.5, offset_high_pct=9.0)]
 
     with pytest.raises(SizingError) as caught:
         choose(scores, LIMITS)
 
-    assert "linearity blocks 2 of them" in str(caught.value) or "supply_current blocks 2 of them" in str(caught.value)
+    message = str(caught.value)
+    assert "linearity blocks 2 of them" in message and "closest: linearity_pct 3.5" in message
+    assert "supply_current" not in message
 
 
 # grid
