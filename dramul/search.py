@@ -147,7 +147,7 @@ def blocked_message(scores, limits):
     named = everyone or [max(ROWS, key=lambda name: counts[name])]
     parts = []
     for name in named:
-        closest = max((score.checks[name] for score in scores), key=lambda c: c.slack)
+        closest = max((score.checks[name] for score in scores if not score.checks[name].met), key=lambda c: c.slack)
         condition = closest.condition
         parts.append(f"{name} blocks {'every candidate' if name in everyone else f'{counts[name]} of them'} "
                      f"(closest: {closest.figure} {closest.value:.4g} at {condition.corner} {condition.vdd:g} V "
