@@ -27,17 +27,9 @@ INPUT_STEPS = 6             # grid points either side of zero, 25 mV apart
 BANDWIDTH_X = 0.1
 SWEEP = (1e3, 1e9, 50)      # bandwidth sweep: first and last frequency, points a decade
 
-# binding rows of the specification and the predicted figure that each is held to
-ROWS = {
-    "supply_current": "supply_ua",
-    "triode_margin": "triode_margin_mv",
-    "follower_margin": "follower_margin_mv",
-    "linearity": "linearity_pct",
-    "x_feedthrough": "x_feedthrough_pct",
-    "y_feedthrough": "y_feedthrough_pct",
-    "offset": "offset_pct",
-    "bandwidth": "bandwidth_mhz",
-}
+# binding rows of the specification
+ROWS = ("supply_current", "triode_margin", "follower_margin", "linearity", "x_feedthrough", "y_feedthrough",
+        "offset", "bandwidth")
 AREA_ROW = "area"
 
 
@@ -124,7 +116,7 @@ class Band:
 BAND_KEYS = {"relative", "absolute", "reason", "history"}
 
 
-def load_bands(path=BANDS_PATH, rows=tuple(ROWS)):
+def load_bands(path=BANDS_PATH, rows=ROWS):
     """One guard band a binding row, each with the reason for its size."""
     path = Path(path)
     data = read_toml(path, SizingError)
@@ -266,6 +258,9 @@ def load_model(limits, tables_path=TABLES_PATH, characterisation_path=CHARACTERI
     if tuple(kit.lengths) != tuple(first.lengths):
         raise SizingError(f"{kit.path}: its lengths {kit.lengths} are not the tables' {first.lengths}")
     model = Model(conditions, points, point_of, first.lengths, first.finger_widths, first.vgs, data, kit)
+    if abs(INPUT_STEPS * model.step - INPUT_EDGE) > 1e-9:
+        raise SizingError(f"{first.path}: its {1e3 * model.step:g} mV grid does not step the inputs to "
+                          f"+/-{1e3 * INPUT_EDGE:g} mV in {INPUT_STEPS}")
     for condition in conditions:
         half = condition.vdd / 2 / model.step
         if abs(half - round(half)) > 1e-6:
