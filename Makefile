@@ -24,14 +24,18 @@ GDS := build/gds/$(CELL).gds
 LAYOUT_CHECK := build/layout_check/report.txt
 PICTURE := docs/$(CELL)_layout.png
 TABLES := $(foreach process,tt ss ff sf fs,$(foreach temp,-40 27 125,build/tables/nfet_g5v0d10v5_$(process)_$(temp).npz))
+SIZING := build/sizing
+CHARACTERISATION := $(SIZING)/characterisation.npz
+BUILT_SIZES := $(SIZING)/sizes.toml
 
 include xschem/flags.mk
 XSCHEM_RCFILE := $(KIT)/libs.tech/xschem/xschemrc
 
-.PHONY: all venv equations tables schematics benches devices gds layout-check tap-probe picture signoff test unit clean
+.PHONY: all venv equations tables sizes verify-sizes schematics benches devices gds layout-check tap-probe picture \
+	signoff test unit clean
 .DELETE_ON_ERROR:
 
-all: equations tables layout-check signoff
+all: equations tables sizes layout-check signoff
 
 venv: $(VENV)/.installed
 
@@ -119,6 +123,20 @@ tables: $(TABLES)
 $(TABLES) &: dramul/tables.py dramul/spice.py | venv
 	$(PYTHON) -m dramul.tables --out build/tables $(if $(WORKERS),--workers $(WORKERS))
 
+# sizer: the kit's threshold steps, mismatch and divider once, then the table solve and the search
+sizes: $(BUILT_SIZES)
+
+$(CHARACTERISATION): dramul/characterise.py dramul/spice.py dramul/tables.py | venv
+	$(PYTHON) -m dramul.characterise --out $(SIZING) $(if $(WORKERS),--workers $(WORKERS))
+
+$(BUILT_SIZES): $(TABLES) $(CHARACTERISATION) dramul/sizing.py dramul/search.py dramul/placement.py \
+		dramul/sizes.py dramul/devices.py signoff/$(CELL).limits.toml design/guard_bands.toml | venv
+	$(PYTHON) -m dramul.search --out $(SIZING) $(if $(WORKERS),--workers $(WORKERS))
+
+# sizing check, outside CI: the benches on the sized schematic through signoff sim, at most three rounds
+verify-sizes: $(TABLES) | venv
+	$(PYTHON) -m dramul.verify --workers $(or $(WORKERS),2)
+
 # sign-off
 signoff: $(NETLIST) $(BENCH_NETLISTS) $(GDS)
 	signoff run signoff/$(CELL).toml
@@ -127,7 +145,7 @@ signoff: $(NETLIST) $(BENCH_NETLISTS) $(GDS)
 unit: venv
 	$(PYTHON) -m pytest -q
 
-test: unit $(EQUATIONS) $(TABLES) $(NETLIST) $(BENCH_NETLISTS) $(GDS) layout-check
+test: unit $(EQUATIONS) $(TABLES) $(BUILT_SIZES) $(NETLIST) $(BENCH_NETLISTS) $(GDS) layout-check
 	signoff run signoff/$(CELL).toml
 
 clean:
