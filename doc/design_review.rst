@@ -19,14 +19,14 @@ Severity is high where the case would have made a sign-off row fail or a check g
      - The divider's error set the offset. With z and the lower copies on vcm and the upper copies on vdd, 1 mV of vcm error moved Iout(0, 0) by 3.4 to 10.6 % of full scale at 5.0 V tt.
      - high: the offset row would have needed 40,000 um2 of resistor a string.
      - Each half's gate common mode is vcm above its own floor, so the upper copies are V(z) + vcm +/- x (docs/interface.md).
-     - Study ``vcm_error`` (vcm 5 mV off, schematic level). LVS in ``signoff run`` places the divider between vdd, vcm and vss. The offset row with the divider's mismatch in it comes with the offset bench.
-     - partly built
+     - Study ``vcm_error`` (runs tt_5v_27c_vcm+5mv and tt_5v_27c_vcm-5mv, schematic level at the sizer's sizes) fails its make if abs(Iout(0, 0)) reaches 0.5 % of full scale. LVS in ``signoff run`` places the divider between vdd, vcm and vss, and the offset row runs its mismatch samples on the extracted cell with the divider in it. The sizer sets the segment count from the divider's current and vcm budgets (docs/sizing.md). A bench run inside sign-off with vcm forced off is not built, because the cell's vcm is its own divider's output.
+     - built
    * - R2
      - The sizer checked mismatch only at 3.3 V, 27 C, while the offset per mV of mismatch is two to four times larger at 5.0 V, 125 C.
      - high: a design accepted at 9 % would read 20 to 30 % at sign-off.
      - The sizing check runs its 40 samples at tt, 5.0 V, -40 and 125 C, with a 30 % guard band, and the Pelgrom estimate is scaled by branch current over full scale.
-     - The offset bench runs 40 fixed-seed samples at all seven corners and all nine supply and temperature points on the extracted cell in ``signoff run`` (2,520 runs), and every corner's worst case is at 5.0 V 125 C. Study ``bench_crosscheck`` sets a Pelgrom estimate from each finger's threshold sensitivity against 40 samples at tt 5.0 V 27 C (within a factor of 1.5). The sizing check's own 40-sample rounds come with the sizer.
-     - partly built
+     - The offset bench runs 40 fixed-seed samples at all seven corners and all nine supply and temperature points on the extracted cell in ``signoff run`` (2,520 runs), and every corner's worst case is at 5.0 V 125 C. Study ``bench_crosscheck`` sets a Pelgrom estimate from each finger's threshold sensitivity against 40 samples at tt 5.0 V 27 C (within a factor of 1.5). The sizer scales its Pelgrom estimate by each branch's sensitivity to a step of the model's threshold term at every condition, and ``make verify-sizes`` runs 40 samples at every corner and condition on the sized schematic (docs/sizing.md).
+     - built
    * - R3
      - The CI budget counted runs but not time. The full library sections take 4 to 14 s a deck.
      - high: CI would have taken one to four hours and never landed.
@@ -67,8 +67,8 @@ Severity is high where the case would have made a sign-off row fail or a check g
      - The sizer's search and tables had no bound. A scalar root per grid point costs about 2 s a candidate, and 0 to 5.5 V tables came to 1.6 GB.
      - medium: CI time and disk.
      - Vectorised bisection, a fixed candidate set, tables to 3.0 V, raw files deleted after parsing.
-     - The tables stop at 3.0 V and delete their raw files (tests/test_tables.py), 15 decks in 22 s with two workers. The vectorised solve and its test come with the sizer.
-     - partly built
+     - The tables stop at 3.0 V and delete their raw files (tests/test_tables.py). The branch solve is a vectorised bisection over all 169 points at all 63 conditions, about 10 ms a candidate, and the search scores a fixed list of 360 candidates (docs/sizing.md). tests/test_search.py: ``test_committed_sizes_are_the_sizer_output_format``, and the ``[[rebuilt]]`` entry of ``signoff run`` holds design/sizes.toml to the sizer's output in CI.
+     - built
    * - R10
      - The bandwidth figure could be missing on a fast cell, because Iout / y can dip and then rise without a -3 dB crossing.
      - medium: the row would have failed on a cell far above 10 MHz.
@@ -81,15 +81,33 @@ Severity is high where the case would have made a sign-off row fail or a check g
      - A miss is written as a narrower row under the locked key (for example dramul:sizing:offset_sigma_accuracy), and the broad row goes only when nothing under it misses.
      - The lock check of every ``signoff run`` in CI.
      - built
+   * - R12
+     - The sizer could write a W that the sizes loader rejects, because the loader asks for a finger width on the 5 nm grid.
+     - medium: ``make schematics`` and ``make gds`` would stop on the sizer's output.
+     - The search steps the finger width on the grid and sets W from it, with 2 or 4 units a device. It steps by 10 nm, because the generator draws an odd multiple of 5 nm one step wider.
+     - tests/test_search.py: ``test_finger_widths_land_on_even_grid_steps``, ``test_written_sizes_load_with_every_device_on_the_grid`` and ``test_written_sizes_build_through_make``.
+     - built
+   * - R13
+     - New sizes would leave the half-width fault behind, because its patch edits M1's w in design/sizes.toml.
+     - medium: both of its entries would fail as crashes, not catches.
+     - The sizer's change refreshes the patch against the new sizes, half of the new W rounded down to keep the finger width on the grid.
+     - tests/test_faults.py: ``test_fault_patch_applies_to_the_committed_tree`` and ``test_half_width_fault_halves_the_committed_m1``, and both half_triode_width entries tripping in ``signoff run``.
+     - built
+   * - R14
+     - The sizing check ran benches that only signoff can run, because the region bench reads the netlist and header that signoff hands it.
+     - medium: Dramul's own runner would have had to copy signoff's environment.
+     - ``make verify-sizes`` calls ``signoff sim signoff/stacked_multiplier.toml BENCH --schematic`` and reads the spec/values.csv that it leaves.
+     - tests/test_verify.py, and build/sizing/report.md of a ``make verify-sizes`` run, summarised in docs/sizing.md.
+     - built
    * - S1
-     - Followers outside the common centroid. A 1 mV step between the upper and lower follower pairs moved Iout(0, 0) by 2.07 % of full scale at W/L 10/5 um (study ``follower_gradient``) and by 3.63 % at the first-cut sizes (study ``placement_gradient``).
+     - Followers outside the common centroid. A 1 mV step between the upper and lower follower pairs moves Iout(0, 0) by a few percent of full scale (study ``follower_gradient`` at W/L 10/5 um, and study ``placement_gradient``, run follower_step, at the sizes of design/sizes.toml).
      - high: a gradient goes straight into the offset, and mismatch samples can't show it.
-     - Every device is split into two units, and the followers sit in a common-centroid array of their own with edge dummies. On the drawn placement a 1 mV gradient moved Iout(0, 0) by under 1 fA (study ``placement_gradient``).
+     - Every device is split into two units, and the followers sit in a common-centroid array of their own with edge dummies. On the drawn placement a linear gradient in x or y leaves Iout(0, 0) unmoved to within 1 fA, while the same gradient on unmatched followers moves it by percents (study ``placement_gradient``, runs x_drawn, y_drawn and x_unmatched).
      - Study ``placement_gradient``. tests/test_placement.py checks the centroid of each device in the computed placement, and ``make layout-check`` on the drawn cell (tests/test_layout_check.py: ``test_a_unit_one_column_off_its_centroid_fails`` and ``test_the_centroid_tolerance_is_one_grid_step``).
      - built
    * - S2
      - The offset was checked at the typical corner only, while the locked specification asks for every corner.
-     - low: the same 40 seeds gave a sigma 0.9 % larger at ff than at tt at 5.0 V 27 C (study ``offset_corners``).
+     - low: the same 40 seeds gave a sigma only about 1 % larger at ff than at tt at 5.0 V 27 C (study ``offset_corners``).
      - The locked offset row names all seven corners.
      - The offset row in ``signoff run`` runs its 40 samples at all seven corners.
      - built

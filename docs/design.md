@@ -22,15 +22,17 @@ The kit's BSIM4 Vdsat of these long devices is about 0.77 of Vgs - Vth (0.548 V 
 
 The loader checks each table's header (format, device, process, temperature, grid) against what is asked and stops with the file's name on a missing, truncated or mislabelled table. tests/test_tables.py compares one table point at ss 125 C with a direct operating point of the same device, within 1 % for ID, gm and Vth.
 
-## First-cut sizes
+## Sizes
 
-design/sizes.toml is hand-written from the estimate below, and the sizer will replace it. Every device has two fingers, and every finger is drawn as a unit of its own.
+The sizes now come from the sizer, not from the studies' scale factor. `make sizes` solves every branch on the device tables at all 63 corner, supply and temperature points, scores a fixed list of candidates and keeps the smallest cell that holds every binding row with its guard band (docs/sizing.md). design/sizes.toml is its output, and the `[[rebuilt]]` entry of `signoff run` holds the two equal. Every device has two fingers, and every finger is drawn as a unit of its own.
 
 | device | role | W (um) | L (um) | fingers | unit W (um) |
 |---|---|---|---|---|---|
-| M1 to M4 | triode | 17.5 | 17.5 | 2 | 8.75 |
-| M5 to M8 | follower | 17.5 | 15.75 | 2 | 8.75 |
+| M1 to M4 | triode | 11.86 | 10 | 2 | 5.93 |
+| M5 to M8 | follower | 18.6 | 12.5 | 2 | 9.3 |
 | RU1 to RU4, RL1 to RL4 | divider segment | 0.69 | 50 | | |
+
+The follower-to-triode W/L ratio is 1.255. The triode margin at fs, 3.0 V, -40 C bounds that ratio, and the offset at sf, 5.0 V, 125 C sets the gate area. The hand analysis below and the studies led to the earlier first cut (triode 17.5/17.5 um, follower 17.5/15.75 um), which is kept as tests/cases/sizes_first_cut.toml. The sizer's cell is about a fifth smaller and keeps every row.
 
 ### Branch at the centre of the input square
 
