@@ -107,7 +107,7 @@ Each testbench is an xschem sheet rendered from a template in templates/ (dramul
 
 The figures are computed by dramul/measure.py (and dramul/offset.py, which the offset bench's 2,520 runs call without loading numpy) from what each deck wrote. A missing or short data file, an unparsed line, a non-finite fit or a Km of the wrong sign makes the script exit non-zero, so the run fails instead of printing a figure.
 
-The region bench reads the netlist that signoff hands it. Magic renumbers the devices of the extracted cell, so every nfet_g5v0d10v5 instance is mapped to its role (M1 to M8) by its gate, drain and source nets, and its body is read as data. A device whose body is tied wrongly therefore still gives a margin at its real threshold. A dummy (gate on vss or on its own source) is left out, and an instance that fits no role or a role with no instance fails the run. The triode margin of the specification is (Vgs - Vth) - Vds. Because the kit's Vdsat of these long devices lies about a quarter below Vgs - Vth, the bench also prints the triode margin against the model's own Vdsat (Vdsat - Vds) as a figure with no row. At the worst point it is slightly negative, so the model places that M4 unit just into saturation while the specified margin still reads about 90 mV.
+The region bench reads the netlist that signoff hands it. Magic renumbers the devices of the extracted cell, so every nfet_g5v0d10v5 instance is mapped to its role (M1 to M8) by its gate, drain and source nets, and its body is read as data. A device whose body is tied wrongly therefore still gives a margin at its real threshold. A dummy (gate on vss or on its own source) is left out, and an instance that fits no role or a role with no instance fails the run. The triode margin of the specification is (Vgs - Vth) - Vds. Because the kit's Vdsat of these long devices lies about a quarter below Vgs - Vth, the bench also prints the triode margin against the model's own Vdsat (Vdsat - Vds) as a figure with no row. At the worst point it is negative (see Sign-off), so the model places that M4 unit in saturation while the specified margin still holds.
 
 The bandwidth is the lowest frequency at which abs(Iout / y) leaves +/-3 dB of its 1 kHz value, found by interpolation. The +3 dB edge counts, because the response of this cell rises at high frequency through capacitive feed-forward from the y copies. Where it never leaves the band, the figure is the top of the sweep with a printed note that it is a lower bound. The temperature bench changes the temperature inside one deck. The kit's resistor models read the temperature only when the deck is loaded, so the divider stays at the corner's temperature, which does not move Km because vcm is a ratio of equal strings.
 
@@ -122,7 +122,34 @@ Each figure that signoff does not re-simulate was compared once with a second ca
 
 ## Sign-off
 
-`signoff run signoff/stacked_multiplier.toml` ends in SIGNOFF OPEN. DRC (the kit's KLayout deck and Magic's full rules), LVS (16 devices and 12 ports) and extraction pass, and the cell measures 17,923 um2. Both fault entries trip their checks: cut_well_spacing fails DRC on the 0.34 um diffusion-to-n-well rule, and upper_body_tie_to_ground fails LVS on M1's body. Every specification row is open until its bench is written, as signoff/pending says.
+The figures below are from one `signoff run signoff/stacked_multiplier.toml` (through `make test`) at commit 4b5e4c6, the sizer's sizes on the extracted cell, in build/signoff/stacked_multiplier/report.json and spec/table.md of that run. It ended in SIGNOFF OPEN, with DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the lock and the `[[rebuilt]]` sizes passing, every binding row met at all seven corners, 3.0, 3.3 and 5.0 V and -40, 27 and 125 C, and one fault entry open as a listed miss.
+
+| row | limit | worst, extracted | where |
+|---|---|---|---|
+| supply_current | at most 300 uA | 273.7 uA | slow_nmos_fast_pmos, 5.0 V, -40 C |
+| triode_margin | at least 50 mV | 62.9 mV | fast_nmos_slow_pmos, 3.0 V, -40 C |
+| follower_margin | at least 50 mV | 591.2 mV | slow_nmos_fast_pmos, 3.0 V, 125 C |
+| linearity | at most 3 % | 1.70 % | fast, 3.0 V, 27 C |
+| x_feedthrough | at most 3 % | 1.0e-7 % | slow, 5.0 V, 125 C |
+| y_feedthrough | at most 3 % | 1.0e-7 % | slow, 5.0 V, 125 C |
+| offset, mean +/- 3 sigma of 40 samples | -10 to +10 % | -8.29 / +9.28 % | slow_nmos_fast_pmos, 5.0 V, 125 C |
+| bandwidth | at least 10 MHz | 125.3 MHz, leaving through +3 dB | slow_nmos_fast_pmos, 5.0 V, 125 C |
+| x_feedthrough_mismatch (stretch) | -3 to +3 % | -0.90 % | typical, 5.0 V, 125 C |
+| y_feedthrough_mismatch (stretch) | -3 to +3 % | +0.79 % | typical, 5.0 V, 125 C |
+| k_temperature_ratio (stretch) | at most 1.5 | 2.65, missed | fast_nmos_slow_pmos, 3.3 V |
+| area (stretch) | under 20000 um2 | 14,218 um2 | |
+
+Km at tt 27 C is 234.2 uA/V2 at 3.3 V and 205.9 uA/V2 at 5.0 V (full scale 5.27 and 4.63 uA). The triode margin against the model's own Vdsat, printed with no row, is -24.3 mV at the triode margin's worst point, so there the model already places the M4 unit in saturation while the specified margin reads 62.9 mV. The offset row is the closest to its limit, and its worst case is at 5.0 V 125 C at every corner. k_ratio misses its stretch row by a wide margin, as the plan expected until a temperature-compensated Km is studied. Every point of the bandwidth bench leaves the band upward, through capacitive feed-forward from the y copies and the layout's unequal coupling (a one-off probe on the first cut found n4 coupled to yp_hi by about 19 fF, against under 1 fF for the other internal nodes).
+
+| fault entry | patch | caught by |
+|---|---|---|
+| cut_well_spacing | the n-well 0.2 um from M3a's n+ diffusion | DRC, diff/tap.9 |
+| upper_body_tie_to_ground | M1's p+ ring wired to vss instead of z | LVS, on M1's body |
+| upper_body_tie_to_ground_triode_margin | the same | spec:triode_margin, -844.7 mV |
+| upper_body_tie_to_ground_follower_margin | the same | not caught: the follower margin stays at 482.1 mV, a listed miss in signoff/pending |
+| upper_body_tie_to_ground_layout_check | the same | `make layout-check`, M1a's tie ring on vss |
+| half_triode_width_x_feedthrough | M1 at half its width | spec:x_feedthrough, 5.22 % |
+| half_triode_width_offset | the same | spec:offset, -966.6 % |
 
 ## Run times
 
