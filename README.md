@@ -4,13 +4,21 @@ Dramul sizes, draws and signs off analog computing cells on the SKY130 thick-oxi
 
 ## Commands
 
-Both commands work on a fresh clone. They create a virtual environment in `.venv` and install the package into it first.
+Every command works on a fresh clone. Each creates a virtual environment in `.venv` and installs the package into it first.
 
 | command | what it does |
 |---|---|
-| `make` | renders the schematic and netlists it, draws the devices and the cell layout, and runs sign-off |
-| `make test` | runs the unit tests, then one `signoff run signoff/stacked_multiplier.toml` |
-| `make layout-check` | runs the project's own layout check on the cell and writes `build/layout_check/report.txt` (part of `make` and `make test`) |
+| `make` | builds everything below and runs sign-off |
+| `make test` | runs the unit tests, builds the equations, tables, sizes, netlists, layout and layout check, then runs one `signoff run signoff/stacked_multiplier.toml` (the CI job) |
+| `make equations` | writes the paper's equations and their reductions to `build/equations/report.txt` |
+| `make tables` | sweeps nfet_g5v0d10v5 into `build/tables/`, one table a process and temperature |
+| `make sizes` | solves the sizes into `build/sizing/sizes.toml`, which `design/sizes.toml` must equal |
+| `make verify-sizes` | runs the benches on the sized schematic through `signoff sim` and writes `build/sizing/report.md` (outside CI, several minutes) |
+| `make schematics benches` | renders the cell and its testbenches in xschem and netlists them |
+| `make gds` | draws the device views in Magic and assembles the cell |
+| `make layout-check` | runs the project's own layout check on the cell and writes `build/layout_check/report.txt` |
+
+`WORKERS=N` sets how many ngspice runs the tables and the sizer start at once (default half the cores).
 
 ## Tools
 
@@ -24,13 +32,13 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until then 
 
 | path | contents |
 |---|---|
-| `dramul/` | the Python package (batch ngspice runner, equations, device tables, sizes loader, placement, schematic rendering, device list, command line) |
-| `templates/` | jinja2 template of the xschem schematic |
-| `xschem/` | rendered schematic, generated and committed |
-| `design/sizes.toml` | device and divider sizes |
+| `dramul/` | the Python package (batch ngspice runner, equations, device tables, sizer and sizing check, sizes and limits loaders, placement, schematic and bench rendering, measurements, layout check, command line) |
+| `templates/` | jinja2 templates of the cell's schematic and symbol and of the testbenches |
+| `xschem/` | rendered schematic, symbol and testbenches, generated and committed, and the xschem flags |
+| `design/` | `sizes.toml` (the sizer's output, committed) and `guard_bands.toml` |
 | `layout/` | `devices.tcl` (Magic device generators) and `assemble.py` (cell assembly in klayout.db) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test inputs (`cases/`) and the planted faults (`faults/`) |
 | `studies/` | short ngspice studies behind the sizes and the design notes |
-| `docs/` | design notes, interface and a picture of the layout |
+| `docs/` | design notes, sizing notes, interface and a picture of the layout |
 | `doc/design_review.rst` | the design review table, one row a finding |
