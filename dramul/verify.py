@@ -132,13 +132,17 @@ class Compared:
 
 
 def offset_samples(values):
-    """Mean and sigma of each condition's samples, and the low and high ends of mean +/- 3 sigma."""
+    """Mean, sigma and the low and high ends of mean +/- 3 sigma at each condition.
+
+    For a 3sigma row, spec/values.csv holds the two ends that signoff took over the samples, not the
+    samples themselves, so the mean and sigma are worked back from them."""
     found = {}
-    for key, samples in values.items():
-        if len(samples) < 2:
-            raise VerifyError(f"offset at {key}: {len(samples)} sample, so no sigma")
-        mean, sigma = statistics.fmean(samples), statistics.stdev(samples)
-        found[key] = (mean, sigma, mean - 3 * sigma, mean + 3 * sigma)
+    for key, ends in values.items():
+        if len(ends) != 2:
+            raise VerifyError(f"offset at {key}: {len(ends)} values, where signoff writes mean - 3 sigma "
+                              f"and mean + 3 sigma")
+        low, high = sorted(ends)
+        found[key] = ((low + high) / 2, (high - low) / 6, low, high)
     return found
 
 

@@ -92,12 +92,17 @@ def test_worst_schematic_figure_is_found_in_either_order(order):
     assert entry.optimism()[0] == pytest.approx(12.0)
 
 
-def test_offset_samples_give_both_ends():
-    samples = {SLOW: [-2.0, 0.0, 2.0]}
-    stats = verify.offset_samples(samples)
-    assert stats[SLOW] == pytest.approx((0.0, 2.0, -6.0, 6.0))
-    with pytest.raises(VerifyError, match="1 sample"):
-        verify.offset_samples({SLOW: [1.0]})
+# signoff writes the two ends of mean +/- 3 sigma a condition, in either order
+@pytest.mark.parametrize("ends", ([-5.0, 7.0], [7.0, -5.0]))
+def test_offset_ends_give_mean_and_sigma(ends):
+    stats = verify.offset_samples({SLOW: ends})
+    assert stats[SLOW] == pytest.approx((1.0, 2.0, -5.0, 7.0))
+
+
+@pytest.mark.parametrize("ends", ([1.0], [-2.0, 0.0, 2.0]))
+def test_offset_needs_exactly_two_ends(ends):
+    with pytest.raises(VerifyError, match=f"{len(ends)} values"):
+        verify.offset_samples({SLOW: ends})
 
 
 def test_written_bands_load_with_their_history(tmp_path):
@@ -114,3 +119,12 @@ def test_written_bands_load_with_their_history(tmp_path):
 
 def test_committed_bands_are_written_as_verify_writes_them():
     assert verify.bands_text(BANDS) == (ROOT / "design" / "guard_bands.toml").read_text()
+
+
+# two lines of the spec/values.csv that `signoff sim offset --schematic --samples 40` left, with its table's
+# worst figure of -7.8381 % at this condition
+def test_offset_ends_of_a_signoff_run():
+    values = verify.read_values(Path(__file__).parent / "fixtures" / "offset_values.csv")
+    mean, sigma, low, high = verify.offset_samples(values["offset"])[("slow_nmos_fast_pmos", 5.0, 125.0)]
+    assert low == pytest.approx(-7.8381, abs=1e-4) and high == pytest.approx(7.2499, abs=1e-4)
+    assert sigma == pytest.approx(2.5147, abs=1e-4)
