@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from dramul import offset as offset_sample
 from dramul import spice
 from dramul.cell import INPUT_EDGE, INPUT_STEP, TRANSISTORS, transistor
 
@@ -40,37 +41,9 @@ def figure_lines(figures):
 # wrdata tables
 
 def read_columns(path, names):
-    """The named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
-    if not lines:
-        raise MeasureError(f"{path}: the file is empty")
-
-    header = lines[0].split()
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise MeasureError(f"{path}: line 1 lacks column {', '.join(missing)} (it has {' '.join(header)})")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise MeasureError(f"{path}: line {number} has {len(fields)} fields, the header {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}: line {number} is not a row of numbers: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}: line {number} holds a value that is not finite: {line.strip()!r}")
-        rows.append(values)
-
-    table = np.array(rows, dtype=float).reshape(-1, len(header))
-    return {name: table[:, header.index(name)] for name in names}
+    """The named columns of a wrdata file, as numpy arrays."""
+    columns = offset_sample.read_columns(path, names, MeasureError)
+    return {name: np.array(values, dtype=float) for name, values in columns.items()}
 
 
 # transfer bench
@@ -421,7 +394,6 @@ def main(argv=None):
 # offset bench
 # signoff calls dramul/offset.py directly, once a sample, because it runs without numpy
 
-from dramul import offset as offset_sample  # noqa: E402
 
 OFFSET_DATA = offset_sample.DATA
 

@@ -21,20 +21,20 @@ class OffsetError(Exception):
     pass
 
 
-def read_columns(path, names):
-    """The named columns of a wrdata file, as lists of floats."""
+def read_columns(path, names, failure=OffsetError):
+    """The named columns of a wrdata file written with wr_singlescale and wr_vecnames, as lists of floats."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
-        raise OffsetError(f"{path}: cannot be read ({error.strerror})") from None
+        raise failure(f"{path}: cannot be read ({error.strerror})") from None
     if not lines:
-        raise OffsetError(f"{path}: the file is empty")
+        raise failure(f"{path}: the file is empty")
 
     header = lines[0].split()
     missing = [name for name in names if name not in header]
     if missing:
-        raise OffsetError(f"{path}: line 1 lacks column {', '.join(missing)} (it has {' '.join(header)})")
+        raise failure(f"{path}: line 1 lacks column {', '.join(missing)} (it has {' '.join(header)})")
 
     columns = {name: [] for name in names}
     for number, line in enumerate(lines[1:], start=2):
@@ -42,13 +42,13 @@ def read_columns(path, names):
         if not fields:
             continue
         if len(fields) != len(header):
-            raise OffsetError(f"{path}: line {number} has {len(fields)} fields, the header {len(header)}")
+            raise failure(f"{path}: line {number} has {len(fields)} fields, the header {len(header)}")
         try:
             values = [float(field) for field in fields]
         except ValueError:
-            raise OffsetError(f"{path}: line {number} is not a row of numbers: {line.strip()!r}") from None
+            raise failure(f"{path}: line {number} is not a row of numbers: {line.strip()!r}") from None
         if not all(math.isfinite(value) for value in values):
-            raise OffsetError(f"{path}: line {number} holds a value that is not finite: {line.strip()!r}")
+            raise failure(f"{path}: line {number} holds a value that is not finite: {line.strip()!r}")
         for name in names:
             columns[name].append(values[header.index(name)])
     return columns
