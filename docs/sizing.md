@@ -85,6 +85,32 @@ This is where the triode margin binds. vcm is 1.5 V, grid index 60. At x = -150 
 
 `make verify-sizes` runs outside CI. It sizes, renders and netlists the schematic and benches from the sizer's output, and runs `signoff sim signoff/stacked_multiplier.toml BENCH --schematic` once a bench, with 40 mismatch samples for the offset bench, at every corner, supply and temperature. It reads the row figures from the spec/values.csv that signoff leaves (and Km from each transfer run's printed figures), and writes build/sizing/report.md with predicted against simulated figures for every row and the largest error of each. A band that grows sends the check back to the sizer, for at most three rounds.
 
+## Sizing check result
+
+`make verify-sizes WORKERS=8` at commit ae6fc5b ran one round in 175 s and grew no band (build/sizing/report.md). Every binding row's prediction is set against `signoff sim --schematic` at all 63 points, with 40 samples for the offset.
+
+| row | worst predicted | worst on the schematic | where |
+|---|---|---|---|
+| supply_current | 273.0 uA | 272.8 uA | slow_nmos_fast_pmos, 5.0 V, -40 C |
+| triode_margin | 61.4 mV | 64.3 mV | fast_nmos_slow_pmos, 3.0 V, -40 C |
+| follower_margin | 591.8 mV | 591.7 mV | slow_nmos_fast_pmos, 3.0 V, 125 C |
+| linearity | 1.72 % | 1.70 % | fast, 3.0 V, 27 C |
+| offset, mean - 3 sigma | -7.65 % | -7.84 % | slow_nmos_fast_pmos, 5.0 V, 125 C |
+| offset, mean + 3 sigma | +7.65 % | +7.25 % | slow_nmos_fast_pmos, 5.0 V, 125 C |
+| bandwidth | 1000 MHz (top of sweep) | 574.8 MHz | fast_nmos_slow_pmos, 3.0 V, 125 C |
+
+The largest errors of the table model against the schematic over all 63 points meet every aim:
+
+| figure | largest error | aim |
+|---|---|---|
+| supply current | 0.46 % | 2 % |
+| Km | 0.37 % | 2 % |
+| triode margin | 3.8 mV | 10 mV |
+| follower margin | 3.3 mV | 10 mV |
+| offset sigma | a factor of 1.02 | a factor of 1.3 |
+
+The bandwidth model has no aim and misses by far, as its section says, which the row's 90 % band absorbs. Note that the sizing check runs on the schematic. On the extracted cell the offset reads -8.29 / +9.28 % and the bandwidth 125.3 MHz at the same corner (docs/design.md, Sign-off), so the offset's 30 % band is what keeps the extracted cell inside its row. A first run of the check read the offset's two ends in spec/values.csv as if they were samples and grew the offset band to 4.03. That was a fault of the check, mended before the run above, and tests/test_verify.py now reads a copy of those lines.
+
 ## Run time
 
 Measured on this machine (8 cores, shared), from an empty build/sizing with the tables in place.
