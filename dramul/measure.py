@@ -90,12 +90,8 @@ def transfer_grid(path, columns):
 def transfer_figures(path, output, supply):
     x, y = np.meshgrid(GRID, GRID, indexing="ij")
     product = x * y
-    km = float(np.sum(output * product) / np.sum(product * product))
-    if not math.isfinite(km):
-        raise MeasureError(f"{path}: the fit of Iout = Km x y gives Km = {km}")
-    if km <= 0:
-        raise MeasureError(f"{path}: the fit gives Km = {km * 1e6:.4g} uA/V2, of the wrong sign "
-                           "(positive Iout leaves the cell at z when x and y have the same sign)")
+    km = offset_sample.checked_km(path, float(np.sum(output * product) / np.sum(product * product)),
+                                  "the fit of Iout = Km x y gives", MeasureError)
     full_scale = km * INPUT_EDGE ** 2
 
     centre = GRID.size // 2

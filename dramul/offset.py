@@ -54,6 +54,16 @@ def read_columns(path, names, failure=OffsetError):
     return columns
 
 
+def checked_km(path, km, source, failure):
+    """Km as fitted, or failure when it is not finite or of the wrong sign."""
+    if not math.isfinite(km):
+        raise failure(f"{path}: {source} Km = {km}")
+    if km <= 0:
+        raise failure(f"{path}: {source} Km = {km * 1e6:.4g} uA/V2, of the wrong sign "
+                      "(positive Iout leaves the cell at z when x and y have the same sign)")
+    return km
+
+
 def currents(path, columns):
     """Iout at each of the nine operating points, keyed by (x, y) in volts."""
     found = {}
@@ -76,12 +86,7 @@ def figures(path, found):
     """Km from the four corners of the input square, and every figure in % of the sample's own full scale."""
     edge = INPUT_EDGE
     corners = found[(edge, edge)] + found[(-edge, -edge)] - found[(edge, -edge)] - found[(-edge, edge)]
-    km = corners / (4 * edge ** 2)
-    if not math.isfinite(km):
-        raise OffsetError(f"{path}: the four corners of the input square give Km = {km}")
-    if km <= 0:
-        raise OffsetError(f"{path}: the four corners of the input square give Km = {km * 1e6:.4g} uA/V2, "
-                          "of the wrong sign (positive Iout leaves the cell at z when x and y have the same sign)")
+    km = checked_km(path, corners / (4 * edge ** 2), "the four corners of the input square give", OffsetError)
     full_scale = km * edge ** 2
     return {
         "offset_pct": 100 * found[(0.0, 0.0)] / full_scale,

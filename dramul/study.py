@@ -28,7 +28,7 @@ FOLLOWER_MARGIN_MV = LIMITS.minimum("follower_margin")
 SUPPLY_LIMIT_UA = LIMITS.maximum("supply_current")
 LINEARITY_LIMIT_PCT = LIMITS.maximum("linearity")
 
-# guard above the triode margin row while sizing by hand
+# guard above the triode margin row in the studies that chose the first cut
 TRIODE_GUARD_MV = 30.0
 
 # input grid, x and y alike
