@@ -16,7 +16,7 @@ tests/test_equations.py checks (5) against level-1 devices whose drains are forc
 
 ## Device tables
 
-`make tables` (dramul/tables.py) sweeps nfet_g5v0d10v5 with its body on its source over Vgs and Vds from 0 to 3.0 V in 25 mV steps, which covers every bias of the cell (the largest gate-to-floor voltage is VDD/2 + 150 mV). One deck a process and temperature holds 15 devices side by side, lengths 10, 12.5, 15, 17.5 and 20 um (the kit bins this device up to L = 20.2 um) and finger widths 5, 8.75 and 12.5 um, each in one nested DC sweep. That is 15 decks and 225 device sweeps, written as build/tables/nfet_g5v0d10v5_PROCESS_TEMP.npz. Each table holds ID/W, gm/ID, gds, Vth, Vdsat and Cgg, and the two region margins of the specification.
+`make tables` (dramul/tables.py) sweeps nfet_g5v0d10v5 with its body on its source over Vgs and Vds from 0 to 3.0 V in 25 mV steps, which covers every bias of the cell (the largest gate-to-floor voltage is VDD/2 + 150 mV). One deck a process and temperature holds 20 devices side by side, lengths 10, 12.5, 15, 17.5 and 20 um (the kit bins this device up to L = 20.2 um) and finger widths 5, 7, 8.75 and 12.5 um (the kit's width bins meet at 5 and 7 um), each in one nested DC sweep. That is 15 decks and 300 device sweeps, written as build/tables/nfet_g5v0d10v5_PROCESS_TEMP.npz. Each table holds ID/W, gm/ID, gds, Vth, Vdsat and Cgg, and the two region margins of the specification.
 
 The kit's BSIM4 Vdsat of these long devices is about 0.77 of Vgs - Vth (0.548 V against 0.708 V at tt 27 C, Vgs = 1.5 V, L = 17.5 um), so both are kept. The triode margin of the specification is (Vgs - Vth) - Vds and uses Vth. The follower margin is Vds - Vdsat and uses the model's Vdsat. A triode device can therefore reach the model's saturation before its specified margin reaches zero. Note also that for this device the kit's sf corner is the fastest and fs the slowest (threshold shifts of -45 and +45 mV, against -20 and +20 mV at ff and ss), which is why fs at -40 C binds the triode margin.
 

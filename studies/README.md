@@ -1,6 +1,6 @@
 # Multiplier studies
 
-The triode devices and followers of the stacked multiplier were sized by these ngspice studies, and design/sizes.toml holds the result. We started from the early sizes, with the triode devices M1 to M4 at W/L = 10/10 um and the followers M5 to M8 at 10/5 um. The follower was lengthened until the triode margin held at the lowest supply (10/9 um), and then every W and L was scaled until the offset row held, which gave the 10/10 and 10/9 pair scaled by 1.75. Every device has two fingers in every study. Each study writes its figures to results.md in its own folder, and the paragraphs below say what each one asked and what we took from it.
+The first cut of the stacked multiplier's triode devices and followers was sized by these ngspice studies, before the sizer (`make sizes`) took over design/sizes.toml. The first cut is kept as tests/cases/sizes_first_cut.toml. We started from the early sizes, with the triode devices M1 to M4 at W/L = 10/10 um and the followers M5 to M8 at 10/5 um. The follower was lengthened until the triode margin held at the lowest supply (10/9 um), and then every W and L was scaled until the offset row held, which gave the 10/10 and 10/9 pair scaled by 1.75. Every device has two fingers in every study. Each study writes its figures to results.md in its own folder, and the paragraphs below say what each one asked and what we took from it.
 
 | study | triode W/L (um) | follower W/L (um) |
 |---|---|---|
@@ -50,7 +50,7 @@ The 10/10 and 10/9 pair under mismatch, forty seeds at tt and 5.0 V at each of -
 
 ## scaled_first_cut
 
-Every W and L of the 10/10 and 10/9 pair is multiplied by 1.5, 1.75 and 2. The W/L ratio stays put, so the currents and Km hold while the threshold sigma falls as 1/s and the gate capacitance grows as s^2. Each scale gets the bounding grids of follower_length, the forty-seed offset runs of offset_follower_length and four AC runs for the bandwidth. All three scales meet the rows, the offset spread follows 1/s and the bandwidth follows 1/s^2. We took s = 1.75, which keeps about 30 % of guard to the offset row at 125 C for the scatter between two 40-sample sets, and design/sizes.toml holds it. The larger s = 2 would leave more margin, but its layout is over the area row.
+Every W and L of the 10/10 and 10/9 pair is multiplied by 1.5, 1.75 and 2. The W/L ratio stays put, so the currents and Km hold while the threshold sigma falls as 1/s and the gate capacitance grows as s^2. Each scale gets the bounding grids of follower_length, the forty-seed offset runs of offset_follower_length and four AC runs for the bandwidth. All three scales meet the rows, the offset spread follows 1/s and the bandwidth follows 1/s^2. We took s = 1.75 as the first cut, which keeps about 30 % of guard to the offset row at 125 C for the scatter between two 40-sample sets. The larger s = 2 would leave more margin, but its layout is over the area row.
 
 The bandwidths come from device capacitance alone, because the cell has no capacitors of its own and the decks leave AD, AS, PD and PS at zero. The layout wiring is not in these decks, so the bandwidth row must be measured on the extracted netlist.
 
