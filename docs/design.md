@@ -153,15 +153,22 @@ Km at tt 27 C is 234.2 uA/V2 at 3.3 V and 205.9 uA/V2 at 5.0 V (full scale 5.27 
 
 ## Run times
 
-Measured on this machine (8 cores) from an empty build folder, with the venv already in place.
+Measured on this machine (8 cores) with the venv in place, each step from an empty output folder, while nothing else ran. The CI job is the .ci/run of a fresh clone at commit 6621c2a, which ended with exit 0 and SIGNOFF OPEN.
 
 | step | command | time |
 |---|---|---|
-| equations | `make equations` | 3.8 s (no ngspice) |
-| device tables, 15 decks | `make tables WORKERS=2` | 22 s (41 s of CPU) |
-| device tables, 15 decks | `make tables WORKERS=8` | 8 to 15 s |
-| schematic and netlist | `make schematics` | 0.1 s |
-| device views | `make devices` | 0.5 s |
-| cell layout | `make gds` | 0.3 s |
-| sign-off, faults included | `signoff run signoff/stacked_multiplier.toml` | 20 s |
-| whole CI job on a fresh clone, venv install included | `.ci/run` | 52 s |
+| equations | `make equations` | 4.7 s (no ngspice) |
+| device tables, 15 decks | `make tables WORKERS=2` | 31 s |
+| device tables, 15 decks | `make tables WORKERS=8` | 10 s |
+| kit figures and sizes, 40 decks and 360 candidates | `make sizes WORKERS=2` | 22 s |
+| kit figures and sizes | `make sizes WORKERS=8` | 15 s |
+| schematic, symbol and five testbenches | `make schematics benches` | 1.1 s |
+| device views and cell layout | `make gds` | 1.4 s |
+| layout check | `make layout-check` | 0.7 s |
+| unit tests, 396 cases | `make unit` | 51 s |
+| sign-off: spec rows at every corner, 2,520 offset runs included | part of `signoff run` | 159 s |
+| sign-off: the nine fault entries | part of `signoff run` | 1108 s |
+| sizing check, one round | `make verify-sizes WORKERS=8` (outside CI) | 175 s |
+| whole CI job on a fresh clone, venv install included | `.ci/run` | 23 min 7 s |
+
+signoff runs a fault's simulations one at a time, so the half_triode_width_offset entry, which repeats the offset row's 2,520 runs, takes about 16 minutes on any machine and is the longest part of CI. On a 2-core machine we expect the spec rows to take about four times as long (about 11 minutes) and the faults about the same, so the CI job should take about 35 minutes, inside the 60-minute budget. That figure is an estimate from the runs above, and the job was not run on 2 cores.
