@@ -167,7 +167,7 @@ Measured on this machine (8 cores) with the venv in place, each step from an emp
 | layout check | `make layout-check` | 0.7 s |
 | unit tests, 396 cases | `make unit` | 51 s |
 | sign-off: spec rows at every corner, 2,520 offset runs included | part of `signoff run` | 159 s |
-| sign-off: the nine fault entries | part of `signoff run` | 1108 s |
+| sign-off: the seven fault entries | part of `signoff run` | 1108 s |
 | sizing check, one round | `make verify-sizes WORKERS=8` (outside CI) | 175 s |
 | whole CI job on a fresh clone, venv install included | `.ci/run` | 23 min 7 s |
 
