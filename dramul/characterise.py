@@ -1,9 +1,7 @@
 """Kit figures that the sizer needs beside the device tables: threshold sensitivity, mismatch and the divider."""
 
-import argparse
 import json
 import os
-import resource
 import sys
 import tempfile
 import time
@@ -325,22 +323,16 @@ def build(out, processes=spice.PROCESSES, temperatures=tables.TEMPERATURES, leng
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m dramul.characterise")
-    parser.add_argument("--out", default="build/sizing")
-    parser.add_argument("--workers", type=int, default=None,
-                        help="ngspice runs at a time (default DRAMUL_WORKERS or half the cores)")
-    args = parser.parse_args(argv)
-    workers = args.workers or spice.default_workers()
-
+    args = spice.batch_arguments("python -m dramul.characterise", "build/sizing", argv)
     start = time.monotonic()
     try:
-        path, count = build(args.out, workers=workers)
+        path, count = build(args.out, workers=args.workers)
     except (CharacteriseError, spice.SpiceError) as error:
         print(f"dramul.characterise: {error}", file=sys.stderr)
         return 1
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"dramul.characterise: {path}, {count} ngspice runs, {workers} workers, "
-          f"{time.monotonic() - start:.1f} s wall, {children.ru_utime + children.ru_stime:.1f} s ngspice CPU")
+    wall, cpu = spice.batch_cost(start)
+    print(f"dramul.characterise: {path}, {count} ngspice runs, {args.workers} workers, "
+          f"{wall:.1f} s wall, {cpu:.1f} s ngspice CPU")
     return 0
 
 

@@ -1,6 +1,9 @@
 """Batch ngspice runs: a deck's text in, named vectors out, each run in a folder of its own."""
 
+import argparse
 import os
+import resource
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -39,6 +42,23 @@ def default_workers():
     if "DRAMUL_WORKERS" in os.environ:
         return max(1, int(os.environ["DRAMUL_WORKERS"]))
     return max(1, (os.cpu_count() or 2) // 2)
+
+
+def batch_arguments(program, out, argv=None):
+    """--out and --workers of a batch command, with the worker count resolved."""
+    parser = argparse.ArgumentParser(prog=program)
+    parser.add_argument("--out", default=out)
+    parser.add_argument("--workers", type=int, default=None,
+                        help="ngspice runs at a time (default DRAMUL_WORKERS or half the cores)")
+    args = parser.parse_args(argv)
+    args.workers = args.workers or default_workers()
+    return args
+
+
+def batch_cost(start):
+    """Wall seconds since start, and the CPU seconds of the ngspice runs started since the process began."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.monotonic() - start, children.ru_utime + children.ru_stime
 
 
 def model_header(process="tt", temp=27, res=None, cap=None, seed=None):

@@ -1,9 +1,7 @@
 """nfet_g5v0d10v5 operating-point tables for the sizer, one .npz a process and temperature."""
 
-import argparse
 import json
 import os
-import resource
 import sys
 import tempfile
 import time
@@ -311,28 +309,20 @@ def build(out, processes=PROCESSES, temperatures=TEMPERATURES, lengths=LENGTHS,
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m dramul.tables")
-    parser.add_argument("--out", default="build/tables")
-    parser.add_argument("--workers", type=int, default=None,
-                        help="ngspice runs at a time (default DRAMUL_WORKERS or half the cores)")
-    args = parser.parse_args(argv)
-    workers = args.workers or spice.default_workers()
-
+    args = spice.batch_arguments("python -m dramul.tables", "build/tables", argv)
     start = time.monotonic()
     try:
-        paths = build(args.out, workers=workers)
+        paths = build(args.out, workers=args.workers)
     except (TablesError, spice.SpiceError) as error:
         print(f"dramul.tables: {error}", file=sys.stderr)
         return 1
-    wall = time.monotonic() - start
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = children.ru_utime + children.ru_stime
+    wall, cpu = spice.batch_cost(start)
 
     sweeps = len(PROCESSES) * len(TEMPERATURES)
     devices = sweeps * len(LENGTHS) * len(FINGER_WIDTHS)
     print(f"dramul.tables: {len(paths)} tables in {args.out}, {sweeps} nested DC sweeps of "
           f"{grid().size} x {grid().size} points over {devices} device geometries, "
-          f"{workers} workers, {wall:.1f} s wall, {cpu:.1f} s ngspice CPU")
+          f"{args.workers} workers, {wall:.1f} s wall, {cpu:.1f} s ngspice CPU")
     return 0
 
 

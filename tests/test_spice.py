@@ -88,3 +88,11 @@ X1 d g 0 0 {spice.DEVICE} L=1 W=1 nf=1
 """
     current = spice.run(deck, ("i(vd)",), tmp_path / "device")["i(vd)"]
     assert np.all(current < 0)
+
+
+def test_batch_workers_come_from_the_option_before_the_environment(monkeypatch):
+    monkeypatch.setenv("DRAMUL_WORKERS", "5")
+
+    assert spice.batch_arguments("probe", "build/out", ["--workers", "3"]).workers == 3
+    assert spice.batch_arguments("probe", "build/out", []).workers == 5
+    assert spice.batch_arguments("probe", "build/out", []).out == "build/out"
