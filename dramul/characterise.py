@@ -1,9 +1,7 @@
 """Kit figures that the sizer needs beside the device tables: threshold sensitivity, mismatch and the divider."""
 
 import json
-import os
 import sys
-import tempfile
 import time
 import zipfile
 from dataclasses import dataclass
@@ -228,20 +226,6 @@ def divider_figures(run, vectors):
 
 # file
 
-def write(path, head, arrays):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".npz")
-    try:
-        with os.fdopen(handle, "wb") as stream:
-            np.savez(stream, header=np.array(json.dumps(head, sort_keys=True)), **arrays)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
-
-
 ARRAYS = {"threshold_ratio": 5, "mismatch_sigma": 1, "divider_current": 4, "divider_vcm": 4}
 
 
@@ -317,8 +301,8 @@ def build(out, processes=spice.PROCESSES, temperatures=tables.TEMPERATURES, leng
         "supplies": list(SUPPLIES),
     }
     path = out / "characterisation.npz"
-    write(path, head, {"threshold_ratio": ratio, "mismatch_sigma": sigma,
-                       "divider_current": current, "divider_vcm": vcm})
+    tables.write_archive(path, head, {"threshold_ratio": ratio, "mismatch_sigma": sigma,
+                                      "divider_current": current, "divider_vcm": vcm})
     return path, len(runs)
 
 

@@ -194,20 +194,24 @@ def header(process, temperature, voltages, lengths, finger_widths):
     }
 
 
-def write(path, head, data):
-    """Writes one table whole or not at all."""
+def write_archive(path, head, arrays):
+    """Writes arrays and a JSON header to one .npz, whole or not at all."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".npz")
     try:
         with os.fdopen(handle, "wb") as stream:
-            np.savez(stream, header=np.array(json.dumps(head, sort_keys=True)),
-                     **{name: np.asarray(data[name], dtype=float) for name in FIELDS})
+            np.savez(stream, header=np.array(json.dumps(head, sort_keys=True)), **arrays)
         os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     except BaseException:
         os.unlink(temporary)
         raise
+
+
+def write(path, head, data):
+    """Writes one table whole or not at all."""
+    write_archive(path, head, {name: np.asarray(data[name], dtype=float) for name in FIELDS})
 
 
 def _open(path):

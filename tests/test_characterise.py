@@ -103,7 +103,7 @@ def test_garbled_file_is_named(tmp_path):
 
 def test_file_without_an_array_is_named(tmp_path):
     path = tmp_path / "characterisation.npz"
-    characterise.write(path, {"format": characterise.FORMAT}, {"mismatch_sigma": np.ones(3)})
+    tables.write_archive(path, {"format": characterise.FORMAT}, {"mismatch_sigma": np.ones(3)})
     with pytest.raises(CharacteriseError) as caught:
         characterise.load(path)
     assert str(path) in str(caught.value) and "threshold_ratio" in str(caught.value)
