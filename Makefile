@@ -138,7 +138,7 @@ verify-sizes: $(TABLES) | venv
 	$(PYTHON) -m dramul.verify --workers $(or $(WORKERS),2)
 
 # sign-off
-signoff: $(NETLIST) $(BENCH_NETLISTS) $(GDS)
+signoff: $(BUILT_SIZES) $(NETLIST) $(BENCH_NETLISTS) $(GDS)
 	signoff run signoff/$(CELL).toml
 
 # the unit tests run first, so that they see the committed schematic before make renders it again
