@@ -22,7 +22,7 @@ DEVICE_PARAMS := build/gds/devices/devices_params.tcl
 DEVICES_STAMP := build/gds/devices/.done
 GDS := build/gds/$(CELL).gds
 LAYOUT_CHECK := build/layout_check/report.txt
-PICTURE := docs/$(CELL)_layout.png
+PICTURE := doc/$(CELL)_layout.png
 TABLES := $(foreach process,tt ss ff sf fs,$(foreach temp,-40 27 125,build/tables/nfet_g5v0d10v5_$(process)_$(temp).npz))
 SIZING := build/sizing
 CHARACTERISATION := $(SIZING)/characterisation.npz
@@ -115,7 +115,7 @@ tap-probe:
 	$(MAKE) -C $(TAP_PROBE) gds
 
 picture: $(GDS)
-	klayout -zz -r docs/layout_picture.py -rd gds=$(GDS) -rd png=$(PICTURE)
+	klayout -zz -r doc/layout_picture.py -rd gds=$(GDS) -rd png=$(PICTURE)
 
 # device tables, WORKERS ngspice runs at a time (default DRAMUL_WORKERS or half the cores)
 tables: $(TABLES)

@@ -18,20 +18,20 @@ Severity is high where the case would have made a sign-off row fail or a check g
    * - R1
      - The divider's error set the offset. With z and the lower copies on vcm and the upper copies on vdd, 1 mV of vcm error moved Iout(0, 0) by 3.4 to 10.6 % of full scale at 5.0 V tt.
      - high: the offset row would have needed 40,000 um2 of resistor a string.
-     - Each half's gate common mode is vcm above its own floor, so the upper copies are V(z) + vcm +/- x (docs/interface.md).
-     - Study ``vcm_error`` (runs tt_5v_27c_vcm+5mv and tt_5v_27c_vcm-5mv, schematic level at the sizer's sizes) fails its make if abs(Iout(0, 0)) reaches 0.5 % of full scale. LVS in ``signoff run`` places the divider between vdd, vcm and vss, and the offset row runs its mismatch samples on the extracted cell with the divider in it. The sizer sets the segment count from the divider's current and vcm budgets (docs/sizing.md). A bench run inside sign-off with vcm forced off is not built, because the cell's vcm is its own divider's output.
+     - Each half's gate common mode is vcm above its own floor, so the upper copies are V(z) + vcm +/- x (doc/interface.md).
+     - Study ``vcm_error`` (runs tt_5v_27c_vcm+5mv and tt_5v_27c_vcm-5mv, schematic level at the sizer's sizes) fails its make if abs(Iout(0, 0)) reaches 0.5 % of full scale. LVS in ``signoff run`` places the divider between vdd, vcm and vss, and the offset row runs its mismatch samples on the extracted cell with the divider in it. The sizer sets the segment count from the divider's current and vcm budgets (doc/sizing.md). A bench run inside sign-off with vcm forced off is not built, because the cell's vcm is its own divider's output.
      - built
    * - R2
      - The sizer checked mismatch only at 3.3 V, 27 C, while the offset per mV of mismatch is two to four times larger at 5.0 V, 125 C.
      - high: a design accepted at 9 % would read 20 to 30 % at sign-off.
      - The sizing check runs its 40 samples at tt, 5.0 V, -40 and 125 C, with a 30 % guard band, and the Pelgrom estimate is scaled by branch current over full scale.
-     - The offset bench runs 40 fixed-seed samples at all seven corners and all nine supply and temperature points on the extracted cell in ``signoff run`` (2,520 runs), and every corner's worst case is at 5.0 V 125 C. Study ``bench_crosscheck`` sets a Pelgrom estimate from each finger's threshold sensitivity against 40 samples at tt 5.0 V 27 C (within a factor of 1.5). The sizer scales its Pelgrom estimate by each branch's sensitivity to a step of the model's threshold term at every condition, and ``make verify-sizes`` runs 40 samples at every corner and condition on the sized schematic (docs/sizing.md).
+     - The offset bench runs 40 fixed-seed samples at all seven corners and all nine supply and temperature points on the extracted cell in ``signoff run`` (2,520 runs), and every corner's worst case is at 5.0 V 125 C. Study ``bench_crosscheck`` sets a Pelgrom estimate from each finger's threshold sensitivity against 40 samples at tt 5.0 V 27 C (within a factor of 1.5). The sizer scales its Pelgrom estimate by each branch's sensitivity to a step of the model's threshold term at every condition, and ``make verify-sizes`` runs 40 samples at every corner and condition on the sized schematic (doc/sizing.md).
      - built
    * - R3
      - The CI budget counted runs but not time. The full library sections take 4 to 14 s a deck.
      - high: CI would have taken one to four hours and never landed.
      - Decks load the continuous model files as signoff does and sweep the grid in one nested DC analysis. CI reruns only the table solve.
-     - ``dramul/spice.py`` loads the continuous files as signoff does (tests/test_spice.py), and the tables sweep 14,641 points in one nested DC analysis a deck. The stage times, measured on this machine, are in docs/design.md, and CI's log shows each stage.
+     - ``dramul/spice.py`` loads the continuous files as signoff does (tests/test_spice.py), and the tables sweep 14,641 points in one nested DC analysis a deck. The stage times, measured on this machine, are in doc/design.md, and CI's log shows each stage.
      - built
    * - R4
      - One n-well ring could not isolate many p-wells, because inside a deep n-well all area not covered by n-well is one p-well.
@@ -67,7 +67,7 @@ Severity is high where the case would have made a sign-off row fail or a check g
      - The sizer's search and tables had no bound. A scalar root per grid point costs about 2 s a candidate, and 0 to 5.5 V tables came to 1.6 GB.
      - medium: CI time and disk.
      - Vectorised bisection, a fixed candidate set, tables to 3.0 V, raw files deleted after parsing.
-     - The tables stop at 3.0 V and delete their raw files (tests/test_tables.py). The branch solve is a vectorised bisection over all 169 points at all 63 conditions, about 10 ms a candidate, and the search scores a fixed list of 360 candidates (docs/sizing.md). tests/test_search.py: ``test_committed_sizes_are_the_sizer_output_format``, and the ``[[rebuilt]]`` entry of ``signoff run`` holds design/sizes.toml to the sizer's output in CI.
+     - The tables stop at 3.0 V and delete their raw files (tests/test_tables.py). The branch solve is a vectorised bisection over all 169 points at all 63 conditions, about 10 ms a candidate, and the search scores a fixed list of 360 candidates (doc/sizing.md). tests/test_search.py: ``test_committed_sizes_are_the_sizer_output_format``, and the ``[[rebuilt]]`` entry of ``signoff run`` holds design/sizes.toml to the sizer's output in CI.
      - built
    * - R10
      - The bandwidth figure could be missing on a fast cell, because Iout / y can dip and then rise without a -3 dB crossing.
@@ -97,7 +97,7 @@ Severity is high where the case would have made a sign-off row fail or a check g
      - The sizing check ran benches that only signoff can run, because the region bench reads the netlist and header that signoff hands it.
      - medium: Dramul's own runner would have had to copy signoff's environment.
      - ``make verify-sizes`` calls ``signoff sim signoff/stacked_multiplier.toml BENCH --schematic`` and reads the spec/values.csv that it leaves.
-     - tests/test_verify.py, and build/sizing/report.md of a ``make verify-sizes`` run, summarised in docs/sizing.md.
+     - tests/test_verify.py, and build/sizing/report.md of a ``make verify-sizes`` run, summarised in doc/sizing.md.
      - built
    * - S1
      - Followers outside the common centroid. A 1 mV step between the upper and lower follower pairs moves Iout(0, 0) by a few percent of full scale (study ``follower_gradient`` at W/L 10/5 um, and study ``placement_gradient``, run follower_step, at the sizes of design/sizes.toml).

@@ -1,4 +1,4 @@
-# First cut, written from the hand estimate in docs/design.md. The sizer (make sizes) will replace this file.
+# First cut, written from the hand estimate in doc/design.md. The sizer (make sizes) will replace this file.
 # Widths and lengths in um. A device of N fingers is drawn as N units of w/N, each in its own isolated p-well.
 
 [device.M1]

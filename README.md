@@ -40,5 +40,4 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until then 
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test inputs (`cases/`) and the planted faults (`faults/`) |
 | `studies/` | short ngspice studies behind the sizes and the design notes |
-| `docs/` | design notes, sizing notes, interface and a picture of the layout |
-| `doc/design_review.rst` | the design review table, one row a finding |
+| `doc/` | design notes, sizing notes, interface, a picture of the layout and the design review table (`design_review.rst`, one row a finding) |

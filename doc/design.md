@@ -1,6 +1,6 @@
 # stacked_multiplier design notes
 
-The cell is the current-reused four-quadrant multiplier of "A Current-Reused Low-Power Four-Quadrant Multiplier with Single-Ended Current Output" (Section II.B, Fig. 2), built from 5 V thick-oxide nfet_g5v0d10v5 devices. Each half of the stack holds two branches, and each branch is a triode device (M1 to M4, gate on x) under a source follower (M5 to M8, gate on y). The upper half runs from vdd to z and the lower half from z to vss, so the same supply current serves both halves, and the current leaving z is (I1 + I3) - (I2 + I4). Pins and the input interface are in docs/interface.md.
+The cell is the current-reused four-quadrant multiplier of "A Current-Reused Low-Power Four-Quadrant Multiplier with Single-Ended Current Output" (Section II.B, Fig. 2), built from 5 V thick-oxide nfet_g5v0d10v5 devices. Each half of the stack holds two branches, and each branch is a triode device (M1 to M4, gate on x) under a source follower (M5 to M8, gate on y). The upper half runs from vdd to z and the lower half from z to vss, so the same supply current serves both halves, and the current leaving z is (I1 + I3) - (I2 + I4). Pins and the input interface are in doc/interface.md.
 
 ## Equations
 
@@ -24,7 +24,7 @@ The loader checks each table's header (format, device, process, temperature, gri
 
 ## Sizes
 
-The sizes now come from the sizer, not from the studies' scale factor. `make sizes` solves every branch on the device tables at all 63 corner, supply and temperature points, scores a fixed list of candidates and keeps the smallest cell that holds every binding row with its guard band (docs/sizing.md). design/sizes.toml is its output, and the `[[rebuilt]]` entry of `signoff run` holds the two equal. Every device has two fingers, and every finger is drawn as a unit of its own.
+The sizes now come from the sizer, not from the studies' scale factor. `make sizes` solves every branch on the device tables at all 63 corner, supply and temperature points, scores a fixed list of candidates and keeps the smallest cell that holds every binding row with its guard band (doc/sizing.md). design/sizes.toml is its output, and the `[[rebuilt]]` entry of `signoff run` holds the two equal. Every device has two fingers, and every finger is drawn as a unit of its own.
 
 | device | role | W (um) | L (um) | fingers | unit W (um) |
 |---|---|---|---|---|---|
@@ -68,7 +68,7 @@ layout/devices.tcl draws five cells with the kit's Magic generators: triode_unit
 
 ![layout](stacked_multiplier_layout.png)
 
-The picture is made by `make picture` (docs/layout_picture.py in `klayout -zz`) from the layout of the sizes above.
+The picture is made by `make picture` (doc/layout_picture.py in `klayout -zz`) from the layout of the sizes above.
 
 - The triode units (left) and the follower units (right) sit in two arrays of four rows and six columns. The middle rows hold the active units in common centroid, M1 M2 M3 M4 over M4 M3 M2 M1 and M5 M6 M7 M8 over M8 M7 M6 M5, and a dummy unit stands on every edge of each array.
 - One deep n-well lies under both arrays, with one n-well mesh on it. Each unit sits in its own hole of the mesh, so its p-well is isolated and closed off by n-well on every side. The mesh is tapped to vdd along the routing channel.
@@ -95,7 +95,7 @@ The kit's diff/tap.11 asks for 0.13 um between a p+ tap and n-well. A copy of th
 
 ## Testbenches
 
-Each testbench is an xschem sheet rendered from a template in templates/ (dramul/benches.py) and netlisted in batch into build/benches/, so that the same deck runs on the schematic netlist (`signoff sim ... --schematic`) and on the extracted cell in `signoff run`. The cell is placed as the symbol xdut. vdd comes from {vdd}, z is held at VDD/2 by an ideal source (the virtual ground of docs/interface.md), and the eight gate copies are behavioural sources built from V(vcm), V(z), x and y. The ideal sources belong to the benches only, never to the cell.
+Each testbench is an xschem sheet rendered from a template in templates/ (dramul/benches.py) and netlisted in batch into build/benches/, so that the same deck runs on the schematic netlist (`signoff sim ... --schematic`) and on the extracted cell in `signoff run`. The cell is placed as the symbol xdut. vdd comes from {vdd}, z is held at VDD/2 by an ideal source (the virtual ground of doc/interface.md), and the eight gate copies are behavioural sources built from V(vcm), V(z), x and y. The ideal sources belong to the benches only, never to the cell.
 
 | bench | what it runs | figures |
 |---|---|---|
