@@ -16,14 +16,12 @@ import numpy as np
 
 from dramul import sizing, spice
 from dramul.output import write_atomic
-from dramul.sizes import GRID, format_um
+from dramul.sizes import FINGER_COUNTS, FINGER_STEP, format_um
 from dramul.sizing import ROWS, Candidate, SizingError
 
 OUT = Path("build/sizing")
 
 # search steps
-FINGER_STEP = 2 * GRID      # an even multiple of the grid, so the generator draws both halves on it
-FINGER_COUNTS = (2, 4)
 REFERENCE_FINGER = 8.75
 REFERENCE_FINGERS = 2
 RATIOS = np.geomspace(0.6, 2.8, 40)

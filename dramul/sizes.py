@@ -17,6 +17,11 @@ RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 RES_L_MIN = 0.5
 GRID = 0.005
 
+# the arrays place 2 or 4 units a device, and the generator draws an odd multiple of the grid one step wider,
+# so a finger width must be an even multiple of it
+FINGER_COUNTS = (2, 4)
+FINGER_STEP = 2 * GRID
+
 DEVICE_KEYS = {"role", "w", "l", "fingers"}
 RESISTOR_KEYS = {"role", "w", "l"}
 RESISTOR_NAME = re.compile(r"^R([UL])(\d+)$")
@@ -62,8 +67,8 @@ def format_um(value):
     return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
-def _on_grid(value):
-    return abs(value / GRID - round(value / GRID)) < 1e-6
+def _on_grid(value, step=GRID):
+    return abs(value / step - round(value / step)) < 1e-6
 
 
 def _number(path, key, table, field, low, integer=False):
@@ -105,11 +110,17 @@ def _device(path, name, table, expected_role):
     w = _number(path, key, table, "w", FET_W_MIN)
     l = _number(path, key, table, "l", FET_L_MIN)
     fingers = _number(path, key, table, "fingers", 1, integer=True)
+    if fingers not in FINGER_COUNTS:
+        raise SizesError(f"{path}: {key}.fingers is {fingers}, but a device is drawn as "
+                         f"{' or '.join(map(str, FINGER_COUNTS))} units")
     device = Device(name, role, w, l, fingers)
     if device.unit_w < FET_W_MIN:
         raise SizesError(f"{path}: {key}.w over {fingers} fingers gives {device.unit_w} um, below {FET_W_MIN}")
-    if not _on_grid(l) or not _on_grid(device.unit_w):
-        raise SizesError(f"{path}: {key} has a finger width or length off the {GRID} um grid")
+    if not _on_grid(l):
+        raise SizesError(f"{path}: {key}.l is off the {GRID} um grid")
+    if not _on_grid(device.unit_w, FINGER_STEP):
+        raise SizesError(f"{path}: {key}.w over {fingers} fingers gives {device.unit_w} um, off the "
+                         f"{format_um(FINGER_STEP)} um finger step")
     return device
 
 
