@@ -81,15 +81,20 @@ def read_printed(folder, bench, name):
         match = re.match(r"^(?P<corner>.+)_temp_(?P<temp>-?[\d.]+)_vdd_(?P<vdd>[\d.]+)(?P<rest>.*)$", run.name)
         if not match:
             continue
-        for log in ("post.log", "command.log"):
-            path = run / log
-            if not path.is_file():
-                continue
-            for line in path.read_text(errors="replace").splitlines():
+        logs = [run / log for log in ("post.log", "command.log") if (run / log).is_file()]
+        if not logs:
+            raise VerifyError(f"{run / 'post.log'}: file not found, nor a command.log beside it")
+        for path in logs:
+            for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
                 figure = FIGURE_LINE.match(line)
                 if figure and figure["name"] == name:
+                    try:
+                        value = float(figure["value"])
+                    except ValueError:
+                        raise VerifyError(f"{path}: line {number}: {name} = {figure['value']!r} is not a number"
+                                          ) from None
                     key = (match["corner"], float(match["vdd"]), float(match["temp"]))
-                    found.setdefault(key, []).append(float(figure["value"]))
+                    found.setdefault(key, []).append(value)
     if not found:
         raise VerifyError(f"{root}: no run printed {name}")
     return found
@@ -156,6 +161,8 @@ def compare(limits, prediction, values):
             for figure, side, index in (("offset_low_pct", "low", 2), ("offset_high_pct", "high", 3)):
                 entry = Compared(name, figure, side)
                 for key, row in stats.items():
+                    if key not in prediction:
+                        raise VerifyError(f"{name} at {key}: the prediction has no such condition")
                     entry.points.append((key, prediction[key][figure], row[index]))
                 compared[(name, figure)] = entry
             continue

@@ -211,3 +211,50 @@ def test_missing_bias_file_fails(flat_run, capsys):
 
     assert measure.main(["bandwidth", str(flat_run)]) != 0
     assert measure.BANDWIDTH_BIAS in capsys.readouterr().err
+
+
+# band edge at exactly +/-3 dB
+
+STEP = 400
+
+
+def level(ratio):
+    return 20 * np.log10(np.array([1.0, ratio]))[1]
+
+
+def straddle(db):
+    """The two neighbouring gain ratios whose levels lie either side of the edge, the first inside the band."""
+    away = np.inf if db > 0 else 0.0
+    inside = 10 ** (db / 20)
+    while abs(level(inside)) > measure.BAND_DB:
+        inside = np.nextafter(inside, 1.0)
+    while abs(level(np.nextafter(inside, away))) <= measure.BAND_DB:
+        inside = np.nextafter(inside, away)
+    return inside, np.nextafter(inside, away)
+
+
+def stepped(ratio):
+    gain = np.ones(sweep().size)
+    gain[STEP:] = ratio
+    return gain
+
+
+@pytest.mark.parametrize("db", [-3, 3])
+def test_gain_just_inside_the_band_stays_and_just_past_it_leaves(db):
+    frequency = sweep()
+    inside, past = straddle(db)
+
+    assert measure.band_edge(frequency, stepped(inside)).bound
+
+    band = measure.band_edge(frequency, stepped(past))
+    assert band.edge_db == db
+    assert band.hz == pytest.approx(frequency[STEP], rel=1e-9)
+
+
+# No float64 ratio lands exactly on +3 dB, so only the -3 dB side can sit on the edge itself.
+def test_gain_exactly_on_minus_3_db_is_inside_the_band():
+    inside, _ = straddle(-3)
+    assert level(inside) == -measure.BAND_DB
+
+    band = measure.band_edge(sweep(), stepped(inside))
+    assert band.bound and band.hz == pytest.approx(measure.SWEEP_STOP)

@@ -154,3 +154,10 @@ def test_signoff_entry_imports_no_numpy():
     found = subprocess.run([sys.executable, "-c", "import sys, dramul.offset; print('numpy' in sys.modules)"],
                            capture_output=True, text=True, check=True)
     assert found.stdout.strip() == "False"
+
+
+def test_signoff_entry_with_two_files_prints_its_usage(capsys):
+    assert offset_sample.main([str(KNOWN), str(KNOWN)]) == 2
+
+    captured = capsys.readouterr()
+    assert captured.err.startswith("usage: python -m dramul.offset") and captured.out == ""
