@@ -55,7 +55,7 @@ Severity is high where the case would have made a sign-off row fail or a check g
      - The body-tie fault could void the region run instead of failing it, if instances were mapped by all four nets.
      - medium: a crash is no catch.
      - Roles are keyed on gate, drain and source, and the body is read as data.
-     - The fault ``upper_body_tie_to_ground`` is caught by LVS, by spec:triode_margin and by the layout check, which prints the M1a tie ring on vss instead of z. tests/test_measure_region.py: ``test_body_on_vss_still_gives_a_figure_at_its_real_threshold``. The follower_margin entry does not trip, because only M1's body moves, and it is a listed miss in ``signoff/pending``.
+     - The fault ``upper_body_tie_to_ground`` is caught by LVS, by spec:triode_margin and by the layout check, which prints the M1a tie ring on vss instead of z. tests/test_measure_region.py: ``test_body_on_vss_still_gives_a_figure_at_its_real_threshold``. The follower_margin entry does not trip. Study ``body_tie_follower`` moved the ties of M1, M3 and M5 to vss in turn, and the least follower margin stayed at 482.1 mV or above (runs m1_tie_on_vss and m3_tie_on_vss at slow_nmos_fast_pmos, 3.0 V, 125 C, against 591.2 mV in run baseline), because that margin is about Vth,f + 0.23 Vov,f - y and neither the body effect nor a lower branch current can close it. signoff has no out-of-reach form for a fault entry, so this listed miss in ``signoff/pending`` holds the release.
      - built, one listed miss
    * - R8
      - The feedthrough rows measure almost nothing at nominal, because matched halves give zero feedthrough by symmetry.

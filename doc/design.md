@@ -146,10 +146,25 @@ Km at tt 27 C is 234.2 uA/V2 at 3.3 V and 205.9 uA/V2 at 5.0 V (full scale 5.27 
 | cut_well_spacing | the n-well 0.2 um from M3a's n+ diffusion | DRC, diff/tap.9 |
 | upper_body_tie_to_ground | M1's p+ ring wired to vss instead of z | LVS, on M1's body |
 | upper_body_tie_to_ground_triode_margin | the same | spec:triode_margin, -844.7 mV |
-| upper_body_tie_to_ground_follower_margin | the same | not caught: the follower margin stays at 482.1 mV, a listed miss in signoff/pending |
+| upper_body_tie_to_ground_follower_margin | the same | not caught, a listed miss in signoff/pending (below) |
 | upper_body_tie_to_ground_layout_check | the same | `make layout-check`, M1a's tie ring on vss |
 | half_triode_width_x_feedthrough | M1 at half its width | spec:x_feedthrough, 5.22 % |
 | half_triode_width_offset | the same | spec:offset, -966.6 % |
+
+No body tie moved to ground can trip the follower_margin entry. Every follower's gate sits vcm + y above its half's floor (y taken with the follower's own sign) and its drain sits VDD/2 above that floor, so with vcm at VDD/2 its Vds is Vth,f + Vov,f - y. For these long devices the kit's Vdsat is about 0.77 of the overdrive, which leaves a follower margin of about Vth,f + 0.23 Vov,f - y. A follower's tie on vss raises its own threshold through the body effect, and its margin grows. A triode device's tie on vss raises the triode's threshold and lowers the branch current, so the follower's overdrive falls and its margin loses part of 0.23 Vov,f. Neither effect can close a margin of several hundred mV.
+
+The study body_tie_follower, at commit 58691fd, moves three upper-half ties to vss in turn and runs the region bench through `signoff sim` on each extracted copy at every corner, supply and temperature. Every patched copy passes DRC and fails LVS on the moved body, and signoff sim extracts it all the same.
+
+| run of body_tie_follower | tie on vss | least follower margin | where | least triode margin | where |
+|---|---|---|---|---|---|
+| baseline | none | 591.2 mV (M8) | slow_nmos_fast_pmos, 3.0 V, 125 C | 62.9 mV (M4) | fast_nmos_slow_pmos, 3.0 V, -40 C |
+| m1_tie_on_vss | M1's, the committed fault patch | 482.1 mV (M5) | slow_nmos_fast_pmos, 3.0 V, 125 C | -844.7 mV (M1) | fast_nmos_slow_pmos, 3.0 V, -40 C |
+| m3_tie_on_vss | M3's | 482.1 mV (M7) | slow_nmos_fast_pmos, 3.0 V, 125 C | -844.7 mV (M3) | fast_nmos_slow_pmos, 3.0 V, -40 C |
+| m5_tie_on_vss | M5's | 591.2 mV (M6) | slow_nmos_fast_pmos, 3.0 V, 125 C | 62.9 mV (M4) | fast_nmos_slow_pmos, 3.0 V, -40 C |
+
+M3's tie mirrors M1's. In run m5_tie_on_vss, M5's tie raises M5's own least margin to 990.2 mV and M1's triode margin to 362.5 mV, and the untouched devices set both rows. The lowest follower margin of the three, 482.1 mV, is 432.1 mV above the row.
+
+signoff has no out-of-reach form for a fault entry (out_of_reach belongs to an unmet [[spec]] row, and follower_margin is met), so the entry stays a listed miss in signoff/pending, and this listed miss holds the release. `signoff run --release` can't pass while the entry stands. The 'tool:' row dramul:drc_ptap_to_nwell (see Layout check) holds the release too.
 
 ## Run times
 

@@ -8,7 +8,7 @@ The first cut of the stacked multiplier's triode devices and followers was sized
 | follower_length | 10/10 | 10/5 to 10/9 |
 | offset_follower_length | 10/10 | 10/9 |
 | scaled_first_cut | 15/15, 17.5/17.5 and 20/20 | 15/13.5, 17.5/15.75 and 20/18 |
-| placement_gradient, vcm_error | design/sizes.toml | design/sizes.toml |
+| placement_gradient, vcm_error, body_tie_follower | design/sizes.toml | design/sizes.toml |
 
 ## Running a study
 
@@ -61,3 +61,7 @@ The unit positions are read from the placement that the layout build writes, and
 ## vcm_error
 
 The run behind finding R1 of the design review table. vcm is moved 5 mV above and below VDD/2 at 5.0 V tt 27 C with the design sizes, while every input copy is built from V(vcm) and z stays at VDD/2. Both halves move together, so Iout(0, 0) stays at zero to the printed digits and only the full scale moves. run.py exits non-zero, and so fails the make, if |Iout(0, 0)| reaches 0.5 % of full scale.
+
+## body_tie_follower
+
+The runs behind the follower_margin miss of finding R7. Three upper-half p+ rings are moved to vss in turn, M1's with the committed fault patch tests/faults/upper_body_tie_to_ground.patch and M3's and M5's with the two patches in the folder. It simulates the extracted cell through signoff rather than decks from dramul/study.py. run.py copies the tracked tree into runs/NAME once a patch and once unpatched, builds each copy with make, checks it with `signoff run --only drc,lvs` and runs the region bench in it with `signoff sim` at every corner, supply and temperature. signoff sim extracted and simulated every patched copy although its LVS fails. Every copy passes DRC, and each patched one fails LVS on its moved body. The least follower margin falls from 591.2 mV (run baseline) to 482.1 mV with M1's or M3's tie on vss (runs m1_tie_on_vss and m3_tie_on_vss) and stays at 591.2 mV with M5's (run m5_tie_on_vss), whose own margin grows, so no body tie comes near the 50 mV row. The whole study took 2 min 2 s by make here, while a sign-off run of the project shared the machine.
