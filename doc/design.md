@@ -166,6 +166,24 @@ M3's tie mirrors M1's. In run m5_tie_on_vss, M5's tie raises M5's own least marg
 
 signoff has no out-of-reach form for a fault entry (out_of_reach belongs to an unmet [[spec]] row, and follower_margin is met), so the entry stays a listed miss in signoff/pending, and this listed miss holds the release. `signoff run --release` can't pass while the entry stands. The 'tool:' row dramul:drc_ptap_to_nwell (see Layout check) holds the release too.
 
+### Seed spread of the offset row
+
+The offset row takes mean +/- 3 sigma of 40 fixed seeds, so a reader of the table will ask how much of its margin is the draw. We ran the offset bench once with 300 samples at the row's worst point, on the extracted cell of commit a914bcc (the sizes and layout are unchanged since), with `signoff sim -j 3 --out build/offset300 signoff/stacked_multiplier.toml offset --samples 300 --corner slow_nmos_fast_pmos --at vdd=5.0 --at temp=125`. Samples 1 to 40 are exactly the 40 of `signoff run` (the same ends, -8.29 / +9.28 %), and sigma is the sample standard deviation, as signoff takes it.
+
+| samples | mean (%) | sigma (%) | mean - 3 sigma (%) | mean + 3 sigma (%) |
+|---|---|---|---|---|
+| 1 to 300 | +0.28 | 2.67 | -7.74 | +8.31 |
+| 1 to 40 | +0.50 | 2.93 | -8.29 | +9.28 |
+| 41 to 80 | +0.21 | 2.72 | -7.97 | +8.38 |
+| 81 to 120 | -0.16 | 2.27 | -6.97 | +6.65 |
+| 121 to 160 | -0.04 | 2.75 | -8.28 | +8.20 |
+| 161 to 200 | +0.28 | 2.56 | -7.40 | +7.95 |
+| 201 to 240 | +0.39 | 3.19 | -9.16 | +9.95 |
+| 241 to 280 | +1.01 | 2.50 | -6.49 | +8.51 |
+| 281 to 300 (20 only) | -0.17 | 2.13 | -6.55 | +6.21 |
+
+Over 300 samples the row keeps about 1.7 % of full scale on its worse side, but the seven blocks of 40 spread from 6.65 to 9.95 % on the high side, and one of them (samples 201 to 240) comes within 0.05 % of the limit. The locked row's 40 seeds sit near the top of that spread, so the figure in the table above is not an optimistic draw, and a change that moves the offset sigma up by even a few percent should be expected to fail the row.
+
 ## Run times
 
 Measured on this machine (8 cores) with the venv in place, each step from an empty output folder, while nothing else ran. The CI job is the .ci/run of a fresh clone at commit 6621c2a, which ended with exit 0 and SIGNOFF OPEN.
