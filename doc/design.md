@@ -148,8 +148,10 @@ Km at tt 27 C is 234.2 uA/V2 at 3.3 V and 205.9 uA/V2 at 5.0 V (full scale 5.27 
 | upper_body_tie_to_ground_triode_margin | the same | spec:triode_margin, -844.7 mV |
 | upper_body_tie_to_ground_follower_margin | the same | not caught, a listed miss in signoff/pending (below) |
 | upper_body_tie_to_ground_layout_check | the same | `make layout-check`, M1a's tie ring on vss |
-| half_triode_width_x_feedthrough | M1 at half its width | spec:x_feedthrough, 5.22 % |
-| half_triode_width_offset | the same | spec:offset, -966.6 % |
+| half_triode_width_x_feedthrough | M1 at half its width, 5.92 um | spec:x_feedthrough, 5.28 % |
+| half_triode_width_offset | the same | spec:offset, -970.1 % |
+
+The two half_triode_width figures are from a later `make test` on this machine, with the patch at 5.92 um (the tree of commit 4d55683, build/signoff/stacked_multiplier/report.json of that run). Every other figure of the run, the follower-margin miss included, was the same as above.
 
 No body tie moved to ground can trip the follower_margin entry. Every follower's gate sits vcm + y above its half's floor (y taken with the follower's own sign) and its drain sits VDD/2 above that floor, so with vcm at VDD/2 its Vds is Vth,f + Vov,f - y. For these long devices the kit's Vdsat is about 0.77 of the overdrive, which leaves a follower margin of about Vth,f + 0.23 Vov,f - y. A follower's tie on vss raises its own threshold through the body effect, and its margin grows. A triode device's tie on vss raises the triode's threshold and lowers the branch current, so the follower's overdrive falls and its margin loses part of 0.23 Vov,f. Neither effect can close a margin of several hundred mV.
 
