@@ -13,7 +13,7 @@ import numpy as np
 
 from dramul import offset as offset_sample
 from dramul import spice
-from dramul.cell import INPUT_EDGE, INPUT_STEP, TRANSISTORS, transistor
+from dramul.cell import CELLS, INPUT_EDGE, INPUT_STEP, STACKED
 
 
 class MeasureError(Exception):
@@ -49,7 +49,6 @@ def read_columns(path, names):
 # transfer bench
 
 TRANSFER_DATA = "transfer.txt"
-TRANSFER_COLUMNS = ("v(x)", "v(y)", "i(vz)", "i(vdd)")
 GRID = np.round(np.arange(-INPUT_EDGE, INPUT_EDGE + INPUT_STEP / 2, INPUT_STEP), 6)
 GRID_TOLERANCE = 1e-6
 
@@ -66,7 +65,21 @@ def grid_index(path, name, values):
     return index
 
 
-def transfer_grid(path, columns):
+def transfer_columns(cell):
+    return ("v(x)", "v(y)", *offset_sample.output_columns(cell), "i(vdd)")
+
+
+def supply_current(cell, vdd_current, currents):
+    """The current drawn from the supply: from vdd, and for a cell of two outputs also the current into each,
+    which a real load feeds from VDD."""
+    drawn = -vdd_current
+    if len(cell.outputs) > 1:
+        for current in currents:
+            drawn = drawn - current
+    return drawn
+
+
+def transfer_grid(path, columns, cell=STACKED):
     """Iout and the supply current on the x, y grid, as arrays indexed [x, y]."""
     size = GRID.size
     rows = columns["v(x)"].size
@@ -82,8 +95,9 @@ def transfer_grid(path, columns):
 
     output = np.empty((size, size))
     supply = np.empty((size, size))
-    output[x_index, y_index] = columns["i(vz)"]
-    supply[x_index, y_index] = -columns["i(vdd)"]
+    currents = [columns[name] for name in offset_sample.output_columns(cell)]
+    output[x_index, y_index] = offset_sample.output_current(cell, currents)
+    supply[x_index, y_index] = supply_current(cell, columns["i(vdd)"], currents)
     return output, supply
 
 
@@ -107,23 +121,22 @@ def transfer_figures(path, output, supply):
     }
 
 
-def transfer(path):
+def transfer(path, cell=STACKED):
     """Supply current, gain, linearity and feedthrough from the transfer bench's 13x13 grid."""
     path = Path(path)
-    columns = read_columns(path, TRANSFER_COLUMNS)
-    output, supply = transfer_grid(path, columns)
+    columns = read_columns(path, transfer_columns(cell))
+    output, supply = transfer_grid(path, columns, cell)
     return transfer_figures(path, output, supply)
 
 
 def _transfer_command(args):
-    return transfer(Path(args.data) if args.data else run_folder() / TRANSFER_DATA)
+    return transfer(Path(args.data) if args.data else run_folder() / TRANSFER_DATA, CELLS[args.cell])
 
 
 # region bench
 
 REGION_BENCH = Path("build/benches/region.spice")
 REGION_TABLE = "region.csv"
-CELL = "stacked_multiplier"
 QUANTITIES = ("vgs", "vds", "vth", "vdsat")
 OFF_NETS = ("vss", "0")
 CORNERS = {(sx * INPUT_EDGE, sy * INPUT_EDGE) for sx in (-1, 1) for sy in (-1, 1)}
@@ -134,15 +147,12 @@ QUOTED = re.compile(r"'[^']*'|\{[^}]*\}")
 class Instance:
     name: str
     role: str
+    kind: str
     gate: str
     drain: str
     source: str
     body: str
     swapped: bool = False
-
-    @property
-    def kind(self):
-        return transistor(self.role).role
 
 
 def spice_lines(path):
@@ -166,13 +176,13 @@ def spice_lines(path):
     return joined
 
 
-def cell_calls(path, cell=CELL):
+def cell_calls(path, cell=STACKED):
     """Every subcircuit call inside the cell's .subckt, as (line number, name, nets, model)."""
     calls, inside, found = [], False, False
     for number, line in spice_lines(path):
         words = line.lower().split()
         if words[0] == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
+            inside = len(words) > 1 and words[1] == cell.name
             found = found or inside
             continue
         if words[0] == ".ends":
@@ -191,7 +201,7 @@ def cell_calls(path, cell=CELL):
             raise MeasureError(f"{path}: line {number}: {tokens[0]} names no nets and model")
         calls.append((number, tokens[0], [net.lower() for net in tokens[1:ends - 1]], tokens[ends - 1].lower()))
     if not found:
-        raise MeasureError(f"{path}: there is no .subckt {cell}")
+        raise MeasureError(f"{path}: there is no .subckt {cell.name}")
     return calls
 
 
@@ -200,16 +210,16 @@ def is_dummy(gate, source):
     return gate in OFF_NETS or gate == source
 
 
-def match_role(gate, drain, source):
-    for device in TRANSISTORS:
+def match_role(cell, gate, drain, source):
+    for device in cell.transistors:
         if (device.gate, device.drain, device.source) == (gate, drain, source):
-            return device.name, False
+            return device, False
         if (device.gate, device.drain, device.source) == (gate, source, drain):
-            return device.name, True
+            return device, True
     return None, False
 
 
-def cell_instances(path, cell=CELL):
+def cell_instances(path, cell=STACKED):
     """The cell's transistors, each mapped to its role by gate, drain and source, and the dummies left out.
 
     The body is not part of the match, so a device whose body is tied wrongly keeps its role
@@ -229,19 +239,19 @@ def cell_instances(path, cell=CELL):
         if is_dummy(gate, source):
             dummies.append(name)
             continue
-        role, swapped = match_role(gate, drain, source)
-        if role is None:
+        device, swapped = match_role(cell, gate, drain, source)
+        if device is None:
             raise MeasureError(f"{path}: line {number}: {name} (gate {gate}, drain {drain}, source {source}) "
-                               "matches no role of M1 to M8 and is no dummy")
-        instances.append(Instance(name, role, gate, drain, source, body, swapped))
+                               f"matches no role of M1 to M8 in {cell.name} and is no dummy")
+        instances.append(Instance(name, device.name, device.role, gate, drain, source, body, swapped))
 
-    missing = [device.name for device in TRANSISTORS if not any(i.role == device.name for i in instances)]
+    missing = [device.name for device in cell.transistors if not any(i.role == device.name for i in instances)]
     if missing:
-        raise MeasureError(f"{path}: no instance of {', '.join(missing)} in .subckt {cell}")
+        raise MeasureError(f"{path}: no instance of {', '.join(missing)} in .subckt {cell.name}")
     return instances, dummies
 
 
-def bench_body(path, cell=CELL):
+def bench_body(path, cell=STACKED):
     """The region bench's deck without its title, its own copy of the cell and its .end.
 
     Returns the body and the name of the cell's instance in it."""
@@ -261,11 +271,11 @@ def bench_body(path, cell=CELL):
             continue
         if inside or (words and words[0] == ".end"):
             continue
-        if words and words[0].startswith("x") and QUOTED.sub("q", line).split()[-1].lower() == cell:
+        if words and words[0].startswith("x") and QUOTED.sub("q", line).split()[-1].lower() == cell.name:
             dut = words[0]
         body.append(line)
     if dut is None:
-        raise MeasureError(f"{path}: no instance of {cell} outside its .subckt")
+        raise MeasureError(f"{path}: no instance of {cell.name} outside its .subckt")
     if not any(line.lower().startswith(".dc ") for line in body):
         raise MeasureError(f"{path}: no .dc analysis")
     return "\n".join(body), dut
@@ -335,7 +345,7 @@ def write_region_table(path, rows):
         writer.writerows(rows)
 
 
-def region(bench, header, netlist, folder, cell=CELL):
+def region(bench, header, netlist, folder, cell=STACKED):
     """Triode and follower margins of every instance of the netlist at the four corners of the input square."""
     folder = Path(folder)
     instances, _ = cell_instances(netlist, cell)
@@ -353,10 +363,16 @@ def region(bench, header, netlist, folder, cell=CELL):
 
 def _region_command(args):
     folder = run_folder() / "region"
-    return region(args.bench, environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST"), folder)
+    return region(args.bench, environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST"), folder,
+                  CELLS[args.cell])
 
 
 # command line
+
+def add_cell_option(command):
+    command.add_argument("--cell", choices=CELLS, default=STACKED.name,
+                         help="the cell that the bench holds (default %(default)s)")
+
 
 def _parser():
     parser = argparse.ArgumentParser(prog="python -m dramul.measure",
@@ -365,11 +381,13 @@ def _parser():
 
     transfer_command = benches.add_parser("transfer", help="figures of the transfer bench")
     transfer_command.add_argument("data", nargs="?", help=f"wrdata file (default $SIGNOFF_DIR/{TRANSFER_DATA})")
+    add_cell_option(transfer_command)
     transfer_command.set_defaults(handler=_transfer_command)
 
     region_command = benches.add_parser("region", help="the region bench, run on $SIGNOFF_NETLIST")
     region_command.add_argument("--bench", default=str(REGION_BENCH),
                                 help="netlisted region bench (default %(default)s)")
+    add_cell_option(region_command)
     region_command.set_defaults(handler=_region_command)
 
     add_mismatch_and_ac_commands(benches)
@@ -394,16 +412,16 @@ def main(argv=None):
 OFFSET_DATA = offset_sample.DATA
 
 
-def offset(path):
+def offset(path, cell=STACKED):
     """Offset and signed feedthrough of one mismatch sample, in % of that sample's own full scale."""
     try:
-        return offset_sample.offset(path)
+        return offset_sample.offset(path, cell)
     except offset_sample.OffsetError as error:
         raise MeasureError(str(error)) from None
 
 
 def _offset_command(args):
-    return offset(Path(args.data) if args.data else run_folder() / OFFSET_DATA)
+    return offset(Path(args.data) if args.data else run_folder() / OFFSET_DATA, CELLS[args.cell])
 
 
 # bandwidth bench
@@ -548,6 +566,7 @@ SHEETS = {
 def add_mismatch_and_ac_commands(benches):
     offset_command = benches.add_parser("offset", help="figures of the offset bench")
     offset_command.add_argument("data", nargs="?", help=f"wrdata file (default $SIGNOFF_DIR/{OFFSET_DATA})")
+    add_cell_option(offset_command)
     offset_command.set_defaults(handler=_offset_command)
 
     bandwidth_command = benches.add_parser("bandwidth", help="figures of the bandwidth bench")

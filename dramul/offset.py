@@ -8,10 +8,9 @@ import os
 import sys
 from pathlib import Path
 
-from dramul.cell import INPUT_EDGE
+from dramul.cell import CELLS, INPUT_EDGE, STACKED
 
 DATA = "offset.txt"
-COLUMNS = ("v(x)", "v(y)", "i(vz)")
 AXIS = (-INPUT_EDGE, 0.0, INPUT_EDGE)
 POINTS = tuple((x, y) for x in AXIS for y in AXIS)
 POINT_TOLERANCE = 1e-6
@@ -54,20 +53,49 @@ def read_columns(path, names, failure=OffsetError):
     return columns
 
 
+def output_columns(cell):
+    """The wrdata columns of the sources that hold the cell's outputs at VDD/2."""
+    return tuple(f"i(v{net})" for net in cell.outputs)
+
+
+def output_current(cell, currents):
+    """Iout from the output sources' currents, taken in the order of output_columns.
+
+    ngspice counts a source's current positive from its plus node into the source, so i(vz) is the
+    current that leaves the cell at z, and -i(vio1) the current that enters it at io1."""
+    if len(currents) != len(cell.outputs):
+        raise ValueError(f"{cell.name} has {len(cell.outputs)} outputs, not {len(currents)}")
+    if len(currents) == 1:
+        return currents[0]
+    into_first, into_second = -currents[0], -currents[1]
+    return into_first - into_second
+
+
+def output_expression(cell):
+    """Iout as an ngspice expression of the output sources' currents, for the AC run."""
+    columns = output_columns(cell)
+    if len(columns) == 1:
+        return columns[0]
+    first, second = columns
+    return f"{second}-{first}"
+
+
 def checked_km(path, km, source, failure):
     """Km as fitted, or failure when it is not finite or of the wrong sign."""
     if not math.isfinite(km):
         raise failure(f"{path}: {source} Km = {km}")
     if km <= 0:
         raise failure(f"{path}: {source} Km = {km * 1e6:.4g} uA/V2, of the wrong sign "
-                      "(positive Iout leaves the cell at z when x and y have the same sign)")
+                      "(Iout must be positive where x and y have the same sign)")
     return km
 
 
-def currents(path, columns):
+def currents(path, columns, cell=STACKED):
     """Iout at each of the nine operating points, keyed by (x, y) in volts."""
     found = {}
-    for x, y, current in zip(columns["v(x)"], columns["v(y)"], columns["i(vz)"]):
+    sources = zip(*(columns[name] for name in output_columns(cell)))
+    for x, y, values in zip(columns["v(x)"], columns["v(y)"], sources):
+        current = output_current(cell, values)
         point = next((p for p in POINTS if abs(p[0] - x) < POINT_TOLERANCE and abs(p[1] - y) < POINT_TOLERANCE),
                      None)
         if point is None:
@@ -97,16 +125,28 @@ def figures(path, found):
     }
 
 
-def offset(path):
+def offset(path, cell=STACKED):
     path = Path(path)
-    return figures(path, currents(path, read_columns(path, COLUMNS)))
+    columns = read_columns(path, ("v(x)", "v(y)", *output_columns(cell)))
+    return figures(path, currents(path, columns, cell))
+
+
+def usage():
+    print("usage: python -m dramul.offset [--cell NAME] [wrdata file]\n"
+          f"cells: {', '.join(CELLS)}", file=sys.stderr)
+    return 2
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    argv = list(sys.argv[1:] if argv is None else argv)
+    cell = STACKED
+    if argv[:1] == ["--cell"]:
+        if len(argv) < 2 or argv[1] not in CELLS:
+            return usage()
+        cell = CELLS[argv[1]]
+        argv = argv[2:]
     if len(argv) > 1:
-        print("usage: python -m dramul.offset [wrdata file]", file=sys.stderr)
-        return 2
+        return usage()
     try:
         if argv:
             path = Path(argv[0])
@@ -114,7 +154,7 @@ def main(argv=None):
             path = Path(os.environ["SIGNOFF_DIR"]) / DATA
         else:
             raise OffsetError("SIGNOFF_DIR is not set; the figures are measured in signoff's run folder")
-        result = offset(path)
+        result = offset(path, cell)
     except OffsetError as error:
         print(f"measure offset: {error}", file=sys.stderr)
         return 1

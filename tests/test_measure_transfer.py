@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from dramul import measure
+from dramul.cell import REFERENCE
 
 CASES = Path(__file__).parent / "cases"
 GRIDS = tomllib.loads((CASES / "transfer_grids.toml").read_text())
@@ -181,3 +182,98 @@ def test_grid_matches_the_specification():
     assert measure.GRID.size == 13
     assert measure.GRID[0] == pytest.approx(-0.15) and measure.GRID[-1] == pytest.approx(0.15)
     assert np.diff(measure.GRID) == pytest.approx(np.full(12, 0.025))
+
+
+# parallel reference: Iout is the current into io1 less that into io2, and the supply adds both to vdd's
+
+REFERENCE_COLUMNS = ("v-sweep", "v(x)", "v(y)", "i(vio1)", "i(vio2)", "i(vdd)")
+BRANCH_UA = 48.0
+DIVIDER_UA = 2.8
+
+
+def reference_rows(km, planted=None):
+    """Each output takes BRANCH_UA +/- km x y / 2 into the cell and vdd feeds the divider alone, apart from
+    the points planted as {(x, y): (divider, into each output)} in uA."""
+    planted = planted or {}
+    rows = []
+    for outer in measure.GRID:
+        for inner in measure.GRID:
+            x, y = inner, outer
+            divider, branch = planted.get((round(x, 4), round(y, 4)), (DIVIDER_UA, BRANCH_UA))
+            into_io1 = branch * 1e-6 + km * x * y / 2
+            into_io2 = branch * 1e-6 - km * x * y / 2
+            # ngspice's current of a source is the current into its plus node, so a current into the cell is negative
+            rows.append((inner, x, y, -into_io1, -into_io2, -divider * 1e-6))
+    return rows
+
+
+def write_reference_grid(tmp_path, km=240e-6, planted=None, columns=REFERENCE_COLUMNS):
+    path = tmp_path / "transfer.txt"
+    header = "".join(f" {name:<15}" for name in columns)
+    body = "".join("".join(f"{value: .8e} " for value in row) + "\n" for row in reference_rows(km, planted))
+    path.write_text(header + "\n" + body)
+    return path
+
+
+def error_of_reference(path):
+    with pytest.raises(measure.MeasureError) as caught:
+        measure.transfer(path, REFERENCE)
+    return str(caught.value)
+
+
+def test_reference_grid_gives_a_positive_gain_and_the_whole_supply(tmp_path):
+    figures = measure.transfer(write_reference_grid(tmp_path), REFERENCE)
+
+    assert figures["km_ua_per_v2"] == pytest.approx(240.0, rel=1e-6)
+    assert figures["supply_ua"] == pytest.approx(2 * 48.0 + 2.8, rel=1e-6)
+    assert figures["linearity_pct"] == pytest.approx(0.0, abs=1e-5)
+
+
+def test_reference_outputs_exchanged_give_the_wrong_sign(tmp_path):
+    exchanged = ("v-sweep", "v(x)", "v(y)", "i(vio2)", "i(vio1)", "i(vdd)")
+    path = write_reference_grid(tmp_path, columns=exchanged)
+
+    with pytest.raises(measure.MeasureError, match="wrong sign"):
+        measure.transfer(path, REFERENCE)
+
+
+@pytest.mark.parametrize("first, second", [((5.0, 100.0), (50.0, 60.0)), ((50.0, 60.0), (5.0, 100.0))])
+def test_reference_supply_is_the_largest_sum_in_both_orders(tmp_path, first, second):
+    # one point draws the most through vdd and the other the most through the outputs
+    planted = {(0.1, 0.05): first, (-0.075, 0.125): second}
+
+    figures = measure.transfer(write_reference_grid(tmp_path, planted=planted), REFERENCE)
+
+    assert figures["supply_ua"] == pytest.approx(5.0 + 2 * 100.0, rel=1e-6)
+    assert figures["km_ua_per_v2"] == pytest.approx(240.0, rel=1e-6)
+
+
+def test_reference_supply_just_past_the_limit(tmp_path):
+    planted = {(0.0, 0.0): (2.8, (300.01 - 2.8) / 2)}
+
+    figures = measure.transfer(write_reference_grid(tmp_path, planted=planted), REFERENCE)
+
+    assert figures["supply_ua"] == pytest.approx(300.01, rel=1e-6) and figures["supply_ua"] > 300
+
+
+def test_reference_grid_without_an_output_column_fails(tmp_path):
+    path = write_reference_grid(tmp_path)
+    path.write_text(path.read_text().replace("i(vio2)", "i(vio3)", 1))
+
+    message = error_of_reference(path)
+    assert str(path) in message and "i(vio2)" in message
+
+
+def test_stacked_grid_read_as_the_reference_fails(tmp_path):
+    path = write_grid(tmp_path, GRIDS["clean"])
+
+    assert "i(vio1)" in error_of_reference(path)
+
+
+def test_reference_command_prints_its_figures(tmp_path, capsys):
+    path = write_reference_grid(tmp_path)
+
+    assert measure.main(["transfer", "--cell", "parallel_reference", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["supply_ua"]) == pytest.approx(98.8)
+    assert set(printed) == set(GRIDS["clean"]["expect"])

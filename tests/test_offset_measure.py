@@ -7,6 +7,7 @@ import pytest
 
 from dramul import measure
 from dramul import offset as offset_sample
+from dramul.cell import REFERENCE, STACKED
 
 CASES = Path(__file__).parent / "cases"
 KNOWN = CASES / "offset_known.txt"
@@ -161,3 +162,56 @@ def test_signoff_entry_with_two_files_prints_its_usage(capsys):
 
     captured = capsys.readouterr()
     assert captured.err.startswith("usage: python -m dramul.offset") and captured.out == ""
+
+
+# parallel reference: the known sample's Iout split over io1 and io2 about 25 uA into each
+
+REFERENCE_KNOWN = CASES / "reference_offset_known.txt"
+
+
+def test_reference_sample_gives_the_known_figures():
+    assert measure.offset(REFERENCE_KNOWN, REFERENCE) == pytest.approx(measure.offset(KNOWN), rel=1e-9)
+
+
+def test_reference_outputs_exchanged_give_the_wrong_sign(tmp_path):
+    path = tmp_path / "offset.txt"
+    path.write_text(REFERENCE_KNOWN.read_text().replace("i(vio1)", "i(vioX)").replace("i(vio2)", "i(vio1)")
+                    .replace("i(vioX)", "i(vio2)"))
+
+    with pytest.raises(measure.MeasureError, match="wrong sign"):
+        measure.offset(path, REFERENCE)
+
+
+def test_stacked_sample_read_as_the_reference_fails():
+    with pytest.raises(measure.MeasureError, match=r"lacks column i\(vio1\), i\(vio2\)"):
+        measure.offset(KNOWN, REFERENCE)
+
+
+def test_signoff_entry_takes_the_cell(capsys):
+    assert offset_sample.main(["--cell", "parallel_reference", str(REFERENCE_KNOWN)]) == 0
+
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["offset_pct"]) == pytest.approx(5.0)
+    assert float(printed["km_ua_per_v2"]) == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("argv", [["--cell"], ["--cell", "no_such_cell", str(REFERENCE_KNOWN)],
+                                  ["--cell", "parallel_reference", str(REFERENCE_KNOWN), str(REFERENCE_KNOWN)]])
+def test_signoff_entry_with_a_bad_cell_prints_its_usage(capsys, argv):
+    assert offset_sample.main(argv) == 2
+
+    captured = capsys.readouterr()
+    assert captured.err.startswith("usage: python -m dramul.offset") and captured.out == ""
+
+
+def test_output_current_is_into_io1_less_into_io2():
+    # 30 uA into io1 and 20 uA into io2, which ngspice reports as i(vio1) = -30 uA and i(vio2) = -20 uA
+    assert offset_sample.output_current(REFERENCE, [-30e-6, -20e-6]) == pytest.approx(10e-6)
+    assert offset_sample.output_current(REFERENCE, [-20e-6, -30e-6]) == pytest.approx(-10e-6)
+    assert offset_sample.output_expression(REFERENCE) == "i(vio2)-i(vio1)"
+    assert offset_sample.output_current(STACKED, [4e-6]) == 4e-6 and offset_sample.output_expression(STACKED) == "i(vz)"
+
+
+def test_output_current_of_the_wrong_count_fails():
+    with pytest.raises(ValueError, match="2 outputs"):
+        offset_sample.output_current(REFERENCE, [1e-6])
