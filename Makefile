@@ -18,6 +18,14 @@ SYMBOL := xschem/$(CELL).sym
 BENCHES := transfer region offset bandwidth tempco
 BENCH_SHEETS := $(BENCHES:%=xschem/%.sch)
 BENCH_NETLISTS := $(BENCHES:%=build/benches/%.spice)
+REFERENCE := parallel_reference
+REFERENCE_SIZES ?= design/reference_sizes.toml
+REFERENCE_SCHEMATIC := xschem/$(REFERENCE).sch
+REFERENCE_NETLIST := build/netlist/$(REFERENCE).spice
+REFERENCE_SYMBOL := xschem/$(REFERENCE).sym
+REFERENCE_BENCHES := transfer region offset bandwidth
+REFERENCE_BENCH_SHEETS := $(REFERENCE_BENCHES:%=xschem/reference_%.sch)
+REFERENCE_BENCH_NETLISTS := $(REFERENCE_BENCHES:%=build/benches/reference_%.spice)
 DEVICE_PARAMS := build/gds/devices/devices_params.tcl
 DEVICES_STAMP := build/gds/devices/.done
 GDS := build/gds/$(CELL).gds
@@ -78,6 +86,37 @@ build/benches/%.spice: xschem/%.sch $(SYMBOL) $(SCHEMATIC) xschem/flags.mk
 		-o $(abspath $(dir $@)) -N $(notdir $@) $< > build/benches/$*.log 2>&1 \
 		|| { cat build/benches/$*.log; exit 1; }
 	grep -q '^xdut ' $@ || { echo "xschem placed no xdut in $@"; exit 1; }
+	! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; exit 1; }
+
+# parallel reference of Fig. 1(a): schematic and netlist from its own sizes
+.PHONY: reference-schematics reference-benches
+reference-schematics: $(REFERENCE_NETLIST)
+
+$(REFERENCE_SCHEMATIC): $(REFERENCE_SIZES) templates/$(REFERENCE).sch.j2 templates/$(CELL).sch.j2 dramul/*.py | venv
+	$(DRAMUL) --sizes $(REFERENCE_SIZES) schematic --cell $(REFERENCE) --out $@
+
+$(REFERENCE_NETLIST): $(REFERENCE_SCHEMATIC) xschem/flags.mk
+	mkdir -p $(dir $@) $(HOME)/.xschem
+	rm -f $@
+	xschem $(XSCHEM_FLAGS) --rcfile $(XSCHEM_RCFILE) --tcl 'set top_is_subckt 1; $(XSCHEM_TCL)' \
+		-o $(abspath $(dir $@)) -N $(notdir $@) $(REFERENCE_SCHEMATIC) > build/netlist/$(REFERENCE).log 2>&1 \
+		|| { cat build/netlist/$(REFERENCE).log; exit 1; }
+	grep -q '^.subckt $(REFERENCE) ' $@ || { echo "xschem wrote no $(REFERENCE) subcircuit"; exit 1; }
+
+# reference testbenches
+reference-benches: $(REFERENCE_BENCH_NETLISTS)
+
+$(REFERENCE_SYMBOL) $(REFERENCE_BENCH_SHEETS) &: templates/bench.sch.j2 templates/$(CELL).sym.j2 \
+		templates/$(REFERENCE).sym.j2 $(REFERENCE_BENCHES:%=templates/%.sch.j2) dramul/*.py | venv
+	$(DRAMUL) benches --cell $(REFERENCE) --out xschem
+
+$(REFERENCE_BENCH_NETLISTS): build/benches/%.spice: xschem/%.sch $(REFERENCE_SYMBOL) $(REFERENCE_SCHEMATIC) xschem/flags.mk
+	mkdir -p $(dir $@) $(HOME)/.xschem
+	rm -f $@
+	xschem $(XSCHEM_FLAGS) --rcfile $(XSCHEM_RCFILE) --tcl 'set top_is_subckt 0; $(XSCHEM_TCL); append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+		-o $(abspath $(dir $@)) -N $(notdir $@) $< > build/benches/$*.log 2>&1 \
+		|| { cat build/benches/$*.log; exit 1; }
+	grep -q '^xdut .* $(REFERENCE)$$' $@ || { echo "xschem placed no xdut of $(REFERENCE) in $@"; exit 1; }
 	! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; exit 1; }
 
 # device views

@@ -1,14 +1,15 @@
-"""Renders the cell's xschem symbol and the testbench sheets that place it."""
+"""Renders a cell's xschem symbol and the testbench sheets that place it."""
 
 from dataclasses import dataclass
 from pathlib import Path
 
 from dramul import measure
-from dramul.cell import INPUT_EDGE, INPUT_STEP, PINS
+from dramul import offset as offset_sample
+from dramul.cell import INPUT_EDGE, INPUT_STEP, REFERENCE, STACKED
 from dramul.output import write_atomic
 from dramul.schematic import environment
 
-SYMBOL = "stacked_multiplier.sym"
+SYMBOL = f"{STACKED.name}.sym"
 
 DIRECTIONS = {"ipin": "in", "opin": "out", "iopin": "inout"}
 PIN_PITCH = 40
@@ -17,13 +18,6 @@ SYMBOL_HALF_WIDTH = 120
 
 # pins that the bench ties to a fixed net instead of a net of the same name
 BENCH_NETS = {"vss": "0"}
-
-SOURCES = (
-    ("Vdd", "vdd", r"\{vdd\}"),
-    ("Vz", "z", r"\{vdd/2\}"),
-    ("Vx", "x", "0"),
-    ("Vy", "y", "0"),
-)
 
 # input copies: each half's gate common mode is vcm above its own floor
 COPIES = (
@@ -54,10 +48,40 @@ BENCHES = (
 )
 
 
-def pin_places():
+@dataclass(frozen=True)
+class Holder:
+    prefix: str         # of the sheets' names
+    notes: tuple        # lines under the title
+    benches: tuple
+    titles: dict        # titles that differ from the bench's own
+
+
+# how the benches hold each cell
+HOLDERS = {
+    STACKED.name: Holder("", ("supply from the corner's vdd, z held at VDD/2 as a virtual ground",
+                              "input copies: lower vcm +/- x, upper V(z) + vcm +/- x, the same for y"),
+                         tuple(bench.name for bench in BENCHES), {}),
+    REFERENCE.name: Holder("reference_", ("supply from the corner's vdd, io1 and io2 each held at VDD/2 as a "
+                                          "virtual ground",
+                                          "input copies: vcm +/- x and vcm +/- y"),
+                           ("transfer", "region", "offset", "bandwidth"),
+                           {"bandwidth": "bandwidth: Iout / y from the two y copies in antiphase at x = 100 mV"}),
+}
+
+
+def benches_of(cell):
+    holder = HOLDERS[cell.name]
+    return tuple(bench for bench in BENCHES if bench.name in holder.benches)
+
+
+def sheet_name(bench, cell=STACKED):
+    return f"{HOLDERS[cell.name].prefix}{bench.name}"
+
+
+def pin_places(cell=STACKED):
     """Each pin's end point on the symbol: inputs on the left, supplies and outputs on the right."""
-    left = [name for name, kind, _ in PINS if kind == "ipin"]
-    right = [name for name, kind, _ in PINS if kind != "ipin"]
+    left = [name for name, kind, _ in cell.pins if kind == "ipin"]
+    right = [name for name, kind, _ in cell.pins if kind != "ipin"]
     places = {}
     for names, side in ((left, -1), (right, 1)):
         top = -PIN_PITCH * (len(names) - 1) / 2
@@ -66,11 +90,11 @@ def pin_places():
     return places
 
 
-def render_symbol():
-    places = pin_places()
+def render_symbol(cell=STACKED):
+    places = pin_places(cell)
     half_height = max(abs(y) for _, y in places.values()) + PIN_PITCH // 2
     pins = []
-    for name, kind, _ in PINS:
+    for name, kind, _ in cell.pins:
         x, y = places[name]
         side = 1 if x > 0 else -1
         pins.append({
@@ -78,31 +102,46 @@ def render_symbol():
             "inner": side * SYMBOL_HALF_WIDTH,
             "label_x": side * (SYMBOL_HALF_WIDTH - 5), "flip": 1 if side > 0 else 0,
         })
-    template = environment().get_template(f"{SYMBOL}.j2")
+    template = environment().get_template(f"{cell.name}.sym.j2")
     return template.render(pins=pins, half_width=SYMBOL_HALF_WIDTH, half_height=half_height)
 
 
-def _bench_parts():
+def sources(cell=STACKED):
+    """The supply, a VDD/2 source on every output and the two inputs, as (name, plus net, value)."""
+    return (("Vdd", "vdd", r"\{vdd\}"),
+            *((f"V{net}", net, r"\{vdd/2\}") for net in cell.outputs),
+            ("Vx", "x", "0"),
+            ("Vy", "y", "0"))
+
+
+def copies(cell=STACKED):
+    inputs = {name for name, kind, _ in cell.pins if kind == "ipin"}
+    return tuple((net, function) for net, function in COPIES if net in inputs)
+
+
+def _bench_parts(cell):
     pins = []
-    for name, (x, y) in pin_places().items():
+    for name, (x, y) in pin_places(cell).items():
         pins.append({"name": name, "net": BENCH_NETS.get(name, name), "x": x, "y": y,
                      "flip": 0 if x < 0 else 1})
-    sources = [{"name": name, "plus": net, "value": value, "x": -600 + 120 * index, "y": -300}
-               for index, (name, net, value) in enumerate(SOURCES)]
-    copies = [{"name": f"B{net}", "net": net, "function": function, "x": -600 + 120 * (index % 4),
-               "y": -150 + 150 * (index // 4)}
-              for index, (net, function) in enumerate(COPIES)]
-    return {"pins": pins, "sources": sources, "copies": copies}
+    placed_sources = [{"name": name, "plus": net, "value": value, "x": -600 + 120 * index, "y": -300}
+                      for index, (name, net, value) in enumerate(sources(cell))]
+    placed_copies = [{"name": f"B{net}", "net": net, "function": function, "x": -600 + 120 * (index % 4),
+                      "y": -150 + 150 * (index // 4)}
+                     for index, (net, function) in enumerate(copies(cell))]
+    return {"pins": pins, "sources": placed_sources, "copies": placed_copies, "symbol": f"{cell.name}.sym",
+            "notes": HOLDERS[cell.name].notes, "currents": " ".join(offset_sample.output_columns(cell)),
+            "iout": offset_sample.output_expression(cell)}
 
 
-def render_bench(bench):
+def render_bench(bench, cell=STACKED):
     template = environment().get_template(f"{bench.name}.sch.j2")
-    return template.render(template=f"{bench.name}.sch.j2", title=bench.title,
-                           **_bench_parts(), **bench.settings)
+    title = HOLDERS[cell.name].titles.get(bench.name, bench.title)
+    return template.render(template=f"{bench.name}.sch.j2", title=title, **_bench_parts(cell), **bench.settings)
 
 
-def write(folder):
+def write(folder, cell=STACKED):
     folder = Path(folder)
-    write_atomic(folder / SYMBOL, render_symbol())
-    for bench in BENCHES:
-        write_atomic(folder / f"{bench.name}.sch", render_bench(bench))
+    write_atomic(folder / f"{cell.name}.sym", render_symbol(cell))
+    for bench in benches_of(cell):
+        write_atomic(folder / f"{sheet_name(bench, cell)}.sch", render_bench(bench, cell))

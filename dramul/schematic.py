@@ -1,18 +1,31 @@
-"""Renders the cell's xschem schematic from the template and the sizes."""
+"""Renders a cell's xschem schematic from its template and the sizes."""
 
+from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
 
-from dramul.cell import PINS, TRANSISTORS
+from dramul.cell import REFERENCE, STACKED
 from dramul.output import write_atomic
 from dramul.sizes import divider_chain, format_um
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
-# schematic grid: columns of the upper and lower branches
-COLUMNS = {"M5": (0, -250), "M1": (0, -130), "M7": (250, -250), "M3": (250, -130),
-           "M6": (0, 130), "M2": (0, 250), "M8": (250, 130), "M4": (250, 250)}
+
+@dataclass(frozen=True)
+class Sheet:
+    columns: dict       # device name to its place on the sheet
+    pin_x: int
+    divider_x: int
+
+
+# schematic grids: the stacked cell's upper half over its lower half, the reference's io1 branches beside its io2 branches
+SHEETS = {
+    STACKED.name: Sheet({"M5": (0, -250), "M1": (0, -130), "M7": (250, -250), "M3": (250, -130),
+                         "M6": (0, 130), "M2": (0, 250), "M8": (250, 130), "M4": (250, 250)}, 600, 1000),
+    REFERENCE.name: Sheet({"M5": (0, -250), "M1": (0, -130), "M7": (250, -250), "M3": (250, -130),
+                           "M6": (550, -250), "M2": (550, -130), "M8": (800, -250), "M4": (800, -130)}, 1100, 1500),
+}
 
 
 def environment():
@@ -25,11 +38,12 @@ def environment():
     )
 
 
-def render(sizes):
+def render(sizes, cell=STACKED):
+    sheet = SHEETS[cell.name]
     transistors = []
-    for device in TRANSISTORS:
+    for device in cell.transistors:
         size = sizes.devices[device.name]
-        x, y = COLUMNS[device.name]
+        x, y = sheet.columns[device.name]
         transistors.append({
             "name": device.name, "x": x, "y": y,
             "gate": device.gate, "drain": device.drain, "source": device.source, "body": device.body,
@@ -41,17 +55,17 @@ def render(sizes):
                                                         ("divider_lower", "vcm", "vss", "dl"))):
         for row, (resistor, upper_net, lower_net) in enumerate(divider_chain(sizes, role, top, bottom, tag)):
             resistors.append({
-                "name": resistor.name, "x": 1000 + 200 * column, "y": -250 + 100 * row,
+                "name": resistor.name, "x": sheet.divider_x + 200 * column, "y": -250 + 100 * row,
                 "w": format_um(resistor.w), "l": format_um(resistor.l), "top": upper_net, "bottom": lower_net,
             })
 
-    pins = [{"name": name, "symbol": symbol, "x": 600, "y": -300 + 40 * index}
-            for index, (name, symbol, _) in enumerate(PINS)]
+    pins = [{"name": name, "symbol": symbol, "x": sheet.pin_x, "y": -300 + 40 * index}
+            for index, (name, symbol, _) in enumerate(cell.pins)]
 
-    template = environment().get_template("stacked_multiplier.sch.j2")
+    template = environment().get_template(f"{cell.name}.sch.j2")
     return template.render(sizes_path=sizes.path.as_posix(), transistors=transistors,
-                           resistors=resistors, pins=pins)
+                           resistors=resistors, pins=pins, divider_x=sheet.divider_x)
 
 
-def write(sizes, path):
-    write_atomic(Path(path), render(sizes))
+def write(sizes, path, cell=STACKED):
+    write_atomic(Path(path), render(sizes, cell))

@@ -4,6 +4,6 @@
 set wr_singlescale
 set wr_vecnames
 dc vx {{ low }} {{ high }} {{ edge }} vy {{ low }} {{ high }} {{ edge }}
-wrdata {{ data }} v(x) v(y) i(vz)
+wrdata {{ data }} v(x) v(y) {{ currents }}
 .endc
 {% endblock %}

@@ -7,7 +7,7 @@ set wr_vecnames
 {% for point in points %}
 option temp={{ point.temp }}
 dc vx {{ low }} {{ high }} {{ step }} vy {{ low }} {{ high }} {{ step }}
-wrdata {{ point.data }} v(x) v(y) i(vz) i(vdd)
+wrdata {{ point.data }} v(x) v(y) {{ currents }} i(vdd)
 {% endfor %}
 .endc
 {% endblock %}

@@ -4,6 +4,6 @@
 set wr_singlescale
 set wr_vecnames
 dc vx {{ low }} {{ high }} {{ step }} vy {{ low }} {{ high }} {{ step }}
-wrdata {{ data }} v(x) v(y) i(vz) i(vdd)
+wrdata {{ data }} v(x) v(y) {{ currents }} i(vdd)
 .endc
 {% endblock %}

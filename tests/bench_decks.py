@@ -36,11 +36,11 @@ def netlist_bench(name, folder):
     return folder / f"{name}.spice"
 
 
-def cell_netlist(bench, path):
+def cell_netlist(bench, path, cell="stacked_multiplier"):
     """The cell's .subckt that xschem copied into a bench netlist, written alone as signoff hands it over."""
     lines, inside = [], False
     for line in Path(bench).read_text().splitlines():
-        if line.lower().startswith(".subckt stacked_multiplier "):
+        if line.lower().startswith(f".subckt {cell} "):
             inside = True
         if inside:
             lines.append(line)

@@ -5,7 +5,7 @@ import pytest
 
 from bench_decks import ROOT, netlist_bench
 from dramul import benches
-from dramul.cell import PINS
+from dramul.cell import PINS, REFERENCE
 from dramul.cli import main
 
 INSTANCE = re.compile(r"^C \{(?P<symbol>[^}]*)\} (?P<x>\S+) (?P<y>\S+) \S+ \S+ \{(?P<attributes>.*?)\}$", re.M | re.S)
@@ -81,3 +81,75 @@ def test_xschem_netlists_the_transfer_bench(tmp_path):
     assert "Bxp_hi xp_hi 0 V = v(z)+v(vcm)+v(x) m=1" in lines
     assert any(line.startswith(".subckt stacked_multiplier ") for line in lines)
     assert ".control" in lines and ".endc" in lines and "IS MISSING" not in deck
+
+
+# parallel reference
+
+REFERENCE_COPIES = {"xp_lo": "v(vcm)+v(x)", "xn_lo": "v(vcm)-v(x)", "yp_lo": "v(vcm)+v(y)", "yn_lo": "v(vcm)-v(y)"}
+REFERENCE_BENCHES = benches.benches_of(REFERENCE)
+
+
+def test_reference_has_every_bench_but_tempco():
+    assert [bench.name for bench in REFERENCE_BENCHES] == ["transfer", "region", "offset", "bandwidth"]
+    assert [benches.sheet_name(bench, REFERENCE) for bench in REFERENCE_BENCHES] == [
+        "reference_transfer", "reference_region", "reference_offset", "reference_bandwidth"]
+
+
+def test_reference_symbol_pins_follow_the_cell_in_order():
+    text = benches.render_symbol(REFERENCE)
+    kinds = {"ipin": "in", "opin": "out", "iopin": "inout"}
+
+    assert "templates/parallel_reference.sym.j2" in text.splitlines()[0]
+    assert [(name, direction) for *_, name, direction in PIN.findall(text)] == [
+        (name, kinds[kind]) for name, kind, _ in REFERENCE.pins]
+
+
+@pytest.mark.parametrize("bench", REFERENCE_BENCHES, ids=lambda bench: bench.name)
+def test_reference_sheet_holds_both_outputs_at_half_the_supply(bench):
+    text = benches.render_bench(bench, REFERENCE)
+    labels = labels_at(text)
+    items = placed(text)
+
+    cells = [a for symbol, _, _, a in items if symbol == "parallel_reference.sym"]
+    assert len(cells) == 1 and cells[0]["name"] == "xdut"
+    assert not any(symbol == benches.SYMBOL for symbol, *_ in items)
+    for name, (x, y) in benches.pin_places(REFERENCE).items():
+        assert labels[(x, y)] == ("0" if name == "vss" else name)
+
+    sources = {a["name"]: (a["value"], labels[(x, y - 30)]) for symbol, x, y, a in items if symbol == "vsource.sym"}
+    assert sources == {"Vdd": (r"\{vdd\}", "vdd"), "Vio1": (r"\{vdd/2\}", "io1"), "Vio2": (r"\{vdd/2\}", "io2"),
+                       "Vx": ("0", "x"), "Vy": ("0", "y")}
+    copies = {a["name"]: a["FUNC"] for symbol, _, _, a in items if symbol == "bsource.sym"}
+    assert copies == {f"B{net}": function for net, function in REFERENCE_COPIES.items()}
+
+
+def test_reference_sheets_write_both_output_currents():
+    sheets = {bench.name: benches.render_bench(bench, REFERENCE) for bench in REFERENCE_BENCHES}
+
+    assert "wrdata transfer.txt v(x) v(y) i(vio1) i(vio2) i(vdd)" in sheets["transfer"]
+    assert "wrdata offset.txt v(x) v(y) i(vio1) i(vio2)" in sheets["offset"]
+    assert "let iout_re = real(i(vio2)-i(vio1))" in sheets["bandwidth"]
+    assert "let iout_im = imag(i(vio2)-i(vio1))" in sheets["bandwidth"]
+    assert not any("i(vz)" in text for text in sheets.values())
+
+
+def test_committed_reference_sheets_match_the_templates(tmp_path):
+    assert main(["benches", "--cell", "parallel_reference", "--out", str(tmp_path)]) == 0
+
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert written == sorted(["parallel_reference.sym"] + [f"reference_{b.name}.sch" for b in REFERENCE_BENCHES])
+    for name in written:
+        assert (ROOT / "xschem" / name).read_text() == (tmp_path / name).read_text(), name
+
+
+def test_xschem_netlists_the_reference_transfer_bench(tmp_path):
+    deck = netlist_bench("reference_transfer", tmp_path).read_text()
+    lines = deck.splitlines()
+
+    dut = next(line.split() for line in lines if line.startswith("xdut "))
+    assert dut[1:-1] == [("0" if name == "vss" else name) for name, _, _ in REFERENCE.pins]
+    assert dut[-1] == "parallel_reference"
+    assert "Vio1 io1 0 {vdd/2}" in lines and "Vio2 io2 0 {vdd/2}" in lines and "Vdd vdd 0 {vdd}" in lines
+    assert "Bxp_lo xp_lo 0 V = v(vcm)+v(x) m=1" in lines
+    assert any(line.startswith(".subckt parallel_reference ") for line in lines)
+    assert "IS MISSING" not in deck

@@ -3,10 +3,14 @@ import subprocess
 from dataclasses import replace
 from pathlib import Path
 
+import pytest
+
 from bench_decks import RCFILE, xschem_settings
 from dramul import schematic
-from dramul.cell import PINS, TRANSISTORS
+from dramul.cell import REFERENCE, STACKED, TRANSISTORS
 from dramul.sizes import load
+
+CELLS = pytest.mark.parametrize("cell", [STACKED, REFERENCE], ids=lambda cell: cell.name)
 
 INSTANCE = re.compile(r"^C \{(?P<symbol>[^}]*)\} \S+ \S+ \S+ \S+ \{(?P<attributes>[^}]*)\}", re.M)
 ATTRIBUTE = re.compile(r'(\w+)=("[^"]*"|\S+)')
@@ -24,15 +28,18 @@ def by_name(text):
     return {attributes["name"]: attributes for _, attributes in instances(text)}
 
 
-def test_first_line_marks_generated_file(sizes):
-    first = schematic.render(sizes).splitlines()[0]
+@CELLS
+def test_first_line_marks_generated_file(sizes, cell):
+    first = schematic.render(sizes, cell).splitlines()[0]
     assert "Generated" in first and "`dramul schematic`" in first
+    assert f"templates/{cell.name}.sch.j2" in first and str(sizes.path) in first
 
 
-def test_transistors_carry_nets_and_sizes(sizes):
-    placed = by_name(schematic.render(sizes))
+@CELLS
+def test_transistors_carry_nets_and_sizes(sizes, cell):
+    placed = by_name(schematic.render(sizes, cell))
 
-    for device in TRANSISTORS:
+    for device in cell.transistors:
         size = sizes.devices[device.name]
         attributes = placed[device.name]
         assert (float(attributes["W"]), float(attributes["L"]), int(attributes["nf"])) == (size.w, size.l, size.fingers)
@@ -40,18 +47,32 @@ def test_transistors_carry_nets_and_sizes(sizes):
             assert placed[f"l_{device.name}_{terminal}"]["lab"] == net
 
 
-def test_divider_segments_carry_sizes(sizes):
-    placed = by_name(schematic.render(sizes))
+@CELLS
+def test_divider_segments_carry_sizes(sizes, cell):
+    placed = by_name(schematic.render(sizes, cell))
 
     for resistor in sizes.resistors.values():
         attributes = placed[resistor.name]
         assert (float(attributes["W"]), float(attributes["L"])) == (resistor.w, resistor.l)
 
 
-def test_every_port_has_one_pin_of_its_kind(sizes):
-    pins = [(symbol.removesuffix(".sym"), attributes["lab"]) for symbol, attributes in instances(schematic.render(sizes))
+@CELLS
+def test_every_port_has_one_pin_of_its_kind(sizes, cell):
+    pins = [(symbol.removesuffix(".sym"), attributes["lab"])
+            for symbol, attributes in instances(schematic.render(sizes, cell))
             if symbol in ("ipin.sym", "opin.sym", "iopin.sym")]
-    assert sorted(pins) == sorted((kind, name) for name, kind, _ in PINS)
+    assert sorted(pins) == sorted((kind, name) for name, kind, _ in cell.pins)
+
+
+def test_reference_branches_sit_on_vss_and_feed_both_outputs(sizes):
+    placed = by_name(schematic.render(sizes, REFERENCE))
+    nets = {name: {terminal: placed[f"l_{name}_{terminal}"]["lab"] for terminal in "gdsb"}
+            for name in (device.name for device in REFERENCE.transistors)}
+
+    assert all(nets[name]["s"] == nets[name]["b"] == "vss" for name in ("M1", "M2", "M3", "M4"))
+    assert {nets[name]["d"] for name in ("M5", "M7")} == {"io1"}
+    assert {nets[name]["d"] for name in ("M6", "M8")} == {"io2"}
+    assert not any(net.endswith("_hi") or net == "z" for terminals in nets.values() for net in terminals.values())
 
 
 def test_halved_m1_changes_m1_only(sizes):
@@ -83,23 +104,25 @@ def spice_lines(path):
     return joined
 
 
-def test_xschem_netlist_matches_cell(sizes, tmp_path):
-    source = tmp_path / "stacked_multiplier.sch"
-    schematic.write(sizes, source)
+@CELLS
+def test_xschem_netlist_matches_cell(sizes, tmp_path, cell):
+    source = tmp_path / f"{cell.name}.sch"
+    schematic.write(sizes, source, cell)
     (Path.home() / ".xschem").mkdir(exist_ok=True)
 
     flags, settings = xschem_settings()
     subprocess.run(["xschem", *flags, "--rcfile", str(RCFILE), "--tcl", f"set top_is_subckt 1; {settings}",
-                    "-o", str(tmp_path), "-N", "stacked_multiplier.spice", str(source)],
+                    "-o", str(tmp_path), "-N", f"{cell.name}.spice", str(source)],
                    cwd=tmp_path, check=True, capture_output=True, timeout=120)
-    lines = spice_lines(tmp_path / "stacked_multiplier.spice")
+    lines = spice_lines(tmp_path / f"{cell.name}.spice")
 
     subckt = next(line.split() for line in lines if line.startswith(".subckt "))
-    assert subckt[1] == "stacked_multiplier"
-    assert sorted(subckt[2:]) == sorted(name for name, _, _ in PINS) and len(subckt[2:]) == 12
+    assert subckt[1] == cell.name
+    assert sorted(subckt[2:]) == sorted(name for name, _, _ in cell.pins) and len(subckt[2:]) == len(cell.pins)
 
     calls = {line.split()[0]: line.split() for line in lines if line.startswith("X")}
-    for device in TRANSISTORS:
+    assert len(calls) == len(cell.transistors) + len(sizes.resistors)
+    for device in cell.transistors:
         size = sizes.devices[device.name]
         call = calls[f"X{device.name}"]
         assert call[1:5] == [device.drain, device.gate, device.source, device.body]
@@ -111,3 +134,13 @@ def test_committed_schematic_matches_the_sizes(monkeypatch, root):
     monkeypatch.chdir(root)
     committed = Path("xschem/stacked_multiplier.sch").read_text()
     assert committed == schematic.render(load("design/sizes.toml"))
+
+
+# the reference's sizes file is whichever the Makefile's REFERENCE_SIZES named, and the sheet says which
+def test_committed_reference_schematic_matches_its_sizes(monkeypatch, root):
+    monkeypatch.chdir(root)
+    committed = Path("xschem/parallel_reference.sch").read_text()
+    named = re.search(r" and (\S+)\. Edit those", committed.splitlines()[0])
+
+    assert named, committed.splitlines()[0]
+    assert committed == schematic.render(load(named[1]), REFERENCE)
