@@ -3,11 +3,12 @@
 import csv
 import math
 
+import numpy as np
 import pytest
 
 from bench_decks import ROOT, cell_netlist, header, netlist_bench, run_control_deck
 from dramul import measure, spice
-from dramul.cell import transistor
+from dramul.cell import REFERENCE, transistor
 from dramul.sizes import load
 
 DEVICE = spice.DEVICE
@@ -138,3 +139,69 @@ X2 s g d s {DEVICE} L=15.75 W=8.75 nf=1
     assert exchanged["vgs"] - exchanged["vds"] == pytest.approx(plain["vgs"], abs=1e-6)
     assert -exchanged["vds"] == pytest.approx(plain["vds"], abs=1e-6)
     assert (exchanged["vth"], exchanged["vdsat"]) == pytest.approx((plain["vth"], plain["vdsat"]), abs=1e-6)
+
+
+# parallel reference
+
+REFERENCE_POINT = (0.1, 0.05)
+FOLLOWERS = {"io1": ("M5", "M7"), "io2": ("M6", "M8")}
+
+
+def reference_operating_point(model, cell, x, y, folder):
+    """A plain .op of the reference with its gate copies written out, and each device's own drain current."""
+    devices = [device.name for device in REFERENCE.transistors]
+    probes = {name: f"@m.xdut.x{name.lower()}.m{DEVICE}[id]" for name in devices}
+    deck = f"""reference operating point at x = {x:g} V, y = {y:g} V
+.include {model}
+.include {cell}
+Vdd vdd 0 3.3
+Vio1 io1 0 1.65
+Vio2 io2 0 1.65
+Bxplo xp_lo 0 V = v(vcm) + ({x:g})
+Bxnlo xn_lo 0 V = v(vcm) - ({x:g})
+Byplo yp_lo 0 V = v(vcm) + ({y:g})
+Bynlo yn_lo 0 V = v(vcm) - ({y:g})
+xdut vdd 0 io1 io2 vcm xp_lo xn_lo yp_lo yn_lo parallel_reference
+.save i(vdd) {" ".join(probes.values())}
+.op
+.end
+"""
+    values = spice.run(deck, ["i(vdd)", *(f"i({probe})" for probe in probes.values())], folder)
+    currents = {name: float(values[f"i({probe})"][0]) for name, probe in probes.items()}
+    return currents, -float(values["i(vdd)"][0])
+
+
+@pytest.fixture(scope="module")
+def reference(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("reference")
+    bench = netlist_bench("reference_transfer", folder)
+    model = header(folder / "header.spice")
+    deck = "reference transfer bench at tt 3.3 V 27 C\n" + model.read_text() + \
+        "".join(bench.read_text().splitlines(keepends=True)[1:])
+    run_control_deck(deck, folder / "transfer")
+    return {"folder": folder, "header": model, "cell": cell_netlist(bench, folder / "cell.spice", REFERENCE.name),
+            "data": folder / "transfer" / measure.TRANSFER_DATA}
+
+
+def test_reference_output_and_supply_match_the_branch_currents(reference):
+    """Iout and the supply of the transfer bench at one grid point against a separate .op.
+
+    The op reads each follower's drain current from the device itself, so the sums below do not
+    depend on how the bench's sources are signed."""
+    columns = measure.read_columns(reference["data"], measure.transfer_columns(REFERENCE))
+    output, supply = measure.transfer_grid(reference["data"], columns, REFERENCE)
+    x_index, y_index = (int(measure.grid_index(reference["data"], name, np.array([value]))[0])
+                        for name, value in zip(("x", "y"), REFERENCE_POINT))
+
+    currents, divider = reference_operating_point(reference["header"], reference["cell"], *REFERENCE_POINT,
+                                                  reference["folder"] / "op")
+    into = {net: sum(currents[name] for name in names) for net, names in FOLLOWERS.items()}
+    for triode, follower in (("M1", "M5"), ("M3", "M7"), ("M2", "M6"), ("M4", "M8")):
+        assert currents[triode] == pytest.approx(currents[follower], rel=1e-6)
+
+    hand_output = into["io1"] - into["io2"]
+    hand_supply = divider + into["io1"] + into["io2"]
+    assert hand_output > 0.5e-6 and output[x_index, y_index] > 0
+    assert output[x_index, y_index] == pytest.approx(hand_output, rel=1e-3)
+    assert supply[x_index, y_index] == pytest.approx(hand_supply, rel=1e-3)
+    assert 0 < divider < 0.1 * hand_supply

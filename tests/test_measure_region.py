@@ -6,6 +6,7 @@ import pytest
 
 from bench_decks import header, netlist_bench
 from dramul import measure
+from dramul.cell import REFERENCE
 
 CASES = Path(__file__).parent / "cases"
 UNITS = CASES / "region_units.spice"
@@ -267,3 +268,120 @@ def test_command_outside_signoff_fails(monkeypatch, capsys, bench):
 
     assert measure.main(["region", "--bench", str(bench)]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+# parallel reference
+
+REFERENCE_UNITS = CASES / "reference_units.spice"
+
+
+def reference_variant(tmp_path, old, new):
+    text = REFERENCE_UNITS.read_text()
+    assert old in text
+    path = tmp_path / "reference.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def reference_map_error(path):
+    with pytest.raises(measure.MeasureError) as caught:
+        measure.cell_instances(path, REFERENCE)
+    return str(caught.value)
+
+
+def test_reference_units_map_to_its_roles():
+    instances, dummies = measure.cell_instances(REFERENCE_UNITS, REFERENCE)
+
+    assert Counter(i.role for i in instances) == {f"M{n}": 2 for n in range(1, 9)}
+    assert sorted(dummies) == ["X1", "X18", "X8"]
+    assert {i.name for i in instances if i.role == "M5"} == {"X4", "X12"}
+    assert {(i.role, i.kind) for i in instances if i.name in ("X11", "X0")} == {("M1", "triode"), ("M8", "follower")}
+    assert [(i.name, i.role) for i in instances if i.swapped] == [("X14", "M6")]
+
+
+def test_reference_body_on_a_wrong_net_keeps_the_role(tmp_path):
+    path = reference_variant(tmp_path, "X4 io1 yp_lo n1 n1 ", "X4 io1 yp_lo n1 vss ")
+
+    unit = next(i for i in measure.cell_instances(path, REFERENCE)[0] if i.name == "X4")
+    assert (unit.role, unit.body) == ("M5", "vss")
+
+
+def test_reference_instance_of_no_role_fails(tmp_path):
+    path = reference_variant(tmp_path, "X2 n3 xn_lo vss vss ", "X2 n3 yp_lo vss vss ")
+
+    message = reference_map_error(path)
+    assert str(path) in message and "X2" in message and "matches no role" in message
+
+
+def test_reference_instance_of_a_stacked_role_fails(tmp_path):
+    path = reference_variant(tmp_path, "X2 n3 xn_lo vss vss ", "X2 n3 xn_hi z z ")
+    assert "X2" in reference_map_error(path)
+
+
+def test_reference_missing_role_fails(tmp_path):
+    text = REFERENCE_UNITS.read_text().splitlines(keepends=True)
+    path = tmp_path / "reference.spice"
+    path.write_text("".join(line for line in text if not line.startswith(("X4 ", "X12 "))))
+
+    assert "no instance of M5" in reference_map_error(path)
+
+
+def test_stacked_netlist_read_as_the_reference_fails():
+    assert "no .subckt parallel_reference" in reference_map_error(UNITS)
+
+
+def test_reference_netlist_read_as_the_stacked_cell_fails():
+    assert "no .subckt stacked_multiplier" in map_error(REFERENCE_UNITS)
+
+
+@pytest.fixture(scope="module")
+def reference_bench(tmp_path_factory):
+    return netlist_bench("reference_region", tmp_path_factory.mktemp("reference_bench"))
+
+
+def test_reference_bench_body_finds_its_cell(reference_bench):
+    body, dut = measure.bench_body(reference_bench, REFERENCE)
+
+    assert dut == DUT and "Vio1 io1 0 {vdd/2}" in body
+    with pytest.raises(measure.MeasureError, match="no instance of stacked_multiplier"):
+        measure.bench_body(reference_bench)
+
+
+def test_reference_body_on_vss_still_gives_a_figure_at_its_real_threshold(tmp_path, reference_bench):
+    model = header(tmp_path / "header.spice")
+    right = tmp_path / "right.spice"
+    right.write_text(REFERENCE_UNITS.read_text())
+    wrong = reference_variant(tmp_path, "X4 io1 yp_lo n1 n1 ", "X4 io1 yp_lo n1 vss ")
+
+    clean = measure.region(reference_bench, model, right, tmp_path / "clean", REFERENCE)
+    faulty = measure.region(reference_bench, model, wrong, tmp_path / "faulty", REFERENCE)
+
+    assert np.isfinite(list(faulty.values())).all()
+    # X12, M5's other unit, still sets n1, so M1's margin barely moves
+    assert faulty["triode_margin_mv"] == pytest.approx(clean["triode_margin_mv"], abs=1.0)
+    table = (tmp_path / "faulty" / measure.REGION_TABLE).read_text().splitlines()
+    thresholds = {line.split(",")[0]: float(line.split(",")[7]) for line in table[1:] if ",-0.15,0.15," in line}
+    assert thresholds["X4"] > thresholds["X12"] + 0.1
+
+
+def test_reference_command_runs_on_the_netlist_it_is_given(tmp_path, reference_bench, monkeypatch, capsys):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(REFERENCE_UNITS.read_text())
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header(tmp_path / "header.spice")))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    assert measure.main(["region", "--cell", "parallel_reference", "--bench", str(reference_bench)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"triode_margin_mv", "follower_margin_mv", "triode_vdsat_margin_mv"}
+    assert float(printed["triode_margin_mv"]) > 0
+
+
+def test_reference_command_on_a_stacked_netlist_fails(tmp_path, reference_bench, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header(tmp_path / "header.spice")))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(UNITS))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    assert measure.main(["region", "--cell", "parallel_reference", "--bench", str(reference_bench)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "no .subckt parallel_reference" in captured.err
