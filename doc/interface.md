@@ -42,3 +42,29 @@ The sizer picks the least segment count that meets both. Four segments of 0.69 b
 ## Driver rail
 
 The upper copies reach V(z) + vcm + 150 mV, which is 150 mV above vdd when z sits at VDD/2. The driver of xp_hi, xn_hi, yp_hi and yn_hi therefore needs a supply rail above vdd, by at least 150 mV plus its own output headroom. There is no room to lower these copies instead: at 3.0 V ss -40 C the triode margin of the upper half is already the binding limit.
+
+## Parallel reference
+
+We keep the parallel fully differential multiplier of Fig. 1(a) in "A Current-Reused Low-Power Four-Quadrant Multiplier with Single-Ended Current Output" (Section II.A) beside the stacked cell, so that the two can be compared on the same benches. The cell `parallel_reference` holds the same eight devices and the same res_xhigh_po divider as the stacked cell, with both subcircuits standing on vss. M1 and M3 feed io1 through the followers M5 and M7, and M2 and M4 feed io2 through M6 and M8. Every body is tied to its own source. The reference exists only as a schematic, sized from `design/reference_sizes.toml` (the Makefile's `REFERENCE_SIZES`), and has no layout.
+
+| pin | kind | level | description |
+|---|---|---|---|
+| vdd | supply | 3.0 to 5.0 V | supply of the divider |
+| vss | supply | 0 V | ground and the sources of M1 to M4 |
+| io1 | output | VDD/2 | drains of M5 and M7, the branch currents I1 and I3 |
+| io2 | output | VDD/2 | drains of M6 and M8, the branch currents I2 and I4 |
+| vcm | output | VDD/2 | common-mode reference from the divider |
+| xp_lo | input | vcm + x | gates of M1 and M4 |
+| xn_lo | input | vcm - x | gates of M2 and M3 |
+| yp_lo | input | vcm + y | gates of M5 and M6 |
+| yn_lo | input | vcm - y | gates of M7 and M8 |
+
+All four branches stand on vss, so the reference needs only the lower copies of x and y, and the two gates that take the same copy share one net.
+
+Each output must be held at VDD/2 by a load that feeds it from VDD, such as the summing node of a transimpedance stage or the paper's resistive load. In the benches each output goes into an ideal VDD/2 source (Vio1 and Vio2), so every branch sees the bias of the stacked cell's lower half, and Km, the margins and the linearity of the two cells can be set side by side.
+
+Iout is the current flowing into io1 less the current flowing into io2, which is (I1 + I3) - (I2 + I4). This gives Km the same positive sign as the stacked cell. Note that ngspice counts a source's current positive into its plus node, so the benches take Iout as i(vio2) - i(vio1).
+
+The branch currents reach the reference through its outputs, so its supply current is the current from vdd (the divider's alone) plus the currents into io1 and io2. The transfer bench reports the largest of that sum over the 13x13 grid. It counts all four branches, where the stacked cell's supply counts only the two of its upper half, which is the saving that Section II.C of the paper claims for the stacked cell.
+
+The reference's testbenches (`reference_transfer`, `reference_region`, `reference_offset` and `reference_bandwidth`, built by `make reference-schematics reference-benches`) run only through `signoff sim signoff/parallel_reference.toml BENCH --schematic --out build/...`. Its rows in `signoff/parallel_reference.rows.toml` are the stacked cell's rows under the names `reference_NAME`, written by `python -m dramul.reference_rows`, without the temperature and area rows, for which the reference has no bench. Because the configuration includes the locked limits as well, signoff reports the stacked cell's own rows as not measured, and `signoff sim` exits with 1 even when every reference row is met. Read the figures from `spec/values.csv` of the run instead of the exit code.
