@@ -16,9 +16,10 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from dramul import search, sizing
+from dramul import search, sizing, spec_values
 from dramul.output import read_text, write_atomic
 from dramul.sizing import ROWS, SizingError
+from dramul.spec_values import describe
 
 CONFIG = Path("signoff/stacked_multiplier.toml")
 OUT = Path("build/sizing")
@@ -36,7 +37,6 @@ BENCHES = {
 
 # predicted column of each row, and the side of its limit
 COLUMNS = {name: checks for name, checks in search.CHECKS.items()}
-WHERE = re.compile(r"^(?P<corner>\S+) temp=(?P<temp>-?[\d.]+) vdd=(?P<vdd>[\d.]+)(?P<rest>.*)$")
 FIGURE_LINE = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S+)\s*$")
 
 
@@ -47,28 +47,12 @@ class VerifyError(Exception):
 # reading what signoff left
 
 def condition_key(text, path):
-    match = WHERE.match(text.strip())
-    if not match:
-        raise VerifyError(f"{path}: the place {text!r} is not 'CORNER temp=T vdd=V'")
-    return match["corner"], float(match["vdd"]), float(match["temp"])
+    return spec_values.condition_key(text, path, VerifyError)
 
 
 def read_values(path):
-    """Values of each row at each condition, as lists (one a mismatch sample)."""
-    text = read_text(path, VerifyError, " (signoff sim leaves it)")
-    rows = list(csv.DictReader(text.splitlines()))
-    if not rows or not {"row", "where", "value"} <= set(rows[0]):
-        raise VerifyError(f"{path}: no row, where and value columns")
-    values = {}
-    for number, entry in enumerate(rows, start=2):
-        try:
-            value = float(entry["value"])
-        except (TypeError, ValueError):
-            raise VerifyError(f"{path}: line {number}: value {entry['value']!r} is not a number") from None
-        if not math.isfinite(value):
-            raise VerifyError(f"{path}: line {number}: value {entry['value']!r} is not finite")
-        values.setdefault(entry["row"], {}).setdefault(condition_key(entry["where"], path), []).append(value)
-    return values
+    """Values of each row at each condition, as lists (the two ends of mean +/- 3 sigma for the offset)."""
+    return spec_values.read_values(path, VerifyError, " (signoff sim leaves it)")
 
 
 def read_printed(folder, bench, name):
@@ -137,18 +121,7 @@ class Compared:
 
 
 def offset_samples(values):
-    """Mean, sigma and the low and high ends of mean +/- 3 sigma at each condition.
-
-    For a 3sigma row, spec/values.csv holds the two ends that signoff took over the samples, not the
-    samples themselves, so the mean and sigma are worked back from them."""
-    found = {}
-    for key, ends in values.items():
-        if len(ends) != 2:
-            raise VerifyError(f"offset at {key}: {len(ends)} values, where signoff writes mean - 3 sigma "
-                              f"and mean + 3 sigma")
-        low, high = sorted(ends)
-        found[key] = ((low + high) / 2, (high - low) / 6, low, high)
-    return found
+    return spec_values.offset_samples(values, VerifyError)
 
 
 def compare(limits, prediction, values):
@@ -291,11 +264,6 @@ def largest(name, points, kind):
 
 
 # report
-
-def describe(condition):
-    corner, vdd, temp = condition
-    return f"{corner} {vdd:g} V {temp:g} C"
-
 
 AIMS = {"supply current": 0.02, "Km": 0.02, "linearity": None, "triode margin": 10.0, "follower margin": 10.0,
         "offset sigma": 1.3}
