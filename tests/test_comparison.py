@@ -1,0 +1,285 @@
+from pathlib import Path
+
+import pytest
+
+from dramul import comparison
+from dramul.comparison import ComparisonError
+
+CASES = Path(__file__).parent / "cases" / "comparison"
+FILES = ("signoff_run.csv", "stacked_schematic.csv", "reference_schematic.csv")
+COLD = ("typical", 3.0, -40.0)
+HOT = ("typical", 5.0, 125.0)
+SKEWED = ("slow_nmos_fast_pmos", 5.0, 125.0)
+
+# ratio of the stacked cell's supply per uA of full scale to the reference's, at each point of each case
+RATIOS = {
+    "stacked_lower": {COLD: 250 / 5.0 / (500 / 5.0), HOT: 280 / 4.0 / (400 / 4.0), SKEWED: 240 / 6.0 / (500 / 5.0)},
+    "stacked_higher": {COLD: 300 / 2.0 / (450 / 4.5), HOT: 270 / 4.5 / (250 / 5.0), SKEWED: 260 / 2.6 / (200 / 5.0)},
+}
+
+
+def copied(tmp_path, case, reverse=False):
+    """The three values.csv files of a case under tmp_path, their lines after the header reversed on request."""
+    paths = []
+    for name in FILES:
+        header, *lines = (CASES / case / name).read_text().splitlines()
+        path = tmp_path / name
+        path.write_text("\n".join([header, *(lines[::-1] if reverse else lines)]) + "\n")
+        paths.append(path)
+    return paths
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert text.count(old) == 1, f"{old!r} is not in {path} exactly once"
+    path.write_text(text.replace(old, new))
+
+
+def failure(paths):
+    with pytest.raises(ComparisonError) as caught:
+        comparison.compare(*paths)
+    return str(caught.value)
+
+
+# arithmetic
+
+@pytest.mark.parametrize("case", RATIOS)
+def test_ratio_is_stacked_over_reference_supply_per_ua(case):
+    points = comparison.compare(*(CASES / case / name for name in FILES))
+
+    assert [point.where for point in points] == [COLD, HOT, SKEWED]
+    assert {point.where: point.ratio for point in points} == pytest.approx(RATIOS[case])
+    assert all((point.ratio < 1) is (case == "stacked_lower") for point in points)
+
+
+def test_table_line_holds_every_figure_of_a_point():
+    points = comparison.compare(*(CASES / "stacked_lower" / name for name in FILES))
+
+    lines = comparison.table(points)
+
+    assert lines[0].endswith("| stacked supply / full scale | reference supply / full scale | "
+                             "ratio, stacked / reference |")
+    assert lines[2:] == ["| typical | 3.0 | -40 | 250.0 | 248.0 | 500.0 | 5.000 | 5.000 | 50.00 | 100.00 | 0.500 |",
+                         "| typical | 5.0 | 125 | 280.0 | 277.0 | 400.0 | 4.000 | 4.000 | 70.00 | 100.00 | 0.700 |",
+                         "| slow_nmos_fast_pmos | 5.0 | 125 | 240.0 | 238.5 | 500.0 | 6.000 | 5.000 | 40.00 | 100.00 | "
+                         "0.400 |"]
+
+
+# summary
+
+@pytest.mark.parametrize("case, least, median, largest", [("stacked_lower", SKEWED, COLD, HOT),
+                                                           ("stacked_higher", HOT, COLD, SKEWED)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_summary_picks_least_median_and_largest_in_either_order(tmp_path, case, least, median, largest, reverse):
+    points = comparison.compare(*copied(tmp_path, case, reverse))
+
+    found = comparison.summary(points)
+
+    assert [point.where for point in found] == [least, median, largest]
+
+
+# 100 uA per uA of full scale against 100 uA over the reference's full scale gives that full scale as the ratio
+def test_median_of_an_even_count_is_the_lower_middle_point():
+    points = [comparison.Point(("typical", 3.0, temp), 100.0, 100.0, 100.0, 1.0, ratio)
+              for temp, ratio in ((-40.0, 1.0), (27.0, 4.0), (125.0, 2.0), (85.0, 8.0))]
+
+    least, median, largest = comparison.summary(points)
+
+    assert (least.ratio, median.ratio, largest.ratio) == (1.0, 2.0, 8.0)
+    assert median.where == ("typical", 3.0, 125.0)
+
+
+def test_report_names_its_files_and_summary():
+    paths = [CASES / "stacked_higher" / name for name in FILES]
+    points = comparison.compare(*paths)
+
+    text = comparison.report(points, comparison.worst_offset(paths[0]), *paths)
+
+    assert all(f"| {path} |" in text for path in paths)
+    assert ("Ratio over 3 points: least 1.200 at typical 5 V 125 C, median 1.500 at typical 3 V -40 C, "
+            "largest 2.500 at slow_nmos_fast_pmos 5 V 125 C.") in text
+    assert "worst offset is +9.10 % at typical 3 V -40 C" in text
+
+
+# worst offset: -8.3 % at slow_nmos_fast_pmos beats +8.0 % at typical, and +9.1 % at typical beats -9.0 %
+
+@pytest.mark.parametrize("case, where, end", [("stacked_lower", SKEWED, -8.3), ("stacked_higher", COLD, 9.1)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_offset_is_the_largest_end_in_size(tmp_path, case, where, end, reverse):
+    extracted = copied(tmp_path, case, reverse)[0]
+
+    assert comparison.worst_offset(extracted) == (where, end)
+
+
+def test_worst_offset_needs_both_ends(tmp_path):
+    extracted = copied(tmp_path, "stacked_lower")[0]
+    edit(extracted, 'offset,"typical temp=125 vdd=5.0, 3sigma of 40 samples",8.0,%,rc\n', "")
+
+    with pytest.raises(ComparisonError) as caught:
+        comparison.worst_offset(extracted)
+    assert str(extracted) in str(caught.value) and "typical 5 V 125 C: 1 values" in str(caught.value)
+
+
+def test_worst_offset_needs_the_offset_row(tmp_path):
+    extracted = copied(tmp_path, "stacked_lower")[0]
+    extracted.write_text("".join(line + "\n" for line in extracted.read_text().splitlines()
+                                 if not line.startswith("offset,")))
+
+    with pytest.raises(ComparisonError, match=f"{extracted}: no row offset"):
+        comparison.worst_offset(extracted)
+
+
+# missing and garbled inputs
+
+@pytest.mark.parametrize("index", range(3))
+def test_missing_values_file_is_named(tmp_path, index):
+    paths = copied(tmp_path, "stacked_lower")
+    paths[index].unlink()
+
+    message = failure(paths)
+
+    assert message.startswith(f"{paths[index]}: file not found")
+
+
+@pytest.mark.parametrize("index, line", [
+    (0, "full_scale,typical temp=125 vdd=5.0,4.0,uA,rc\n"),
+    (1, "supply_current,typical temp=125 vdd=5.0,277.0,uA,schematic\n"),
+    (2, "reference_full_scale,typical temp=125 vdd=5.0,4.0,uA,schematic\n"),
+    (2, "reference_supply_current,typical temp=125 vdd=5.0,400.0,uA,schematic\n")])
+def test_figure_missing_at_one_point_names_file_and_point(tmp_path, index, line):
+    paths = copied(tmp_path, "stacked_lower")
+    edit(paths[index], line, "")
+
+    message = failure(paths)
+
+    assert message.startswith(f"{paths[index]}: no {line.split(',')[0]} at typical 5 V 125 C, which {paths[0]} has")
+
+
+def test_point_that_only_the_reference_has_is_named(tmp_path):
+    paths = copied(tmp_path, "stacked_lower")
+    edit(paths[2], "reference_supply_current,typical temp=125 vdd=5.0,400.0,uA,schematic\n",
+         "reference_supply_current,typical temp=125 vdd=5.0,400.0,uA,schematic\n"
+         "reference_supply_current,fast temp=27 vdd=3.3,420.0,uA,schematic\n")
+
+    message = failure(paths)
+
+    assert message.startswith(f"{paths[2]}: reference_supply_current at fast 3.3 V 27 C, which {paths[0]} lacks")
+
+
+def test_missing_row_is_named(tmp_path):
+    paths = copied(tmp_path, "stacked_lower")
+    paths[0].write_text("".join(line + "\n" for line in paths[0].read_text().splitlines()
+                                if not line.startswith("full_scale,")))
+
+    assert failure(paths) == f"{paths[0]}: no row full_scale"
+
+
+@pytest.mark.parametrize("index, old, new, named", [
+    (0, "supply_current,typical temp=125 vdd=5.0,280.0", "supply_current,typical temp=125 vdd=5.0,28O.0",
+     "line 3 (supply_current at typical 5 V 125 C): value '28O.0' is not a number"),
+    (2, "reference_full_scale,typical temp=-40 vdd=3.0,5.0", "reference_full_scale,typical temp=-40 vdd=3.0,inf",
+     "line 8 (reference_full_scale at typical 3 V -40 C): value 'inf' is not finite"),
+    (1, "supply_current,typical temp=125 vdd=5.0,", "supply_current,typical at 5 V,",
+     "the place 'typical at 5 V' is not")])
+def test_garbled_value_names_file_and_point(tmp_path, index, old, new, named):
+    paths = copied(tmp_path, "stacked_lower")
+    edit(paths[index], old, new)
+
+    message = failure(paths)
+
+    assert message.startswith(f"{paths[index]}: ") and named in message
+
+
+def test_file_with_a_header_and_no_values_is_named(tmp_path):
+    paths = copied(tmp_path, "stacked_lower")
+    paths[1].write_text("row,where,value,unit,netlist\n")
+
+    assert failure(paths) == f"{paths[1]}: no values"
+
+
+# limits on each figure
+
+@pytest.mark.parametrize("index, old, new, good", [
+    (0, "full_scale,typical temp=125 vdd=5.0,4.0,", "full_scale,typical temp=125 vdd=5.0,0.0,", False),
+    (0, "full_scale,typical temp=125 vdd=5.0,4.0,", "full_scale,typical temp=125 vdd=5.0,-4.0,", False),
+    (0, "full_scale,typical temp=125 vdd=5.0,4.0,", "full_scale,typical temp=125 vdd=5.0,1e-6,", True),
+    (2, "reference_full_scale,typical temp=125 vdd=5.0,4.0,", "reference_full_scale,typical temp=125 vdd=5.0,0,",
+     False),
+    (2, "reference_full_scale,typical temp=125 vdd=5.0,4.0,", "reference_full_scale,typical temp=125 vdd=5.0,1e-6,",
+     True),
+    (1, "supply_current,typical temp=125 vdd=5.0,277.0,", "supply_current,typical temp=125 vdd=5.0,0.0,", False),
+    (2, "reference_supply_current,typical temp=125 vdd=5.0,400.0,",
+     "reference_supply_current,typical temp=125 vdd=5.0,-400.0,", False)])
+def test_figures_must_be_positive(tmp_path, index, old, new, good):
+    paths = copied(tmp_path, "stacked_lower")
+    edit(paths[index], old, new)
+
+    if good:
+        assert len(comparison.compare(*paths)) == 3
+    else:
+        message = failure(paths)
+        assert message.startswith(f"{paths[index]}: line ") and "at typical 5 V 125 C" in message
+        assert message.endswith("uA is not positive")
+
+
+@pytest.mark.parametrize("index, old, new, named", [
+    (0, "supply_current,typical temp=125 vdd=5.0,280.0,uA", "supply_current,typical temp=125 vdd=5.0,0.28,mA",
+     "unit 'mA', where uA is expected"),
+    (0, "full_scale,typical temp=125 vdd=5.0,4.0,uA,rc", "full_scale,typical temp=125 vdd=5.0,4.0,uA,schematic",
+     "netlist 'schematic', where the extracted cell is expected"),
+    (2, "reference_full_scale,typical temp=125 vdd=5.0,4.0,uA,schematic",
+     "reference_full_scale,typical temp=125 vdd=5.0,4.0,uA,rc", "netlist 'rc', where the schematic is expected"),
+    (1, "supply_current,typical temp=125 vdd=5.0,277.0,uA,schematic\n",
+     "supply_current,typical temp=125 vdd=5.0,277.0,uA,schematic\n"
+     "supply_current,typical temp=125 vdd=5.0,278.0,uA,schematic\n", "a second value at the same point")])
+def test_wrong_unit_netlist_or_a_second_value_is_named(tmp_path, index, old, new, named):
+    paths = copied(tmp_path, "stacked_lower")
+    edit(paths[index], old, new)
+
+    message = failure(paths)
+
+    assert message.startswith(f"{paths[index]}: line ") and "at typical 5 V 125 C" in message and named in message
+
+
+# command line
+
+def arguments(paths, out):
+    return ["--extracted", str(paths[0]), "--stacked-schematic", str(paths[1]), "--reference", str(paths[2]),
+            "--out", str(out)]
+
+
+def test_main_prints_and_writes_the_table(tmp_path, capsys):
+    paths = copied(tmp_path, "stacked_lower")
+    out = tmp_path / "reference" / "comparison.md"
+
+    assert comparison.main(arguments(paths, out)) == 0
+
+    printed = capsys.readouterr()
+    assert printed.out == out.read_text()
+    assert "| typical | 5.0 | 125 | 280.0 | 277.0 | 400.0 | 4.000 | 4.000 | 70.00 | 100.00 | 0.700 |" in printed.out
+    assert f"wrote {out}" in printed.err
+
+
+@pytest.mark.parametrize("case, corner", [("stacked_lower", "slow_nmos_fast_pmos"), ("stacked_higher", "typical")])
+def test_main_prints_only_the_worst_offset_corner(tmp_path, capsys, case, corner):
+    paths = copied(tmp_path, case)
+    paths[2].unlink()
+
+    assert comparison.main(arguments(paths, tmp_path / "comparison.md") + ["--worst-offset-corner"]) == 0
+
+    assert capsys.readouterr().out == f"{corner}\n"
+    assert not (tmp_path / "comparison.md").exists()
+
+
+@pytest.mark.parametrize("index, worst", [(0, False), (0, True), (2, False)])
+def test_main_fails_naming_a_missing_file(tmp_path, capsys, index, worst):
+    paths = copied(tmp_path, "stacked_lower")
+    paths[index].unlink()
+    out = tmp_path / "comparison.md"
+
+    assert comparison.main(arguments(paths, out) + (["--worst-offset-corner"] if worst else [])) == 1
+
+    printed = capsys.readouterr()
+    assert f"dramul.comparison: {paths[index]}: file not found" in printed.err and printed.out == ""
+    assert not out.exists()
+
