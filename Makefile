@@ -32,10 +32,12 @@ include xschem/flags.mk
 XSCHEM_RCFILE := $(KIT)/libs.tech/xschem/xschemrc
 
 .PHONY: all venv equations tables sizes verify-sizes schematics benches devices gds layout-check tap-probe picture \
-	signoff test unit clean
+	signoff reference test unit clean
 .DELETE_ON_ERROR:
 
+# the comparison reads what sign-off left, so it runs after it even under -j
 all: equations tables sizes layout-check signoff
+	$(MAKE) --no-print-directory reference
 
 venv: $(VENV)/.installed
 
@@ -141,12 +143,46 @@ verify-sizes: $(TABLES) | venv
 signoff: $(BUILT_SIZES) $(NETLIST) $(BENCH_NETLISTS) $(GDS)
 	signoff run signoff/$(CELL).toml
 
+# parallel reference of Fig. 1(a) against the stacked cell, on values.csv of the sign-off above
+REFERENCE_CONFIG := signoff/parallel_reference.toml
+REFERENCE_TRANSFER := transfer
+REFERENCE_REGION := region
+REFERENCE_OFFSET := offset
+REFERENCE_BANDWIDTH := bandwidth
+REFERENCE_SAMPLES := 40
+# the reference's sizes, schematic netlist and bench netlists, made by its own targets
+REFERENCE_SIZES ?=
+REFERENCE_NETLIST ?=
+REFERENCE_BENCH_NETLISTS ?=
+REFERENCE := build/reference
+SIGNOFF_VALUES := build/signoff/$(CELL)/spec/values.csv
+SIGNOFF_JOBS = $(or $(WORKERS),$(DRAMUL_WORKERS),$(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 ))))
+COMPARISON = $(PYTHON) -m dramul.comparison --extracted $(SIGNOFF_VALUES) \
+	--stacked-schematic $(REFERENCE)/stacked_schematic/spec/values.csv \
+	--reference $(REFERENCE)/reference_schematic/spec/values.csv
+
+# Every signoff sim gets its own --out under build/reference, because the default is sign-off's own folder and
+# signoff sim empties it first.
+reference: $(REFERENCE_CONFIG) $(REFERENCE_SIZES) $(REFERENCE_NETLIST) $(REFERENCE_BENCH_NETLISTS) \
+		$(NETLIST) $(BENCH_NETLISTS) | venv
+	mkdir -p $(REFERENCE)
+	$(COMPARISON) --worst-offset-corner > $(REFERENCE)/worst_offset_corner.txt
+	signoff sim -j $(SIGNOFF_JOBS) --out $(REFERENCE)/reference_schematic $(REFERENCE_CONFIG) \
+		$(REFERENCE_TRANSFER) $(REFERENCE_REGION) $(REFERENCE_BANDWIDTH) --schematic
+	signoff sim -j $(SIGNOFF_JOBS) --out $(REFERENCE)/reference_offset $(REFERENCE_CONFIG) $(REFERENCE_OFFSET) \
+		--schematic --samples $(REFERENCE_SAMPLES) --corner $$(cat $(REFERENCE)/worst_offset_corner.txt)
+	signoff sim -j $(SIGNOFF_JOBS) --out $(REFERENCE)/stacked_schematic signoff/$(CELL).toml transfer --schematic
+	$(COMPARISON) --out $(REFERENCE)/comparison.md
+
 # the unit tests run first, so that they see the committed schematic before make renders it again
 unit: venv
 	$(PYTHON) -m pytest -q
 
+# the comparison runs even after a failed sign-off, and sign-off's exit status wins over its own
 test: unit $(EQUATIONS) $(TABLES) $(BUILT_SIZES) $(NETLIST) $(BENCH_NETLISTS) $(GDS) layout-check
-	signoff run signoff/$(CELL).toml
+	signoff run signoff/$(CELL).toml; signed=$$?; \
+	$(MAKE) --no-print-directory reference; compared=$$?; \
+	[ $$signed -ne 0 ] && exit $$signed; exit $$compared
 
 clean:
 	rm -rf build

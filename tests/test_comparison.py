@@ -1,3 +1,4 @@
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -283,3 +284,27 @@ def test_main_fails_naming_a_missing_file(tmp_path, capsys, index, worst):
     assert f"dramul.comparison: {paths[index]}: file not found" in printed.err and printed.out == ""
     assert not out.exists()
 
+
+# make reference, as make would run it, with the stacked cell's configuration standing in for the reference's
+
+def test_every_run_of_make_reference_has_its_own_folder():
+    root = Path(__file__).resolve().parent.parent
+    result = subprocess.run(["make", "-n", "--no-print-directory", "reference", "WORKERS=3",
+                             "REFERENCE_CONFIG=signoff/stacked_multiplier.toml"],
+                            cwd=root, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+    commands = [" ".join(line.split()) for line in result.stdout.replace("\\\n", " ").splitlines()]
+    start = commands.index("mkdir -p build/reference")
+    steps = [command.split()[:6] for command in commands[start + 1:]]
+
+    assert [step[:2] for step in steps] == [[".venv/bin/python", "-m"]] + [["signoff", "sim"]] * 3 + \
+        [[".venv/bin/python", "-m"]]
+    assert [step[2:] for step in steps[1:4]] == [
+        ["-j", "3", "--out", "build/reference/reference_schematic"],
+        ["-j", "3", "--out", "build/reference/reference_offset"],
+        ["-j", "3", "--out", "build/reference/stacked_schematic"]]
+    assert commands[start + 1].endswith("--worst-offset-corner > build/reference/worst_offset_corner.txt")
+    assert commands[start + 3].endswith("offset --schematic --samples 40 "
+                                        "--corner $(cat build/reference/worst_offset_corner.txt)")
+    assert commands[start + 5].endswith("--out build/reference/comparison.md")
