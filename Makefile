@@ -27,12 +27,13 @@ TABLES := $(foreach process,tt ss ff sf fs,$(foreach temp,-40 27 125,build/table
 SIZING := build/sizing
 CHARACTERISATION := $(SIZING)/characterisation.npz
 BUILT_SIZES := $(SIZING)/sizes.toml
+REFERENCE_SIZES := $(SIZING)/reference_sizes.toml
 
 include xschem/flags.mk
 XSCHEM_RCFILE := $(KIT)/libs.tech/xschem/xschemrc
 
-.PHONY: all venv equations tables sizes verify-sizes schematics benches devices gds layout-check tap-probe picture \
-	signoff test unit clean
+.PHONY: all venv equations tables sizes reference-sizes verify-sizes schematics benches devices gds layout-check \
+	tap-probe picture signoff test unit clean
 .DELETE_ON_ERROR:
 
 all: equations tables sizes layout-check signoff
@@ -133,19 +134,27 @@ $(BUILT_SIZES): $(TABLES) $(CHARACTERISATION) dramul/sizing.py dramul/search.py 
 		dramul/sizes.py dramul/devices.py signoff/$(CELL).limits.toml design/guard_bands.toml | venv
 	$(PYTHON) -m dramul.search --out $(SIZING) $(if $(WORKERS),--workers $(WORKERS))
 
+# the parallel reference of Fig. 1(a), sized by the same search for comparison; design/reference_sizes.toml
+# must equal its output
+reference-sizes: $(REFERENCE_SIZES)
+
+$(REFERENCE_SIZES): $(TABLES) $(CHARACTERISATION) dramul/sizing.py dramul/search.py dramul/cell.py dramul/placement.py \
+		dramul/sizes.py dramul/devices.py signoff/$(CELL).limits.toml design/guard_bands.toml | venv
+	$(PYTHON) -m dramul.search --cell parallel_reference --out $(SIZING) $(if $(WORKERS),--workers $(WORKERS))
+
 # sizing check, outside CI: the benches on the sized schematic through signoff sim, at most three rounds
 verify-sizes: $(TABLES) | venv
 	$(PYTHON) -m dramul.verify --workers $(or $(WORKERS),2)
 
 # sign-off
-signoff: $(BUILT_SIZES) $(NETLIST) $(BENCH_NETLISTS) $(GDS)
+signoff: $(BUILT_SIZES) $(REFERENCE_SIZES) $(NETLIST) $(BENCH_NETLISTS) $(GDS)
 	signoff run signoff/$(CELL).toml
 
 # the unit tests run first, so that they see the committed schematic before make renders it again
 unit: venv
 	$(PYTHON) -m pytest -q
 
-test: unit $(EQUATIONS) $(TABLES) $(BUILT_SIZES) $(NETLIST) $(BENCH_NETLISTS) $(GDS) layout-check
+test: unit $(EQUATIONS) $(TABLES) $(BUILT_SIZES) $(REFERENCE_SIZES) $(NETLIST) $(BENCH_NETLISTS) $(GDS) layout-check
 	signoff run signoff/$(CELL).toml
 
 clean:

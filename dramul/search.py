@@ -1,4 +1,7 @@
-"""`make sizes`: finds which rows bind, scores a fixed candidate list around them and writes the smallest cell."""
+"""`make sizes` and `make reference-sizes`: for one cell of dramul.cell, finds which rows bind, scores a fixed
+candidate list around them and writes the smallest cell that keeps every row. The stacked cell's search fails
+where none does. The parallel reference is a comparison that gates nothing, so its search writes the candidate
+that misses the fewest rows by the least, and lists what it misses."""
 
 import argparse
 import csv
@@ -8,13 +11,14 @@ import resource
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from multiprocessing import get_context
 from pathlib import Path
 
 import numpy as np
 
 from dramul import sizing, spice
+from dramul.cell import REFERENCE, STACKED, Cell
 from dramul.output import write_atomic
 from dramul.sizes import FINGER_COUNTS, FINGER_STEP, format_um
 from dramul.sizing import ROWS, Candidate, SizingError
@@ -46,6 +50,31 @@ CHECKS = {
     "offset": (("offset_low_pct", "low"), ("offset_high_pct", "high")),
     "bandwidth": (("bandwidth_mhz", "low"),),
 }
+
+
+# what the search sizes, and where it writes
+
+@dataclass(frozen=True)
+class Target:
+    cell: Cell
+    command: str            # the make target that writes it
+    prefix: str             # of every file it writes in the output folder
+    source: str             # what its sizes come from, for the header
+    gating: bool            # an infeasible solve fails; otherwise the closest candidate is written with its misses
+
+    def file(self, name):
+        return f"{self.prefix}{name}"
+
+
+INPUTS = "the device tables, signoff/stacked_multiplier.limits.toml and design/guard_bands.toml"
+TARGETS = {target.cell.name: target for target in (
+    Target(STACKED, "make sizes", "", INPUTS, True),
+    Target(REFERENCE, "make reference-sizes", "reference_",
+           "the device tables, signoff/stacked_multiplier.limits.toml, design/guard_bands.toml and the parallel "
+           "reference of Fig. 1(a) in dramul/cell.py (REFERENCE)", False),
+)}
+SIZES_TARGET = TARGETS[STACKED.name]
+REFERENCE_TARGET = TARGETS[REFERENCE.name]
 
 
 # rows with their guard bands
@@ -103,20 +132,33 @@ class Score:
         return [name for name, c in self.checks.items() if not c.met]
 
 
+def relative_miss(found):
+    """How far a row's figure, with its band, lies past its limit, as a fraction of the limit (0 where it is met)."""
+    shortfall = max(0.0, -found.slack)
+    return shortfall / abs(found.limit) if found.limit else shortfall
+
+
+def closeness(score):
+    """Rows missed, then the largest relative miss among them: the less, the closer to keeping every row."""
+    misses = [relative_miss(c) for c in score.checks.values() if not c.met]
+    return len(misses), max(misses, default=0.0)
+
+
 # worker processes share the model by fork
 _MODEL = None
 _LIMITS = None
 _BANDS = None
+_CELL = None
 
 
 def _score(candidate):
-    prediction = sizing.predict(_MODEL, candidate)
+    prediction = sizing.predict(_MODEL, candidate, _CELL)
     return Score(candidate, prediction.area, check(prediction, _LIMITS, _BANDS))
 
 
-def score_all(model, limits, bands, candidates, workers):
-    global _MODEL, _LIMITS, _BANDS
-    _MODEL, _LIMITS, _BANDS = model, limits, bands
+def score_all(model, limits, bands, candidates, workers, cell):
+    global _MODEL, _LIMITS, _BANDS, _CELL
+    _MODEL, _LIMITS, _BANDS, _CELL = model, limits, bands, cell
     if workers <= 1 or len(candidates) < 2:
         return [_score(candidate) for candidate in candidates]
     chunk = max(1, math.ceil(len(candidates) / (4 * workers)))
@@ -132,11 +174,15 @@ def order(score):
     return (round(score.area, 1), -round(score.candidate.gate_area, 2), score.candidate.key())
 
 
-def choose(scores, limits):
+def choose(scores, limits, gating=True):
+    """The first feasible candidate in the order of preference. Where none is feasible, a gating cell stops with
+    the rows that block it, and any other takes the candidate that misses the fewest rows by the least."""
     feasible = [score for score in scores if score.feasible]
     if feasible:
         return min(feasible, key=order)
-    raise SizingError(blocked_message(scores, limits))
+    if gating:
+        raise SizingError(blocked_message(scores, limits))
+    return min(scores, key=lambda score: (closeness(score), order(score)))
 
 
 def blocked_message(scores, limits):
@@ -199,8 +245,8 @@ def reference(model, triode_length, follower_length, ratio, scale, segments):
                      follower_width / follower_fingers, follower_fingers, segments)
 
 
-def slacks(model, limits, bands, candidate):
-    prediction = sizing.predict(model, candidate)
+def slacks(model, limits, bands, candidate, cell):
+    prediction = sizing.predict(model, candidate, cell)
     return {name: c.slack for name, c in check(prediction, limits, bands).items()}, prediction
 
 
@@ -212,17 +258,19 @@ class Located:
     ratio_top: float        # largest feasible ratio at the middle lengths
     scale_bound: dict       # (triode L, follower L): row that sets the least width
     points: dict            # (triode L, follower L, fingers): (triode finger, largest follower finger)
+    capped: dict = field(default_factory=dict)  # (triode L, follower L): capping row, where the width sits at its cap
+    unkept: list = field(default_factory=list)  # ratio rows that no ratio keeps, left out of locating
 
 
-def scale_exponents(model, limits, bands, triode_length, follower_length, ratio, segments):
+def scale_exponents(model, limits, bands, triode_length, follower_length, ratio, segments, cell):
     """How each row's worst figure moves when every width doubles, so the rows that set the scale are found."""
     base = reference(model, triode_length, follower_length, ratio, 1.0, segments)
     wide = reference(model, triode_length, follower_length, ratio, SCALE_TEST, segments)
     if base is None or wide is None:
         raise SizingError(f"the locating step has no finger count for ratio {ratio:.3g} at "
                           f"L = {triode_length:g} and {follower_length:g} um")
-    first = check(sizing.predict(model, base), limits, bands)
-    second = check(sizing.predict(model, wide), limits, bands)
+    first = check(sizing.predict(model, base, cell), limits, bands)
+    second = check(sizing.predict(model, wide, cell), limits, bands)
     exponents = {}
     for name in ROWS:
         if first[name].figure == second[name].figure and first[name].value * second[name].value > 0:
@@ -232,31 +280,46 @@ def scale_exponents(model, limits, bands, triode_length, follower_length, ratio,
     return exponents
 
 
-def meets(model, limits, bands, rows, candidate):
-    found, _ = slacks(model, limits, bands, candidate)
+def meets(model, limits, bands, rows, candidate, cell):
+    found, _ = slacks(model, limits, bands, candidate, cell)
     return all(found[name] >= 0 for name in rows), found
 
 
-def ratio_scan(model, limits, bands, rows, length, segments):
-    """The ratio rows over the ratio at one length: the feasible range and the row that closes it above."""
+def limit_size(limits, name):
+    row = limits.rows[name]
+    return abs(row.high if row.high is not None else row.low)
+
+
+def ratio_scan(model, limits, bands, rows, length, segments, cell, closest=False):
+    """The ratio rows over the ratio at one length: the feasible range, the row that closes it above and the
+    rows that the range keeps. Where no ratio keeps every ratio row, closest keeps the rows that the ratio
+    missing the fewest by the least keeps, and leaves the others to be missed."""
     scan = []
     for ratio in RATIOS:
         candidate = reference(model, length, length, ratio, 1.0, segments)
         if candidate is not None:
-            scan.append((float(ratio), *meets(model, limits, bands, rows, candidate)))
+            scan.append((float(ratio), *meets(model, limits, bands, rows, candidate, cell)))
     good = [ratio for ratio, feasible, _ in scan if feasible]
+    kept = list(rows)
+    if not good and closest and scan:
+        def misses(found):
+            shortfalls = [-found[name] / limit_size(limits, name) for name in rows if found[name] < 0]
+            return len(shortfalls), max(shortfalls)
+        _, _, best = min(scan, key=lambda entry: misses(entry[2]))
+        kept = [name for name in rows if best[name] >= 0]
+        good = [ratio for ratio, _, found in scan if all(found[name] >= 0 for name in kept)]
     if not good:
         worst = min(rows, key=lambda name: max(found[name] for _, _, found in scan))
         raise SizingError(f"{limits.path}: no follower-to-triode ratio from {RATIOS[0]:.2f} to {RATIOS[-1]:.2f} "
                           f"keeps {worst} inside its limit by its guard band")
     top = max(good)
     above = [found for ratio, _, found in scan if ratio > top]
-    bound = min(rows, key=lambda name: above[0][name]) if above else ""
-    return min(good), top, bound
+    bound = min(kept, key=lambda name: above[0][name]) if above else ""
+    return min(good), top, bound, kept
 
 
 def largest_follower_finger(model, limits, bands, rows, triode_length, follower_length, fingers, triode_finger,
-                            ratios, segments):
+                            ratios, segments, cell):
     """Largest follower finger on the grid that keeps the ratio rows. The search starts from the top of the
     ratio range found at the middle lengths, steps outwards until the rows change, then bisects the grid."""
     first = math.ceil(model.finger_widths[0] / FINGER_STEP - 1e-9)
@@ -268,7 +331,7 @@ def largest_follower_finger(model, limits, bands, rows, triode_length, follower_
     def feasible(step):
         candidate = Candidate(triode_length, triode_finger, fingers, follower_length, round(step * FINGER_STEP, 3),
                               fingers, segments)
-        return meets(model, limits, bands, rows, candidate)[0]
+        return meets(model, limits, bands, rows, candidate, cell)[0]
 
     stride = max(1, round(start * BRACKET))
     if feasible(start):
@@ -292,42 +355,53 @@ def largest_follower_finger(model, limits, bands, rows, triode_length, follower_
     return round(low * FINGER_STEP, 3)
 
 
-def locate(model, limits, bands, segments):
+def locate(model, limits, bands, segments, cell, closest=False):
+    """The scale rows, the ratio rows and a point (finger widths) for each pair of lengths and finger count.
+    With closest, a pair whose scale rows conflict keeps a point at the end of the conflict that misses less."""
     lengths = model.lengths
     middle = lengths[len(lengths) // 2]
-    scale_rows = scale_exponents(model, limits, bands, middle, middle, 1.0, segments)
+    scale_rows = scale_exponents(model, limits, bands, middle, middle, 1.0, segments, cell)
     ratio_rows = [name for name in ROWS if name not in scale_rows]
-    bottom, top, bound = ratio_scan(model, limits, bands, ratio_rows, middle, segments)
+    bottom, top, bound, kept = ratio_scan(model, limits, bands, ratio_rows, middle, segments, cell, closest)
 
     finger_range = (model.finger_widths[0], model.finger_widths[-1])
-    points, scale_bound = {}, {}
+    points, scale_bound, capped = {}, {}, {}
     for triode_length in lengths:
         for follower_length in lengths:
-            scale, row = least_scale(model, limits, bands, scale_rows, triode_length, follower_length, top, segments)
+            scale, row, cap = least_scale(model, limits, bands, scale_rows, triode_length, follower_length, top,
+                                          segments, cell, closest)
             scale_bound[(triode_length, follower_length)] = row or "no width"
             if scale is None:
                 continue
+            if cap:
+                capped[(triode_length, follower_length)] = row
             for fingers in FINGER_COUNTS:
-                triode_finger = max(on_grid(REFERENCE_FINGER * REFERENCE_FINGERS * scale / fingers, up=True),
+                # at a cap the finger rounds down, so that it stays inside the capping rows
+                triode_finger = max(on_grid(REFERENCE_FINGER * REFERENCE_FINGERS * scale / fingers, up=not cap),
                                     on_grid(finger_range[0], up=True))
                 if triode_finger > finger_range[1]:
                     continue
-                follower_finger = largest_follower_finger(model, limits, bands, ratio_rows, triode_length,
+                follower_finger = largest_follower_finger(model, limits, bands, kept, triode_length,
                                                           follower_length, fingers, triode_finger, (bottom, top),
-                                                          segments)
+                                                          segments, cell)
                 if follower_finger is not None:
                     points[(triode_length, follower_length, fingers)] = (triode_finger, follower_finger)
-    return Located(scale_rows, ratio_rows, bound, top, scale_bound, points)
+    return Located(scale_rows, ratio_rows, bound, top, scale_bound, points, capped,
+                   [name for name in ratio_rows if name not in kept])
 
 
-def least_scale(model, limits, bands, rows, triode_length, follower_length, ratio, segments):
+def least_scale(model, limits, bands, rows, triode_length, follower_length, ratio, segments, cell, closest=False):
     """Least width scale k that the scale rows allow, each row's worst figure taken as value k^exponent,
-    and the row that sets it."""
+    and the row that sets it. Where the rows conflict (the least scale that some need is above the largest that
+    others allow) there is none, unless closest is asked: then the scale is the end of the conflict that misses
+    fewer rows by less, and the third value says whether it is the cap (the largest scale that the capping rows
+    allow) rather than the least scale."""
     base = reference(model, triode_length, follower_length, ratio, 1.0, segments)
     if base is None:
-        return None, ""
-    _, prediction = slacks(model, limits, bands, base)
+        return None, "", False
+    _, prediction = slacks(model, limits, bands, base, cell)
     lower, upper, setting = 0.0, math.inf, ""
+    floors, caps = {}, {}   # row: (scale at its limit, exponent)
     for name, exponent in rows.items():
         worst = check_row(prediction, limits.rows[name], bands[name])
         if worst.banded == 0 or worst.limit / worst.banded <= 0:
@@ -337,21 +411,38 @@ def least_scale(model, limits, bands, rows, triode_length, follower_length, rati
         capped = (worst.side == "high") == (worst.banded > 0)
         if capped == (exponent > 0):
             upper = min(upper, bound)
-        elif bound > lower:
-            lower, setting = bound, name
+            caps[name] = (bound, exponent)
+        else:
+            floors[name] = (bound, exponent)
+            if bound > lower:
+                lower, setting = bound, name
     if lower > upper:
-        return None, ""
-    return max(lower, 1e-3), setting
+        if not closest:
+            return None, "", False
+        # at the cap the floor rows above it miss, at the least scale the caps below it
+        at_cap = power_law_misses(floors, upper, lambda bound: bound > upper)
+        at_floor = power_law_misses(caps, lower, lambda bound: bound < lower)
+        if at_cap <= at_floor:
+            return max(upper, 1e-3), min(caps, key=lambda name: caps[name][0]), True
+    return max(lower, 1e-3), setting, False
+
+
+def power_law_misses(bounds, scale, misses):
+    """How many of the rows miss at a width scale and the largest relative miss, each row's figure over its
+    limit being (scale / the scale at its limit)^exponent."""
+    found = [abs((scale / bound) ** exponent - 1) for bound, exponent in bounds.values() if misses(bound)]
+    return len(found), max(found, default=0.0)
 
 
 def candidates(model, located, segments):
-    """The fixed list: at each located point a few triode fingers from the least width up, each with the
-    follower finger at the largest ratio and a little below it, on the grid and inside the tables' range."""
+    """The fixed list: at each located point a few triode fingers from the least width up (down from a cap), each
+    with the follower finger at the largest ratio and a little below it, on the grid and inside the tables' range."""
     low, high = model.finger_widths[0], model.finger_widths[-1]
     found = []
     for (triode_length, follower_length, fingers), (triode_finger, follower_finger) in sorted(located.points.items()):
+        direction = -1 if (triode_length, follower_length) in located.capped else 1
         for width_step in WIDTH_STEPS:
-            finger = on_grid(triode_finger * (1 + width_step), up=True)
+            finger = on_grid(triode_finger * (1 + direction * width_step), up=direction > 0)
             for ratio_step in RATIO_STEPS:
                 follower = on_grid(follower_finger * finger / triode_finger * (1 - ratio_step))
                 if low <= finger <= high and low <= follower <= high:
@@ -362,12 +453,17 @@ def candidates(model, located, segments):
 
 # output
 
-def sizes_text(candidate, command="make sizes"):
+def sizes_text(candidate, target=SIZES_TARGET, missed=()):
+    """The sizes file. A target that gates nothing names in its header the rows its sizes miss."""
     sizes = candidate.sizes()
-    lines = [f"# Generated by `{command}` (dramul.search) from the device tables, signoff/stacked_multiplier.limits.toml "
-             "and design/guard_bands.toml. Edit those, not this file.",
-             "# Widths and lengths in um. A device of N fingers is drawn as N units of w/N, each in its own "
-             "isolated p-well."]
+    lines = [f"# Generated by `{target.command}` (dramul.search) from {target.source}. Edit those, not this file."]
+    if not target.gating:
+        lines.append(f"# {target.cell.name} is sized for comparison and gates nothing. "
+                     + (f"No candidate keeps every binding row with its guard band, and these sizes miss the fewest "
+                        f"by the least: {', '.join(missed)}. The figures are in build/sizing/{target.file('misses.csv')}."
+                        if missed else "They keep every binding row with its guard band."))
+    lines.append("# Widths and lengths in um. A device of N fingers is drawn as N units of w/N, each in its own "
+                 "isolated p-well.")
     for device in sizes.devices.values():
         lines += ["", f"[device.{device.name}]", f'role = "{device.role}"', f"w = {format_um(device.w)}",
                   f"l = {format_um(device.l)}", f"fingers = {device.fingers}"]
@@ -407,14 +503,72 @@ def candidates_csv(scores, chosen):
     return stream.getvalue()
 
 
-def summary(located, scores, chosen, segments):
+def closest_on_row(scores, name):
+    """The candidate that comes closest to the row's limit, or keeps it by the most: the greatest slack, and of
+    equal slacks the first in the order of preference."""
+    return min(scores, key=lambda score: (-score.checks[name].slack, order(score)))
+
+
+def described(condition):
+    return f"{condition.corner} {condition.vdd:g} V {condition.temp:g} C"
+
+
+MISSES_COLUMNS = ("row", "figure", "value", "banded", "limit", "slack", "miss_pct_of_limit", "corner", "vdd_v",
+                  "temp_c", "closest_value", "closest_slack", "closest_corner", "closest_vdd_v", "closest_temp_c",
+                  "closest_triode", "closest_follower", "closest_misses")
+
+
+def misses_csv(scores, chosen):
+    """Each row that the chosen sizes miss: the worst figure there, with its band, and the closest any candidate
+    of the list came to that row's limit, with the sizes of that candidate and the rows it misses instead."""
+    stream = io.StringIO()
+    writer = csv.writer(stream, lineterminator="\n")
+    writer.writerow(MISSES_COLUMNS)
+    for name in chosen.failed:
+        found = chosen.checks[name]
+        best = closest_on_row(scores, name)
+        other = best.checks[name]
+        c = best.candidate
+        writer.writerow([name, found.figure, f"{found.value:.4g}", f"{found.banded:.4g}", f"{found.limit:g}",
+                         f"{found.slack:.4g}", f"{100 * relative_miss(found):.3g}", found.condition.corner,
+                         f"{found.condition.vdd:g}", f"{found.condition.temp:g}", f"{other.value:.4g}",
+                         f"{other.slack:.4g}", other.condition.corner, f"{other.condition.vdd:g}",
+                         f"{other.condition.temp:g}",
+                         f"{format_um(c.triode_width)}/{format_um(c.triode_length)} x{c.triode_fingers}",
+                         f"{format_um(c.follower_width)}/{format_um(c.follower_length)} x{c.follower_fingers}",
+                         " ".join(best.failed) or "none"])
+    return stream.getvalue()
+
+
+def misses_lines(scores, chosen):
+    lines = []
+    for name in chosen.failed:
+        found = chosen.checks[name]
+        best = closest_on_row(scores, name)
+        other = best.checks[name]
+        lines.append(f"MISSES {name}: {found.figure} {found.value:.4g} at {described(found.condition)}, "
+                     f"{found.banded:.4g} with its band against {found.limit:g} ({100 * relative_miss(found):.3g} % "
+                     f"of the limit past it); the closest any candidate came is {other.value:.4g} at "
+                     f"{described(other.condition)}, which misses {', '.join(best.failed) or 'nothing'}")
+    return lines
+
+
+def summary(located, scores, chosen, segments, target=SIZES_TARGET):
     c = chosen.candidate
-    bounds = sorted(set(located.scale_bound.values()) - {"no width"})
-    lines = ["scale rows (exponent of the worst figure against width): "
+    bounds = sorted({row for pair, row in located.scale_bound.items() if pair not in located.capped} - {"no width"})
+    routes = sizing.routes(target.cell)
+    lines = [f"cell {target.cell.name}: {len(routes)} branches, "
+             + ", ".join(f"{r.triode}-{r.follower} into {r.output} through its {r.through}" for r in routes)
+             + f"; the supply carries {', '.join(r.triode for r in routes if r.supplied)}",
+             "scale rows (exponent of the worst figure against width): "
              + ", ".join(f"{name} {exponent:+.2f}" for name, exponent in located.scale_rows.items())
-             + f"; the least width is set by {', '.join(bounds) or 'none'}",
+             + f"; the least width is set by {', '.join(bounds) or 'none'}"
+             + (f"; at {len(located.capped)} pairs of lengths the scale rows conflict and the width sits at the cap "
+                f"of {', '.join(sorted(set(located.capped.values())))}" if located.capped else ""),
              f"ratio rows: {', '.join(located.ratio_rows)}; the ratio is bounded by {located.ratio_bound or 'none'} "
-             f"at {located.ratio_top:.3f} at the middle lengths",
+             f"at {located.ratio_top:.3f} at the middle lengths"
+             + (f"; no ratio keeps {', '.join(located.unkept)}, which the locating step leaves out" if located.unkept
+                else ""),
              f"{len(located.points)} located points (lengths and finger count)",
              f"divider: {segments} segments a string",
              f"{len(scores)} candidates, {sum(s.feasible for s in scores)} feasible",
@@ -425,33 +579,50 @@ def summary(located, scores, chosen, segments):
         condition = found.condition
         lines.append(f"  {name:16s} {found.figure} {found.value:.4g} at {condition.corner} {condition.vdd:g} V "
                      f"{condition.temp:g} C, limit {found.limit:g}, slack {found.slack:.4g} with its band")
+    if not target.gating:
+        lines += misses_lines(scores, chosen) or ["misses no row"]
     return lines
 
 
-def run(out, limits_path, bands_path, tables_path, characterisation_path, workers):
+def same_devices(cell, candidate):
+    """The sizes file names each device of the cell with its role."""
+    written = {(d.name, d.role) for d in candidate.sizes().devices.values()}
+    expected = {(d.name, d.role) for d in cell.transistors}
+    if written != expected:
+        raise SizingError(f"{cell.name}: its devices {sorted(expected)} are not the sizes file's {sorted(written)}")
+
+
+def run(out, limits_path, bands_path, tables_path, characterisation_path, workers, target=SIZES_TARGET):
     limits = sizing.load_limits(limits_path)
     bands = sizing.load_bands(bands_path)
+    cell = target.cell
+    sizing.routes(cell)
     model = sizing.load_model(limits, tables_path, characterisation_path)
     segments = divider_segments(model, limits)
-    located = locate(model, limits, bands, segments)
+    located = locate(model, limits, bands, segments, cell, closest=not target.gating)
     if not located.points:
         raise SizingError(f"{limits.path}: no pair of table lengths has a ratio and a width scale that the rows allow")
     listed = candidates(model, located, segments)
     if not listed:
         raise SizingError(f"{limits.path}: the located point leaves no candidate with finger widths inside the tables")
-    scores = score_all(model, limits, bands, listed, workers)
-    chosen = choose(scores, limits)
-    prediction = sizing.predict(model, chosen.candidate)
+    scores = score_all(model, limits, bands, listed, workers, cell)
+    chosen = choose(scores, limits, target.gating)
+    same_devices(cell, chosen.candidate)
+    prediction = sizing.predict(model, chosen.candidate, cell)
 
     out = Path(out)
-    write_atomic(out / "sizes.toml", sizes_text(chosen.candidate))
-    write_atomic(out / "prediction.csv", prediction_csv(prediction))
-    write_atomic(out / "candidates.csv", candidates_csv(scores, chosen))
-    return summary(located, scores, chosen, segments)
+    write_atomic(out / target.file("sizes.toml"), sizes_text(chosen.candidate, target, chosen.failed))
+    write_atomic(out / target.file("prediction.csv"), prediction_csv(prediction))
+    write_atomic(out / target.file("candidates.csv"), candidates_csv(scores, chosen))
+    if not target.gating:
+        write_atomic(out / target.file("misses.csv"), misses_csv(scores, chosen))
+    return summary(located, scores, chosen, segments, target)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dramul.search")
+    parser.add_argument("--cell", choices=sorted(TARGETS), default=STACKED.name,
+                        help="the cell of dramul.cell to size (default %(default)s)")
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--limits", default=str(sizing.LIMITS_PATH))
     parser.add_argument("--bands", default=str(sizing.BANDS_PATH))
@@ -461,17 +632,18 @@ def main(argv=None):
                         help="processes that score candidates (default DRAMUL_WORKERS or half the cores)")
     args = parser.parse_args(argv)
     workers = args.workers or spice.default_workers()
+    target = TARGETS[args.cell]
 
     start, cpu = time.monotonic(), time.process_time()
     try:
-        lines = run(args.out, args.limits, args.bands, args.tables, args.characterisation, workers)
+        lines = run(args.out, args.limits, args.bands, args.tables, args.characterisation, workers, target)
     except SizingError as error:
         print(f"dramul.search: {error}", file=sys.stderr)
         return 1
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     for line in lines:
         print(f"dramul.search: {line}")
-    print(f"dramul.search: wrote {Path(args.out) / 'sizes.toml'}, {workers} workers, "
+    print(f"dramul.search: wrote {Path(args.out) / target.file('sizes.toml')}, {workers} workers, "
           f"{time.monotonic() - start:.1f} s wall, {time.process_time() - cpu + children.ru_utime + children.ru_stime:.1f} s CPU")
     return 0
 

@@ -1,12 +1,16 @@
-"""Predicted figures of one set of sizes, solved on the device tables at every corner, supply and temperature.
+"""Predicted figures of one set of sizes of a cell, solved on the device tables at every corner, supply and temperature.
 
-Each branch is a triode device under a follower. Both halves sit on VDD/2 with their bodies on their
-sources, so the branch seen from its own floor is the same in either half: the triode's gate at
+Each branch is a triode device under a follower. Every branch spans VDD/2 with its bodies on their
+sources, so the branch seen from its own floor is the same wherever it sits: the triode's gate at
 vcm + x, the follower's gate at vcm + y and its drain at VDD/2. The internal node is found where the
 two currents meet, by bisection over the tables' 25 mV intervals and a linear root inside the last.
+The cell (dramul.cell.Cell) says how the branches combine: which input signs each takes, through which
+device its current reaches which output, and which branches the supply carries.
 """
 
+import functools
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -146,6 +150,92 @@ def load_bands(path=BANDS_PATH, rows=ROWS):
     if missing:
         raise SizingError(f"{path}: no band for {', '.join(missing)}")
     return bands
+
+
+# topology
+
+@dataclass(frozen=True)
+class Route:
+    """How one branch of a cell enters the figures. The branch's current at (x, y) is the solved branch
+    B(x_sign x, y_sign y); it adds to Iout with output_sign, reaching the output through its triode (the
+    triode's source is an output net) or through its follower (the follower's drain is)."""
+    triode: str
+    follower: str
+    half: str
+    x_sign: int
+    y_sign: int
+    output: str             # the output net it reaches
+    through: str            # "triode" or "follower"
+    output_sign: int
+    supplied: bool          # the supply carries its current
+
+
+INPUT_NET = re.compile(r"^([xy])([pn])(_|$)")
+
+
+def _input_sign(cell, device, axis):
+    match = INPUT_NET.match(device.gate)
+    if not match or match.group(1) != axis:
+        raise SizingError(f"{cell.name}: {device.name}'s gate {device.gate} is not a copy of {axis} "
+                          f"({axis}p_... or {axis}n_...)")
+    return 1 if match.group(2) == "p" else -1
+
+
+@functools.cache
+def routes(cell):
+    """Every branch of the cell from its transistor table, in the table's order of the triodes. Each branch
+    must span VDD/2 (an output sits on a VDD/2 virtual ground in the benches) with each body on its source,
+    which is the branch that the solve finds."""
+    if not 1 <= len(cell.outputs) <= 2:
+        raise SizingError(f"{cell.name}: Iout leaves one output or is the difference of two, not "
+                          f"{len(cell.outputs)}")
+    # each net's potential in units of VDD
+    level = {"vss": 0.0, "vdd": 1.0, **{net: 0.5 for net in cell.outputs}}
+    found = []
+    for triode in (d for d in cell.transistors if d.role == "triode"):
+        followers = [d for d in cell.transistors if d.role == "follower" and d.source == triode.drain]
+        if len(followers) != 1:
+            raise SizingError(f"{cell.name}: {triode.name}'s drain {triode.drain} is the source of "
+                              f"{len(followers)} followers, not one")
+        follower = followers[0]
+        for device in (triode, follower):
+            if device.body != device.source:
+                raise SizingError(f"{cell.name}: {device.name}'s body is on {device.body}, not on its source "
+                                  f"{device.source} as in the device tables")
+        if triode.source not in level or follower.drain not in level or \
+                level[follower.drain] - level[triode.source] != 0.5:
+            raise SizingError(f"{cell.name}: the branch of {triode.name} and {follower.name} runs from "
+                              f"{triode.source} to {follower.drain}, not across VDD/2")
+        # Spanning VDD/2, the branch has one end on an output. Its current enters the cell at the follower's
+        # drain and leaves at the triode's source.
+        if triode.source in cell.outputs:
+            output, through, entering = triode.source, "triode", -1
+        else:
+            output, through, entering = follower.drain, "follower", 1
+        # one output: Iout is the current that leaves it; two: the current into the first less that into the second
+        sign = -entering if len(cell.outputs) == 1 else entering * (1 if output == cell.outputs[0] else -1)
+        found.append(Route(triode.name, follower.name, triode.half, _input_sign(cell, triode, "x"),
+                           _input_sign(cell, follower, "y"), output, through, sign,
+                           triode.half in cell.supply_halves))
+    if not found or not any(route.supplied for route in found):
+        raise SizingError(f"{cell.name}: no branch that the supply carries")
+    return tuple(found)
+
+
+def signed_sum(terms):
+    """Sum of (sign, value) pairs, left to right."""
+    total = None
+    for sign, value in terms:
+        if total is None:
+            total = value if sign > 0 else -value
+        else:
+            total = total + value if sign > 0 else total - value
+    return total
+
+
+def branch_grid(currents, route):
+    """The branch currents of one route over the input grid (x on axis 1, y on axis 2)."""
+    return currents[:, ::route.x_sign, ::route.y_sign]
 
 
 # candidate sizes
@@ -421,11 +511,12 @@ def divider_current(model, segments):
     return np.array(values)
 
 
-def transfer(model, branch, divider):
-    """Supply, gain, linearity and feedthrough from the branch over the grid, as the transfer bench takes them."""
+def transfer(model, branch, divider, cell):
+    """Supply, gain, linearity and feedthrough from the branch over the grid, as the transfer bench takes them.
+    Iout sums the cell's branches with their signs, and the supply carries the branches of its supply halves."""
     currents = branch.current
-    flipped = currents[:, ::-1, ::-1]
-    output = currents + flipped - currents[:, ::-1, :] - currents[:, :, ::-1]
+    output = signed_sum((route.output_sign, branch_grid(currents, route)) for route in routes(cell))
+    supplied = signed_sum((1, branch_grid(currents, route)) for route in routes(cell) if route.supplied)
     inputs = model.step * np.arange(-INPUT_STEPS, INPUT_STEPS + 1)
     product = inputs[:, None] * inputs[None, :]
     km = np.sum(output * product, axis=(1, 2)) / np.sum(product * product)
@@ -439,7 +530,7 @@ def transfer(model, branch, divider):
     # the offset bench takes its full scale from the four corners of the input square alone
     square = output[:, -1, -1] + output[:, 0, 0] - output[:, -1, 0] - output[:, 0, -1]
     return {
-        "supply_ua": 1e6 * ((currents + flipped).max(axis=(1, 2)) + divider),
+        "supply_ua": 1e6 * (supplied.max(axis=(1, 2)) + divider),
         "divider_ua": 1e6 * divider,
         "km_ua_per_v2": 1e6 * km,
         "full_scale_ua": 1e6 * full_scale,
@@ -471,8 +562,9 @@ def threshold_ratio(model, length_index, vgs, vds):
             + (1 - a) * b * table[rows, g0, d0 + 1] + a * b * table[rows, g0 + 1, d0 + 1])
 
 
-def offset(model, candidate, triode, follower, branch, figures):
-    """Sigma of Iout(0, 0) from each device's threshold step and the kit's mismatch (Pelgrom)."""
+def offset(model, candidate, triode, follower, branch, figures, cell):
+    """Sigma of Iout(0, 0) from each device's threshold step and the kit's mismatch (Pelgrom). Every branch of
+    the cell reaches the output with its own two devices, so the branch sigmas add in quadrature."""
     centre = branch.at(INPUT_STEPS, INPUT_STEPS)
     upper = small_signal(model, triode, centre, centre.bias.triode)
     lower = small_signal(model, follower, centre, centre.bias.follower)
@@ -488,8 +580,8 @@ def offset(model, candidate, triode, follower, branch, figures):
     triode_sigma = pelgrom / math.sqrt(candidate.triode_width * candidate.triode_length)
     follower_sigma = pelgrom / math.sqrt(candidate.follower_width * candidate.follower_length)
     branch_sigma = np.hypot(triode_gain * triode_sigma, follower_gain * follower_sigma)
-    # four branches, each with its own two devices
-    sigma = 100 * 2 * branch_sigma / (1e-6 * figures["offset_full_scale_ua"])
+    # each branch with its own two devices, four in either cell
+    sigma = 100 * math.sqrt(len(routes(cell))) * branch_sigma / (1e-6 * figures["offset_full_scale_ua"])
     mean = figures["offset_mean_pct"]
     return {"offset_sigma_pct": sigma, "offset_low_pct": mean - 3 * sigma, "offset_high_pct": mean + 3 * sigma,
             "triode_threshold_ratio": -triode_step / upper["gm"],
@@ -503,11 +595,13 @@ def frequencies():
 
 
 def branch_response(upper, lower, omega):
-    """Small-signal current of one branch per volt on its follower's gate, seen at z from each half.
+    """Small-signal current of one branch per volt on its follower's gate, seen through each of its devices.
 
     The follower's gate couples to the node through its whole Cgg (its body is on its source), and the
-    triode's drain takes half of the triode's Cgg. The upper half gives z the triode's current, the
-    lower half the follower's channel current."""
+    triode's drain takes half of the triode's Cgg. The first is the triode's current, which a branch whose
+    triode's source is an output hands it (the stacked cell's upper half), the second the follower's channel
+    current, which reaches the output at the follower's drain (the stacked cell's lower half, every branch of
+    the reference)."""
     s = 1j * omega[None, :]
     gds, gm, gds_f = upper["gds"][:, None], lower["gm"][:, None], lower["gds"][:, None]
     coupling = lower["cgg"][:, None]
@@ -516,18 +610,28 @@ def branch_response(upper, lower, omega):
     return gds * swing, gm - (gm + gds_f) * swing
 
 
-def bandwidth(model, triode, follower, branch):
-    """Lowest frequency at which Iout / y leaves +/-3 dB of its first value, at x = +/-BANDWIDTH_X."""
+def response(model, triode, follower, branch, cell):
+    """Iout / y of the bandwidth bench: x = +/-BANDWIDTH_X and every y copy driven with its own sign. Each
+    branch sits at its own x and adds through the device that reaches its output; the branches of each half
+    are summed first, then the halves."""
     steps = round(BANDWIDTH_X / model.step)
     omega = 2 * math.pi * frequencies()
-    responses = []
-    for x_index in (INPUT_STEPS + steps, INPUT_STEPS - steps):
-        point = branch.at(x_index, INPUT_STEPS)
-        responses.append(branch_response(small_signal(model, triode, point, point.bias.triode),
-                                         small_signal(model, follower, point, point.bias.follower), omega))
-    (up_plus, low_plus), (up_minus, low_minus) = responses
-    response = (up_plus - up_minus) + (low_plus - low_minus)
-    gain = 20 * np.log10(np.abs(response) / np.abs(response[:, :1]))
+    at = {}
+    for x_sign in (1, -1):
+        point = branch.at(INPUT_STEPS + x_sign * steps, INPUT_STEPS)
+        upper, lower = branch_response(small_signal(model, triode, point, point.bias.triode),
+                                       small_signal(model, follower, point, point.bias.follower), omega)
+        at[x_sign] = {"triode": upper, "follower": lower}
+    halves = {}
+    for route in routes(cell):
+        halves.setdefault(route.half, []).append((route.output_sign * route.y_sign, at[route.x_sign][route.through]))
+    return signed_sum((1, signed_sum(terms)) for terms in halves.values())
+
+
+def bandwidth(model, triode, follower, branch, cell):
+    """Lowest frequency at which Iout / y leaves +/-3 dB of its first value, at x = +/-BANDWIDTH_X."""
+    found = response(model, triode, follower, branch, cell)
+    gain = 20 * np.log10(np.abs(found) / np.abs(found[:, :1]))
     outside = np.abs(gain) > 3
     result = np.full(len(model.conditions), frequencies()[-1] / 1e6)
     for row in np.flatnonzero(outside.any(axis=1)):
@@ -544,11 +648,12 @@ class Prediction:
     area: float
 
 
-def predict(model, candidate):
+def predict(model, candidate, cell):
+    """Every figure of the cell at the candidate's sizes. One branch solve serves every branch of either cell."""
     triode = unit(model, candidate.triode_length, candidate.triode_finger, candidate.triode_fingers)
     follower = unit(model, candidate.follower_length, candidate.follower_finger, candidate.follower_fingers)
     branch = solve_branch(model, triode, follower)
-    figures = transfer(model, branch, divider_current(model, candidate.segments))
-    figures.update(offset(model, candidate, triode, follower, branch, figures))
-    figures.update(bandwidth(model, triode, follower, branch))
+    figures = transfer(model, branch, divider_current(model, candidate.segments), cell)
+    figures.update(offset(model, candidate, triode, follower, branch, figures, cell))
+    figures.update(bandwidth(model, triode, follower, branch, cell))
     return Prediction(candidate, model.conditions, figures, area_um2(candidate))

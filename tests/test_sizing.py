@@ -1,11 +1,12 @@
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from dramul import placement, sizing, spice, tables
-from dramul.cell import TRANSISTORS
+from dramul.cell import REFERENCE, STACKED, TRANSISTORS
 from dramul.sizes import load
 from dramul.sizing import Candidate, Condition, Model, SizingError
 
@@ -90,7 +91,7 @@ def test_branch_solve_meets_in_the_interval_it_names(fs_cold):
 def test_km_is_near_the_square_law(tt_room):
     triode, follower = devices(tt_room)
     branch = sizing.solve_branch(tt_room, triode, follower)
-    km = sizing.transfer(tt_room, branch, np.zeros(1))["km_ua_per_v2"][0] * 1e-6
+    km = sizing.transfer(tt_room, branch, np.zeros(1), STACKED)["km_ua_per_v2"][0] * 1e-6
 
     # uCox from the follower's current and overdrive at its own bias at the centre (the triode margin
     # field of the table is Vgs - Vth - Vds)
@@ -109,6 +110,114 @@ def test_km_is_near_the_square_law(tt_room):
     hand = 4 * ucox * triode_ratio * (s - 1) ** 2 * (s + 1) * (s + 2) / s ** 4
 
     assert km == pytest.approx(hand, rel=0.25)
+
+
+# the topology: the stacked cell against the parallel reference at the same sizes
+
+def test_routes_follow_the_transistor_tables():
+    stacked = {route.triode: route for route in sizing.routes(STACKED)}
+    parallel = {route.triode: route for route in sizing.routes(REFERENCE)}
+
+    # the stacked cell's upper triodes have their sources on z, the lower followers their drains
+    assert {name: (r.follower, r.through, r.output_sign, r.supplied) for name, r in stacked.items()} == {
+        "M1": ("M5", "triode", 1, True), "M3": ("M7", "triode", 1, True),
+        "M2": ("M6", "follower", -1, False), "M4": ("M8", "follower", -1, False)}
+    # every branch of the reference reaches io1 or io2 through its follower, and the supply carries all four
+    assert {name: (r.follower, r.output, r.through, r.output_sign, r.supplied) for name, r in parallel.items()} == {
+        "M1": ("M5", "io1", "follower", 1, True), "M3": ("M7", "io1", "follower", 1, True),
+        "M2": ("M6", "io2", "follower", -1, True), "M4": ("M8", "io2", "follower", -1, True)}
+    # both cells take the same input copies, and every branch adds with the sign of its x y product
+    for routes in (stacked, parallel):
+        assert {name: (r.x_sign, r.y_sign) for name, r in routes.items()} == {
+            "M1": (1, 1), "M3": (-1, -1), "M2": (-1, 1), "M4": (1, -1)}
+        assert all(r.output_sign == r.x_sign * r.y_sign for r in routes.values())
+
+
+def rewired(cell, name, **nets):
+    return replace(cell, transistors=tuple(replace(d, **nets) if d.name == name else d for d in cell.transistors))
+
+
+@pytest.mark.parametrize("cell, named", [
+    (rewired(REFERENCE, "M5", drain="vdd"), "runs from vss to vdd, not across VDD/2"),
+    (rewired(REFERENCE, "M5", source="n9", body="n9"), "M1's drain n1 is the source of 0 followers"),
+    (rewired(STACKED, "M1", body="vss"), "M1's body is on vss"),
+    (rewired(REFERENCE, "M2", source="io1", body="io1"), "not across VDD/2"),
+    (rewired(REFERENCE, "M4", gate="yp_lo"), "M4's gate yp_lo is not a copy of x"),
+    (replace(REFERENCE, outputs=("io1", "io2", "z")), "not 3"),
+], ids=["no output", "no follower", "body", "span", "gate", "outputs"])
+def test_a_cell_the_branch_solve_does_not_describe_is_refused(cell, named):
+    with pytest.raises(SizingError, match=named):
+        sizing.routes(cell)
+
+
+def hand_supplies(currents):
+    """The upper half's and all four branches' largest sum over the grid, from the branch currents point by point."""
+    last = currents.shape[0] - 1
+    upper, every = [], []
+    for i in range(currents.shape[0]):
+        for j in range(currents.shape[1]):
+            pair = currents[i, j] + currents[last - i, last - j]          # M1 at (x, y) and M3 at (-x, -y)
+            other = currents[last - i, j] + currents[i, last - j]         # M2 at (-x, y) and M4 at (x, -y)
+            upper.append(pair)
+            every.append(pair + other)
+    return max(upper), max(every)
+
+
+def test_reference_supply_carries_all_four_branches(tt_room):
+    triode, follower = devices(tt_room)
+    branch = sizing.solve_branch(tt_room, triode, follower)
+    divider = np.array([2.5e-6])
+    stacked = sizing.transfer(tt_room, branch, divider, STACKED)["supply_ua"][0]
+    parallel = sizing.transfer(tt_room, branch, divider, REFERENCE)["supply_ua"][0]
+    upper, every = hand_supplies(branch.current[0])
+
+    assert stacked == pytest.approx(1e6 * (upper + 2.5e-6), rel=1e-9)
+    assert parallel == pytest.approx(1e6 * (every + 2.5e-6), rel=1e-9)
+    # the lower half's two branches carry about what the upper half's do, so the reference draws about twice
+    assert 1.8 < (parallel - 2.5) / (stacked - 2.5) < 2.2
+
+
+def test_both_cells_give_the_same_iout_and_km_of_one_sign(tt_room):
+    triode, follower = devices(tt_room)
+    branch = sizing.solve_branch(tt_room, triode, follower)
+    stacked = sizing.transfer(tt_room, branch, np.zeros(1), STACKED)
+    parallel = sizing.transfer(tt_room, branch, np.zeros(1), REFERENCE)
+    c = branch.current[0]
+    # Iout at x = y = +150 mV: (I1 + I3) - (I2 + I4), into io1 less into io2 for the reference
+    corner = c[12, 12] + c[0, 0] - c[0, 12] - c[12, 0]
+
+    assert corner > 0
+    assert stacked["km_ua_per_v2"][0] > 0 and parallel["km_ua_per_v2"][0] > 0
+    assert parallel["km_ua_per_v2"][0] == stacked["km_ua_per_v2"][0]
+    assert parallel["full_scale_ua"][0] == pytest.approx(stacked["full_scale_ua"][0])
+
+
+def test_reference_response_comes_through_every_follower(tt_room):
+    triode, follower = devices(tt_room)
+    branch = sizing.solve_branch(tt_room, triode, follower)
+    omega = 2 * math.pi * sizing.frequencies()
+    halves = {}
+    for x_index in (10, 2):     # x = +100 and -100 mV
+        point = branch.at(x_index, 6)
+        halves[x_index] = sizing.branch_response(sizing.small_signal(tt_room, triode, point, point.bias.triode),
+                                                 sizing.small_signal(tt_room, follower, point, point.bias.follower),
+                                                 omega)
+    (up_plus, low_plus), (up_minus, low_minus) = halves[10], halves[2]
+
+    stacked = sizing.response(tt_room, triode, follower, branch, STACKED)
+    parallel = sizing.response(tt_room, triode, follower, branch, REFERENCE)
+
+    # the stacked cell's upper half hands z its triodes' current, its lower half the followers'
+    assert np.allclose(stacked, (up_plus - up_minus) + (low_plus - low_minus), rtol=1e-12, atol=0)
+    # M5 and M7 into io1, less M6 and M8 into io2: each x sign twice, each through its follower
+    assert np.allclose(parallel, 2 * (low_plus - low_minus), rtol=1e-12, atol=0)
+    # the two forms agree at DC (the node's current balance) and part at high frequency
+    assert parallel[0, 0] == pytest.approx(stacked[0, 0], rel=1e-4)
+    assert abs(parallel[0, -1]) < 0.9 * abs(stacked[0, -1])
+    low = sizing.bandwidth(tt_room, triode, follower, branch, REFERENCE)["bandwidth_mhz"][0]
+    gain = 20 * np.log10(np.abs(parallel[0]) / abs(parallel[0, 0]))
+    index = int(np.argmax(np.abs(gain) > 3))
+    assert low == pytest.approx(sizing.frequencies()[index] / 1e6)
 
 
 # area from the placement arithmetic
@@ -305,8 +414,8 @@ def test_offset_sigma_matches_a_mismatch_run(tt_five_volts, tmp_path):
     triode, follower = devices(model)
     candidate = Candidate(*TRIODE, *FOLLOWER, 4)
     branch = sizing.solve_branch(model, triode, follower)
-    figures = sizing.transfer(model, branch, np.zeros(1))
-    predicted = sizing.offset(model, candidate, triode, follower, branch, figures)
+    figures = sizing.transfer(model, branch, np.zeros(1), STACKED)
+    predicted = sizing.offset(model, candidate, triode, follower, branch, figures, STACKED)
     sigma_ua = predicted["offset_sigma_pct"][0] / 100 * figures["offset_full_scale_ua"][0]
 
     result = spice.run(cells_deck(5.0, CELLS, SEED + 1), [f"i(vs{cell})" for cell in range(CELLS)], tmp_path / "cells")
