@@ -2,6 +2,8 @@
 
 `make sizes` solves the widths, lengths and finger counts of M1 to M8 and the divider segments from the device tables, the locked limits and the guard bands, and writes build/sizing/sizes.toml. design/sizes.toml is that file, committed, and the `[[rebuilt]]` entry of the sign-off configuration fails CI when the sizer no longer reproduces it. The sizer also writes build/sizing/prediction.csv, with every predicted figure at each of the 63 corner, supply and temperature points, and build/sizing/candidates.csv, with every candidate and its slack on each row.
 
+The sizer takes the cell as an input (a dramul.cell.Cell), and the same search on the same table model sizes the parallel reference of Fig. 1(a), against which the stacked cell's power saving is measured. `make reference-sizes` writes build/sizing/reference_sizes.toml, with reference_prediction.csv, reference_candidates.csv and reference_misses.csv beside it, and design/reference_sizes.toml is that file, committed and held equal by a second `[[rebuilt]]` entry (Parallel reference, below).
+
 ## Sizes
 
 | device | role | W (um) | L (um) | fingers | finger width (um) |
@@ -31,6 +33,12 @@ At each condition the four branches give
     Iout(x, y) = B(x, y) + B(-x, -y) - B(-x, y) - B(x, -y)
     supply = max over the grid of B(x, y) + B(-x, -y), plus the divider current
 
+The terms come from the cell's transistor table (dramul.sizing.routes). Each triode and the follower whose source is its drain form a branch, the signs of x and y are those of the gate copies (xp or xn, yp or yn), and the branch must span VDD/2 with each body on its source, which is the branch the solve finds. The branch's current reaches the output through its triode where the triode's source is an output net (M1 and M3 of the stacked cell) and through its follower otherwise. With one output Iout is the current that leaves it, and with two it is the current into the first less that into the second. The supply carries the branches of the cell's supply halves, the upper half of the stacked cell and all four branches of the reference, whose outputs a load feeds from VDD:
+
+    supply (reference) = max over the grid of B(x, y) + B(-x, -y) + B(-x, y) + B(x, -y), plus the divider current
+
+Iout, Km, linearity, feedthrough, the margins and the offset are therefore the same for both cells at the same sizes, and only the supply and the bandwidth differ.
+
 Km is the least-squares fit of Iout = Km x y over the grid, full scale is Km (150 mV)^2, and linearity and both feedthroughs follow the transfer bench's definitions. The triode margin is the table's (Vgs - Vth) - Vds at the solved node and the follower margin its Vds - Vdsat, each the least over the four branches at the corners of the input square, which is where the region bench measures them.
 
 ### Offset
@@ -52,9 +60,11 @@ The offset bench divides each sample's Iout(0, 0) by a full scale from the four 
 
 Each branch is taken as one node: conductance gds_t + gm_f + gds_f, the follower's whole Cgg to its gate (its body is on its source) and half the triode's Cgg to ground. The upper half hands z the triode's current and the lower half the follower's channel current, and Iout / y at x = +/-100 mV is the difference of the two branches of each half. The bandwidth is the first frequency, on the bench's sweep of 1 kHz to 1 GHz at 50 points a decade, at which the response leaves +/-3 dB of its first value, or 1 GHz. This model leaves out the triodes' drain capacitance to z, which lifts the measured response out of the band near 300 MHz, so it is far optimistic. The row's limit is 10 MHz and its band is 90 %.
 
+Every branch of the reference hands its output the follower's channel current. At DC the two currents are equal, but as the follower's source follows its gate through Cgg the channel current falls, so the reference's response rolls off where the stacked cell's stays flat: at the stacked cell's sizes the model gives the reference 33.1 MHz at slow, 3.0 V, 125 C, against the top of the sweep for the stacked cell.
+
 ### Area
 
-The cell area comes from the assembly's own placement arithmetic in dramul/placement.py (units, wells, divider and substrate ring, the same functions that layout/assemble.py draws from), without drawing. The unit outlines follow the rules of the kit generator's mos_draw (diffusion extension 0.29 um, diffusion to tap 0.38 um, gate poly to tap 0.38 um, poly contact 0.275 um past the gate, 0.17 um contacts with 0.06 um surround). The divider segment's box, 0.29 um past its poly at the sides and 2.28 um past its body at the ends, was measured once on the drawn cell. The estimate equals the drawn boundary to 1 nm for the two sizes cases and the committed sizes, so it is well inside the 2 % asked of it.
+The cell area comes from the assembly's own placement arithmetic in dramul/placement.py (units, wells, divider and substrate ring, the same functions that layout/assemble.py draws from), without drawing. The unit outlines follow the rules of the kit generator's mos_draw (diffusion extension 0.29 um, diffusion to tap 0.38 um, gate poly to tap 0.38 um, poly contact 0.275 um past the gate, 0.17 um contacts with 0.06 um surround). The divider segment's box, 0.29 um past its poly at the sides and 2.28 um past its body at the ends, was measured once on the drawn cell. The estimate equals the drawn boundary to 1 nm for the two sizes cases and the committed sizes, so it is well inside the 2 % asked of it. The reference has no layout, and its area is the same arithmetic on the same unit arrays, only an estimate for ordering its candidates.
 
 ## Search
 
@@ -67,11 +77,42 @@ The search first finds which rows bind, at L = 15 um for both devices and 8.75 u
 
 The candidate list then takes, at each point found, five triode fingers from the least width up to 10 % above it, each with the follower finger at the largest ratio and 1.5 % below it, finger widths inside the tables' 5 to 12.5 um. That is 360 candidates at the committed limits and bands, of which 220 keep every binding row inside its limit by its guard band. Each is solved at all 63 conditions.
 
-The least cell area wins. Areas equal to 0.1 um2 go to the larger gate area, which lowers the offset at no cost in area, and then to the shorter triode length, shorter follower length, fewer fingers and narrower fingers, in that order. Equal areas are common, because the divider or the taller array sets the cell's height. Where no candidate is feasible the sizer stops and names the row that blocks every candidate, or the row that blocks most of them, with the closest figure it saw.
+The least cell area wins. Areas equal to 0.1 um2 go to the larger gate area, which lowers the offset at no cost in area, and then to the shorter triode length, shorter follower length, fewer fingers and narrower fingers, in that order. Equal areas are common, because the divider or the taller array sets the cell's height. Where no candidate is feasible the sizer stops and names the row that blocks every candidate, or the row that blocks most of them, with the closest figure it saw. That holds for the stacked cell. The reference gates nothing and must still be sized, so its search goes on as the next section says.
 
 ### Divider
 
 The divider keeps 0.69 um segments 50 um long, and the segment count a string is the least that meets the current and vcm budgets of the interface notes (Input copies). 3 sigma of vcm is taken as 3 sqrt(2) sigma_seg / (4 sqrt(n)) of VDD for n segments of relative sigma sigma_seg a string. The kit's res_xhigh_po is simulated for strings of 1 to 8 segments a half at nominal, low and high resistance, and the mismatch run above holds 200 segments, which gave 0.77 % a segment. Four segments draw 4.67 uA at 5.0 V with low resistance, three would draw 6.23 uA, and the vcm budget alone would allow three. The kit's res_xhigh_po model puts its temperature coefficient on a resistor that ngspice evaluates as a behavioural source, so the divider current does not change with temperature in these runs. The upper string's substrate bias moves vcm 1 to 2 mV above VDD/2, which the solve leaves out.
+
+## Parallel reference
+
+`make reference-sizes` runs `python -m dramul.search --cell parallel_reference`: the same rows, limits, guard bands, corners, tables, offset estimate and divider as the stacked cell, with the cell's own supply and bandwidth (Figures). Its search differs from the stacked cell's in three places, each where a row can't be kept, and in each the stacked cell's search is unchanged.
+
+1. A ratio row that no ratio of the scan keeps at the middle lengths is left out of the locating step, and the ratio range is the one that keeps the other ratio rows (if several rows miss, the ratio that misses the fewest by the least decides which are kept). The stacked cell stops there.
+2. A pair of lengths whose scale rows conflict, the least width that some need lying above the largest that others allow, keeps a point at the end of the conflict that misses fewer rows by less, from the rows' power laws: at the cap, with the finger rounded down and the five width steps taken downwards, or at the least width as usual. The stacked cell drops such a pair.
+3. With no feasible candidate, the one that misses the fewest rows wins, then the one whose largest miss, as a fraction of the row's limit past it with its band, is least, then the usual order. The search prints each missed row as a `MISSES` line with its figure and the closest any candidate came, names the rows in the header of reference_sizes.toml and writes the figures to build/sizing/reference_misses.csv.
+
+The candidate list keeps its fixed steps, five triode fingers and two follower fingers a located point, so it can hold at most 10 candidates for each of the 25 pairs of lengths and 2 finger counts. The points that step 2 adds are the only ones beyond the stacked cell's rule.
+
+At the stacked cell's sizes the reference draws 538.4 uA at sf, 5.0 V, -40 C, where the stacked cell draws 273.0 uA, so the supply row caps its W/L at about half. The offset depends on the gate area alone and still needs the stacked cell's, so the search moves to longer devices, and their capacitance brings the bandwidth down. The figures below are from `make reference-sizes WORKERS=2` at commit b87e858, from an empty build/sizing (the `MISSES` line of its output, build/sizing/reference_misses.csv and reference_prediction.csv), and design/reference_sizes.toml is its output.
+
+| device | role | W (um) | L (um) | fingers | finger width (um) |
+|---|---|---|---|---|---|
+| M1 to M4 | triode | 11 | 17.5 | 2 | 5.5 |
+| M5 to M8 | follower | 13.88 | 17.5 | 2 | 6.94 |
+| RU1 to RU4, RL1 to RL4 | divider segment | 0.69 | 50 | | |
+
+The follower-to-triode W/L ratio is 1.262. Of 233 candidates none keeps every row with its band, because none keeps the bandwidth row's. The chosen sizes keep every other row and miss only that one.
+
+| row | worst predicted | with its band | limit | where | |
+|---|---|---|---|---|---|
+| supply_current | 288.1 uA | 293.9 uA | at most 300 uA | slow_nmos_fast_pmos, 5.0 V, -40 C | binds |
+| offset, mean +/- 3 sigma | -7.00 / +7.00 % | -9.10 / +9.10 % | -10 to +10 % | slow_nmos_fast_pmos, 5.0 V, 125 C | binds |
+| triode_margin | 61.55 mV | 51.55 mV | at least 50 mV | fast_nmos_slow_pmos, 3.0 V, -40 C | binds the ratio |
+| follower_margin | 590.0 mV | 580.0 mV | at least 50 mV | slow_nmos_fast_pmos, 3.0 V, 125 C | |
+| linearity | 1.72 % | 2.02 % | at most 3 % | fast, 3.0 V, 27 C | |
+| bandwidth | 12.59 MHz | 1.26 MHz | at least 10 MHz | slow, 3.0 V, 125 C | missed, 87.4 % of the limit past it |
+
+The bandwidth row is missed with its 90 % band only: 12.59 MHz is above the 10 MHz limit, but the band asks for 100 MHz. That band was set for the stacked cell, whose model stays flat where its benches leave the band upwards, and nobody has checked it against the reference's benches, whose model rolls off. The closest any candidate came to the band is 38.02 MHz (fs, 3.0 V, 125 C), with the triode at 10/10 um and the follower at 12.46/10 um, which misses the supply and the offset rows as well. The widest bandwidth comes from the shortest devices, and supply and offset together need long ones, so no candidate of the list keeps all three. The reference's Km at tt, 27 C is 124.2 uA/V2 at 3.3 V and 109.6 uA/V2 at 5.0 V, its divider draws at most 4.67 uA and its estimated area is 18,177 um2.
 
 ## Guard bands
 
@@ -119,5 +160,8 @@ Measured on this machine (8 cores, shared), from an empty build/sizing with the 
 |---|---|---|---|---|
 | `make sizes WORKERS=2` | 360 | 40 | 16.1 s | 27.6 s |
 | `make sizes WORKERS=8` | 360 | 40 | 10.6 s | 30.2 s |
+| `make reference-sizes WORKERS=2` | 233 | 40 | 14.2 s | 23.3 s |
 
-Of this, the kit figures (40 ngspice runs) take 9.4 s wall and 16.7 s of ngspice CPU with two workers. The search takes 6.3 s, and its locating step runs in one process.
+Of the 16.1 s of `make sizes WORKERS=2`, the kit figures (40 ngspice runs) take 9.4 s wall and 16.7 s of ngspice CPU with two workers. The search takes 6.3 s, and its locating step runs in one process.
+
+`make reference-sizes WORKERS=2` was measured at commit b87e858 from an empty build/sizing after `make tables`, while other work shared the machine (load average about 2.5). Right after it, `make sizes WORKERS=2` took 13.4 s wall (23.1 s CPU) under the same load, and two more pairs of runs gave 13.0 to 15.7 s for each target. Of the 14.2 s, the kit figures take 8.5 s and the reference's search 5.1 s, against 4.5 s for the stacked cell's search in the run after it.
