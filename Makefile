@@ -35,12 +35,13 @@ TABLES := $(foreach process,tt ss ff sf fs,$(foreach temp,-40 27 125,build/table
 SIZING := build/sizing
 CHARACTERISATION := $(SIZING)/characterisation.npz
 BUILT_SIZES := $(SIZING)/sizes.toml
+BUILT_REFERENCE_SIZES := $(SIZING)/reference_sizes.toml
 
 include xschem/flags.mk
 XSCHEM_RCFILE := $(KIT)/libs.tech/xschem/xschemrc
 
-.PHONY: all venv equations tables sizes verify-sizes schematics benches devices gds layout-check tap-probe picture \
-	signoff reference test unit clean
+.PHONY: all venv equations tables sizes reference-sizes verify-sizes schematics benches devices gds layout-check \
+	tap-probe picture signoff reference test unit clean
 .DELETE_ON_ERROR:
 
 # the comparison reads what sign-off left, so it runs after it even under -j
@@ -170,16 +171,24 @@ sizes: $(BUILT_SIZES)
 $(CHARACTERISATION): dramul/characterise.py dramul/spice.py dramul/tables.py | venv
 	$(PYTHON) -m dramul.characterise --out $(SIZING) $(if $(WORKERS),--workers $(WORKERS))
 
-$(BUILT_SIZES): $(TABLES) $(CHARACTERISATION) dramul/sizing.py dramul/search.py dramul/placement.py \
+$(BUILT_SIZES): $(TABLES) $(CHARACTERISATION) dramul/sizing.py dramul/search.py dramul/cell.py dramul/placement.py \
 		dramul/sizes.py dramul/devices.py signoff/$(CELL).limits.toml design/guard_bands.toml | venv
 	$(PYTHON) -m dramul.search --out $(SIZING) $(if $(WORKERS),--workers $(WORKERS))
+
+# the parallel reference of Fig. 1(a), sized by the same search for comparison; design/reference_sizes.toml
+# must equal its output
+reference-sizes: $(BUILT_REFERENCE_SIZES)
+
+$(BUILT_REFERENCE_SIZES): $(TABLES) $(CHARACTERISATION) dramul/sizing.py dramul/search.py dramul/cell.py dramul/placement.py \
+		dramul/sizes.py dramul/devices.py signoff/$(CELL).limits.toml design/guard_bands.toml | venv
+	$(PYTHON) -m dramul.search --cell parallel_reference --out $(SIZING) $(if $(WORKERS),--workers $(WORKERS))
 
 # sizing check, outside CI: the benches on the sized schematic through signoff sim, at most three rounds
 verify-sizes: $(TABLES) | venv
 	$(PYTHON) -m dramul.verify --workers $(or $(WORKERS),2)
 
 # sign-off
-signoff: $(BUILT_SIZES) $(NETLIST) $(BENCH_NETLISTS) $(GDS)
+signoff: $(BUILT_SIZES) $(BUILT_REFERENCE_SIZES) $(NETLIST) $(BENCH_NETLISTS) $(GDS)
 	signoff run signoff/$(CELL).toml
 
 # parallel reference of Fig. 1(a) against the stacked cell, on values.csv of the sign-off above
@@ -189,36 +198,36 @@ REFERENCE_REGION := region
 REFERENCE_OFFSET := offset
 REFERENCE_BANDWIDTH := bandwidth
 REFERENCE_SAMPLES := 40
-# the reference's sizes, schematic netlist and bench netlists, made by its own targets
-REFERENCE_SIZES ?=
-REFERENCE_NETLIST ?=
-REFERENCE_BENCH_NETLISTS ?=
-REFERENCE := build/reference
+REFERENCE_RUNS := build/reference
 SIGNOFF_VALUES := build/signoff/$(CELL)/spec/values.csv
 SIGNOFF_JOBS = $(or $(WORKERS),$(DRAMUL_WORKERS),$(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 ))))
 COMPARISON = $(PYTHON) -m dramul.comparison --extracted $(SIGNOFF_VALUES) \
-	--stacked-schematic $(REFERENCE)/stacked_schematic/spec/values.csv \
-	--reference $(REFERENCE)/reference_schematic/spec/values.csv
+	--stacked-schematic $(REFERENCE_RUNS)/stacked_schematic/spec/values.csv \
+	--reference $(REFERENCE_RUNS)/reference_schematic/spec/values.csv \
+	--reference-offset $(REFERENCE_RUNS)/reference_offset/spec/values.csv
 
 # Every signoff sim gets its own --out under build/reference, because the default is sign-off's own folder and
-# signoff sim empties it first.
+# signoff sim empties it first. signoff sim exits 1 on the reference's configuration whatever the figures, because
+# the locked rows name the stacked cell and are not measured there, and a reference row that misses gates nothing,
+# so that exit status is not used. The comparison fails instead on any figure missing at any point.
 reference: $(REFERENCE_CONFIG) $(REFERENCE_SIZES) $(REFERENCE_NETLIST) $(REFERENCE_BENCH_NETLISTS) \
 		$(NETLIST) $(BENCH_NETLISTS) | venv
-	mkdir -p $(REFERENCE)
-	$(COMPARISON) --worst-offset-corner > $(REFERENCE)/worst_offset_corner.txt
-	signoff sim -j $(SIGNOFF_JOBS) --out $(REFERENCE)/reference_schematic $(REFERENCE_CONFIG) \
-		$(REFERENCE_TRANSFER) $(REFERENCE_REGION) $(REFERENCE_BANDWIDTH) --schematic
-	signoff sim -j $(SIGNOFF_JOBS) --out $(REFERENCE)/reference_offset $(REFERENCE_CONFIG) $(REFERENCE_OFFSET) \
-		--schematic --samples $(REFERENCE_SAMPLES) --corner $$(cat $(REFERENCE)/worst_offset_corner.txt)
-	signoff sim -j $(SIGNOFF_JOBS) --out $(REFERENCE)/stacked_schematic signoff/$(CELL).toml transfer --schematic
-	$(COMPARISON) --out $(REFERENCE)/comparison.md
+	mkdir -p $(REFERENCE_RUNS)
+	$(COMPARISON) --worst-offset-corner > $(REFERENCE_RUNS)/worst_offset_corner.txt
+	signoff sim -j $(SIGNOFF_JOBS) --out $(REFERENCE_RUNS)/reference_schematic $(REFERENCE_CONFIG) \
+		$(REFERENCE_TRANSFER) $(REFERENCE_REGION) $(REFERENCE_BANDWIDTH) --schematic || true
+	signoff sim -j $(SIGNOFF_JOBS) --out $(REFERENCE_RUNS)/reference_offset $(REFERENCE_CONFIG) $(REFERENCE_OFFSET) \
+		--schematic --samples $(REFERENCE_SAMPLES) --corner $$(cat $(REFERENCE_RUNS)/worst_offset_corner.txt) || true
+	signoff sim -j $(SIGNOFF_JOBS) --out $(REFERENCE_RUNS)/stacked_schematic signoff/$(CELL).toml transfer --schematic
+	$(COMPARISON) --out $(REFERENCE_RUNS)/comparison.md
 
 # the unit tests run first, so that they see the committed schematic before make renders it again
 unit: venv
 	$(PYTHON) -m pytest -q
 
 # the comparison runs even after a failed sign-off, and sign-off's exit status wins over its own
-test: unit $(EQUATIONS) $(TABLES) $(BUILT_SIZES) $(NETLIST) $(BENCH_NETLISTS) $(GDS) layout-check
+test: unit $(EQUATIONS) $(TABLES) $(BUILT_SIZES) $(BUILT_REFERENCE_SIZES) $(NETLIST) $(BENCH_NETLISTS) $(GDS) \
+		layout-check
 	signoff run signoff/$(CELL).toml; signed=$$?; \
 	$(MAKE) --no-print-directory reference; compared=$$?; \
 	[ $$signed -ne 0 ] && exit $$signed; exit $$compared
