@@ -33,6 +33,8 @@ class Row:
     supplies: tuple
     temperatures: tuple
     corners: tuple = ()     # the corners that the row names, or none for every corner
+    figure: str = ""        # BENCH.NAME
+    stretch: bool = False
 
 
 @dataclass(frozen=True)
@@ -128,7 +130,11 @@ def _row(path, index, table):
     corners = table.get("corners", [])
     if not isinstance(corners, list) or not all(isinstance(corner, str) and corner for corner in corners):
         raise LimitsError(f"{path}: {key}.corners must be a list of corner names")
-    return Row(name, bounds["min"], bounds["max"], supplies, temperatures, tuple(corners))
+    stretch = table.get("stretch", False)
+    if not isinstance(stretch, bool):
+        raise LimitsError(f"{path}: {key}.stretch must be true or false, not {stretch!r}")
+    return Row(name, bounds["min"], bounds["max"], supplies, temperatures, tuple(corners),
+               _text(path, key, table, "figure"), stretch)
 
 
 def _by_name(path, kind, tables, parse):

@@ -7,7 +7,8 @@ from dramul import comparison
 from dramul.comparison import ComparisonError
 
 CASES = Path(__file__).parent / "cases" / "comparison"
-FILES = ("signoff_run.csv", "stacked_schematic.csv", "reference_schematic.csv")
+FILES = ("signoff_run.csv", "stacked_schematic.csv", "reference_schematic.csv", "reference_offset.csv")
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "stacked_multiplier.limits.toml"
 COLD = ("typical", 3.0, -40.0)
 HOT = ("typical", 5.0, 125.0)
 SKEWED = ("slow_nmos_fast_pmos", 5.0, 125.0)
@@ -38,7 +39,7 @@ def edit(path, old, new):
 
 def failure(paths):
     with pytest.raises(ComparisonError) as caught:
-        comparison.compare(*paths)
+        comparison.compare(*paths[:3])
     return str(caught.value)
 
 
@@ -46,7 +47,7 @@ def failure(paths):
 
 @pytest.mark.parametrize("case", RATIOS)
 def test_ratio_is_stacked_over_reference_supply_per_ua(case):
-    points = comparison.compare(*(CASES / case / name for name in FILES))
+    points = comparison.compare(*(CASES / case / name for name in FILES[:3]))
 
     assert [point.where for point in points] == [COLD, HOT, SKEWED]
     assert {point.where: point.ratio for point in points} == pytest.approx(RATIOS[case])
@@ -54,16 +55,18 @@ def test_ratio_is_stacked_over_reference_supply_per_ua(case):
 
 
 def test_table_line_holds_every_figure_of_a_point():
-    points = comparison.compare(*(CASES / "stacked_lower" / name for name in FILES))
+    points = comparison.compare(*(CASES / "stacked_lower" / name for name in FILES[:3]))
 
     lines = comparison.table(points)
 
-    assert lines[0].endswith("| stacked supply / full scale | reference supply / full scale | "
-                             "ratio, stacked / reference |")
-    assert lines[2:] == ["| typical | 3.0 | -40 | 250.0 | 248.0 | 500.0 | 5.000 | 5.000 | 50.00 | 100.00 | 0.500 |",
-                         "| typical | 5.0 | 125 | 280.0 | 277.0 | 400.0 | 4.000 | 4.000 | 70.00 | 100.00 | 0.700 |",
-                         "| slow_nmos_fast_pmos | 5.0 | 125 | 240.0 | 238.5 | 500.0 | 6.000 | 5.000 | 40.00 | 100.00 | "
-                         "0.400 |"]
+    assert lines[0].endswith("| reference supply / full scale | ratio, extracted stacked / reference | "
+                             "ratio, schematic stacked / reference |")
+    assert lines[2:] == ["| typical | 3.0 | -40 | 250.0 | 248.0 | 500.0 | 5.000 | 5.018 | 5.000 | 50.00 | 49.43 | "
+                         "100.00 | 0.500 | 0.494 |",
+                         "| typical | 5.0 | 125 | 280.0 | 277.0 | 400.0 | 4.000 | 4.016 | 4.000 | 70.00 | 68.97 | "
+                         "100.00 | 0.700 | 0.690 |",
+                         "| slow_nmos_fast_pmos | 5.0 | 125 | 240.0 | 238.5 | 500.0 | 6.000 | 6.019 | 5.000 | 40.00 | "
+                         "39.63 | 100.00 | 0.400 | 0.396 |"]
 
 
 # summary
@@ -72,7 +75,7 @@ def test_table_line_holds_every_figure_of_a_point():
                                                            ("stacked_higher", HOT, COLD, SKEWED)])
 @pytest.mark.parametrize("reverse", [False, True])
 def test_summary_picks_least_median_and_largest_in_either_order(tmp_path, case, least, median, largest, reverse):
-    points = comparison.compare(*copied(tmp_path, case, reverse))
+    points = comparison.compare(*copied(tmp_path, case, reverse)[:3])
 
     found = comparison.summary(points)
 
@@ -81,7 +84,7 @@ def test_summary_picks_least_median_and_largest_in_either_order(tmp_path, case, 
 
 # 100 uA per uA of full scale against 100 uA over the reference's full scale gives that full scale as the ratio
 def test_median_of_an_even_count_is_the_lower_middle_point():
-    points = [comparison.Point(("typical", 3.0, temp), 100.0, 100.0, 100.0, 1.0, ratio)
+    points = [comparison.Point(("typical", 3.0, temp), 100.0, 100.0, 100.0, 1.0, ratio, 1.0)
               for temp, ratio in ((-40.0, 1.0), (27.0, 4.0), (125.0, 2.0), (85.0, 8.0))]
 
     least, median, largest = comparison.summary(points)
@@ -92,14 +95,81 @@ def test_median_of_an_even_count_is_the_lower_middle_point():
 
 def test_report_names_its_files_and_summary():
     paths = [CASES / "stacked_higher" / name for name in FILES]
-    points = comparison.compare(*paths)
+    points = comparison.compare(*paths[:3])
+    offset = comparison.worst_offset(paths[0])
+    figures = comparison.reference_figures(LIMITS, paths[2], paths[3], [point.where for point in points],
+                                           offset[0][0])
 
-    text = comparison.report(points, comparison.worst_offset(paths[0]), *paths)
+    text = comparison.report(points, offset, figures, paths)
 
     assert all(f"| {path} |" in text for path in paths)
-    assert ("Ratio over 3 points: least 1.200 at typical 5 V 125 C, median 1.500 at typical 3 V -40 C, "
-            "largest 2.500 at slow_nmos_fast_pmos 5 V 125 C.") in text
+    assert ("Ratio, extracted stacked / reference over 3 points: least 1.200 at typical 5 V 125 C, median 1.500 at "
+            "typical 3 V -40 C, largest 2.500 at slow_nmos_fast_pmos 5 V 125 C.") in text
     assert "worst offset is +9.10 % at typical 3 V -40 C" in text
+    assert ("Binding rows the reference misses: reference_supply_current, reference_triode_margin, reference_linearity, "
+            "reference_offset.") in text
+
+
+# the reference's rows: the worst value of each, at every point its run covers
+
+def figures_of(paths, corner):
+    points = [point.where for point in comparison.compare(*paths[:3])]
+    return {figure.row: figure for figure in comparison.reference_figures(LIMITS, paths[2], paths[3], points, corner)}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_reference_rows_take_their_worst_value_in_either_order(tmp_path, reverse):
+    figures = figures_of(copied(tmp_path, "stacked_higher", reverse), "typical")
+
+    assert (figures["reference_triode_margin"].value, figures["reference_triode_margin"].where) == (45.0, COLD)
+    assert (figures["reference_linearity"].value, figures["reference_linearity"].where) == (3.4, SKEWED)
+    assert (figures["reference_bandwidth"].value, figures["reference_bandwidth"].where) == (11.0, HOT)
+    assert (figures["reference_offset"].value, figures["reference_offset"].where) == (10.4, HOT)
+    assert [name for name, figure in figures.items() if not figure.met] == [
+        "reference_supply_current", "reference_triode_margin", "reference_linearity", "reference_offset"]
+    assert figures["reference_supply_current"].value == 450.0
+    assert figures["reference_offset"].points == 2 and figures["reference_bandwidth"].points == 3
+
+
+# a two-sided row picks the end nearer its bound: -7.0 against +8.2 keeps 1.8 % to +10 %
+def test_two_sided_reference_row_picks_the_end_nearer_its_bound(tmp_path):
+    figures = figures_of(copied(tmp_path, "stacked_lower"), "slow_nmos_fast_pmos")
+
+    assert figures["reference_offset"].value == 8.2 and figures["reference_offset"].met
+    assert figures["reference_y_feedthrough_mismatch"].value == -1.0
+    assert figures["reference_x_feedthrough_mismatch"].stretch and not figures["reference_offset"].stretch
+    assert [name for name, figure in figures.items() if not figure.met] == ["reference_supply_current"]
+
+
+# just inside and just past a bound
+@pytest.mark.parametrize("value, met", [("50.0", True), ("49.99", False)])
+def test_reference_row_on_its_bound_is_met(tmp_path, value, met):
+    paths = copied(tmp_path, "stacked_lower")
+    edit(paths[2], "reference_triode_margin,typical temp=125 vdd=5.0,60,", f"reference_triode_margin,typical temp=125 vdd=5.0,{value},")
+
+    assert figures_of(paths, "slow_nmos_fast_pmos")["reference_triode_margin"].met is met
+
+
+@pytest.mark.parametrize("index, line, named", [
+    (2, "reference_bandwidth,typical temp=125 vdd=5.0,90,MHz,schematic\n", "no reference_bandwidth at typical 5 V 125 C"),
+    (3, 'reference_offset,"slow_nmos_fast_pmos temp=125 vdd=5.0, 3sigma of 40 samples",-7.0,%,schematic\n'
+        'reference_offset,"slow_nmos_fast_pmos temp=125 vdd=5.0, 3sigma of 40 samples",8.2,%,schematic\n',
+     "no reference_offset at slow_nmos_fast_pmos 5 V 125 C")])
+def test_reference_row_missing_at_a_point_names_file_and_point(tmp_path, index, line, named):
+    paths = copied(tmp_path, "stacked_lower")
+    edit(paths[index], line, "")
+
+    with pytest.raises(ComparisonError) as caught:
+        figures_of(paths, "slow_nmos_fast_pmos")
+    assert str(caught.value) == f"{paths[index]}: {named}"
+
+
+def test_missing_offset_run_is_named(tmp_path):
+    paths = copied(tmp_path, "stacked_lower")
+    paths[3].unlink()
+
+    with pytest.raises(ComparisonError, match=f"{paths[3]}: file not found"):
+        figures_of(paths, "slow_nmos_fast_pmos")
 
 
 # worst offset: -8.3 % at slow_nmos_fast_pmos beats +8.0 % at typical, and +9.1 % at typical beats -9.0 %
@@ -216,7 +286,7 @@ def test_figures_must_be_positive(tmp_path, index, old, new, good):
     edit(paths[index], old, new)
 
     if good:
-        assert len(comparison.compare(*paths)) == 3
+        assert len(comparison.compare(*paths[:3])) == 3
     else:
         message = failure(paths)
         assert message.startswith(f"{paths[index]}: line ") and "at typical 5 V 125 C" in message
@@ -246,7 +316,7 @@ def test_wrong_unit_netlist_or_a_second_value_is_named(tmp_path, index, old, new
 
 def arguments(paths, out):
     return ["--extracted", str(paths[0]), "--stacked-schematic", str(paths[1]), "--reference", str(paths[2]),
-            "--out", str(out)]
+            "--reference-offset", str(paths[3]), "--limits", str(LIMITS), "--out", str(out)]
 
 
 def test_main_prints_and_writes_the_table(tmp_path, capsys):
@@ -257,7 +327,8 @@ def test_main_prints_and_writes_the_table(tmp_path, capsys):
 
     printed = capsys.readouterr()
     assert printed.out == out.read_text()
-    assert "| typical | 5.0 | 125 | 280.0 | 277.0 | 400.0 | 4.000 | 4.000 | 70.00 | 100.00 | 0.700 |" in printed.out
+    assert ("| typical | 5.0 | 125 | 280.0 | 277.0 | 400.0 | 4.000 | 4.016 | 4.000 | 70.00 | 68.97 | 100.00 | 0.700 | "
+            "0.690 |") in printed.out
     assert f"wrote {out}" in printed.err
 
 
@@ -306,5 +377,5 @@ def test_every_run_of_make_reference_has_its_own_folder():
         ["-j", "3", "--out", "build/reference/stacked_schematic"]]
     assert commands[start + 1].endswith("--worst-offset-corner > build/reference/worst_offset_corner.txt")
     assert commands[start + 3].endswith("offset --schematic --samples 40 "
-                                        "--corner $(cat build/reference/worst_offset_corner.txt)")
+                                        "--corner $(cat build/reference/worst_offset_corner.txt) || true")
     assert commands[start + 5].endswith("--out build/reference/comparison.md")

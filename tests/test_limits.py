@@ -36,6 +36,8 @@ def test_locked_file_gives_supplies_temperatures_and_bounds():
     corner = limits.corner("slow_passives_high")
     assert (corner.process, corner.res, corner.cap) == ("ss", "high", "high")
     assert limits.corner("typical").res is None
+    assert limits.rows["offset"].figure == "offset.offset_pct" and not limits.rows["offset"].stretch
+    assert limits.rows["area"].stretch
 
 
 def test_missing_file_names_path(tmp_path):
@@ -55,6 +57,8 @@ def test_garbled_syntax_names_path(tmp_path):
     ('res = "high"', 'res = "hot"', "corner.slow_passives_high.res"),
     ("vdd = [3.0, 3.3, 5.0]", 'vdd = [3.0, "3.3", 5.0]', "spec.supply_current.at.vdd[1]"),
     ("temp = 27\n", "", "corner.typical.temp"),
+    ('figure = "transfer.supply_ua"\n', "", "spec.supply_current.figure"),
+    ("stretch = true", 'stretch = "yes"', "spec.x_feedthrough_mismatch.stretch"),
 ])
 def test_garbled_value_names_path_and_key(tmp_path, old, new, key):
     path = changed(tmp_path, old, new)
