@@ -67,7 +67,7 @@ class Point:
 
 def read_run(path, rows, schematic, hint):
     """One positive value in uA of each named row at each point of a values.csv, as {name: {point: value}}."""
-    entries = read_entries(path, ComparisonError, hint)
+    entries = read_entries(path, ComparisonError, hint, set(rows.values()))
     found = {}
     for name, row in rows.items():
         points = {}
@@ -149,10 +149,10 @@ def reference_figures(limits_path, reference, reference_offset, points, offset_c
             (reference_offset, OFFSET_BENCHES, [point for point in points if point[0] == offset_corner]))
     figures = []
     for path, benches, expected in runs:
-        values = read_values(path, ComparisonError, " (make reference leaves it)")
-        for row in locked.rows.values():
-            if row.figure.split(".")[0] not in benches:
-                continue
+        measured = [row for row in locked.rows.values() if row.figure.split(".")[0] in benches]
+        values = read_values(path, ComparisonError, " (make reference leaves it)",
+                             {REFERENCE_PREFIX + row.name for row in measured})
+        for row in measured:
             name = REFERENCE_PREFIX + row.name
             found = values.get(name, {})
             missing = [point for point in expected if point not in found]
@@ -167,7 +167,7 @@ def reference_figures(limits_path, reference, reference_offset, points, offset_c
 
 def worst_offset(path):
     """The point where either end of the stacked cell's mean +/- 3 sigma offset is largest in size, and that end."""
-    values = read_values(path, ComparisonError, " (signoff run leaves it)")
+    values = read_values(path, ComparisonError, " (signoff run leaves it)", {STACKED_OFFSET})
     if STACKED_OFFSET not in values:
         raise ComparisonError(f"{path}: no row {STACKED_OFFSET}")
     stats = offset_samples(values[STACKED_OFFSET], ComparisonError, f"{path}: {STACKED_OFFSET}")

@@ -36,8 +36,10 @@ def describe(condition):
     return f"{corner} {vdd:g} V {temp:g} C"
 
 
-def read_entries(path, error=ValuesError, hint=""):
-    """Every line of a values.csv, in the file's order. error is the exception class to raise, naming the file."""
+def read_entries(path, error=ValuesError, hint="", rows=None):
+    """Every line of a values.csv, in the file's order, or only those of the named rows. error is the exception
+    class to raise, naming the file. Rows such as area or a ratio over temperatures have no single point, so a
+    reader that needs only some rows names them."""
     text = read_text(path, error, hint)
     reader = csv.DictReader(text.splitlines())
     if not {"row", "where", "value"} <= set(reader.fieldnames or ()):
@@ -47,6 +49,8 @@ def read_entries(path, error=ValuesError, hint=""):
         raise error(f"{path}: no values")
     entries = []
     for number, line in enumerate(lines, start=2):
+        if rows is not None and line["row"] not in rows:
+            continue
         point = condition_key(line["where"] or "", path, error)
         try:
             value = float(line["value"])
@@ -60,10 +64,10 @@ def read_entries(path, error=ValuesError, hint=""):
     return entries
 
 
-def read_values(path, error=ValuesError, hint=""):
+def read_values(path, error=ValuesError, hint="", rows=None):
     """Values of each row at each point, as lists (the two ends of mean +/- 3 sigma for a 3sigma row)."""
     values = {}
-    for entry in read_entries(path, error, hint):
+    for entry in read_entries(path, error, hint, rows):
         values.setdefault(entry.row, {}).setdefault(entry.point, []).append(entry.value)
     return values
 

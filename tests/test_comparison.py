@@ -379,3 +379,14 @@ def test_every_run_of_make_reference_has_its_own_folder():
     assert commands[start + 3].endswith("offset --schematic --samples 40 "
                                         "--corner $(cat build/reference/worst_offset_corner.txt) || true")
     assert commands[start + 5].endswith("--out build/reference/comparison.md")
+
+
+# signoff run also writes rows with no single point (area, the temperature ratio), which the comparison reads past
+def test_rows_without_a_point_are_read_past(tmp_path):
+    paths = copied(tmp_path, "stacked_lower")
+    with open(paths[0], "a") as stream:
+        stream.write("area,the bounding box of stacked_multiplier,14218.1,um2,rc\n"
+                     "k_temperature_ratio,typical vdd=3.0,2.63,,rc\n")
+
+    assert len(comparison.compare(*paths[:3])) == 3
+    assert comparison.worst_offset(paths[0]) == (SKEWED, -8.3)
