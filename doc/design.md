@@ -203,7 +203,9 @@ Measured on this machine (8 cores) with the venv in place, each step from an emp
 | unit tests, 396 cases | `make unit` | 51 s |
 | sign-off: spec rows at every corner, 2,520 offset runs included | part of `signoff run` | 159 s |
 | sign-off: the seven fault entries | part of `signoff run` | 1108 s |
+| parallel reference's kit figures and sizes, 233 candidates | `make reference-sizes WORKERS=2` | 14.2 s, with other work running (doc/sizing.md) |
+| reference comparison: 189 bench runs and 360 offset runs on the reference, 63 on the stacked schematic | `make reference WORKERS=2` | 118 s |
 | sizing check, one round | `make verify-sizes WORKERS=8` (outside CI) | 175 s |
 | whole CI job on a fresh clone, venv install included | `.ci/run` | 23 min 7 s |
 
-signoff runs a fault's simulations one at a time, so the half_triode_width_offset entry, which repeats the offset row's 2,520 runs, takes about 16 minutes on any machine and is the longest part of CI. On a 2-core machine we expect the spec rows to take about four times as long (about 11 minutes) and the faults about the same, so the CI job should take about 35 minutes, inside the 60-minute budget. That figure is an estimate from the runs above, and the job was not run on 2 cores.
+signoff runs a fault's simulations one at a time, so the half_triode_width_offset entry, which repeats the offset row's 2,520 runs, takes about 16 minutes on any machine and is the longest part of CI. On a 2-core machine we expect the spec rows to take about four times as long (about 11 minutes), the faults about the same and `make reference` as measured here with two workers (about 2 minutes), so the CI job should take about 37 minutes, inside the 60-minute budget. That figure is an estimate from the runs above, and the job was not run on 2 cores.

@@ -112,7 +112,7 @@ The follower-to-triode W/L ratio is 1.262. Of 233 candidates none keeps every ro
 | linearity | 1.72 % | 2.02 % | at most 3 % | fast, 3.0 V, 27 C | |
 | bandwidth | 12.59 MHz | 1.26 MHz | at least 10 MHz | slow, 3.0 V, 125 C | missed, 87.4 % of the limit past it |
 
-The bandwidth row is missed with its 90 % band only: 12.59 MHz is above the 10 MHz limit, but the band asks for 100 MHz. That band was set for the stacked cell, whose model stays flat where its benches leave the band upwards, and nobody has checked it against the reference's benches, whose model rolls off. The closest any candidate came to the band is 38.02 MHz (fs, 3.0 V, 125 C), with the triode at 10/10 um and the follower at 12.46/10 um, which misses the supply and the offset rows as well. The widest bandwidth comes from the shortest devices, and supply and offset together need long ones, so no candidate of the list keeps all three. The reference's Km at tt, 27 C is 124.2 uA/V2 at 3.3 V and 109.6 uA/V2 at 5.0 V, its divider draws at most 4.67 uA and its estimated area is 18,177 um2.
+The bandwidth row is missed with its 90 % band only: 12.59 MHz is above the 10 MHz limit, but the band asks for 100 MHz. That band was set for the stacked cell, whose model stays flat where its benches leave the band upwards, while the reference's model rolls off. The reference's own bandwidth bench on its schematic, in the `make reference` run of commit 0d27afe, gives at least 17.67 MHz at every point (fs, 3.0 V, 125 C the least), so the row itself holds there (doc/comparison.md). The closest any candidate came to the band is 38.02 MHz (fs, 3.0 V, 125 C), with the triode at 10/10 um and the follower at 12.46/10 um, which misses the supply and the offset rows as well. The widest bandwidth comes from the shortest devices, and supply and offset together need long ones, so no candidate of the list keeps all three. The reference's Km at tt, 27 C is 124.2 uA/V2 at 3.3 V and 109.6 uA/V2 at 5.0 V, its divider draws at most 4.67 uA and its estimated area is 18,177 um2.
 
 ## Guard bands
 
