@@ -14,9 +14,17 @@ TRACK_PITCH = 0.6
 PAD = 0.32
 TRACK_CLEARANCE = 0.28     # gate strip to the outer track, twice the met1 spacing of m1.2
 
-# channel tracks, top to bottom, with vdd in the middle over the n-well tap
-TRACKS = ("xp_hi", "xn_hi", "xp_lo", "xn_lo", "n1", "n3", "z", "vdd",
-          "vss", "n2", "n4", "yp_hi", "yn_hi", "yp_lo", "yn_lo")
+# The cell is symmetric under x -> -x, y -> -y, which swaps these nets and leaves the others in place
+MIRROR = {"n1": "n3", "n2": "n4", "xp_hi": "xn_hi", "yp_hi": "yn_hi", "xp_lo": "xn_lo", "yp_lo": "yn_lo"}
+MIRROR.update({second: first for first, second in list(MIRROR.items())})
+
+# Channel tracks, top to bottom. Read backwards, the order is its own mirror, so every pair of neighbouring
+# tracks and every strap crossing has its twin on the mirror nets. z sits in the middle with vdd on both sides
+# over the n-well taps. Each neighbour of a signal track is a supply, another gate copy, or a terminal of the
+# same device. vss runs beyond the channel, on the n-well wall behind each row.
+TRACKS = ("xp_hi", "n1", "yp_hi", "yp_lo", "n2", "xn_lo", "vdd",
+          "z",
+          "vdd", "xp_lo", "n4", "yn_lo", "yn_hi", "n3", "xn_hi")
 
 # cell outline around the arrays, in um
 OUTER_WALL = 1.5           # n-well from the outermost holes to the mesh edge
@@ -46,7 +54,9 @@ RING_HALF = DIFF_SURROUND + CONTACT / 2
 SEGMENT_SIDE = 0.29
 SEGMENT_END = 2.28
 
-ARRAYS = (("triode", ("M1", "M2", "M3", "M4")), ("follower", ("M5", "M6", "M7", "M8")))
+# Devices in the order of the upper row. The lower row is the same order reversed, which keeps every centroid,
+# and it holds each column's mirror device, so the two ends of an array face the dummies with mirror nets.
+ARRAYS = (("triode", ("M1", "M2", "M4", "M3")), ("follower", ("M5", "M6", "M8", "M7")))
 UNIT_COUNTS = (2, 4)
 UNIT_LETTERS = "abcd"
 PAIRS = (("upper", "lower"), ("second_upper", "second_lower"))
@@ -114,7 +124,8 @@ class Placement:
     columns: list           # (x, half width of its holes), left to right
     rows: tuple
     half_height: dict       # row name to the half height of its holes
-    channels: list          # one dict a channel, net to track y
+    channels: list          # one dict a channel, net to the y of each of its tracks, top first
+    vss_tracks: dict        # active row name to its vss track, on the n-well wall on the far side from its channel
 
 
 def rows_for(pairs):
@@ -183,6 +194,7 @@ def place(sizes, outlines):
     # rows top to bottom, across a channel within a pair and across an n-well wall between pairs
     row_y = {"upper": 0.0, "top_dummy": half["upper"] + INNER_WALL + half["top_dummy"]}
     channels = []
+    vss_tracks = {"upper": half["upper"] + INNER_WALL / 2}
     for above, row in zip(rows[1:], rows[2:]):
         if row.channel == above.channel:
             upper_gate = max(outlines[t.cell].gate_below for t in tiles if t.row == above.name) + PAD / 2
@@ -191,14 +203,34 @@ def place(sizes, outlines):
             last_track = lower_gate + TRACK_CLEARANCE + TRACK_WIDTH / 2
             channel = first_track + (len(TRACKS) - 1) * TRACK_PITCH + last_track
             row_y[row.name] = row_y[above.name] - channel
-            channels.append({net: row_y[above.name] - first_track - index * TRACK_PITCH
-                             for index, net in enumerate(TRACKS)})
+            tracks = {}
+            for index, net in enumerate(TRACKS):
+                tracks[net] = tracks.get(net, ()) + (row_y[above.name] - first_track - index * TRACK_PITCH,)
+            channels.append(tracks)
         else:
             row_y[row.name] = row_y[above.name] - half[above.name] - INNER_WALL - half[row.name]
+            wall = row_y[above.name] - half[above.name] - INNER_WALL / 2
+            for beside in (above, row):
+                if beside.order:
+                    vss_tracks[beside.name] = wall
 
     for tile in tiles:
         tile.y = row_y[tile.row]
-    return Placement(tiles, columns, rows, half, channels)
+    return Placement(tiles, columns, rows, half, channels, vss_tracks)
+
+
+def mirror(net):
+    return MIRROR.get(net, net)
+
+
+def landing(placement, row, net):
+    """y of the track that a strap of net from a unit of row reaches. vss lies behind the row. In the channel,
+    a strap from the row above takes the topmost copy of its net and one from below the bottommost, so a strap
+    and its mirror from the other row cross mirror tracks."""
+    if net == "vss":
+        return placement.vss_tracks[row.name]
+    tracks = placement.channels[row.channel][net]
+    return tracks[0] if row.downward else tracks[-1]
 
 
 # device cells without their views

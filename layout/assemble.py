@@ -14,8 +14,8 @@ from dramul.cell import transistor
 from dramul.devices import device_list
 from dramul.output import write_atomic
 from dramul.placement import (IMPLANT_ENCLOSURE, PAD, TRACK_PITCH, TRACK_WIDTH, TRACKS, Box, Outline, PlacementError,
-                              boundary, hole_boxes, mesh_box, place, place_divider, ring_boxes, thick_oxide_box,
-                              unit_counts, units_top)
+                              boundary, hole_boxes, landing, mesh_box, place, place_divider, ring_boxes,
+                              thick_oxide_box, unit_counts, units_top)
 from dramul.sizes import GRID
 
 CELL = "stacked_multiplier"
@@ -300,9 +300,10 @@ def draw_substrate_ring(builder, thick_oxide, divider):
 
 
 def route_units(builder, placement, geometries, ring):
-    """Straps each unit's terminals to its channel, and dummies to vss. Returns the strap positions of each net."""
+    """Straps each unit's terminals to its channel, or to the vss track behind its row, and dummies to vss.
+    Returns the strap positions of each net."""
     rows = {row.name: row for row in placement.rows}
-    used = {net: [] for net in TRACKS}
+    used = {net: [] for net in (*TRACKS, "vss")}
     for tile in placement.tiles:
         geometry = geometries[tile.cell]
         row = rows[tile.row]
@@ -313,14 +314,14 @@ def route_units(builder, placement, geometries, ring):
             for terminal, point in points.items():
                 net = getattr(device, terminal)
                 extend_pad(builder, point)
-                builder.strap(point[0], point[1], placement.channels[row.channel][net])
+                builder.strap(point[0], point[1], landing(placement, row, net))
                 used[net].append(point[0])
         else:
             tie_dummy(builder, tile, geometry)
             point = points["source"]
             extend_pad(builder, point)
             if row.channel >= 0:
-                builder.strap(point[0], point[1], placement.channels[row.channel]["vss"])
+                builder.strap(point[0], point[1], landing(placement, row, "vss"))
                 used["vss"].append(point[0])
             else:
                 builder.strap(point[0], point[1], ring.y["top" if row.downward else "bottom"])
@@ -328,30 +329,38 @@ def route_units(builder, placement, geometries, ring):
 
 
 def draw_channel(builder, placement, used, ring, divider):
-    """met1 tracks across the straps, vss out to the ring and vdd over to a trunk up to the divider.
-    A second channel joins the first on met2 straps beyond the track ends, one a net."""
+    """met1 tracks across the straps, with both vdd copies over to a trunk up to the divider, and the vss tracks
+    behind the rows out to the ring. A second channel joins the first on met2 straps beyond the track ends,
+    one a signal net."""
     left = min(min(xs) for xs in used.values() if xs) - 1.0
     right = max(max(xs) for xs in used.values() if xs) + 1.0
     joins = {}
     if len(placement.channels) > 1:
-        joins = {net: right + TRUNK_OFFSET + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
+        signals = [net for net in dict.fromkeys(TRACKS) if net != "vdd"]
+        joins = {net: right + TRUNK_OFFSET + index * TRACK_PITCH for index, net in enumerate(signals)}
     trunk_x = max(joins.values(), default=right) + TRUNK_OFFSET
     for tracks in placement.channels:
-        for net, y in tracks.items():
-            start = ring.inner.left if net == "vss" else left
+        for net, ys in tracks.items():
             if net == "vdd":
                 end = trunk_x + PAD / 2
             elif net in joins:
                 end = joins[net] + PAD / 2
             else:
                 end = right
-            builder.rect("met1", box(start, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2))
+            for y in ys:
+                builder.rect("met1", box(left, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2))
+    for y in sorted(set(placement.vss_tracks.values())):
+        builder.rect("met1", box(ring.inner.left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2))
     for net, x in joins.items():
         for upper, lower in zip(placement.channels, placement.channels[1:]):
-            builder.strap(x, upper[net], lower[net])
+            builder.strap(x, upper[net][0], lower[net][0])
 
+    # trunk through every vdd copy
     vdd_track = divider.tracks[("top", "vdd")]
-    builder.strap(trunk_x, placement.channels[0]["vdd"], vdd_track)
+    vdd_ys = sorted(y for tracks in placement.channels for y in tracks["vdd"])
+    builder.strap(trunk_x, vdd_ys[0], vdd_track)
+    for y in vdd_ys[1:]:
+        builder.via1(trunk_x, y)
     vdd_xs = [x for side, x, net in divider.ends if side == "top" and net == "vdd"]
     builder.rect("met1", box(trunk_x, vdd_track - TRACK_WIDTH / 2, max(vdd_xs), vdd_track + TRACK_WIDTH / 2))
     return Span(left, right, trunk_x)
@@ -360,19 +369,27 @@ def draw_channel(builder, placement, used, ring, divider):
 def draw_well_taps(builder, placement, span):
     """n+ taps of the n-well mesh under each vdd track."""
     for tracks in placement.channels:
-        y = tracks["vdd"]
-        tap = box(span.left + 0.5, y - 0.3, span.right - 0.5, y + 0.3)
-        builder.rect("tap", tap)
-        builder.rect("nsdm", tap.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
-        builder.contacts("licon", tap, LICON, LICON_SPACE, TAP_CUT_ENCLOSURE)
-        builder.rect("li", tap.enlarged(0, -0.1))
-        builder.contacts("mcon", box(tap.left, y - 0.15, tap.right, y + 0.15), MCON, MCON_SPACE, CUT_ENCLOSURE)
+        taps = [box(span.left + 0.5, y - 0.3, span.right - 0.5, y + 0.3) for y in tracks["vdd"]]
+        for tap in taps:
+            y = tap.center().y
+            builder.rect("tap", tap)
+            builder.contacts("licon", tap, LICON, LICON_SPACE, TAP_CUT_ENCLOSURE)
+            builder.rect("li", tap.enlarged(0, -0.1))
+            builder.contacts("mcon", box(tap.left, y - 0.15, tap.right, y + 0.15), MCON, MCON_SPACE, CUT_ENCLOSURE)
+
+        # One implant covers both taps of a channel. Two of their own would be 0.35 um apart across the z track,
+        # under the implant spacing.
+        implant = db.DBox()
+        for tap in taps:
+            implant += tap
+        builder.rect("nsdm", implant.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
 
 
 def label_nets(builder, placement, span, divider):
     tracks = placement.channels[0]
-    for net in TRACKS:
-        builder.label("met1_label", net, span.right - 0.5, tracks[net])
+    for net, ys in tracks.items():
+        builder.label("met1_label", net, span.right - 0.5, ys[0])
+    builder.label("met1_label", "vss", span.right - 0.5, placement.vss_tracks["upper"])
     side = "top" if ("top", "vcm") in divider.tracks else "bottom"
     xs = [x for s, x, n in divider.ends if s == side and n == "vcm"]
     builder.label("met1_label", "vcm", sum(xs) / len(xs), divider.tracks[(side, "vcm")])

@@ -9,8 +9,9 @@ from pathlib import Path
 import pytest
 
 from dramul import cli, placement
+from dramul.cell import TRANSISTORS, transistor
 from dramul.devices import device_list
-from dramul.placement import ARRAYS, Outline, PlacementError, Tile, place
+from dramul.placement import ARRAYS, TRACKS, Outline, PlacementError, Tile, landing, mirror, place
 from dramul.sizes import load
 
 # the placement file gives positions to 1 nm
@@ -94,7 +95,9 @@ def test_a_repeated_row_order_moves_every_centroid(sizes, monkeypatch, count):
                         lambda pairs: tuple(replace(row, order=abs(row.order)) for row in rows_for(pairs)))
     sizes = with_fingers(sizes, count)
 
-    assert centroid_misses(place(sizes, outlines(sizes)).tiles) == ["M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8"]
+    misses = centroid_misses(place(sizes, outlines(sizes)).tiles)
+
+    assert sorted(misses) == ["M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8"]
 
 
 @pytest.mark.parametrize("count, fours", COUNTS.values(), ids=COUNTS.keys())
@@ -113,6 +116,90 @@ def test_arrays_are_ringed_by_dummies(sizes, count, fours):
         assert len(columns) == len(devices) + 2 and len(rows) == 2 * pairs + 2
         assert all(not tile.device for tile in edge)
         assert sorted(tile.device for tile in inner if tile.device) == sorted(devices * units)
+
+
+# mirror symmetry of the wiring
+
+def mirror_device(name):
+    device = transistor(name)
+    wanted = (mirror(device.gate), mirror(device.drain), mirror(device.source))
+    return next(other.name for other in TRANSISTORS if (other.gate, other.drain, other.source) == wanted)
+
+
+def straps(placed):
+    """(x, row, device, terminal, net, landing y) of every strap from a row beside a channel."""
+    found = []
+    for tile in placed.tiles:
+        row = next(row for row in placed.rows if row.name == tile.row)
+        if row.channel < 0:
+            continue
+        for terminal in ("gate", "source", "drain") if tile.device else ("source",):
+            net = getattr(transistor(tile.device), terminal) if tile.device else "vss"
+            found.append((tile.x, row, tile.device, terminal, net, landing(placed, row, net)))
+    return found
+
+
+def unmirrored_straps(placed):
+    """Straps without a twin on the same terminal of the mirror device, in the same column of the channel's
+    other row, landing on the mirror net at the mirror height about the channel's middle."""
+    row_y = {tile.row: tile.y for tile in placed.tiles}
+    found = straps(placed)
+    landed = {(x, row.name, terminal): (device, net, y) for x, row, device, terminal, net, y in found}
+    misses = []
+    for x, row, device, terminal, net, y in found:
+        other = next(r for r in placed.rows if r.channel == row.channel and r.name != row.name)
+        middle = (row_y[row.name] + row_y[other.name]) / 2
+        twin = landed.get((x, other.name, terminal))
+        expected = (mirror_device(device) if device else "", mirror(net))
+        if twin is None or twin[:2] != expected or abs(twin[2] - (2 * middle - y)) > TOLERANCE:
+            misses.append(f"{device or 'dummy'}.{terminal} at x = {x:.3f} in {row.name}")
+    return misses
+
+
+def test_the_track_order_is_its_own_mirror():
+    middle = len(TRACKS) // 2
+
+    assert [mirror(net) for net in reversed(TRACKS)] == list(TRACKS)
+    assert TRACKS[middle - 1:middle + 2] == ("vdd", "z", "vdd")
+    assert "vss" not in TRACKS
+
+
+@pytest.mark.parametrize("count, fours", COUNTS.values(), ids=COUNTS.keys())
+def test_every_strap_has_a_mirror_twin(sizes, count, fours):
+    sizes = counted(sizes, count, fours)
+    placed = place(sizes, outlines(sizes))
+
+    assert len([strap for strap in straps(placed) if strap[2]]) == 3 * sum(d.fingers for d in sizes.devices.values())
+    assert unmirrored_straps(placed) == []
+
+
+def test_each_row_reaches_its_own_vss_track_behind_it(sizes):
+    placed = place(sizes, outlines(sizes))
+    row_y = {tile.row: tile.y for tile in placed.tiles}
+
+    upper, lower = placed.vss_tracks["upper"], placed.vss_tracks["lower"]
+    assert upper > row_y["upper"] + placed.half_height["upper"] and upper < row_y["top_dummy"]
+    assert lower < row_y["lower"] - placed.half_height["lower"] and lower > row_y["bottom_dummy"]
+
+
+def test_a_track_order_that_is_not_its_own_mirror_is_caught(sizes, monkeypatch):
+    swapped = list(TRACKS)
+    swapped[1], swapped[2] = swapped[2], swapped[1]
+    monkeypatch.setattr(placement, "TRACKS", tuple(swapped))
+
+    misses = unmirrored_straps(place(sizes, outlines(sizes)))
+
+    assert misses and all(".gate" in miss or ".source" in miss or ".drain" in miss for miss in misses)
+
+
+# ABCD over DCBA keeps the centroids, but its columns do not hold mirror devices
+def test_a_row_order_without_mirror_columns_is_caught(sizes, monkeypatch):
+    monkeypatch.setattr(placement, "ARRAYS", (("triode", ("M1", "M2", "M3", "M4")),
+                                              ("follower", ("M5", "M6", "M7", "M8"))))
+    tiles = place(sizes, outlines(sizes)).tiles
+
+    assert centroid_misses(tiles) == []
+    assert len(unmirrored_straps(place(sizes, outlines(sizes)))) == 3 * 16
 
 
 @pytest.mark.parametrize("device", ["M1", "M8"])
