@@ -192,7 +192,7 @@ def test_a_track_order_that_is_not_its_own_mirror_is_caught(sizes, monkeypatch):
     assert misses and all(".gate" in miss or ".source" in miss or ".drain" in miss for miss in misses)
 
 
-# ABCD over DCBA keeps the centroids, but its columns do not hold mirror devices
+# M1 M2 M3 M4 over M4 M3 M2 M1 keeps the centroids, but its columns do not hold mirror devices
 def test_a_row_order_without_mirror_columns_is_caught(sizes, monkeypatch):
     monkeypatch.setattr(placement, "ARRAYS", (("triode", ("M1", "M2", "M3", "M4")),
                                               ("follower", ("M5", "M6", "M7", "M8"))))
