@@ -70,22 +70,38 @@ layout/devices.tcl draws five cells with the kit's Magic generators: triode_unit
 
 The picture is made by `make picture` (doc/layout_picture.py in `klayout -zz`) from the layout of the sizes above.
 
-- The triode units (left) and the follower units (right) sit in two arrays of four rows and six columns. The middle rows hold the active units in common centroid, M1 M2 M3 M4 over M4 M3 M2 M1 and M5 M6 M7 M8 over M8 M7 M6 M5, and a dummy unit stands on every edge of each array.
+- The triode units (left) and the follower units (right) sit in two arrays of four rows and six columns. The middle rows hold the active units in common centroid, M1 M2 M4 M3 over M3 M4 M2 M1 and M5 M6 M8 M7 over M7 M8 M6 M5, and a dummy unit stands on every edge of each array. Each column holds a device over its mirror (see Wiring balance).
 - One deep n-well lies under both arrays, with one n-well mesh on it. Each unit sits in its own hole of the mesh, so its p-well is isolated and closed off by n-well on every side. The mesh is tapped to vdd along the routing channel.
 - Each unit's p+ ring is tied to its source by local interconnect, so every body is on its own source net (z, n1 to n4 and vss). Dummies tie gate, source, drain and ring together on vss.
 - A p+ substrate ring on vss, with metal 1 over it, encloses the whole cell.
 - The divider segments stand to the right, interleaved as RU1 RL1 RU2 RL2 ... with a dummy segment at each end, and join in series on met1 tracks above and below.
-- Every net runs on a met1 track of one channel between the two active rows. Each unit reaches the channel with met2 straps from its gate, source and drain. The straps of the lower row sit 0.7 um inside those of the upper row, so that no two straps of one column meet. Every port and n1 to n4 are labelled on met1 in the top cell.
+- Every net except vss runs on a met1 track of one channel between the two active rows. Each unit reaches the channel with met2 straps from its gate, source and drain. A strap from the upper row lands on the topmost track of its net and a strap from the lower row on the bottommost. The straps of the lower row sit 0.7 um inside those of the upper row, so that no two straps of one column meet.
+- vss runs on a met1 track over the n-well wall behind each active row, and the vss straps leave the row away from the channel. Both vss tracks run out to the substrate ring on the left.
+- z has the middle track of the channel and vdd the track on each side of it. Both vdd tracks join the trunk up to the divider, and each has an n-well tap under it. Every port and n1 to n4 are labelled on met1 in the top cell.
 
 The placement arithmetic is in dramul/placement.py, which needs only each device cell's extent and so runs without drawing. The layout build writes build/gds/stacked_multiplier.placement.csv, which gives the position of every unit, and tests/test_placement.py checks that the units of each of M1 to M8 share the array's centroid.
 
-A device may also be drawn as four units. The array then holds two row pairs, ABCD over DCBA and below it DCBA over ABCD, which keeps every device on the array's centroid and also cancels a gradient's x y cross term. Each pair has its own channel, and the two channels are joined by one met2 strap a net just past the ends of the tracks. A probe of the first cut at four units a device (a scratch build, not committed) passed DRC and LVS in `signoff run` at 19,552 um2, against 17,923 um2 at two units. With four units in one array and two in the other, the smaller array's second pair is filled with dummies, and the probe measured 26,817 um2, over the 20,000 um2 area row.
+A device may also be drawn as four units. The array then holds two row pairs, the upper-row order over its reverse and below it the reverse over the order, which keeps every device on the array's centroid and also cancels a gradient's x y cross term. Each pair has its own channel, and the two channels are joined by one met2 strap a signal net just past the ends of the tracks. The vdd trunk has a via on every vdd track, and the vss track on the wall between the pairs serves the rows on both sides. Each channel is its own mirror, but the joins are not, so only the two-unit cell is balanced. A probe of the first cut at four units a device (a scratch build, not committed) passed DRC and LVS in `signoff run` at 19,552 um2, against 17,923 um2 at two units. The balanced layout of the same sizes (tests/cases/sizes_four_units.toml, a scratch copy of commit ab869d7 checked with `signoff run --only drc,lvs`) passed both at the same 19,552 um2. With four units in one array and two in the other, the smaller array's second pair is filled with dummies, and the probe measured 26,817 um2, over the 20,000 um2 area row.
 
 | choice | value | reason |
 |---|---|---|
 | p+ ring to n-well | 0.5 um | the kit's rules are 0.34 um from the n+ diffusion and 0.13 um from the p+ tap |
 | n-well between holes | 1.0 um | n-well width rule 0.84 um |
 | outer n-well wall | 1.5 um | deep n-well must enclose every hole by 1.03 um, and n-well overlaps its edge by 0.4 um |
+
+### Wiring balance
+
+The cell is symmetric under x -> -x, y -> -y. That map swaps n1 with n3, n2 with n4 and each gate copy with its opposite (xp_hi with xn_hi, yp_lo with yn_lo and so on), and leaves z, vdd, vss, vcm and the divider's nets in place. When a coupling differs from its mirror, the y copies, which are driven in antiphase, feed z and the internal nodes unequally, and the extracted response rises out of its band at high frequency. The layout therefore draws every coupling together with its mirror, for internal nodes, gate copies and supplies alike.
+
+The channel tracks from the top are
+
+    xp_hi  n1  yp_hi  yp_lo  n2  xn_lo  vdd  z  vdd  xp_lo  n4  yn_lo  yn_hi  n3  xn_hi
+
+which, read from the bottom with every net mapped, is the same order. Every pair of neighbouring tracks therefore has its mirror pair. Each neighbour of a signal track is vdd, another gate copy or a terminal of the same device (xp_hi beside n1 is M1's gate and drain, n1 beside yp_hi is M5's source and gate), so the largest couplings in the channel sit where the devices already have capacitance.
+
+Each column holds a device over its mirror: M1 over M3 and M2 over M4 at the left of the triode array, M4 over M2 and M3 over M1 at the right, and the same for M5 to M8. Because straps from the upper row take the topmost copy of their net and straps from the lower row the bottommost, the same terminal of the unit below lands on the mirror track at the mirror height about the middle of the channel, and it crosses the mirror tracks on its way. The two straps of a terminal in one column carry a net and its mirror, so their coupling is its own mirror. Neighbouring columns face each other with a drain and a source in each row, and the lower row repeats the upper row's pair with mirror nets. Only the spacing of the straps differs, because the lower row's straps sit 0.7 um inside the strips on both sides. At the ends of an array the first column's sources and the last column's drains face the dummies, again with mirror nets (n3 over n1 at the right of the triode array). The usual M1 M2 M3 M4 over M4 M3 M2 M1 keeps the centroids too, but it leaves n1 and n4 beside the dummies at the array ends with no twin for n3 and n2.
+
+vss is kept out of the channel. Two copies there, one at each end, would add 1.2 um to the channel, and `make sizes` ranks its candidates by the area of this placement. A scratch build with those two tracks made the sizer choose longer triode devices, so the tracks behind the rows, which add no area, carry vss instead. tests/test_placement.py checks that the track order is its own mirror and that every strap has its twin, and it catches both a swapped pair of tracks and the M1 M2 M3 M4 over M4 M3 M2 M1 rows.
 
 ### Layout check
 
