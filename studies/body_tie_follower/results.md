@@ -1,6 +1,6 @@
 # Body ties and the follower margin
 
-Written by run.py. Each run is a copy of the tracked tree in runs/NAME, taken with `git ls-files | tar -cf - -T - | tar -xf - -C runs/NAME`, with the run's patch applied and .venv linked to the project's. Every copy was taken at commit 58691fd. Tracked files that differed from it when the copies were taken: doc/design.md, doc/design_review.rst, signoff/pending, studies/README.md. The copies hold those working versions.
+Written by run.py. Each run is a copy of the tracked tree in runs/NAME, taken with `git ls-files | tar -cf - -T - | tar -xf - -C runs/NAME`, with the run's patch applied and .venv linked to the project's. Every copy was taken at commit 8965c5e. No tracked file differed from it.
 
 In each copy `make -o .venv/.installed schematics benches gds` builds the views, `signoff run signoff/stacked_multiplier.toml --only drc,lvs --out build/drawn -j 2` checks the drawing, and `signoff sim signoff/stacked_multiplier.toml region --out build/region -j 2` extracts the layout and runs the region bench at every corner, supply and temperature (63 points a row). The figures come from each copy's build/region/spec/values.csv, and the device from the region.csv of that point's run. Every log is in runs/NAME.log.
 
@@ -9,7 +9,7 @@ In each copy `make -o .venv/.installed schematics benches gds` builds the views,
 | baseline | none | none, the tracked tree as it is | PASS | PASS |
 | m1_tie_on_vss | tests/faults/upper_body_tie_to_ground.patch | M1's p+ ring on vss instead of z | PASS | FAIL (stacked_multiplier: in the layout, port vss also has 1 nfet_g5v0d10v5 body; in the layout, port z lacks 1 nfet_g5v0d10v5 body) |
 | m3_tie_on_vss | studies/body_tie_follower/m3_body_tie_to_ground.patch | M3's p+ ring on vss instead of z | PASS | FAIL (stacked_multiplier: in the layout, port vss also has 1 nfet_g5v0d10v5 body; in the layout, port z lacks 1 nfet_g5v0d10v5 body) |
-| m5_tie_on_vss | studies/body_tie_follower/m5_body_tie_to_ground.patch | M5's p+ ring on vss instead of n1 | PASS | FAIL (stacked_multiplier: in the layout, port vss also has 1 nfet_g5v0d10v5 body; unmatched nets of the layout: n1@(161.675,-8.04) (2 nfet_g5v0d10v5 source/drain); unmatched nets of the schematic: n1 (1 nfet_g5v0d10v5 body, 2 nfet_g5v0d10v5 source/drain), n3 (1 nfet_g5v0d10v5 body, 2 nfet_g5v0d10v5 source/drain), n2 (1 nfet_g5v0d10v5 body, 2 nfet_g5v0d10v5 source/drain) and 1 more) |
+| m5_tie_on_vss | studies/body_tie_follower/m5_body_tie_to_ground.patch | M5's p+ ring on vss instead of n1 | PASS | FAIL (stacked_multiplier: in the layout, port vss also has 1 nfet_g5v0d10v5 body; unmatched nets of the layout: n1@(161.675,-6.24) (2 nfet_g5v0d10v5 source/drain); unmatched nets of the schematic: n1 (1 nfet_g5v0d10v5 body, 2 nfet_g5v0d10v5 source/drain), n3 (1 nfet_g5v0d10v5 body, 2 nfet_g5v0d10v5 source/drain), n2 (1 nfet_g5v0d10v5 body, 2 nfet_g5v0d10v5 source/drain) and 1 more) |
 
 signoff sim extracted and simulated m1_tie_on_vss, m3_tie_on_vss, m5_tie_on_vss although LVS fails there, and it prints nothing about the match, so the drc and lvs columns come from the separate `signoff run --only drc,lvs` in the same copy.
 
@@ -17,9 +17,9 @@ signoff sim extracted and simulated m1_tie_on_vss, m3_tie_on_vss, m5_tie_on_vss 
 
 | run | least (mV) | where | device and input point |
 |---|---|---|---|
-| baseline | 591.2 | slow_nmos_fast_pmos, 3.0 V, 125 C | M8 (X10, body on n4), x = -150 mV, y = -150 mV |
+| baseline | 591.2 | slow_nmos_fast_pmos, 3.0 V, 125 C | M8 (X7, body on n4), x = -150 mV, y = -150 mV |
 | m1_tie_on_vss | 482.1 | slow_nmos_fast_pmos, 3.0 V, 125 C | M5 (X51, body on n1), x = -150 mV, y = +150 mV |
-| m3_tie_on_vss | 482.1 | slow_nmos_fast_pmos, 3.0 V, 125 C | M7 (X7, body on n3), x = +150 mV, y = -150 mV |
+| m3_tie_on_vss | 482.1 | slow_nmos_fast_pmos, 3.0 V, 125 C | M7 (X10, body on n3), x = +150 mV, y = -150 mV |
 | m5_tie_on_vss | 591.2 | slow_nmos_fast_pmos, 3.0 V, 125 C | M6 (X9, body on n2), x = +150 mV, y = +150 mV |
 
 No attempt brings the follower margin under its 50 mV row. The lowest is 482.1 mV in m1_tie_on_vss, at slow_nmos_fast_pmos, 3.0 V, 125 C.
@@ -37,10 +37,10 @@ Each follower's least margin (mV) over every point and input corner:
 
 | run | least (mV) | where | device and input point |
 |---|---|---|---|
-| baseline | 62.9 | fast_nmos_slow_pmos, 3.0 V, -40 C | M4 (X52, body on vss), x = -150 mV, y = -150 mV |
+| baseline | 62.9 | fast_nmos_slow_pmos, 3.0 V, -40 C | M4 (X16, body on vss), x = -150 mV, y = -150 mV |
 | m1_tie_on_vss | -844.7 | fast_nmos_slow_pmos, 3.0 V, -40 C | M1 (X6, body on vss), x = -150 mV, y = +150 mV |
-| m3_tie_on_vss | -844.7 | fast_nmos_slow_pmos, 3.0 V, -40 C | M3 (X16, body on vss), x = +150 mV, y = -150 mV |
-| m5_tie_on_vss | 62.9 | fast_nmos_slow_pmos, 3.0 V, -40 C | M4 (X52, body on vss), x = -150 mV, y = -150 mV |
+| m3_tie_on_vss | -844.7 | fast_nmos_slow_pmos, 3.0 V, -40 C | M3 (X52, body on vss), x = +150 mV, y = -150 mV |
+| m5_tie_on_vss | 62.9 | fast_nmos_slow_pmos, 3.0 V, -40 C | M4 (X16, body on vss), x = -150 mV, y = -150 mV |
 
 Each triode device's least margin (mV) over every point and input corner:
 
@@ -56,21 +56,21 @@ Each triode device's least margin (mV) over every point and input corner:
 | run | command | exit | time (s) |
 |---|---|---|---|
 | baseline | `git ls-files \| tar -cf - -T - \| tar -xf - -C studies/body_tie_follower/runs/baseline` | 0 | 0.0 |
-| baseline | `make -o .venv/.installed schematics benches gds` | 0 | 2.1 |
-| baseline | `signoff run signoff/stacked_multiplier.toml --only drc,lvs --out build/drawn -j 2` | 0 | 9.5 |
-| baseline | `signoff sim signoff/stacked_multiplier.toml region --out build/region -j 2` | 0 | 21.0 |
+| baseline | `make -o .venv/.installed schematics benches gds` | 0 | 1.3 |
+| baseline | `signoff run signoff/stacked_multiplier.toml --only drc,lvs --out build/drawn -j 2` | 0 | 5.8 |
+| baseline | `signoff sim signoff/stacked_multiplier.toml region --out build/region -j 2` | 0 | 16.1 |
 | m1_tie_on_vss | `git ls-files \| tar -cf - -T - \| tar -xf - -C studies/body_tie_follower/runs/m1_tie_on_vss` | 0 | 0.0 |
 | m1_tie_on_vss | `patch -p1 -i ../../../../tests/faults/upper_body_tie_to_ground.patch` | 0 | 0.0 |
-| m1_tie_on_vss | `make -o .venv/.installed schematics benches gds` | 0 | 1.9 |
-| m1_tie_on_vss | `signoff run signoff/stacked_multiplier.toml --only drc,lvs --out build/drawn -j 2` | 1 | 6.9 |
-| m1_tie_on_vss | `signoff sim signoff/stacked_multiplier.toml region --out build/region -j 2` | 1 | 21.9 |
+| m1_tie_on_vss | `make -o .venv/.installed schematics benches gds` | 0 | 1.3 |
+| m1_tie_on_vss | `signoff run signoff/stacked_multiplier.toml --only drc,lvs --out build/drawn -j 2` | 1 | 4.9 |
+| m1_tie_on_vss | `signoff sim signoff/stacked_multiplier.toml region --out build/region -j 2` | 1 | 16.1 |
 | m3_tie_on_vss | `git ls-files \| tar -cf - -T - \| tar -xf - -C studies/body_tie_follower/runs/m3_tie_on_vss` | 0 | 0.0 |
 | m3_tie_on_vss | `patch -p1 -i ../../m3_body_tie_to_ground.patch` | 0 | 0.0 |
-| m3_tie_on_vss | `make -o .venv/.installed schematics benches gds` | 0 | 2.2 |
-| m3_tie_on_vss | `signoff run signoff/stacked_multiplier.toml --only drc,lvs --out build/drawn -j 2` | 1 | 6.4 |
-| m3_tie_on_vss | `signoff sim signoff/stacked_multiplier.toml region --out build/region -j 2` | 1 | 20.4 |
+| m3_tie_on_vss | `make -o .venv/.installed schematics benches gds` | 0 | 1.4 |
+| m3_tie_on_vss | `signoff run signoff/stacked_multiplier.toml --only drc,lvs --out build/drawn -j 2` | 1 | 6.0 |
+| m3_tie_on_vss | `signoff sim signoff/stacked_multiplier.toml region --out build/region -j 2` | 1 | 16.9 |
 | m5_tie_on_vss | `git ls-files \| tar -cf - -T - \| tar -xf - -C studies/body_tie_follower/runs/m5_tie_on_vss` | 0 | 0.0 |
 | m5_tie_on_vss | `patch -p1 -i ../../m5_body_tie_to_ground.patch` | 0 | 0.0 |
-| m5_tie_on_vss | `make -o .venv/.installed schematics benches gds` | 0 | 2.1 |
-| m5_tie_on_vss | `signoff run signoff/stacked_multiplier.toml --only drc,lvs --out build/drawn -j 2` | 1 | 6.5 |
-| m5_tie_on_vss | `signoff sim signoff/stacked_multiplier.toml region --out build/region -j 2` | 0 | 20.0 |
+| m5_tie_on_vss | `make -o .venv/.installed schematics benches gds` | 0 | 1.5 |
+| m5_tie_on_vss | `signoff run signoff/stacked_multiplier.toml --only drc,lvs --out build/drawn -j 2` | 1 | 6.3 |
+| m5_tie_on_vss | `signoff sim signoff/stacked_multiplier.toml region --out build/region -j 2` | 0 | 17.1 |
