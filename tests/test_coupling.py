@@ -10,6 +10,10 @@ from dramul.coupling import MIRRORED_DEVICES, MirrorError, mirror_map
 CASES = ROOT / "tests" / "cases" / "coupling"
 BALANCED = CASES / "balanced.spice"
 
+# The netlist that signoff run left in build/signoff/stacked_multiplier/netlists of the main checkout. Its layout
+# matches the one that commit 7c0243c builds on every layer.
+EXTRACTED = ROOT / "tests" / "fixtures" / "stacked_multiplier_extracted.spice"
+
 
 @dataclass
 class Run:
@@ -233,3 +237,27 @@ def test_a_failed_run_leaves_no_stale_report(tmp_path, capsys):
     assert check(tmp_path, BALANCED, capsys).returncode == 0
     run = check(tmp_path, tmp_path / "absent.spice", capsys)
     assert run.returncode == 2 and run.report is None
+
+
+# the extracted cell of today's layout
+
+OFF_TODAY = [
+    ["n3-z", "16.49", "n1-z", "2.18"],
+    ["n1-xn_lo", "14.21", "n3-xp_lo", "0.24"],
+    ["n4-yp_hi", "14.22", "n2-yn_hi", "0.28"],
+    ["xn_hi-xp_lo", "14.13", "xn_lo-xp_hi", "0.36"],
+    ["yn_hi-yp_lo", "14.22", "yn_lo-yp_hi", "1.12"],
+    ["n2-vss", "15.46", "n4-vss", "2.59"],
+    ["vss-yn_lo", "6.07", "vss-yp_lo", "2.26"],
+    ["vss-xp_hi", "5.25", "vss-xn_hi", "1.44"],
+    ["xp_hi-yn_lo", "1.18", "xn_hi-yp_lo", "0.16"],
+]
+
+
+def test_todays_extracted_cell_has_nine_pairs_off(tmp_path, capsys):
+    run = check(tmp_path, EXTRACTED, capsys)
+
+    assert run.returncode == 1
+    assert sorted(row[1:5] for row in run.failed()) == sorted(OFF_TODAY)
+    assert run.row("n1-n3") == ["pass", "n1-n3", "14.26", "itself"]
+    assert run.row("xp_hi-z")[:5] == ["pass", "xp_hi-z", "11.64", "xn_hi-z", "10.89"]
