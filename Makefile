@@ -41,12 +41,15 @@ include xschem/flags.mk
 XSCHEM_RCFILE := $(KIT)/libs.tech/xschem/xschemrc
 
 .PHONY: all venv equations tables sizes reference-sizes verify-sizes schematics benches devices gds layout-check \
-	tap-probe picture signoff reference test unit clean
+	tap-probe picture signoff reference coupling test unit clean
 .DELETE_ON_ERROR:
 
-# the comparison reads what sign-off left, so it runs after it even under -j
+# The comparison and the coupling check read what sign-off left, so they run after it even under -j.
+# The coupling check also runs after a failed comparison, whose exit status wins.
 all: equations tables sizes layout-check signoff
-	$(MAKE) --no-print-directory reference
+	$(MAKE) --no-print-directory reference; compared=$$?; \
+	$(MAKE) --no-print-directory coupling; coupled=$$?; \
+	[ $$compared -ne 0 ] && exit $$compared; exit $$coupled
 
 venv: $(VENV)/.installed
 
@@ -221,16 +224,24 @@ reference: $(REFERENCE_CONFIG) $(REFERENCE_SIZES) $(REFERENCE_NETLIST) $(REFEREN
 	signoff sim -j $(SIGNOFF_JOBS) --out $(REFERENCE_RUNS)/stacked_schematic signoff/$(CELL).toml transfer --schematic
 	$(COMPARISON) --out $(REFERENCE_RUNS)/comparison.md
 
+# coupling balance of the extracted cell, on the netlist that signoff run leaves
+COUPLING_NETLIST := build/signoff/$(CELL)/netlists/$(CELL).spice
+COUPLING_REPORT := build/coupling/report.txt
+
+coupling: | venv
+	$(PYTHON) -m dramul.coupling --netlist $(COUPLING_NETLIST) --out $(COUPLING_REPORT)
+
 # the unit tests run first, so that they see the committed schematic before make renders it again
 unit: venv
 	$(PYTHON) -m pytest -q
 
-# the comparison runs even after a failed sign-off, and sign-off's exit status wins over its own
+# the comparison and the coupling check run even after a failed step, and the first failure's exit status wins
 test: unit $(EQUATIONS) $(TABLES) $(BUILT_SIZES) $(BUILT_REFERENCE_SIZES) $(NETLIST) $(BENCH_NETLISTS) $(GDS) \
 		layout-check
 	signoff run signoff/$(CELL).toml; signed=$$?; \
 	$(MAKE) --no-print-directory reference; compared=$$?; \
-	[ $$signed -ne 0 ] && exit $$signed; exit $$compared
+	$(MAKE) --no-print-directory coupling; coupled=$$?; \
+	[ $$signed -ne 0 ] && exit $$signed; [ $$compared -ne 0 ] && exit $$compared; exit $$coupled
 
 clean:
 	rm -rf build

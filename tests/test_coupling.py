@@ -1,3 +1,4 @@
+import subprocess
 from dataclasses import dataclass, replace
 
 import pytest
@@ -261,3 +262,13 @@ def test_todays_extracted_cell_has_nine_pairs_off(tmp_path, capsys):
     assert sorted(row[1:5] for row in run.failed()) == sorted(OFF_TODAY)
     assert run.row("n1-n3") == ["pass", "n1-n3", "14.26", "itself"]
     assert run.row("xp_hi-z")[:5] == ["pass", "xp_hi-z", "11.64", "xn_hi-z", "10.89"]
+
+
+def test_make_coupling_fails_on_todays_extracted_cell(tmp_path):
+    report = tmp_path / "report.txt"
+    result = subprocess.run(["make", "--no-print-directory", "coupling", f"COUPLING_NETLIST={EXTRACTED}",
+                             f"COUPLING_REPORT={report}"], cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+    assert result.returncode != 0
+    assert report.read_text().count("\nFAIL ") == 9
+    assert "coupling check: 9 of 71 pairs failed" in result.stdout
