@@ -1,9 +1,12 @@
+import json
+import os
 import subprocess
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import KIT_PYTHON, ROOT
 from dramul import coupling
 from dramul.cell import STACKED
 from dramul.coupling import MIRRORED_DEVICES, MirrorError, mirror_map
@@ -14,6 +17,8 @@ BALANCED = CASES / "balanced.spice"
 # The netlist that signoff run left in build/signoff/stacked_multiplier/netlists of the main checkout. Its layout
 # matches the one that commit 7c0243c builds on every layer.
 EXTRACTED = ROOT / "tests" / "fixtures" / "stacked_multiplier_extracted.spice"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+TECH = KIT / "libs.tech" / "magic" / "sky130A.tech"
 
 
 @dataclass
@@ -272,3 +277,97 @@ def test_make_coupling_fails_on_todays_extracted_cell(tmp_path):
     assert result.returncode != 0
     assert report.read_text().count("\nFAIL ") == 9
     assert "coupling check: 9 of 71 pairs failed" in result.stdout
+
+
+# second calculation of one coupling, from the drawn tracks and the kit's sidewall rule
+
+MEASURE = """
+import json, sys
+import klayout.db as db
+gds, nets = sys.argv[1], sys.argv[2:]
+layout = db.Layout()
+layout.read(gds)
+top = layout.cell("stacked_multiplier")
+metal = db.Region(top.begin_shapes_rec(layout.layer(68, 20))).merged()
+tracks = {}
+for shape in top.shapes(layout.layer(68, 5)).each():
+    if shape.is_text() and shape.text.string in nets:
+        spot = db.Point(shape.text.x, shape.text.y)
+        tracks[shape.text.string] = [[*[value * layout.dbu for value in (p.bbox().left, p.bbox().bottom,
+                                      p.bbox().right, p.bbox().top)], p.is_box()]
+                                     for p in metal.each() if p.inside(spot)]
+boxes = sorted((found[0][:4] for found in tracks.values() if len(found) == 1), key=lambda box: -box[1])
+between = None
+if len(boxes) == 2:
+    upper, lower = boxes
+    gap = db.DBox(max(upper[0], lower[0]), lower[3], min(upper[2], lower[2]), upper[1])
+    between = (metal & db.Region(gap.to_itype(layout.dbu))).area() * layout.dbu ** 2
+print(json.dumps({"tracks": tracks, "between_um2": between}))
+"""
+
+
+@pytest.fixture(scope="module")
+def committed_gds(tmp_path_factory):
+    """The layout of design/sizes.toml, through the Makefile's gds target."""
+    folder = tmp_path_factory.mktemp("committed")
+    gds = folder / "stacked_multiplier.gds"
+    devices = folder / "devices"
+    result = subprocess.run(["make", "--no-print-directory", "gds", "SIZES=design/sizes.toml", f"GDS={gds}",
+                             f"DEVICE_PARAMS={devices}/devices_params.tcl", f"DEVICES_STAMP={devices}/.done",
+                             f"PYTHON_EXE={KIT_PYTHON}"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return gds
+
+
+def track_geometry(gds, first, second):
+    """Length over which two labelled met1 tracks face each other and the spacing between them, in um."""
+    run = subprocess.run([KIT_PYTHON, "-c", MEASURE, str(gds), first, second], capture_output=True, text=True,
+                         timeout=120)
+    assert run.returncode == 0, run.stderr
+    measured = json.loads(run.stdout)
+    for net in (first, second):
+        found = measured["tracks"].get(net, [])
+        assert len(found) == 1 and found[0][4], f"{net} is not one rectangular met1 track: {found}"
+    upper, lower = sorted((measured["tracks"][net][0] for net in (first, second)), key=lambda box: -box[1])
+    assert measured["between_um2"] == 0, f"{first} and {second} are no longer neighbouring tracks"
+    return min(upper[2], lower[2]) - max(upper[0], lower[0]), upper[1] - lower[3]
+
+
+def sidewall_rule(layers="allm1", plane="metal1"):
+    """Capacitance and offset of the kit's nominal defaultsidewall rule of a layer, with its line number."""
+    units, variants, found, section = None, {"*"}, [], False
+    for number, line in enumerate(TECH.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if not section:
+            section = words == ["extract"]
+        elif words == ["end"]:
+            break
+        elif words[0] == "units":
+            units = words[1]
+        elif words[0] == "variants":
+            variants = set(words[1].split(","))
+        elif words[:3] == ["defaultsidewall", layers, plane] and variants & {"*", "()"}:
+            found.append((float(words[3]), float(words[4]), number))
+    assert units == "microns", f"{TECH}: the extract section's units are {units}"
+    assert len(found) == 1, f"{TECH}: {len(found)} nominal defaultsidewall rules for {layers}"
+    return found[0]
+
+
+# The rule is "defaultsidewall allm1 metal1 44 0.25" in the nominal block (variants (),(orig),(si)) of the extract
+# section of $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech, in aF and um. Magic adds cap * run / (spacing +
+# offset) for two facing edges. A rule in microns is halved and then counted from each of the two edges
+# (extract/ExtTech.c and ExtCouple.c of Magic 8.3), so the pair gets the rule's value once.
+# The estimate leaves out the met2 straps that cross the other net's track, and the fringe of either track to
+# other layers.
+def test_n1_to_n3_agrees_with_the_sidewall_rule_on_the_drawn_tracks(tmp_path, capsys, committed_gds):
+    length, spacing = track_geometry(committed_gds, "n1", "n3")
+    capacitance, offset, _ = sidewall_rule()
+    estimate = capacitance * length / (spacing + offset) / 1000
+
+    elements = coupling.read_netlist(EXTRACTED)
+    extracted = coupling.couplings(EXTRACTED, elements)[("n1", "n3")]
+
+    assert 0.5 <= extracted / estimate <= 2, f"{extracted:.2f} fF extracted against {estimate:.2f} fF estimated"
