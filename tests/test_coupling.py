@@ -17,6 +17,7 @@ BALANCED = CASES / "balanced.spice"
 # The netlist that signoff run left in build/signoff/stacked_multiplier/netlists of the main checkout. Its layout
 # matches the one that commit 7c0243c builds on every layer.
 EXTRACTED = ROOT / "tests" / "fixtures" / "stacked_multiplier_extracted.spice"
+UNBALANCED = ROOT / "tests" / "fixtures" / "stacked_multiplier_extracted_7c0243c.spice"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
 TECH = KIT / "libs.tech" / "magic" / "sky130A.tech"
 
@@ -245,9 +246,9 @@ def test_a_failed_run_leaves_no_stale_report(tmp_path, capsys):
     assert run.returncode == 2 and run.report is None
 
 
-# the extracted cell of today's layout
+# the extracted cell of commit 7c0243c, before the channel was ordered for balance
 
-OFF_TODAY = [
+OFF_UNBALANCED = [
     ["n3-z", "16.49", "n1-z", "2.18"],
     ["n1-xn_lo", "14.21", "n3-xp_lo", "0.24"],
     ["n4-yp_hi", "14.22", "n2-yn_hi", "0.28"],
@@ -260,23 +261,31 @@ OFF_TODAY = [
 ]
 
 
-def test_todays_extracted_cell_has_nine_pairs_off(tmp_path, capsys):
-    run = check(tmp_path, EXTRACTED, capsys)
+def test_unbalanced_cell_has_nine_pairs_off(tmp_path, capsys):
+    run = check(tmp_path, UNBALANCED, capsys)
 
     assert run.returncode == 1
-    assert sorted(row[1:5] for row in run.failed()) == sorted(OFF_TODAY)
+    assert sorted(row[1:5] for row in run.failed()) == sorted(OFF_UNBALANCED)
     assert run.row("n1-n3") == ["pass", "n1-n3", "14.26", "itself"]
     assert run.row("xp_hi-z")[:5] == ["pass", "xp_hi-z", "11.64", "xn_hi-z", "10.89"]
 
 
-def test_make_coupling_fails_on_todays_extracted_cell(tmp_path):
+def test_make_coupling_fails_on_the_unbalanced_cell(tmp_path):
     report = tmp_path / "report.txt"
-    result = subprocess.run(["make", "--no-print-directory", "coupling", f"COUPLING_NETLIST={EXTRACTED}",
+    result = subprocess.run(["make", "--no-print-directory", "coupling", f"COUPLING_NETLIST={UNBALANCED}",
                              f"COUPLING_REPORT={report}"], cwd=ROOT, capture_output=True, text=True, timeout=120)
 
     assert result.returncode != 0
     assert report.read_text().count("\nFAIL ") == 9
     assert "coupling check: 9 of 71 pairs failed" in result.stdout
+
+
+# the extracted cell of the balanced channel (signoff run of commit ab869d7)
+def test_balanced_cell_passes(tmp_path, capsys):
+    run = check(tmp_path, EXTRACTED, capsys)
+
+    assert run.returncode == 0 and run.failed() == []
+    assert run.row("n1-z")[1:5] == ["n3-z", "2.50", "n1-z", "2.38"]
 
 
 # second calculation of one coupling, from the drawn tracks and the kit's sidewall rule
@@ -361,13 +370,14 @@ def sidewall_rule(layers="allm1", plane="metal1"):
 # offset) for two facing edges. A rule in microns is halved and then counted from each of the two edges
 # (extract/ExtTech.c and ExtCouple.c of Magic 8.3), so the pair gets the rule's value once.
 # The estimate leaves out the met2 straps that cross the other net's track, and the fringe of either track to
-# other layers.
-def test_n1_to_n3_agrees_with_the_sidewall_rule_on_the_drawn_tracks(tmp_path, capsys, committed_gds):
-    length, spacing = track_geometry(committed_gds, "n1", "n3")
+# other layers. The two y copies of the upper and lower half share no device, so their coupling is the tracks' and
+# the straps', where a pair such as n1 and yp_hi also holds M5's own gate to source overlap.
+def test_y_copies_agree_with_the_sidewall_rule_on_the_drawn_tracks(tmp_path, capsys, committed_gds):
+    length, spacing = track_geometry(committed_gds, "yp_hi", "yp_lo")
     capacitance, offset, _ = sidewall_rule()
     estimate = capacitance * length / (spacing + offset) / 1000
 
     elements = coupling.read_netlist(EXTRACTED)
-    extracted = coupling.couplings(EXTRACTED, elements)[("n1", "n3")]
+    extracted = coupling.couplings(EXTRACTED, elements)[("yp_hi", "yp_lo")]
 
     assert 0.5 <= extracted / estimate <= 2, f"{extracted:.2f} fF extracted against {estimate:.2f} fF estimated"
