@@ -102,7 +102,7 @@ Severity is high where the case would have made a sign-off row fail or a check g
    * - S1
      - Followers outside the common centroid. A 1 mV step between the upper and lower follower pairs moves Iout(0, 0) by a few percent of full scale (study ``follower_gradient`` at W/L 10/5 um, and study ``placement_gradient``, run follower_step, at the sizes of design/sizes.toml).
      - high: a gradient goes straight into the offset, and mismatch samples can't show it.
-     - Every device is split into two units, and the followers sit in a common-centroid array of their own with edge dummies. On the drawn placement a linear gradient in x or y leaves Iout(0, 0) unmoved to within 1 fA, while the same gradient on unmatched followers moves it by percents (study ``placement_gradient``, runs x_drawn, y_drawn and x_unmatched).
+     - Every device is split into two units, and the followers sit in a common-centroid array of their own with edge dummies. On the drawn placement a linear gradient in x or y leaves Iout(0, 0) within 0.001 % of full scale (0.017 nA under the x gradient since the rows became M5 M6 M8 M7 over M7 M8 M6 M5 for the balanced channel), while the same gradient on unmatched followers moves it by 2 % (study ``placement_gradient``, runs x_drawn, y_drawn and x_unmatched).
      - Study ``placement_gradient``. tests/test_placement.py checks the centroid of each device in the computed placement, and ``make layout-check`` on the drawn cell (tests/test_layout_check.py: ``test_a_unit_one_column_off_its_centroid_fails`` and ``test_the_centroid_tolerance_is_one_grid_step``).
      - built
    * - S2

@@ -10,7 +10,8 @@ include ../study.mk
 
 # signoff sim extracts the layout and runs the bandwidth bench at the study's corner
 $(EXTRACTED): $(GDS) $(BENCH_DECKS)
-	cd $(TOP) && signoff sim signoff/stacked_multiplier.toml bandwidth --corner slow_nmos_fast_pmos --at vdd=5.0
+	cd $(TOP) && signoff sim --out build/signoff/stacked_multiplier.sim.bandwidth signoff/stacked_multiplier.toml bandwidth \
+		--corner fast_nmos_slow_pmos --at vdd=3.0
 
 $(GDS):
 	$(MAKE) -C $(TOP) gds

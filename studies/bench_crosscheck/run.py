@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Second simulations of the bandwidth and offset figures on the extracted cell."""
 
-import csv
 import math
 import re
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from dramul import measure, spice
+from dramul import measure, spec_values, spice
 
 HERE = Path(__file__).resolve().parent
 TOP = HERE.parents[1]
@@ -22,8 +21,8 @@ WORKERS = 2
 BEGIN, END = "**** begin user architecture code", "**** end user architecture code"
 
 # the least bandwidth of signoff run, and the offset point of the Pelgrom comparison
-BANDWIDTH_POINT = {"corner": "slow_nmos_fast_pmos", "process": "sf", "res": None, "cap": None,
-                   "temp": 125, "vdd": 5.0}
+BANDWIDTH_POINT = {"corner": "fast_nmos_slow_pmos", "process": "fs", "res": None, "cap": None,
+                   "temp": 125, "vdd": 3.0}
 OFFSET_POINT = {"corner": "typical", "process": "tt", "res": None, "cap": None, "temp": 27, "vdd": 5.0}
 SEEDS = range(1, 41)
 
@@ -95,13 +94,10 @@ def signoff_figure():
     """The bandwidth that signoff sim printed at the same point, where its table is present."""
     if not SIGNOFF_VALUES.exists():
         return None
-    where = (f"{BANDWIDTH_POINT['corner']} temp={BANDWIDTH_POINT['temp']:g} "
-             f"vdd={BANDWIDTH_POINT['vdd']:g}")
-    with open(SIGNOFF_VALUES, newline="") as stream:
-        for row in csv.DictReader(stream):
-            if row["row"] == "bandwidth" and row["where"] in (where, where.replace("vdd=5", "vdd=5.0")):
-                return float(row["value"])
-    return None
+    values = spec_values.read_values(SIGNOFF_VALUES, StudyError, rows={"bandwidth"})
+    point = (BANDWIDTH_POINT["corner"], float(BANDWIDTH_POINT["vdd"]), float(BANDWIDTH_POINT["temp"]))
+    found = values.get("bandwidth", {}).get(point)
+    return found[0] if found else None
 
 
 # transient gain at single frequencies

@@ -18,9 +18,12 @@ UPPER_TRIODES, LOWER_TRIODES = ("M1", "M3"), ("M2", "M4")
 AXES = ("x", "y")
 
 NOTES = (
-    "Rerun on dramul/study.py and the kit's continuous model files. Every figure is as in the run before, except "
-    "that the y_drawn change reads -0.000 where it read +0.000. It stays under 1 fA in both runs, so only the sign "
-    "of the numerical noise moved.",
+    "Rerun at commit 21f2c2b, after the rows became M1 M2 M4 M3 over M3 M4 M2 M1 and M5 M6 M8 M7 over M7 M8 M6 M5 "
+    "for the balanced channel. Every device keeps its centroid, so both pair differences stay at zero. The x gradient "
+    "now leaves 0.017 nA at Iout(0, 0), under 0.001 % of full scale, where the earlier rows left under 1 fA. The units "
+    "of the upper followers M5 and M7 now both sit 24.6 um either side of the centre and those of the lower followers "
+    "M6 and M8 8.2 um, where each half used to hold one far and one near device, so the second-order change of each "
+    "unit pair no longer cancels between the halves.",
 )
 
 # follower columns left to right, as (upper row, lower row)

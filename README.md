@@ -8,8 +8,8 @@ Every command works on a fresh clone. Each creates a virtual environment in `.ve
 
 | command | what it does |
 |---|---|
-| `make` | builds everything below, runs sign-off and then the reference comparison |
-| `make test` | runs the unit tests, builds the equations, tables, both cells' sizes, netlists, layout and layout check, then runs one `signoff run signoff/stacked_multiplier.toml` and `make reference` (the CI job) |
+| `make` | builds everything below, runs sign-off and then the reference comparison and the coupling check |
+| `make test` | runs the unit tests, builds the equations, tables, both cells' sizes, netlists, layout and layout check, then runs one `signoff run signoff/stacked_multiplier.toml`, `make reference` and `make coupling` (the CI job) |
 | `make equations` | writes the paper's equations and their reductions to `build/equations/report.txt` |
 | `make tables` | sweeps nfet_g5v0d10v5 into `build/tables/`, one table a process and temperature |
 | `make sizes` | solves the sizes into `build/sizing/sizes.toml`, which `design/sizes.toml` must equal |
@@ -20,6 +20,7 @@ Every command works on a fresh clone. Each creates a virtual environment in `.ve
 | `make reference` | runs the reference's benches on its schematic through `signoff sim` and prints the supply comparison with the stacked cell, after sign-off (`build/reference/comparison.md`) |
 | `make gds` | draws the device views in Magic and assembles the cell |
 | `make layout-check` | runs the project's own layout check on the cell and writes `build/layout_check/report.txt` |
+| `make coupling` | holds every wiring coupling of the extracted cell that `signoff run` leaves against its mirror under x -> -x, y -> -y and writes `build/coupling/report.txt` (after sign-off) |
 
 `WORKERS=N` sets how many ngspice runs the tables and the sizer start at once (default half the cores).
 
@@ -35,7 +36,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until then 
 
 | path | contents |
 |---|---|
-| `dramul/` | the Python package (batch ngspice runner, cell descriptions, equations, device tables, sizer and sizing check, sizes and limits loaders, placement, schematic and bench rendering, measurements, layout check, reference rows and supply comparison, command line) |
+| `dramul/` | the Python package (batch ngspice runner, cell descriptions, equations, device tables, sizer and sizing check, sizes and limits loaders, placement, schematic and bench rendering, measurements, layout and coupling checks, reference rows and supply comparison, command line) |
 | `templates/` | jinja2 templates of the cell's schematic and symbol and of the testbenches |
 | `xschem/` | rendered schematic, symbol and testbenches, generated and committed, and the xschem flags |
 | `design/` | `sizes.toml` and `reference_sizes.toml` (the sizer's output for each cell, committed) and `guard_bands.toml` |

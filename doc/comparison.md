@@ -56,6 +56,6 @@ Every row of the specification, held to the reference on its schematic, in the s
 | x_feedthrough_mismatch (stretch) | -3 to +3 % | +0.78 % | slow_nmos_fast_pmos, 5.0 V, 125 C |
 | y_feedthrough_mismatch (stretch) | -3 to +3 % | +0.85 % | slow_nmos_fast_pmos, 5.0 V, 125 C |
 
-The reference meets every binding row on its schematic. The sizer's prediction missed only the bandwidth row's guard band, and the bench keeps 1.77 times the limit. The reference's bandwidth is far lower than the stacked cell's (125 MHz on the extracted cell, doc/design.md), because its long devices carry more gate capacitance and its outputs see the followers' channel current, which rolls off as the follower's source follows its gate.
+The reference meets every binding row on its schematic. The sizer's prediction missed only the bandwidth row's guard band, and the bench keeps 1.77 times the limit. The reference's bandwidth is far lower than the stacked cell's (754 MHz or more on the extracted cell of the balanced channel, doc/design.md), because its long devices carry more gate capacitance and its outputs see the followers' channel current, which rolls off as the follower's source follows its gate.
 
 The full offset of the reference, 40 samples at all seven corners and nine points (2,520 runs), ran once outside CI with `signoff sim -j 6 --out build/reference_offset_full signoff/parallel_reference.toml offset --schematic` at commit 0d27afe. Its worst is -7.24 / +6.75 % at slow_nmos_fast_pmos, 5.0 V, 125 C, the same point and figure as in CI, and both stretch rows stay within +/-0.85 %.

@@ -103,6 +103,24 @@ Each column holds a device over its mirror: M1 over M3 and M2 over M4 at the lef
 
 vss is kept out of the channel. Two copies there, one at each end, would add 1.2 um to the channel, and `make sizes` ranks its candidates by the area of this placement. A scratch build with those two tracks made the sizer choose longer triode devices, so the tracks behind the rows, which add no area, carry vss instead. tests/test_placement.py checks that the track order is its own mirror and that every strap has its twin, and it catches both a swapped pair of tracks and the M1 M2 M3 M4 over M4 M3 M2 M1 rows.
 
+`make coupling` (dramul/coupling.py) holds the balance on every extracted netlist of `signoff run`. It sums the capacitance between every two nets (pieces NET__* fold into NET, and a node that is neither a net of the cell nor a joint of the divider string stops it), takes each coupling's mirror from the transistor table, and fails where the two differ by more than 10 % and by more than 1 fF. Those two limits are our own layout rule, not rows of the specification. It writes build/coupling/report.txt and runs in `make test` after sign-off. tests/test_coupling.py compares one coupling with a second calculation: the extracted yp_hi to yp_lo coupling of the balanced cell, 14.15 fF, against 13.97 fF from the drawn facing length of the two tracks (168.32 um at 0.28 um) and the kit's met1 sidewall rule in Magic's sky130A.tech.
+
+The nine couplings that were off before, from the extracted netlist of the CI job's `signoff run` at commit 7c0243c (before) and of `signoff run signoff/stacked_multiplier.toml` at commit ab869d7 (after), in fF:
+
+| coupling and its mirror | before | after |
+|---|---|---|
+| n3-z, n1-z | 16.49, 2.18 | 2.50, 2.38 |
+| n1-xn_lo, n3-xp_lo | 14.21, 0.24 | 0.21, 0.21 |
+| n4-yp_hi, n2-yn_hi | 14.22, 0.28 | 0.23, 0.23 |
+| xn_hi-xp_lo, xp_hi-xn_lo | 14.13, 0.36 | 0.35, 0.35 |
+| yn_hi-yp_lo, yp_hi-yn_lo | 14.22, 1.12 | 0.15, 0.15 |
+| n2-vss, n4-vss | 15.46, 2.59 | 1.59, 1.57 |
+| vss-yn_lo, vss-yp_lo | 6.07, 2.26 | 1.29, 1.29 |
+| vss-xn_hi, vss-xp_hi | 1.44, 5.25 | 4.81, 4.79 |
+| xn_hi-yp_lo, xp_hi-yn_lo | 0.16, 1.18 | 0.97, 0.97 |
+
+After the change every one of the 71 pairs passes, and the largest difference left is n4-z 3.03 fF against n2-z 2.87 fF (0.16 fF). The worst point of the bandwidth row moved from 125.3 MHz at slow_nmos_fast_pmos, 5.0 V, 125 C, leaving through +3 dB, to 754.3 MHz at fast_nmos_slow_pmos, 3.0 V, 125 C, also through +3 dB. At slow_nmos_fast_pmos, 5.0 V, 125 C the response now stays between -1.0 and +2.5 dB up to the top of the sweep, and 49 of the 63 points stay in band to 1 GHz. The 14 that leave are all at 125 C and 3.0 or 3.3 V. The cell area is 14,218 um2 before and after (212.31 x 66.64 um), because vss moved onto the walls and the channel kept its 15 tracks.
+
 ### Layout check
 
 `make layout-check` (dramul/layout_check.py on klayout.db) reads the GDS, extracts its nets on the kit's layers with the met1 labels as net names, and takes the expected units from design/sizes.toml and the placement, never from the layout. It writes build/layout_check/report.txt with one line a unit, tie ring and enclosure, and a line each for the substrate ring, every device's centroid and the p+ tap to n-well spacing. For every unit it confirms one transistor alone in its isolated p-well, a closed p+ tie ring on the device's source net (vss for a dummy), and a closed n-well enclosure tapped to vdd. It also confirms the closed substrate ring on vss and that the units of each of M1 to M8 share their array's centroid within 5 nm. Anything it can't read stops it with exit 2 and no report.
@@ -138,7 +156,7 @@ Each figure that signoff does not re-simulate was compared once with a second ca
 
 ## Sign-off
 
-The figures below are from one `signoff run signoff/stacked_multiplier.toml` (through `make test`) at commit 4b5e4c6, the sizer's sizes on the extracted cell, in build/signoff/stacked_multiplier/report.json and spec/table.md of that run. It ended in SIGNOFF OPEN, with DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the lock and the `[[rebuilt]]` sizes passing, every binding row met at all seven corners, 3.0, 3.3 and 5.0 V and -40, 27 and 125 C, and one fault entry open as a listed miss.
+The figures below are from one `signoff run signoff/stacked_multiplier.toml` at commit ab869d7, the sizer's sizes on the extracted cell of the balanced channel, in build/signoff/stacked_multiplier/report.json and spec/table.md of that run. It ended in SIGNOFF OPEN, with DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and the `[[rebuilt]]` sizes passing, every binding row met at all seven corners, 3.0, 3.3 and 5.0 V and -40, 27 and 125 C, and one fault entry open as a listed miss. That run was made in a worktree without the locked folder beside it, so its lock check was not applicable, and the lock is held by every CI run.
 
 | row | limit | worst, extracted | where |
 |---|---|---|---|
@@ -146,16 +164,18 @@ The figures below are from one `signoff run signoff/stacked_multiplier.toml` (th
 | triode_margin | at least 50 mV | 62.9 mV | fast_nmos_slow_pmos, 3.0 V, -40 C |
 | follower_margin | at least 50 mV | 591.2 mV | slow_nmos_fast_pmos, 3.0 V, 125 C |
 | linearity | at most 3 % | 1.70 % | fast, 3.0 V, 27 C |
-| x_feedthrough | at most 3 % | 1.0e-7 % | slow, 5.0 V, 125 C |
-| y_feedthrough | at most 3 % | 1.0e-7 % | slow, 5.0 V, 125 C |
-| offset, mean +/- 3 sigma of 40 samples | -10 to +10 % | -8.29 / +9.28 % | slow_nmos_fast_pmos, 5.0 V, 125 C |
-| bandwidth | at least 10 MHz | 125.3 MHz, leaving through +3 dB | slow_nmos_fast_pmos, 5.0 V, 125 C |
+| x_feedthrough | at most 3 % | 8.3e-8 % | slow_passives_high, 5.0 V, 125 C |
+| y_feedthrough | at most 3 % | 7.5e-8 % | typical, 5.0 V, 125 C |
+| offset, mean +/- 3 sigma of 40 samples | -10 to +10 % | -5.91 / +7.41 % | slow_nmos_fast_pmos, 5.0 V, 125 C |
+| bandwidth | at least 10 MHz | 754.3 MHz, leaving through +3 dB | fast_nmos_slow_pmos, 3.0 V, 125 C |
 | x_feedthrough_mismatch (stretch) | -3 to +3 % | -0.90 % | typical, 5.0 V, 125 C |
-| y_feedthrough_mismatch (stretch) | -3 to +3 % | +0.79 % | typical, 5.0 V, 125 C |
+| y_feedthrough_mismatch (stretch) | -3 to +3 % | +1.19 % | typical, 5.0 V, 125 C |
 | k_temperature_ratio (stretch) | at most 1.5 | 2.65, missed | fast_nmos_slow_pmos, 3.3 V |
 | area (stretch) | under 20000 um2 | 14,218 um2 | |
 
-Km at tt 27 C is 234.2 uA/V2 at 3.3 V and 205.9 uA/V2 at 5.0 V (full scale 5.27 and 4.63 uA). The triode margin against the model's own Vdsat, printed with no row, is -24.3 mV at the triode margin's worst point, so there the model already places the M4 unit in saturation while the specified margin reads 62.9 mV. The offset row is the closest to its limit, and its worst case is at 5.0 V 125 C at every corner. k_ratio misses its stretch row by a wide margin, as the plan expected until a temperature-compensated Km is studied. Every point of the bandwidth bench leaves the band upward, through capacitive feed-forward from the y copies and the layout's unequal coupling (a one-off probe on the first cut found n4 coupled to yp_hi by about 19 fF, against under 1 fF for the other internal nodes).
+Km at tt 27 C is 234.2 uA/V2 at 3.3 V and 205.9 uA/V2 at 5.0 V (full scale 5.27 and 4.63 uA). The triode margin against the model's own Vdsat, printed with no row, is -24.3 mV at the triode margin's worst point, so there the model already places the M4 unit in saturation while the specified margin reads 62.9 mV. The offset row is the closest to its limit, and its worst case is at 5.0 V 125 C at every corner. k_ratio misses its stretch row by a wide margin, as the plan expected until a temperature-compensated Km is studied. The bandwidth row and the balance behind it are under Wiring balance.
+
+Note that the offset and the y feedthrough under mismatch moved with the new layout although the sizes and every DC figure did not. Before the channel was balanced the same 40 seeds gave -8.29 / +9.28 % and +0.79 % (CI job at commit 7c0243c). Magic numbers the extracted devices in a new order, so each fixed seed now falls on another device, and the change is a new draw rather than a better cell. The 300-sample runs below show the same spread on both layouts.
 
 | fault entry | patch | caught by |
 |---|---|---|
@@ -186,21 +206,21 @@ signoff has no out-of-reach form for a fault entry (out_of_reach belongs to an u
 
 ### Seed spread of the offset row
 
-The offset row takes mean +/- 3 sigma of 40 fixed seeds, so a reader of the table will ask how much of its margin is the draw. We ran the offset bench once with 300 samples at the row's worst point, on the extracted cell of commit a914bcc (the sizes and layout are unchanged since), with `signoff sim -j 3 --out build/offset300 signoff/stacked_multiplier.toml offset --samples 300 --corner slow_nmos_fast_pmos --at vdd=5.0 --at temp=125`. Samples 1 to 40 are exactly the 40 of `signoff run` (the same ends, -8.29 / +9.28 %), and sigma is the sample standard deviation, as signoff takes it.
+The offset row takes mean +/- 3 sigma of 40 fixed seeds, so a reader of the table will ask how much of its margin is the draw. We ran the offset bench with 300 samples at the row's worst point, with `signoff sim -j 3 --out build/offset300 signoff/stacked_multiplier.toml offset --samples 300 --corner slow_nmos_fast_pmos --at vdd=5.0 --at temp=125`, once on the extracted cell of commit a914bcc (before the channel was balanced) and once on that of commit 21f2c2b (the balanced channel, the same sizes). In each, samples 1 to 40 are exactly the 40 of `signoff run` on the same layout, and sigma is the sample standard deviation, as signoff takes it.
 
-| samples | mean (%) | sigma (%) | mean - 3 sigma (%) | mean + 3 sigma (%) |
-|---|---|---|---|---|
-| 1 to 300 | +0.28 | 2.67 | -7.74 | +8.31 |
-| 1 to 40 | +0.50 | 2.93 | -8.29 | +9.28 |
-| 41 to 80 | +0.21 | 2.72 | -7.97 | +8.38 |
-| 81 to 120 | -0.16 | 2.27 | -6.97 | +6.65 |
-| 121 to 160 | -0.04 | 2.75 | -8.28 | +8.20 |
-| 161 to 200 | +0.28 | 2.56 | -7.40 | +7.95 |
-| 201 to 240 | +0.39 | 3.19 | -9.16 | +9.95 |
-| 241 to 280 | +1.01 | 2.50 | -6.49 | +8.51 |
-| 281 to 300 (20 only) | -0.17 | 2.13 | -6.55 | +6.21 |
+| samples | a914bcc, mean - 3 sigma / mean + 3 sigma (%) | 21f2c2b, mean - 3 sigma / mean + 3 sigma (%) |
+|---|---|---|
+| 1 to 300 (sigma) | -7.74 / +8.31 (2.67) | -7.69 / +7.61 (2.55) |
+| 1 to 40 | -8.29 / +9.28 | -5.91 / +7.41 |
+| 41 to 80 | -7.97 / +8.38 | -8.14 / +7.25 |
+| 81 to 120 | -6.97 / +6.65 | -7.26 / +7.55 |
+| 121 to 160 | -8.28 / +8.20 | -7.90 / +6.87 |
+| 161 to 200 | -7.40 / +7.95 | -7.61 / +7.89 |
+| 201 to 240 | -9.16 / +9.95 | -8.52 / +7.60 |
+| 241 to 280 | -6.49 / +8.51 | -8.72 / +8.22 |
+| 281 to 300 (20 only) | -6.55 / +6.21 | -6.44 / +7.83 |
 
-Over 300 samples the row keeps about 1.7 % of full scale on its worse side, but the seven blocks of 40 spread from 6.65 to 9.95 % on the high side, and one of them (samples 201 to 240) comes within 0.05 % of the limit. The locked row's 40 seeds sit near the top of that spread, so the figure in the table above is not an optimistic draw, and a change that moves the offset sigma up by even a few percent should be expected to fail the row.
+Over 300 samples the balanced cell keeps about 2.3 % of full scale on its worse side, and the seven blocks of 40 reach from 7.41 to 8.72 % on their worse side. On the earlier layout one block came within 0.05 % of the limit. The locked 40 seeds now give the best block of the seven, so the margin in the table above is partly the draw, and a change that moves the offset sigma up by even a few percent should be expected to fail the row.
 
 ## Run times
 

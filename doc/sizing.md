@@ -150,7 +150,7 @@ The largest errors of the table model against the schematic over all 63 points m
 | follower margin | 3.3 mV | 10 mV |
 | offset sigma | a factor of 1.02 | a factor of 1.3 |
 
-The bandwidth model has no aim and misses by far, as its section says, which the row's 90 % band absorbs. Note that the sizing check runs on the schematic. On the extracted cell the offset reads -8.29 / +9.28 % and the bandwidth 125.3 MHz at the same corner (doc/design.md, Sign-off), so the offset's 30 % band is what keeps the extracted cell inside its row. A first run of the check read the offset's two ends in spec/values.csv as if they were samples and grew the offset band to 4.03. That was a fault of the check, mended before the run above, and tests/test_verify.py now reads a copy of those lines.
+The bandwidth model has no aim and misses by far, as its section says, which the row's 90 % band absorbs. Note that the sizing check runs on the schematic. On the extracted cell of that time the offset read -8.29 / +9.28 % and the bandwidth 125.3 MHz at the same corner (the CI job at commit 7c0243c, before the channel was balanced), so the offset's 30 % band is what kept the extracted cell inside its row. The balanced channel reads -5.91 / +7.41 % and 754.3 MHz (doc/design.md, Sign-off). A first run of the check read the offset's two ends in spec/values.csv as if they were samples and grew the offset band to 4.03. That was a fault of the check, mended before the run above, and tests/test_verify.py now reads a copy of those lines.
 
 ## Run time
 

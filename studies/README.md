@@ -56,7 +56,7 @@ The bandwidths come from device capacitance alone, because the cell has no capac
 
 ## placement_gradient
 
-The unit positions are read from the placement that the layout build writes, and every unit of the design sizes is simulated as an instance of its own. A linear threshold gradient is applied through each unit's delvto, 1 mV across the follower array in x or in y and zero at the centre of the device units, and compared with a 1 mV follower step and with the followers unmatched (M5 and M7 in the left columns, M6 and M8 in the right). The drawn placement cancels both gradients at x = y = 0 to numerical noise, because M1 and M4, M2 and M3, M5 and M8, and M6 and M7 share columns and every device has one unit in each row. The unmatched placement does not. The results list every follower unit's position in both placements.
+The unit positions are read from the placement that the layout build writes, and every unit of the design sizes is simulated as an instance of its own. A linear threshold gradient is applied through each unit's delvto, 1 mV across the follower array in x or in y and zero at the centre of the device units, and compared with a 1 mV follower step and with the followers unmatched (M5 and M7 in the left columns, M6 and M8 in the right). The drawn placement (M5 M6 M8 M7 over M7 M8 M6 M5) keeps every device's two units about the array's centre, one in each row, so both gradients leave the pair differences at zero. Iout(0, 0) moves by 0.017 nA under the x gradient, under 0.001 % of full scale, a second-order remainder of the units' unequal distances from the centre. The unmatched placement moves it by 2 %. The results list every follower unit's position in both placements.
 
 ## vcm_error
 

@@ -7,9 +7,9 @@ The x gradient is 20.30 uV/um about x0 = 82.18 um and the y gradient 50.81 uV/um
 |---|---|---|---|---|---|---|---|
 | nominal | drawn | none | +0.000 | +0.000 | -0.000 | +0.000 | 4.634 |
 | follower_step | drawn | +0.5 mV on M5/M7, -0.5 mV on M6/M8 | +1.000 | +0.000 | -149.515 | -3.227 | 4.634 |
-| x_drawn | drawn | x gradient | +0.000 | +0.000 | -0.000 | +0.000 | 4.623 |
+| x_drawn | drawn | x gradient | +0.000 | +0.000 | 0.017 | +0.000 | 4.623 |
 | y_drawn | drawn | y gradient | +0.000 | +0.000 | -0.000 | +0.000 | 4.634 |
-| x_unmatched | unmatched | x gradient | -0.667 | +0.000 | 99.777 | +2.153 | 4.623 |
+| x_unmatched | unmatched | x gradient | -0.667 | +0.000 | 99.778 | +2.153 | 4.623 |
 
 | follower unit | drawn x (um) | drawn row | unmatched x (um) | unmatched row |
 |---|---|---|---|---|
@@ -17,9 +17,9 @@ The x gradient is 20.30 uV/um about x0 = 82.18 um and the y gradient 50.81 uV/um
 | M5b | 150.45 | lower | 117.61 | lower |
 | M6a | 117.61 | upper | 134.03 | upper |
 | M6b | 134.03 | lower | 150.45 | lower |
-| M7a | 117.61 | lower | 101.19 | lower |
-| M7b | 134.03 | upper | 117.61 | upper |
-| M8a | 101.19 | lower | 134.03 | lower |
-| M8b | 150.45 | upper | 150.45 | upper |
+| M7a | 101.19 | lower | 101.19 | lower |
+| M7b | 150.45 | upper | 117.61 | upper |
+| M8a | 117.61 | lower | 134.03 | lower |
+| M8b | 134.03 | upper | 150.45 | upper |
 
-Rerun on dramul/study.py and the kit's continuous model files. Every figure is as in the run before, except that the y_drawn change reads -0.000 where it read +0.000. It stays under 1 fA in both runs, so only the sign of the numerical noise moved.
+Rerun at commit 21f2c2b, after the rows became M1 M2 M4 M3 over M3 M4 M2 M1 and M5 M6 M8 M7 over M7 M8 M6 M5 for the balanced channel. Every device keeps its centroid, so both pair differences stay at zero. The x gradient now leaves 0.017 nA at Iout(0, 0), under 0.001 % of full scale, where the earlier rows left under 1 fA. The units of the upper followers M5 and M7 now both sit 24.6 um either side of the centre and those of the lower followers M6 and M8 8.2 um, where each half used to hold one far and one near device, so the second-order change of each unit pair no longer cancels between the halves.
