@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of the design reviews of the stacked multiplier, from the first review of the plan (R1 to R10), the review of the work plan for the sizing flow (R11 onward) and the second review of the plan (S1 and S2). Each row gives the failing case, how bad it would have been, the fix or the reason there is none, and the test or run in this project that covers it. A row whose part is not built yet says so, and that part also stands in ``signoff/pending``.
+This table holds every finding of the design reviews of the stacked multiplier, from the first review of the plan (R1 to R10), the review of the work plan for the sizing flow (R11 to R15), the review of the reference, channel balance, crossings and datasheet steps (R16 onward) and the second review of the plan (S1 and S2). Each row gives the failing case, how bad it would have been, the fix or the reason there is none, and the test or run in this project that covers it. A row whose part is not built yet says so, and that part also stands in ``signoff/pending``.
 
 Severity is high where the case would have made a sign-off row fail or a check give a wrong verdict, medium where it would have cost a run, a catch or a figure's accuracy, and low where the simulated effect was small.
 
@@ -99,6 +99,42 @@ Severity is high where the case would have made a sign-off row fail or a check g
      - ``make verify-sizes`` calls ``signoff sim signoff/stacked_multiplier.toml BENCH --schematic`` and reads the spec/values.csv that it leaves.
      - tests/test_verify.py, and build/sizing/report.md of a ``make verify-sizes`` run, summarised in doc/sizing.md.
      - built
+   * - R15
+     - Two steps of the work plan were far larger than their share of the work, because the layout check was bundled with a re-routed channel and the assembly split, and the equations step with moving eight studies.
+     - low: the order of work, not the design.
+     - The studies and the assembly split went first, then the layout check alone, and the channel balance came later with its own coupling figures.
+     - none needed; the commits follow that order.
+     - built
+   * - R16
+     - A 10 nm finger rule in the sizes loader breaks the half-width fault, because its patch gave M1 5.93 um over two fingers (2.965 um, off the 10 nm step).
+     - medium: both half_triode_width entries would crash instead of tripping.
+     - The loader refuses a finger count other than 2 or 4 and a finger width off the 10 nm step, and the same change refreshed the patch to 5.92 um.
+     - tests/test_sizes.py (``test_limit``, cases ``finger_width_on_step``, ``finger_width_off_step`` and one to five fingers), tests/test_faults.py: ``test_half_width_fault_loads``, and both half_triode_width entries tripping in ``signoff run``.
+     - built
+   * - R17
+     - The reference's rows would never be measured, because every locked row names cell stacked_multiplier and signoff reports a row as not measured for a bench that holds another cell.
+     - medium: the comparison would have had no figures.
+     - signoff/parallel_reference.toml carries rows of its own with cell parallel_reference, generated from the locked rows by ``python -m dramul.reference_rows``, and both configurations add unbounded stretch rows for full scale and Km. Every ``signoff sim`` of ``make reference`` has its own ``--out``.
+     - tests/test_reference_rows.py (the generated rows equal the locked rows but for name and cell), tests/test_comparison.py, and the comparison table of ``make reference`` in CI.
+     - built
+   * - R18
+     - The reference's sizes would be checked before anything built them, because a ``[[rebuilt]]`` entry whose built file is missing fails the run.
+     - medium: every ``signoff run`` would end SIGNOFF FAIL.
+     - ``make reference-sizes`` writes build/sizing/reference_sizes.toml and is a prerequisite of ``make signoff`` and ``make test``, and nothing in CI writes into design/.
+     - The second ``[[rebuilt]]`` entry passing in every CI run.
+     - built
+   * - R19
+     - A coupling check of two listed pairs would pass a layout that keeps an opposite-phase coupling (n4 to yp_hi 14.2 fF against 0.28 fF for n2 to yn_hi), and one that reads exact names would sum nothing where extraction names pieces NET__*.
+     - high: the bandwidth row rose out of its band at 125 MHz through unequal coupling.
+     - The channel is its own mirror under x -> -x, y -> -y, and ``make coupling`` holds every coupling against its mirror, folds NET__* pieces and stops on an unknown node.
+     - tests/test_coupling.py, ``make coupling`` in CI, and the bandwidth row (754.3 MHz at its worst, doc/design.md, Wiring balance).
+     - built
+   * - R20
+     - The follower-margin fault can't stand as out of reach at a release, because out_of_reach belongs to an unmet [[spec]] row and the follower margin row is met.
+     - medium: ``signoff run --release`` can't pass while the entry stands.
+     - The analysis and three attempts are recorded, and doc/design.md and R7 say plainly that this listed miss, like the 'tool:' row, holds the release.
+     - Study ``body_tie_follower``.
+     - built, one listed miss
    * - S1
      - Followers outside the common centroid. A 1 mV step between the upper and lower follower pairs moves Iout(0, 0) by a few percent of full scale (study ``follower_gradient`` at W/L 10/5 um, and study ``placement_gradient``, run follower_step, at the sizes of design/sizes.toml).
      - high: a gradient goes straight into the offset, and mismatch samples can't show it.
