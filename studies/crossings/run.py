@@ -97,9 +97,12 @@ def limit_text(row, unit):
 
 
 def worst(row, figures):
+    """The worst point, and the first in corner order where points tie."""
     low, high = bounds(row)
     pick = max if high is not None and low is None else min
-    return pick(figures.items(), key=lambda item: item[1])
+    rank = {name: index for index, (name, *_) in enumerate(corners())}
+    ordered = sorted(figures.items(), key=lambda item: (rank[item[0][0]], item[0][1], item[0][2]))
+    return pick(ordered, key=lambda item: item[1])
 
 
 def met(row, value):
@@ -147,7 +150,14 @@ def place(point):
 
 
 def number(value):
-    return f"{value:.3g}" if abs(value) < 0.01 else f"{value:.4g}" if abs(value) < 1000 else f"{value:.1f}"
+    size = abs(value)
+    if size >= 100:
+        return f"{value:.1f}"
+    if size >= 10:
+        return f"{value:.2f}"
+    if size >= 0.01:
+        return f"{value:.3f}"
+    return f"{value:.3g}"
 
 
 def split(figures):
@@ -172,8 +182,8 @@ def worst_table(run, units):
         else:
             verdict = "no, " + " and ".join(name for name, good in zip(("crossings", "locked"), verdicts)
                                             if not good)
-            misses.append((row, cross_value if not verdicts[0] else lock_value,
-                           cross_point if not verdicts[0] else lock_point, unit))
+            misses += [(row, value, point, unit) for (point, value), good
+                       in zip(((cross_point, cross_value), (lock_point, lock_value)), verdicts) if not good]
         lines.append(f"| {row} | {limit_text(row, unit)} | {number(cross_value)} {unit} | {place(cross_point)} "
                      f"| {number(lock_value)} {unit} | {place(lock_point)} | {verdict} |")
     return lines, misses
@@ -225,16 +235,21 @@ def report(runs, units, source):
         "",
         "## Runs",
         "",
-        f"Both runs were made from the top of the repository at commit {head}.{local} Each values.csv is read with "
-        "dramul.spec_values, and every row has a value at every point of every corner. The log of each run is "
-        "runs/NAME.log.",
+        f"Both runs were made from the top of the repository at commit {head}.{local} The stacked cell runs without "
+        "--schematic, so signoff sim extracts its layout first. Each values.csv is read with dramul.spec_values, "
+        "every row has a value at every point of every corner, and its netlist column is given below. signoff sim "
+        "exits 1 on the reference's configuration whatever the figures, because the locked rows name the stacked "
+        "cell and are not measured there. The log of each run is runs/NAME.log.",
         "",
-        "| run | cell and netlist | command | output | exit | time (s) |",
-        "|---|---|---|---|---|---|",
+        "| run | cell | netlist (values.csv) | command | output | exit | time (s) |",
+        "|---|---|---|---|---|---|---|",
     ]
     for run in runs:
-        lines.append(f"| {run.name} | {run.title} ({', '.join(sorted(run.netlists))} in values.csv) "
+        lines.append(f"| {run.name} | {run.title.split(',')[0]} | {', '.join(sorted(run.netlists))} "
                      f"| `{run.command}` | {run.out} | {run.code} | {run.seconds:.1f} |")
+    lines += ["", "Where points tie, the first in the corner table above is named. Both benches are DC sweeps, where the "
+              "passives change only the divider's resistance, so a crossing often ties with the locked corner of the "
+              "same devices."]
     for run in runs:
         table, misses = worst_table(run, units[run.name])
         lines += ["", f"## Worst figures, {run.title} (run {run.name})", "", *table, "", *miss_lines(run, misses)]
