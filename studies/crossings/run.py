@@ -202,6 +202,26 @@ def extremes_table(run, units):
     return lines
 
 
+def twin(name):
+    """The locked corner with a crossing's devices and nominal passives."""
+    process = CROSSINGS[name]["process"]
+    return next(corner.name for corner in LIMITS.corners.values() if corner.process == process and not corner.res)
+
+
+def twin_table(run, units):
+    lines = ["| row | largest change | where |", "|---|---|---|"]
+    for row in run.rows:
+        changes = {point: value - run.values[row][(twin(point[0]),) + point[1:]]
+                   for point, value in run.values[row].items() if point[0] in CROSSINGS}
+        point, change = max(changes.items(), key=lambda item: abs(item[1]))
+        if change == 0:
+            lines.append(f"| {row} | none | equal at every point |")
+            continue
+        lines.append(f"| {row} | {'+' if change > 0 else ''}{number(change)} {units.get(row, '')} "
+                     f"| {place(point)} against {twin(point[0])} |")
+    return lines
+
+
 def miss_lines(run, misses):
     if not misses:
         return [f"The {run.title.split(',')[0]} meets every bounded row at every crossing and locked point."]
@@ -253,6 +273,15 @@ def report(runs, units, source):
     for run in runs:
         table, misses = worst_table(run, units[run.name])
         lines += ["", f"## Worst figures, {run.title} (run {run.name})", "", *table, "", *miss_lines(run, misses)]
+    lines += [
+        "",
+        "## Crossings against the locked corners",
+        "",
+        "Each crossing beside the locked corner with the same devices and nominal passives, at the same supply and "
+        "temperature. The table gives the largest change of each row over the six crossings and nine points.",
+    ]
+    for run in runs:
+        lines += ["", f"Run {run.name}, {run.title}:", "", *twin_table(run, units[run.name])]
     lines += [
         "",
         "## Slow and cold, fast and hot",
