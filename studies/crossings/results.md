@@ -20,12 +20,12 @@ Written by run.py. The locked specification holds every row at 3.0, 3.3 and 5.0 
 
 ## Runs
 
-Both runs were made from the top of the repository at commit 9c2c8c7. No tracked file differed from it. The stacked cell runs without --schematic, so signoff sim extracts its layout first. Each values.csv is read with dramul.spec_values, every row has a value at every point of every corner, and its netlist column is given below. signoff sim exits 1 on the reference's configuration whatever the figures, because the locked rows name the stacked cell and are not measured there. The log of each run is runs/NAME.log.
+Both runs were made from the top of the repository at commit e113a88. No tracked file differed from it. The stacked cell runs without --schematic, so signoff sim extracts its layout first. Each values.csv is read with dramul.spec_values, every row has a value at every point of every corner, and its netlist column is given below. signoff sim exits 1 on the reference's configuration whatever the figures, because the locked rows name the stacked cell and are not measured there. The log of each run is runs/NAME.log.
 
 | run | cell | netlist (values.csv) | command | output | exit | time (s) |
 |---|---|---|---|---|---|---|
-| stacked | stacked cell | layout | `signoff sim studies/crossings/crossings.toml transfer region --out build/crossings/stacked -j 3` | build/crossings/stacked | 0 | 51.2 |
-| reference | parallel reference | schematic | `signoff sim studies/crossings/crossings_reference.toml transfer --out build/crossings/reference -j 3 --schematic` | build/crossings/reference | 1 | 22.4 |
+| stacked | stacked cell | layout | `signoff sim studies/crossings/crossings.toml transfer region --out build/crossings/stacked -j 3` | build/crossings/stacked | 0 | 47.6 |
+| reference | parallel reference | schematic | `signoff sim studies/crossings/crossings_reference.toml transfer --out build/crossings/reference -j 3 --schematic` | build/crossings/reference | 1 | 22.1 |
 
 Where points tie, the first in the corner table above is named. Both benches are DC sweeps, where the passives change only the divider's resistance, so a crossing often ties with the locked corner of the same devices.
 
@@ -56,6 +56,34 @@ The stacked cell meets every bounded row at every crossing and locked point.
 | reference_km | none (least shown) | 64.29 uA/V2 | slow_passives_low, 5.0 V, 125 C | 64.29 uA/V2 | slow, 5.0 V, 125 C | no limit |
 
 The parallel reference meets every bounded row at every crossing and locked point.
+
+## Crossings against the locked corners
+
+Each crossing beside the locked corner with the same devices and nominal passives, at the same supply and temperature. The table gives the largest change of each row over the six crossings and nine points.
+
+Run stacked, stacked cell, extracted:
+
+| row | largest change | where |
+|---|---|---|
+| supply_current | +0.701 uA | slow_nmos_fast_pmos_passives_low, 5.0 V, 125 C against slow_nmos_fast_pmos |
+| triode_margin | +0.001 mV | fast_nmos_slow_pmos_passives_high, 5.0 V, 125 C against fast_nmos_slow_pmos |
+| follower_margin | +0.001 mV | slow_nmos_fast_pmos_passives_low, 5.0 V, 125 C against slow_nmos_fast_pmos |
+| linearity | none | equal at every point |
+| x_feedthrough | -2.64e-08 % | slow_passives_low, 5.0 V, 125 C against slow |
+| y_feedthrough | -3.46e-08 % | slow_passives_low, 5.0 V, 125 C against slow |
+| full_scale | none | equal at every point |
+| km | none | equal at every point |
+
+Run reference, parallel reference, schematic:
+
+| row | largest change | where |
+|---|---|---|
+| reference_supply_current | +0.701 uA | slow_passives_low, 5.0 V, -40 C against slow |
+| reference_linearity | -1e-06 % | fast_nmos_slow_pmos_passives_high, 5.0 V, -40 C against fast_nmos_slow_pmos |
+| reference_x_feedthrough | -6.86e-08 % | fast_nmos_slow_pmos_passives_low, 5.0 V, 125 C against fast_nmos_slow_pmos |
+| reference_y_feedthrough | +6.91e-08 % | slow_passives_low, 5.0 V, 125 C against slow |
+| reference_full_scale | none | equal at every point |
+| reference_km | none | equal at every point |
 
 ## Slow and cold, fast and hot
 
