@@ -156,7 +156,7 @@ Each figure that signoff does not re-simulate was compared once with a second ca
 
 ## Sign-off
 
-The figures below are from one `signoff run signoff/stacked_multiplier.toml` at commit ab869d7, the sizer's sizes on the extracted cell of the balanced channel, in build/signoff/stacked_multiplier/report.json and spec/table.md of that run. It ended in SIGNOFF OPEN, with DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and the `[[rebuilt]]` sizes passing, every binding row met at all seven corners, 3.0, 3.3 and 5.0 V and -40, 27 and 125 C, and one fault entry open as a listed miss. That run was made in a worktree without the locked folder beside it, so its lock check was not applicable, and the lock is held by every CI run.
+The figures below are from one `signoff run signoff/stacked_multiplier.toml` at commit ab869d7, the sizer's sizes on the extracted cell of the balanced channel, in build/signoff/stacked_multiplier/report.json and spec/table.md of that run. It ended in SIGNOFF OPEN, with DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and the `[[rebuilt]]` sizes passing, every binding row met at all seven corners, 3.0, 3.3 and 5.0 V and -40, 27 and 125 C, and one fault entry open as a listed miss. That run was made in a worktree without the locked folder beside it, so its lock check was not applicable, and the lock is held by every CI run. The study crossings (studies/crossings/results.md, runs at commit e113a88) ran the transfer and region benches on the extracted cell at six more corners, with the passives crossed against the transistors, and every row held there, the worst supply rising by 0.7 uA to 274.4 uA at slow_nmos_fast_pmos_passives_low, 5.0 V, -40 C.
 
 | row | limit | worst, extracted | where |
 |---|---|---|---|

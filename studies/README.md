@@ -8,7 +8,7 @@ The first cut of the stacked multiplier's triode devices and followers was sized
 | follower_length | 10/10 | 10/5 to 10/9 |
 | offset_follower_length | 10/10 | 10/9 |
 | scaled_first_cut | 15/15, 17.5/17.5 and 20/20 | 15/13.5, 17.5/15.75 and 20/18 |
-| placement_gradient, vcm_error, body_tie_follower | design/sizes.toml | design/sizes.toml |
+| placement_gradient, vcm_error, body_tie_follower, crossings | design/sizes.toml | design/sizes.toml |
 
 ## Running a study
 
@@ -65,3 +65,9 @@ The run behind finding R1 of the design review table. vcm is moved 5 mV above an
 ## body_tie_follower
 
 The runs behind the follower_margin miss of finding R7. Three upper-half p+ rings are moved to vss in turn, M1's with the committed fault patch tests/faults/upper_body_tie_to_ground.patch and M3's and M5's with the two patches in the folder. It simulates the extracted cell through signoff rather than decks from dramul/study.py. run.py copies the tracked tree into runs/NAME once a patch and once unpatched, builds each copy with make, checks it with `signoff run --only drc,lvs` and runs the region bench in it with `signoff sim` at every corner, supply and temperature. signoff sim extracted and simulated every patched copy although its LVS fails. Every copy passes DRC, and each patched one fails LVS on its moved body. The least follower margin falls from 591.2 mV (run baseline) to 482.1 mV with M1's or M3's tie on vss (runs m1_tie_on_vss and m3_tie_on_vss) and stays at 591.2 mV with M5's (run m5_tie_on_vss), whose own margin grows, so no body tie comes near the 50 mV row. The whole study took 2 min 2 s by make here, while a sign-off run of the project shared the machine.
+
+## crossings
+
+The shortest benches of both cells at the corners where the passives cross the transistors, run once outside CI. The locked specification already holds ss at -40 C and ff at 125 C at every supply, so the slow and cold and the fast and hot points are locked points, and only the six passive crossings are new: ff with res and cap high, ss with both low, and sf and fs each with both high and with both low. corners.toml lists them. crossings.toml includes it beside signoff/stacked_multiplier.toml, crossings_reference.toml beside signoff/parallel_reference.toml, and `signoff validate` accepts both. One `signoff sim` a cell then covers the seven locked corners and the six crossings at every supply and temperature: the transfer and region benches on the extracted stacked cell, and the transfer bench on the reference's schematic, each with its own `--out` under build/crossings and `-j 3`.
+
+Both cells meet every bounded row at every crossing (runs stacked and reference at commit e113a88). The DC benches see the passives only through the divider, so a crossing changes the supply by at most 0.70 uA and the margins by at most 0.001 mV against the locked corner of the same devices, and leaves the linearity and full scale where they were. The stacked cell's worst supply rises from 273.7 uA (slow_nmos_fast_pmos) to 274.4 uA (slow_nmos_fast_pmos_passives_low), both at 5.0 V and -40 C, and the reference's from 288.0 to 288.7 uA at the same points. The whole study took 1 min 10 s by make here.
