@@ -36,10 +36,19 @@ def describe(condition):
     return f"{corner} {vdd:g} V {temp:g} C"
 
 
-def read_entries(path, error=ValuesError, hint="", rows=None):
-    """Every line of a values.csv, in the file's order, or only those of the named rows. error is the exception
-    class to raise, naming the file. Rows such as area or a ratio over temperatures have no single point, so a
-    reader that needs only some rows names them."""
+@dataclass(frozen=True)
+class Line:
+    row: str
+    where: str              # the place as signoff writes it
+    value: float
+    unit: str
+    netlist: str
+    line: int
+
+
+def _parsed(path, error, hint, rows, place):
+    """(number, line, place, value) for every line of the named rows, where place(text) gives the line's place
+    and its words for an error."""
     text = read_text(path, error, hint)
     reader = csv.DictReader(text.splitlines())
     if not {"row", "where", "value"} <= set(reader.fieldnames or ()):
@@ -47,21 +56,39 @@ def read_entries(path, error=ValuesError, hint="", rows=None):
     lines = list(reader)
     if not lines:
         raise error(f"{path}: no values")
-    entries = []
+    found = []
     for number, line in enumerate(lines, start=2):
         if rows is not None and line["row"] not in rows:
             continue
-        point = condition_key(line["where"] or "", path, error)
+        where, words = place(line["where"] or "")
         try:
             value = float(line["value"])
         except (TypeError, ValueError):
-            raise error(f"{path}: line {number} ({line['row']} at {describe(point)}): value {line['value']!r} "
+            raise error(f"{path}: line {number} ({line['row']} at {words}): value {line['value']!r} "
                         f"is not a number") from None
         if not math.isfinite(value):
-            raise error(f"{path}: line {number} ({line['row']} at {describe(point)}): value {line['value']!r} "
+            raise error(f"{path}: line {number} ({line['row']} at {words}): value {line['value']!r} "
                         f"is not finite")
-        entries.append(Entry(line["row"], point, value, line.get("unit") or "", line.get("netlist") or "", number))
-    return entries
+        found.append((number, line, where, value))
+    return found
+
+
+def read_lines(path, error=ValuesError, hint="", rows=None):
+    """Every line of a values.csv with its place as text, in the file's order, or only those of the named rows.
+    error is the exception class to raise, naming the file."""
+    return [Line(line["row"], where, value, line.get("unit") or "", line.get("netlist") or "", number)
+            for number, line, where, value in _parsed(path, error, hint, rows, lambda text: (text, text))]
+
+
+def read_entries(path, error=ValuesError, hint="", rows=None):
+    """Every line of a values.csv with its point, in the file's order, or only those of the named rows. Rows such
+    as area or a ratio over temperatures have no single point, so a reader that needs only some rows names them."""
+    def place(text):
+        point = condition_key(text, path, error)
+        return point, describe(point)
+
+    return [Entry(line["row"], point, value, line.get("unit") or "", line.get("netlist") or "", number)
+            for number, line, point, value in _parsed(path, error, hint, rows, place)]
 
 
 def read_values(path, error=ValuesError, hint="", rows=None):
