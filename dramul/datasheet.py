@@ -1,0 +1,1037 @@
+"""Datasheet of the stacked multiplier, written from one `signoff run` folder into doc/datasheet.md and its plots."""
+
+import argparse
+import hashlib
+import json
+import math
+import os
+import re
+import statistics
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+
+import matplotlib.pyplot as plt
+import numpy as np
+from scipy import stats
+
+from dramul import measure
+from dramul.cell import INPUT_EDGE, STACKED
+from dramul.output import read_text, write_atomic
+from dramul.spec_values import describe, read_entries, read_lines
+
+RUN = Path("build/signoff/stacked_multiplier")
+OUT = Path("doc")
+PLOTS = "datasheet"
+PICTURE = Path("doc/stacked_multiplier_layout.png")
+COMPARISON = Path("reference/comparison.md")     # beside the run's own folder under build/
+GENERATOR = "python -m dramul.datasheet"
+
+# rows and corners as signoff/stacked_multiplier.toml and its limits file name them
+TYPICAL = ("typical", 3.3, 27.0)
+MARGIN_ROWS = ("triode_margin", "follower_margin")
+GAIN_ROW = "km"
+LINEARITY_ROW = "linearity"
+OFFSET_ROW = "offset"
+BANDWIDTH_ROW = "bandwidth"
+TEMPERATURES = (-40.0, 27.0, 125.0)
+TRANSFER_Y = (-0.15, -0.1, -0.05, 0.0, 0.05, 0.1, 0.15)
+OFFSET_FIGURE = "offset_pct"
+CONFIDENCE = 0.95
+
+FOLDER = re.compile(r"^(?P<corner>.+?)(?:_temp_(?P<temp>-?[\d.]+))?_vdd_(?P<vdd>[\d.]+)(?:_sample_(?P<sample>\d+))?$")
+WHERE = re.compile(r"^(?P<corner>\S+)(?: temp=(?P<temp>-?[\d.]+))?(?: vdd=(?P<vdd>[\d.]+))?(?:, (?P<rest>.*))?$")
+SAMPLES = re.compile(r"^\S+ of (?P<count>\d+) samples$")
+ITEM = re.compile(r"^(?P<value>\S+)(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) at (?P<where>[^;]*)(?:; .*)?$")
+STRETCH_NOTE = re.compile(r"^stretch row (?P<name>\w+), (?P<status>[\w ]+): (?P<text>.*)$")
+BOUND = re.compile(r"^at (?P<side>least|most) (?P<value>\S+)$")
+FIGURE_LINE = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)$")
+AGREEMENT = 1e-4
+
+STATUS = {"pass": "met", "fail": "missed"}
+OLDER = "older"         # a comparison.md from before the run, in place of its text
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# the run and the tree it came from
+
+@dataclass(frozen=True)
+class Source:
+    run: Path
+    tree: Path
+    commit: str
+    command: str
+    verdict: str
+
+    @property
+    def words(self):
+        return f"`{self.command}` of commit {self.commit[:7]}"
+
+    @property
+    def caption(self):
+        return f"{self.command} of commit {self.commit[:7]} ({self.run})"
+
+
+def git(tree, *words):
+    try:
+        done = subprocess.run(["git", "-C", str(tree), *words], capture_output=True, text=True)
+    except OSError as error:
+        raise DatasheetError(f"{tree}: git can't be started ({error.strerror})") from None
+    if done.returncode != 0:
+        raise DatasheetError(f"{tree}: git {' '.join(words)} failed: {done.stderr.strip()}")
+    return done.stdout
+
+
+def tree_commit(tree, own=()):
+    """The tree's commit, once the tree is shown to hold no uncommitted change to a tracked file.
+
+    own names the datasheet's files, relative to the tree. They are left out, because every run rewrites them
+    and a committed datasheet would otherwise block the next one."""
+    commit = git(tree, "rev-parse", "HEAD").strip()
+    changed = [line[3:] for line in git(tree, "status", "--porcelain", "--untracked-files=no").splitlines()]
+    changed = [name for name in changed if not any(name == path or name.startswith(path + "/") for path in own)]
+    if changed:
+        raise DatasheetError(f"{tree}: uncommitted changes to {', '.join(changed)} on commit {commit[:7]}, "
+                             "so the run can't be tied to a commit")
+    return commit
+
+
+def file_hash(path):
+    digest = hashlib.sha256()
+    with open(path, "rb") as stream:
+        for block in iter(lambda: stream.read(1 << 20), b""):
+            digest.update(block)
+    return digest.hexdigest()
+
+
+def check_inputs(report, report_path, tree):
+    """Every input that the run recorded must hash the same in the tree."""
+    inputs = section(report, report_path, "inputs")
+    if not isinstance(inputs, dict) or not inputs:
+        raise DatasheetError(f"{report_path}: inputs records no file")
+    for name, recorded in inputs.items():
+        path = tree / name
+        try:
+            found = file_hash(path)
+        except FileNotFoundError:
+            raise DatasheetError(f"{report_path}: input {name} is not in the tree {tree} ({path})") from None
+        except OSError as error:
+            raise DatasheetError(f"{path}: can't be read ({error.strerror})") from None
+        if found != recorded:
+            raise DatasheetError(f"{report_path}: input {name} hashed {str(recorded)[:12]} in the run, but {path} "
+                                 f"hashes {found[:12]}, so the run is not of this tree")
+
+
+def load_report(run):
+    path = run / "report.json"
+    text = read_text(path, DatasheetError, " (signoff run writes it at its end)")
+    try:
+        report = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: not valid JSON ({error})") from None
+    if not isinstance(report, dict):
+        raise DatasheetError(f"{path}: not a JSON object")
+    return report
+
+
+def section(report, path, *keys):
+    """report[keys[0]][keys[1]]..., failing with the file and the first missing key."""
+    found = report
+    for depth, key in enumerate(keys):
+        if not isinstance(found, dict) or key not in found:
+            raise DatasheetError(f"{path}: no {'.'.join(keys[:depth + 1])}")
+        found = found[key]
+    return found
+
+
+def run_command(report, path):
+    """The command line of the run, as far as report.json tells it."""
+    name = section(report, path, "name")
+    command = f"signoff run signoff/{name}.toml"
+    if section(report, path, "release"):
+        command += " --release"
+    return command
+
+
+def own_files(tree, out):
+    """The datasheet's files as paths relative to the tree, where they lie inside it."""
+    found = []
+    for path in (out / "datasheet.md", out / PLOTS):
+        try:
+            found.append(Path(path).resolve().relative_to(Path(tree).resolve()).as_posix())
+        except ValueError:
+            pass
+    return found
+
+
+def source(run, tree, out):
+    report = load_report(run)
+    report_path = run / "report.json"
+    commit = tree_commit(tree, own_files(tree, out))
+    check_inputs(report, report_path, tree)
+    return report, Source(run, tree, commit, run_command(report, report_path),
+                          str(section(report, report_path, "verdict")))
+
+
+# specification rows
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    low: float | None
+    high: float | None
+    limit: str              # as signoff words it
+    unit: str
+    stretch: bool
+    status: str
+    figure: float           # signoff's worst
+
+
+def bounds(text, path, name):
+    low = high = None
+    if text == "no limit":
+        return low, high
+    for part in text.split(", "):
+        match = BOUND.match(part)
+        if not match:
+            raise DatasheetError(f"{path}: row {name}: limit {text!r} is neither 'at least X', 'at most X' "
+                                 "nor 'no limit'")
+        try:
+            value = float(match["value"])
+        except ValueError:
+            raise DatasheetError(f"{path}: row {name}: limit {text!r} holds no number") from None
+        if match["side"] == "least":
+            low = value
+        else:
+            high = value
+    return low, high
+
+
+def spec_row(path, figures, name, text, stretch, status):
+    match = ITEM.match(text)
+    if not match:
+        raise DatasheetError(f"{path}: row {name}: {text!r} is not 'VALUE UNIT (LIMIT) at PLACE'")
+    key = f"spec.{name}"
+    if key not in figures:
+        raise DatasheetError(f"{path}: no figures.{key}")
+    figure = figures[key]
+    if isinstance(figure, bool) or not isinstance(figure, (int, float)) or not math.isfinite(figure):
+        raise DatasheetError(f"{path}: figures.{key} is {figure!r}, not a number")
+    low, high = bounds(match["limit"], path, name)
+    return Row(name, low, high, match["limit"], match["unit"] or "", stretch, status, float(figure))
+
+
+def spec_rows(report, path, measured):
+    """Every row of the specification, binding rows first, as report.json gives them. measured names the rows
+    of values.csv, which tell a row's item from signoff's other items (corners)."""
+    figures = section(report, path, "figures")
+    rows = []
+    for item in section(report, path, "checks", "spec", "items"):
+        if not isinstance(item, dict) or not {"name", "status", "text"} <= set(item):
+            raise DatasheetError(f"{path}: checks.spec.items holds {item!r}, without name, status and text")
+        if f"spec.{item['name']}" not in figures and item["name"] not in measured:
+            continue
+        rows.append(spec_row(path, figures, item["name"], item["text"], False,
+                             STATUS.get(item["status"], item["status"])))
+    for note in section(report, path, "checks", "spec", "notes"):
+        match = STRETCH_NOTE.match(str(note))
+        if match:
+            rows.append(spec_row(path, figures, match["name"], match["text"], True, match["status"]))
+    if not rows:
+        raise DatasheetError(f"{path}: checks.spec names no row")
+    unnamed = sorted(set(measured) - {row.name for row in rows})
+    if unnamed:
+        raise DatasheetError(f"{path}: checks.spec names no row {', '.join(unnamed)}, which values.csv holds")
+    return rows
+
+
+def slack(value, low, high):
+    """How far a value keeps inside its bounds, negative where it is outside."""
+    return min(value - low if low is not None else math.inf, high - value if high is not None else math.inf)
+
+
+def worst(lines, row):
+    """The line of a row that keeps least inside its bounds, the first of equals."""
+    return min(lines, key=lambda line: slack(line.value, row.low, row.high))
+
+
+@dataclass(frozen=True)
+class Figure:
+    row: Row
+    worst: object           # spec_values.Line, or None for a row with no limit
+    least: float
+    greatest: float
+    count: int
+
+    @property
+    def margin(self):
+        return slack(self.worst.value, self.row.low, self.row.high) if self.worst else None
+
+
+def read_values(values_path):
+    """Every line of values.csv, each shown to be of the extracted cell."""
+    lines = read_lines(values_path, DatasheetError, " (signoff run leaves it)")
+    for line in lines:
+        if line.netlist != "layout":
+            raise DatasheetError(f"{values_path}: line {line.line} ({line.row} at {line.where}) is of netlist "
+                                 f"{line.netlist!r}, where signoff run measures the layout's")
+    return lines
+
+
+def spec_figures(rows, lines, values_path):
+    figures = []
+    for row in rows:
+        own = [line for line in lines if line.row == row.name]
+        if not own:
+            raise DatasheetError(f"{values_path}: no row {row.name}")
+        chosen = worst(own, row) if row.low is not None or row.high is not None else None
+        if chosen and abs(chosen.value - row.figure) > AGREEMENT * max(abs(row.figure), 1e-30):
+            raise DatasheetError(f"{values_path}: the worst {row.name} is {chosen.value:g} at {chosen.where}, "
+                                 f"where report.json gives {row.figure:g}, so the two are not of one run")
+        values = [line.value for line in own]
+        figures.append(Figure(row, chosen, min(values), max(values), len(own)))
+    return figures
+
+
+def worst_point(figures, name, run):
+    """The point of a row's worst value, as (corner, vdd, temp)."""
+    figure = figure_of(figures, name, run / "report.json")
+    if figure.worst is None:
+        raise DatasheetError(f"{run / 'report.json'}: row {name} has no limit and so no worst point")
+    return place(figure.worst.where, run / "spec" / "values.csv")
+
+
+def place(where, path):
+    match = WHERE.match(where)
+    if not match or match["temp"] is None or match["vdd"] is None:
+        raise DatasheetError(f"{path}: the place {where!r} is not 'CORNER temp=T vdd=V'")
+    return match["corner"], float(match["vdd"]), float(match["temp"])
+
+
+def where_words(where):
+    """signoff's place in words: 'fast, 3.0 V, 27 C', with the sample count where there is one."""
+    match = WHERE.match(where)
+    if not match or (match["temp"] is None and match["vdd"] is None):
+        return where
+    words = [match["corner"]]
+    if match["vdd"] is not None:
+        words.append(f"{float(match['vdd']):.1f} V")
+    if match["temp"] is not None:
+        words.append(f"{float(match['temp']):g} C")
+    text = ", ".join(words)
+    return f"{text} ({match['rest']})" if match["rest"] else text
+
+
+def point_words(point):
+    corner, vdd, temp = point
+    return f"{corner}, {vdd:.1f} V, {temp:g} C"
+
+
+# bench run folders
+
+def bench_folders(run, bench):
+    """Every run folder of a bench, keyed by (corner, vdd, temp, sample), temp or sample None where not named."""
+    folder = run / "spec" / bench
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder}: no such folder (signoff run leaves one a bench)")
+    found = {}
+    for entry in folder.iterdir():
+        match = FOLDER.match(entry.name)
+        if not match or not entry.is_dir():
+            continue
+        temp = float(match["temp"]) if match["temp"] is not None else None
+        sample = int(match["sample"]) if match["sample"] is not None else None
+        found[(match["corner"], float(match["vdd"]), temp, sample)] = entry
+    return found
+
+
+def folder_name(corner, vdd, temp=None, sample=None):
+    name = corner + (f"_temp_{temp:g}" if temp is not None else "") + f"_vdd_{vdd:.1f}"
+    return name + (f"_sample_{sample}" if sample is not None else "")
+
+
+def point_folder(run, bench, point, sample=None):
+    corner, vdd, temp = point
+    folder = bench_folders(run, bench).get((corner, vdd, temp, sample))
+    if folder is None:
+        raise DatasheetError(f"{run / 'spec' / bench / folder_name(corner, vdd, temp, sample)}: no such run folder")
+    return folder
+
+
+def data_file(folder, name):
+    path = folder / name
+    if not path.is_file():
+        raise DatasheetError(f"{path}: file not found")
+    return path
+
+
+# figures computed here
+
+def figure_lines(path):
+    """The 'name = number' lines of a post.log, as a dict. A note line is kept out, and any other line fails."""
+    figures = {}
+    for number, line in enumerate(read_text(path, DatasheetError).splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("note:"):
+            continue
+        match = FIGURE_LINE.match(stripped)
+        if not match:
+            raise DatasheetError(f"{path}: line {number} is not 'name = number': {stripped!r}")
+        try:
+            value = float(match["value"])
+        except ValueError:
+            raise DatasheetError(f"{path}: line {number}: {match['value']!r} is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}: line {number}: {match['value']!r} is not finite")
+        if match["name"] in figures:
+            raise DatasheetError(f"{path}: line {number} prints {match['name']} a second time")
+        figures[match["name"]] = value
+    return figures
+
+
+def sample_count(where, path):
+    match = WHERE.match(where)
+    counted = SAMPLES.match(match["rest"] or "") if match else None
+    if not counted:
+        raise DatasheetError(f"{path}: the place {where!r} names no sample count")
+    return int(counted["count"])
+
+
+def offset_samples(run, point, count):
+    """offset_pct of samples 1 to count at one point, from each sample's post.log."""
+    folders = bench_folders(run, OFFSET_ROW)
+    corner, vdd, temp = point
+    samples = []
+    for sample in range(1, count + 1):
+        folder = folders.get((corner, vdd, temp, sample))
+        if folder is None:
+            raise DatasheetError(f"{run / 'spec' / OFFSET_ROW / folder_name(corner, vdd, temp, sample)}: "
+                                 "no such run folder")
+        log = data_file(folder, "post.log")
+        figures = figure_lines(log)
+        if OFFSET_FIGURE not in figures:
+            raise DatasheetError(f"{log}: no {OFFSET_FIGURE} line")
+        samples.append(figures[OFFSET_FIGURE])
+    return samples
+
+
+def sigma_bound(samples, confidence=CONFIDENCE):
+    """The sample standard deviation and its one-sided upper confidence bound from the chi-square distribution,
+    s sqrt((n - 1) / chi2.ppf(1 - confidence, n - 1))."""
+    count = len(samples)
+    if count < 2:
+        raise DatasheetError(f"{count} samples give no standard deviation")
+    spread = statistics.stdev(samples)
+    return spread, spread * math.sqrt((count - 1) / stats.chi2.ppf(1 - confidence, count - 1))
+
+
+def transfer_grid(path):
+    columns = measure.read_columns(path, measure.transfer_columns(STACKED))
+    output, _ = measure.transfer_grid(path, columns)
+    return output
+
+
+# plots
+
+CORNER_MARKERS = ("o", "s", "^", "v", "D", "<", ">", "P", "X")
+LIMIT = {"color": "tab:red", "linewidth": 1.3, "linestyle": "--"}
+BAND = {"color": "0.35", "linewidth": 1.0, "linestyle": "-."}
+
+
+def corner_styles(corners):
+    """A colour and marker a corner. Red is kept for the limits."""
+    colours = [colour for index, colour in enumerate(plt.get_cmap("tab10").colors) if index != 3]
+    return {corner: (colours[index % len(colours)], CORNER_MARKERS[index % len(CORNER_MARKERS)])
+            for index, corner in enumerate(corners)}
+
+
+def finish(figure, path, origin):
+    figure.text(0.01, 0.005, origin, fontsize=7, color="0.35", ha="left", va="bottom")
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+def transfer_plot(path, source, curves, limit):
+    """curves: (title, Iout in A indexed [x, y], Km in A/V2) a column, limit the linearity row's in %."""
+    figure, axes = plt.subplots(2, len(curves), figsize=(11, 7.4), sharex=True, sharey="row", squeeze=False,
+                                gridspec_kw={"height_ratios": (2.2, 1)})
+    x = measure.GRID * 1e3
+    colours = plt.get_cmap("coolwarm")(np.linspace(0, 1, len(TRANSFER_Y)))
+    for column, (title, output, km) in enumerate(curves):
+        upper, lower = axes[0][column], axes[1][column]
+        full_scale = km * INPUT_EDGE ** 2
+        for colour, y in zip(colours, TRANSFER_Y):
+            index = int(np.argmin(np.abs(measure.GRID - y)))
+            # the pale middle of coolwarm vanishes on white, so y = 0 is drawn in black
+            colour = "black" if y == 0 else colour
+            label = f"y = {y * 1e3:+.0f} mV"
+            upper.plot(x, output[:, index] * 1e6, marker="o", markersize=3, color=colour, label=label)
+            deviation = 100 * (output[:, index] - km * measure.GRID * measure.GRID[index]) / full_scale
+            lower.plot(x, deviation, marker="o", markersize=3, color=colour, label=label)
+        upper.set_title(title, fontsize=10)
+        upper.set_ylabel("Iout (uA)")
+        lower.set_ylabel("Iout - Km x y (% of full scale)")
+        lower.set_xlabel("x (mV)")
+        lower.axhline(limit, label=f"linearity limit +/-{limit:g} %", **LIMIT)
+        lower.axhline(-limit, **LIMIT)
+        for axis in (upper, lower):
+            axis.axhline(0, color="0.6", linewidth=0.6)
+            axis.grid(alpha=0.3)
+    axes[0][-1].legend(fontsize=8, loc="center left", bbox_to_anchor=(1.02, 0.5))
+    handles, labels = axes[1][-1].get_legend_handles_labels()
+    axes[1][-1].legend(handles[-1:], labels[-1:], fontsize=8, loc="center left", bbox_to_anchor=(1.02, 0.5))
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    finish(figure, path, source.caption)
+
+
+def margin_plot(path, source, margins, limits, corners, supplies):
+    """margins: {row: {(corner, vdd, temp): value in mV}}."""
+    styles = corner_styles(corners)
+    figure, axes = plt.subplots(len(MARGIN_ROWS), len(TEMPERATURES), figsize=(12, 7.4), sharex=True,
+                                sharey="row", squeeze=False)
+    for line, row in zip(axes, MARGIN_ROWS):
+        words = row.replace("_", " ")
+        top = max(margins[row].values())
+        for axis, temp in zip(line, TEMPERATURES):
+            here = {key: value for key, value in margins[row].items() if key[2] == temp}
+            for corner in corners:
+                points = sorted((vdd, value) for (name, vdd, _), value in here.items() if name == corner)
+                if points:
+                    colour, marker = styles[corner]
+                    axis.plot(*zip(*points), marker=marker, markersize=4, color=colour, label=corner)
+            axis.axhline(limits[row], label=f"limit {limits[row]:g} mV", **LIMIT)
+            if here:
+                (corner, vdd, _), least = min(here.items(), key=lambda item: item[1])
+                axis.annotate(f"least {least:.1f} mV\n{corner}, {vdd:.1f} V", (vdd, least),
+                              xytext=(0.4, max(0.2, least / (top * 1.08) - 0.2)),
+                              textcoords="axes fraction", fontsize=7, va="center",
+                              bbox={"facecolor": "white", "edgecolor": "0.7", "pad": 2},
+                              arrowprops={"arrowstyle": "->", "color": "0.3", "linewidth": 0.8})
+            axis.set_ylim(0, top * 1.08)
+            axis.set_title(f"{words}, {temp:g} C", fontsize=10)
+            axis.grid(alpha=0.3)
+        line[0].set_ylabel(f"{words} (mV)")
+    for axis in axes[-1]:
+        axis.set_xlabel("vdd (V)")
+        axis.set_xticks(supplies)
+    handles, labels = axes[0][0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="center right", fontsize=8)
+    figure.tight_layout(rect=(0, 0.03, 0.83, 1))
+    finish(figure, path, source.caption)
+
+
+def offset_plot(path, source, samples, title, low, high, summary):
+    """The samples against normal quantiles, with the normal of their own mean and s and of the sigma bound
+    drawn out to 3 sigma, where the row's figures lie."""
+    (quantiles, ordered), _ = stats.probplot(samples, dist="norm")
+    mean, spread, bound = summary["mean"], summary["sigma"], summary["bound"]
+    figure, axis = plt.subplots(figsize=(8.5, 5.6))
+    z = np.linspace(-3, 3, 61)
+    axis.plot(z, mean + spread * z, color="tab:blue", linewidth=0.9, label="mean + s z (the row's normal)")
+    axis.plot(z, mean + bound * z, color="0.35", linewidth=0.9, linestyle=":",
+              label=f"mean + sigma_upper z ({100 * CONFIDENCE:g} % bound)")
+    axis.plot(quantiles, ordered, "o", markersize=4, color="tab:blue", label=f"{len(samples)} samples")
+    axis.plot([-3, 3], [summary["low"], summary["high"]], "D", markersize=6, markerfacecolor="none",
+              color="tab:blue", label="mean -/+ 3 s, the row's figures")
+    axis.axhline(high, label=f"limits {low:+g} and {high:+g} %", **LIMIT)
+    axis.axhline(low, **LIMIT)
+    axis.set_xlim(-3.3, 3.3)
+    axis.set_ylim(low * 1.2, high * 1.2)
+    axis.set_xlabel("normal quantile z (standard deviations)")
+    axis.set_ylabel("offset (% of the sample's own full scale)")
+    axis.set_title(title, fontsize=10)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8, loc="upper left")
+    axis.text(0.98, 0.12, offset_box(summary), transform=axis.transAxes, fontsize=8, ha="right", va="bottom",
+              multialignment="left", family="monospace", bbox={"facecolor": "white", "edgecolor": "0.7"})
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    finish(figure, path, source.caption)
+
+
+def bandwidth_plot(path, source, responses, limit):
+    """responses: (title, frequency in Hz, abs(Iout / y) in A/V, bandwidth in MHz) a panel."""
+    figure, axes = plt.subplots(1, len(responses), figsize=(11, 4.8), squeeze=False)
+    for axis, (title, frequency, gain, bandwidth) in zip(axes[0], responses):
+        gain = gain * 1e6
+        axis.semilogx(frequency, gain, color="tab:blue", label="abs(Iout / y)")
+        band = gain[0] * 10 ** (np.array([-1, 1]) * measure.BAND_DB / 20)
+        axis.axhline(band[1], label=f"+/-{measure.BAND_DB:g} dB of the value at 1 kHz", **BAND)
+        axis.axhline(band[0], **BAND)
+        axis.axvline(limit * 1e6, label=f"limit {limit:g} MHz", **LIMIT)
+        if bandwidth * 1e6 < frequency[-1] * (1 - 1e-6):
+            edge = np.interp(math.log10(bandwidth * 1e6), np.log10(frequency), gain)
+            axis.plot(bandwidth * 1e6, edge, "o", markersize=7, markerfacecolor="none", color="black",
+                      label=f"bandwidth {bandwidth:.4g} MHz")
+        else:
+            axis.text(0.98, 0.05, f"in band up to {frequency[-1] / 1e6:g} MHz,\nthe top of the sweep",
+                      transform=axis.transAxes, fontsize=8, ha="right", va="bottom")
+        axis.set_ylim(band[0] * 0.8, max(band[1], gain.max()) * 1.1)
+        axis.set_title(title, fontsize=10)
+        axis.set_xlabel("frequency (Hz)")
+        axis.set_ylabel("abs(Iout / y) (uA/V)")
+        axis.grid(alpha=0.3, which="both")
+        axis.legend(fontsize=8, loc="upper left")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    finish(figure, path, source.caption)
+
+
+def gain_plot(path, source, gains, corners, supplies, typical):
+    """gains: {(corner, vdd, temp): Km in uA/V2}. The corners lie close together, so the lower row gives each
+    corner's Km against the typical corner's at the same supply and temperature."""
+    styles = corner_styles(corners)
+    figure, axes = plt.subplots(2, len(supplies), figsize=(12, 7), sharex=True, sharey="row", squeeze=False,
+                                gridspec_kw={"height_ratios": (1.6, 1)})
+    for column, vdd in enumerate(supplies):
+        upper, lower = axes[0][column], axes[1][column]
+        for corner in corners:
+            points = sorted((temp, value) for (name, at, temp), value in gains.items() if name == corner and at == vdd)
+            colour, marker = styles[corner]
+            upper.plot(*zip(*points), marker=marker, markersize=4, color=colour, label=corner)
+            against = [(temp, 100 * (value / gains[(typical, vdd, temp)] - 1)) for temp, value in points]
+            lower.plot(*zip(*against), marker=marker, markersize=4, color=colour, label=corner)
+        upper.set_title(f"vdd {vdd:.1f} V", fontsize=10)
+        lower.set_xlabel("temperature (C)")
+        lower.set_xticks(TEMPERATURES)
+        for axis in (upper, lower):
+            axis.grid(alpha=0.3)
+    axes[0][0].set_ylabel("Km (uA/V2)")
+    axes[0][0].set_ylim(bottom=0)
+    axes[1][0].set_ylabel(f"Km against {typical} (%)")
+    handles, labels = axes[0][0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="center right", fontsize=8)
+    figure.tight_layout(rect=(0, 0.03, 0.84, 1))
+    finish(figure, path, source.caption)
+
+
+# gathering
+
+@dataclass(frozen=True)
+class Sheet:
+    source: Source
+    report: dict
+    figures: list
+    corners: list
+    supplies: list
+    transfer: list          # (point, path, Iout grid, Km in uA/V2)
+    margins: dict
+    limits: dict
+    offset: dict
+    bandwidth: list         # (point, path, frequency, gain, bandwidth in MHz)
+    gains: dict
+    area: float             # um2
+    picture: Path
+    comparison: Path
+    comparison_text: str | None
+
+
+def row_values(values_path, name):
+    entries = read_entries(values_path, DatasheetError, " (signoff run leaves it)", {name})
+    if not entries:
+        raise DatasheetError(f"{values_path}: no row {name}")
+    found = {}
+    for entry in entries:
+        if entry.point in found:
+            raise DatasheetError(f"{values_path}: line {entry.line}: a second {name} at {describe(entry.point)}")
+        found[entry.point] = entry.value
+    return found
+
+
+def figure_of(figures, name, path):
+    for figure in figures:
+        if figure.row.name == name:
+            return figure
+    raise DatasheetError(f"{path}: checks.spec names no row {name}")
+
+
+def at_point(values, point, values_path, name):
+    if point not in values:
+        raise DatasheetError(f"{values_path}: no {name} at {describe(point)}")
+    return values[point]
+
+
+def gather(run, tree, comparison, out):
+    report, origin = source(run, tree, out)
+    values_path = run / "spec" / "values.csv"
+    lines = read_values(values_path)
+    rows = spec_rows(report, run / "report.json", {line.row for line in lines})
+    figures = spec_figures(rows, lines, values_path)
+
+    gains = row_values(values_path, GAIN_ROW)
+    corners = list(dict.fromkeys(point[0] for point in gains))
+    supplies = sorted({point[1] for point in gains})
+
+    transfer = []
+    for point in (TYPICAL, worst_point(figures, LINEARITY_ROW, run)):
+        path = data_file(point_folder(run, "transfer", point), measure.TRANSFER_DATA)
+        transfer.append((point, path, transfer_grid(path), at_point(gains, point, values_path, GAIN_ROW)))
+
+    margins = {row: row_values(values_path, row) for row in MARGIN_ROWS}
+    limits = {}
+    for row in MARGIN_ROWS:
+        low = figure_of(figures, row, run / "report.json").row.low
+        if low is None:
+            raise DatasheetError(f"{run / 'report.json'}: row {row} has no lower limit")
+        limits[row] = low
+
+    offset_row = figure_of(figures, OFFSET_ROW, run / "report.json")
+    offset_point = worst_point(figures, OFFSET_ROW, run)
+    samples = offset_samples(run, offset_point, sample_count(offset_row.worst.where, values_path))
+    ends = [line.value for line in lines if line.row == OFFSET_ROW and line.where == offset_row.worst.where]
+    if len(ends) != 2:
+        raise DatasheetError(f"{values_path}: {len(ends)} {OFFSET_ROW} values at {offset_row.worst.where}, where "
+                             "signoff writes mean - 3 sigma and mean + 3 sigma")
+    offset = {"point": offset_point, "samples": samples, "ends": sorted(ends), "row": offset_row.row}
+
+    bandwidths = row_values(values_path, BANDWIDTH_ROW)
+    bandwidth = []
+    for point in (TYPICAL, worst_point(figures, BANDWIDTH_ROW, run)):
+        folder = point_folder(run, "bandwidth", point)
+        path = data_file(folder, measure.BANDWIDTH_DATA)
+        frequency, gain = measure.ac_response(path)
+        bandwidth.append((point, path, frequency, gain, at_point(bandwidths, point, values_path, BANDWIDTH_ROW)))
+
+    key = f"{STACKED.name}.area_um2"
+    area = section(report, run / "report.json", "figures", key)
+    if isinstance(area, bool) or not isinstance(area, (int, float)) or not math.isfinite(area):
+        raise DatasheetError(f"{run / 'report.json'}: figures.{key} is {area!r}, not a number")
+
+    picture = tree / PICTURE
+    if not picture.is_file():
+        raise DatasheetError(f"{picture}: file not found (make picture draws it)")
+    comparison_text = None
+    if comparison.exists():
+        if comparison.stat().st_mtime < (run / "report.json").stat().st_mtime:
+            comparison_text = OLDER
+        else:
+            comparison_text = read_comparison(comparison)
+    return Sheet(origin, report, figures, corners, supplies, transfer, margins, limits, offset, bandwidth, gains,
+                 float(area), picture, comparison, comparison_text)
+
+
+def read_comparison(path):
+    """The ratio summary and the reference's rows from the comparison that make reference writes."""
+    lines = read_text(path, DatasheetError).splitlines()
+    ratios = [line for line in lines if line.startswith("Ratio, ")]
+    heading = "## The reference's rows"
+    if len(ratios) != 2 or heading not in lines:
+        raise DatasheetError(f"{path}: no two 'Ratio, ...' lines and '{heading}' section, as dramul.comparison "
+                             "writes them")
+    rows = lines[lines.index(heading) + 1:]
+    table = [line for line in rows if line.startswith("|")]
+    closing = [line for line in rows if line.startswith("Binding rows")]
+    if not table or not closing:
+        raise DatasheetError(f"{path}: the section '{heading}' holds no table and closing line")
+    return "\n".join([*(f"- {line}" for line in ratios), "", *table, "", *closing])
+
+
+# the document
+
+def number(value, unit=""):
+    text = f"{value:,.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
+    return f"{text} {unit}".strip()
+
+
+def relative(path, start):
+    return Path(os.path.relpath(Path(path).resolve(), Path(start).resolve())).as_posix()
+
+
+def spec_table(figures):
+    lines = ["| row | limit | worst | where | margin | range of the values | status |",
+             "|---|---|---|---|---|---|---|"]
+    for figure in figures:
+        row = figure.row
+        name = f"{row.name} (stretch)" if row.stretch else row.name
+        spread = f"{number(figure.least)} to {number(figure.greatest, row.unit)}, {figure.count} values"
+        if figure.count == 1:
+            spread = f"{number(figure.least, row.unit)}, 1 value"
+        if figure.worst is None:
+            lines.append(f"| {name} | {row.limit} | | | | {spread} | {row.status} |")
+            continue
+        lines.append(f"| {name} | {f'{row.limit} {row.unit}'.strip()} | {number(figure.worst.value, row.unit)} | "
+                     f"{where_words(figure.worst.where)} | {number(figure.margin, row.unit)} | {spread} | "
+                     f"{row.status} |")
+    return lines
+
+
+def pin_table():
+    kinds = {"ipin": "input", "opin": "output", "iopin": "inout"}
+    lines = ["| pin | direction | description |", "|---|---|---|"]
+    lines += [f"| {name} | {kinds.get(kind, kind)} | {text} |" for name, kind, text in STACKED.pins]
+    return lines
+
+
+def run_words(sheet, *paths):
+    names = [f"`{relative(path, sheet.source.run)}`" for path in paths]
+    files = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    return f"From {sheet.source.words}, {files} of `{sheet.source.run}`."
+
+
+def offset_summary(sheet):
+    samples = sheet.offset["samples"]
+    low, high = sheet.offset["ends"]
+    spread, bound = sigma_bound(samples)
+    mean = statistics.fmean(samples)
+    return {"count": len(samples), "mean": mean, "sigma": spread, "row_3sigma": (high - low) / 2,
+            "bound": bound, "low": low, "high": high}
+
+
+def offset_box(summary):
+    mean, bound = summary["mean"], summary["bound"]
+    lines = (("n", f"{summary['count']}"),
+             ("mean", f"{mean:+.3f} %"),
+             ("s", f"{summary['sigma']:.3f} %"),
+             ("3 s, the row's", f"{summary['row_3sigma']:.3f} %"),
+             (f"sigma_upper, {100 * CONFIDENCE:g} %", f"{bound:.3f} %"),
+             ("3 sigma_upper", f"{3 * bound:.3f} %"),
+             ("mean -/+ 3 sigma_upper", f"{mean - 3 * bound:+.2f} / {mean + 3 * bound:+.2f} %"))
+    return "\n".join(f"{name:<24}{value}" for name, value in lines)
+
+
+def draw(sheet, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    source = sheet.source
+    linearity = figure_of(sheet.figures, LINEARITY_ROW, source.run / "report.json")
+
+    curves = []
+    for index, (point, _, output, km) in enumerate(sheet.transfer):
+        title = point_words(point)
+        if index:
+            title += f", the worst linearity, {number(linearity.worst.value, linearity.row.unit)} of full scale"
+        curves.append((title, output, km * 1e-6))
+    if linearity.row.high is None:
+        raise DatasheetError(f"{source.run / 'report.json'}: row {LINEARITY_ROW} has no upper limit")
+    transfer_plot(folder / "transfer.png", source, curves, linearity.row.high)
+
+    margin_plot(folder / "margins.png", source, sheet.margins, sheet.limits, sheet.corners, sheet.supplies)
+
+    summary = offset_summary(sheet)
+    row = sheet.offset["row"]
+    offset_plot(folder / "offset.png", source, sheet.offset["samples"],
+                f"offset at {point_words(sheet.offset['point'])}, {summary['count']} samples",
+                row.low, row.high, summary)
+
+    bandwidth_row = figure_of(sheet.figures, BANDWIDTH_ROW, source.run / "report.json").row
+    if bandwidth_row.low is None:
+        raise DatasheetError(f"{source.run / 'report.json'}: row {BANDWIDTH_ROW} has no lower limit")
+    responses = []
+    for index, (point, _, frequency, gain, bandwidth) in enumerate(sheet.bandwidth):
+        title = point_words(point) + (", the least bandwidth" if index else "")
+        responses.append((title, frequency, gain, bandwidth))
+    bandwidth_plot(folder / "bandwidth.png", source, responses, bandwidth_row.low)
+
+    gain_plot(folder / "km.png", source, sheet.gains, sheet.corners, sheet.supplies, TYPICAL[0])
+    return summary
+
+
+def falls_with_temperature(gains):
+    """Whether Km falls from each temperature to the next at every corner and supply."""
+    places = {(corner, vdd) for corner, vdd, _ in gains}
+    for corner, vdd in places:
+        series = [gains.get((corner, vdd, temp)) for temp in TEMPERATURES]
+        if None in series or any(later >= earlier for earlier, later in zip(series, series[1:])):
+            return False
+    return True
+
+
+def document(sheet, out, summary):
+    source = sheet.source
+    run = source.run
+    plots = PLOTS
+    figures = {figure.row.name: figure for figure in sheet.figures}
+    linearity = figures[LINEARITY_ROW]
+    bandwidth = figures[BANDWIDTH_ROW]
+    offset = figures[OFFSET_ROW]
+    triode = figures[MARGIN_ROWS[0]]
+    typical_gain = sheet.transfer[0][3]
+    typical_bandwidth = sheet.bandwidth[0][4]
+    top = measure.SWEEP_STOP / 1e6
+    inputs = len(section(sheet.report, run / "report.json", "inputs"))
+    mean, bound = summary["mean"], summary["bound"]
+    offset_point = sheet.offset["point"]
+    offset_logs = f"spec/{OFFSET_ROW}/{folder_name(*offset_point[:2], offset_point[2])}_sample_N/post.log"
+    supplies = ", ".join(f"{vdd:.1f}" for vdd in sheet.supplies[:-1]) + f" and {sheet.supplies[-1]:.1f} V"
+    temperatures = ", ".join(f"{temp:g}" for temp in TEMPERATURES[:-1]) + f" and {TEMPERATURES[-1]:g} C"
+
+    def band(value):
+        if value >= top * (1 - 1e-6):
+            return f"at least {number(value)} MHz (in band to the top of the sweep)"
+        return f"{number(value)} MHz"
+
+    lines = [
+        f"<!-- Generated by `{GENERATOR} --run {run}` (make datasheet) from the signoff run of commit "
+        f"{source.commit[:7]}. Edits here are lost when it runs again. -->",
+        "",
+        f"# {STACKED.name} datasheet",
+        "",
+        f"{STACKED.name} is a four-quadrant multiplier with a single-ended current output, built from SKY130 "
+        "thick-oxide nfet_g5v0d10v5 devices and a res_xhigh_po divider. Two halves of triode devices under source "
+        "followers are stacked between vdd and vss, so the same supply current serves both, and the current "
+        "leaving the mid node z is Iout = Km x y. x and y are single-sided input deviations from -150 to +150 mV. "
+        "The load must hold z at VDD/2, as the summing node of a transimpedance stage does. The cell works from "
+        "3.0 to 5.0 V and from -40 to 125 C. The design is explained in design.md and the input interface in "
+        "interface.md.",
+        "",
+        f"Every figure here is from one {source.words}, on the extracted cell, read from `{run}`. The run "
+        f"ended in SIGNOFF {source.verdict}. report.json holds no commit, so the run is named by the commit "
+        f"{source.commit[:7]} of the tree in which each of the {inputs} inputs it recorded hashes the same. At "
+        "typical, 3.3 V, "
+        f"27 C the cell has Km = {number(typical_gain)} uA/V2, a full scale of "
+        f"{number(typical_gain * INPUT_EDGE ** 2)} uA and a bandwidth of {band(typical_bandwidth)}.",
+        "",
+        "## Pins",
+        "",
+        "Each input arrives as two differential copies, one for each half, with its common mode at vcm above the "
+        "floor of its own half. The upper copies reach about 150 mV above vdd, so their driver needs a rail above "
+        "vdd (interface.md).",
+        "",
+        *pin_table(),
+        "",
+        "## Specification",
+        "",
+        f"The rows are checked on the extracted cell at each of the {len(sheet.corners)} corners, at {supplies} "
+        f"and at {temperatures}, unless the place names fewer. The worst value is the one that keeps least "
+        "inside the limit, and the margin is its distance to the limit, negative where the row is missed. The "
+        "status is signoff's own. Stretch rows gate nothing.",
+        "",
+        *spec_table(sheet.figures),
+        "",
+        run_words(sheet, run / "report.json", run / "spec" / "values.csv"),
+        "",
+        "## Transfer",
+        "",
+        f"![transfer curves]({plots}/transfer.png)",
+        "",
+        f"Iout against x for seven values of y, on the 13x13 grid of the transfer bench, at typical, 3.3 V, "
+        f"27 C and at the linearity row's worst point, {where_words(linearity.worst.where)}. The lower plots "
+        f"give the deviation from Km x y, whose largest size is the linearity figure "
+        f"({number(linearity.worst.value)} % of full scale at the worst point). Km is "
+        f"{number(sheet.transfer[0][3])} and {number(sheet.transfer[1][3])} uA/V2 at the two points.",
+        "",
+        run_words(sheet, *(path for _, path, _, _ in sheet.transfer), run / "spec" / "values.csv"),
+        "",
+        "## Region margins",
+        "",
+        f"![triode and follower margins]({plots}/margins.png)",
+        "",
+        "The triode margin is the least (Vgs - Vth) - Vds of M1 to M4, and the follower margin the least "
+        "Vds - Vdsat of M5 to M8, both over the four corners of the input square. The closest to the limit is "
+        f"the triode margin of {number(triode.worst.value)} mV at {where_words(triode.worst.where)}.",
+        "",
+        run_words(sheet, run / "spec" / "values.csv"),
+        "",
+        "## Offset",
+        "",
+        f"![offset samples on a normal probability plot]({plots}/offset.png)",
+        "",
+        f"The offset is Iout at x = y = 0 in % of the same sample's full scale. The plot sets the "
+        f"{summary['count']} mismatch samples at the offset row's worst point, {point_words(offset_point)}, "
+        "against normal quantiles, so normal samples lie on a straight line whose slope is sigma. The row takes "
+        f"mean +/- 3 sigma, {summary['low']:+.2f} / {summary['high']:+.2f} %, which is 3 sigma = "
+        f"{summary['row_3sigma']:.3f} % about a mean of {mean:+.3f} %.",
+        "",
+        f"{summary['count']} samples give sigma only roughly. Its one-sided {100 * CONFIDENCE:g} % upper bound "
+        "from the chi-square distribution, sigma_upper = s sqrt((n - 1) / chi2.ppf(0.05, n - 1)), is "
+        f"{bound:.3f} % against s = {summary['sigma']:.3f} %. Beside the row's 3 sigma of "
+        f"{summary['row_3sigma']:.3f} %, 3 sigma_upper is {3 * bound:.3f} %, and mean +/- 3 sigma_upper reaches "
+        f"{mean - 3 * bound:+.2f} / {mean + 3 * bound:+.2f} % against the limits of {offset.row.low:+g} and "
+        f"{offset.row.high:+g} %. The bound is computed here from the samples, and signoff does not check it.",
+        "",
+        f"From {source.words}, the {OFFSET_FIGURE} line of `{offset_logs}` for N = 1 to {summary['count']} and "
+        f"`spec/values.csv`, of `{run}`.",
+        "",
+        "## Bandwidth",
+        "",
+        f"![abs(Iout / y) against frequency]({plots}/bandwidth.png)",
+        "",
+        f"abs(Iout / y) with all four y copies driven in antiphase at x = {measure.BANDWIDTH_X * 1e3:g} mV, and "
+        f"the band of +/-{measure.BAND_DB:g} dB about its 1 kHz value. The bandwidth is where the response first "
+        "leaves the band, through either edge, since the response of this cell rises at high frequency. It is "
+        f"{band(typical_bandwidth)} at typical, 3.3 V, 27 C and {band(bandwidth.worst.value)} at "
+        f"{where_words(bandwidth.worst.where)}, the least of the run.",
+        "",
+        run_words(sheet, *(path for _, path, _, _, _ in sheet.bandwidth), run / "spec" / "values.csv"),
+        "",
+        "## Gain over temperature",
+        "",
+        f"![Km over temperature]({plots}/km.png)",
+        "",
+        "Km is the least-squares gain of Iout = Km x y over the 13x13 grid. The lower plots give each corner "
+        f"against {TYPICAL[0]} at the same supply and temperature. fast and fast_passives_low share their "
+        "transistor corner, as do slow and slow_passives_high, so their lines can hide each other.",
+    ]
+    if falls_with_temperature(sheet.gains):
+        lines[-1] += " Km falls from -40 to 27 C and from 27 to 125 C at every corner and supply."
+    ratio = figures.get("k_temperature_ratio")
+    if ratio is not None and ratio.worst is not None:
+        lines[-1] += (f" The largest over the least across the three temperatures (k_temperature_ratio) is "
+                      f"{number(ratio.worst.value)} at {where_words(ratio.worst.where)}, against its stretch "
+                      f"limit ({ratio.row.limit}).")
+    lines += [
+        "",
+        run_words(sheet, run / "spec" / "values.csv"),
+        "",
+        "## Layout",
+        "",
+        f"![layout of {STACKED.name}]({relative(sheet.picture, out)})",
+        "",
+        f"The cell's bounding box measures {number(sheet.area)} um2. The picture is drawn by `make picture` from the "
+        "committed layout, and design.md describes the placement.",
+        "",
+        run_words(sheet, run / "report.json"),
+        "",
+        "## Against the parallel reference",
+        "",
+    ]
+    if sheet.comparison_text is None:
+        lines += [f"`{sheet.comparison}` is missing, so this datasheet holds no comparison with the parallel "
+                  "reference. `make reference` writes it after `signoff run`."]
+    elif sheet.comparison_text is OLDER:
+        lines += [f"`{sheet.comparison}` is older than the run's report.json, so it comes from another job and "
+                  "is left out. `make reference` writes it again after `signoff run`."]
+    else:
+        lines += ["The stacked cell's supply current per uA of full scale over that of the parallel reference of "
+                  "Fig. 1(a) on the same benches (comparison.md explains both), and the reference's own rows on "
+                  "its schematic:",
+                  "",
+                  sheet.comparison_text,
+                  "",
+                  f"From `make reference` after the same run, `{sheet.comparison}`."]
+    return "\n".join(lines) + "\n"
+
+
+def generate(run, out, tree, comparison):
+    sheet = gather(run, tree, comparison, out)
+    summary = draw(sheet, out / PLOTS)
+    write_atomic(out / "datasheet.md", document(sheet, out, summary))
+    return sheet
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR, description="write the datasheet from one signoff run")
+    parser.add_argument("--run", type=Path, default=RUN, help="signoff run folder (default %(default)s)")
+    parser.add_argument("--out", type=Path, default=OUT, help="folder of datasheet.md (default %(default)s)")
+    parser.add_argument("--tree", type=Path, default=Path("."),
+                        help="checkout whose commit made the run, hashed against its inputs (default %(default)s)")
+    parser.add_argument("--comparison", type=Path,
+                        help="comparison.md of the same job (default build/reference/comparison.md beside the run)")
+    args = parser.parse_args(argv)
+    comparison = args.comparison or args.run.parent.parent / COMPARISON
+    try:
+        generate(args.run, args.out, args.tree, comparison)
+    except (DatasheetError, measure.MeasureError) as error:
+        print(f"dramul.datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"dramul.datasheet: wrote {args.out / 'datasheet.md'} and {args.out / PLOTS}/*.png", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
