@@ -41,15 +41,16 @@ include xschem/flags.mk
 XSCHEM_RCFILE := $(KIT)/libs.tech/xschem/xschemrc
 
 .PHONY: all venv equations tables sizes reference-sizes verify-sizes schematics benches devices gds layout-check \
-	tap-probe picture signoff reference coupling test unit clean
+	tap-probe picture signoff reference coupling datasheet test unit clean
 .DELETE_ON_ERROR:
 
-# The comparison and the coupling check read what sign-off left, so they run after it even under -j.
-# The coupling check also runs after a failed comparison, whose exit status wins.
+# The comparison, the coupling check and the datasheet read what sign-off left, so they run after it even under -j.
+# Each runs after a failed one before it, and the first failure's exit status wins.
 all: equations tables sizes layout-check signoff
 	$(MAKE) --no-print-directory reference; compared=$$?; \
 	$(MAKE) --no-print-directory coupling; coupled=$$?; \
-	[ $$compared -ne 0 ] && exit $$compared; exit $$coupled
+	$(MAKE) --no-print-directory datasheet; written=$$?; \
+	[ $$compared -ne 0 ] && exit $$compared; [ $$coupled -ne 0 ] && exit $$coupled; exit $$written
 
 venv: $(VENV)/.installed
 
@@ -230,6 +231,13 @@ COUPLING_REPORT := build/coupling/report.txt
 
 coupling: | venv
 	$(PYTHON) -m dramul.coupling --netlist $(COUPLING_NETLIST) --out $(COUPLING_REPORT)
+
+# datasheet from one sign-off run, checked against this tree's commit (doc/datasheet.md and doc/datasheet/)
+DATASHEET_RUN ?= build/signoff/$(CELL)
+DATASHEET_TREE ?= .
+
+datasheet: | venv
+	$(PYTHON) -m dramul.datasheet --run $(DATASHEET_RUN) --tree $(DATASHEET_TREE) --out doc
 
 # the unit tests run first, so that they see the committed schematic before make renders it again
 unit: venv
