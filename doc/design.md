@@ -224,7 +224,7 @@ Over 300 samples the balanced cell keeps about 2.3 % of full scale on its worse 
 
 ## Run times
 
-Measured on this machine (8 cores) with the venv in place, each step from an empty output folder, while nothing else ran. The CI job is the .ci/run of a fresh clone at commit 6621c2a, which ended with exit 0 and SIGNOFF OPEN.
+Measured on this machine (8 cores) with the venv in place, each step from an empty output folder, while nothing else ran. The unit tests, the sign-off and the whole job are from the .ci/run of a fresh clone at commit 618f358, which ended with exit 0 and SIGNOFF OPEN. The steps above them were measured at earlier commits whose steps were the same.
 
 | step | command | time |
 |---|---|---|
@@ -236,12 +236,14 @@ Measured on this machine (8 cores) with the venv in place, each step from an emp
 | schematic, symbol and five testbenches | `make schematics benches` | 1.1 s |
 | device views and cell layout | `make gds` | 1.4 s |
 | layout check | `make layout-check` | 0.7 s |
-| unit tests, 396 cases | `make unit` | 51 s |
-| sign-off: spec rows at every corner, 2,520 offset runs included | part of `signoff run` | 159 s |
-| sign-off: the seven fault entries | part of `signoff run` | 1108 s |
+| unit tests, 702 cases | `make unit` | 52 s |
+| sign-off: spec rows at every corner, 2,520 offset runs included | part of `signoff run` | 124 s |
+| sign-off: the seven fault entries | part of `signoff run` | 896 s |
 | parallel reference's kit figures and sizes, 233 candidates | `make reference-sizes WORKERS=2` | 14.2 s, with other work running (doc/sizing.md) |
 | reference comparison: 189 bench runs and 360 offset runs on the reference, 63 on the stacked schematic | `make reference WORKERS=2` | 118 s |
+| coupling check | `make coupling` | under 1 s |
+| datasheet and its five plots (outside CI) | `make datasheet` | 4 s |
 | sizing check, one round | `make verify-sizes WORKERS=8` (outside CI) | 175 s |
-| whole CI job on a fresh clone, venv install included | `.ci/run` | 23 min 7 s |
+| whole CI job on a fresh clone, venv install included | `.ci/run` | 19 min 47 s |
 
-signoff runs a fault's simulations one at a time, so the half_triode_width_offset entry, which repeats the offset row's 2,520 runs, takes about 16 minutes on any machine and is the longest part of CI. On a 2-core machine we expect the spec rows to take about four times as long (about 11 minutes), the faults about the same and `make reference` as measured here with two workers (about 2 minutes), so the CI job should take about 37 minutes, inside the 60-minute budget. That figure is an estimate from the runs above, and the job was not run on 2 cores.
+signoff runs a fault's simulations one at a time, so the half_triode_width_offset entry, which repeats the offset row's 2,520 runs, takes about 16 minutes on any machine and is the longest part of CI. On a 2-core machine we expect the spec rows to take about four times as long (about 11 minutes), the faults about the same and `make reference` as measured here with two workers (about 2 minutes), so the CI job should take about 35 to 40 minutes, inside the 60-minute budget. That figure is an estimate from the runs above, and the job was not run on 2 cores.
