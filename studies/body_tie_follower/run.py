@@ -11,7 +11,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from dramul import limits
+from dramul import limits, spec_values
 from dramul.output import write_atomic
 
 HERE = Path(__file__).resolve().parent
@@ -20,7 +20,11 @@ RUNS = HERE / "runs"
 CONFIG = "signoff/stacked_multiplier.toml"
 JOBS = int(os.environ.get("DRAMUL_WORKERS", "2"))
 LIMITS = limits.load(TOP / limits.DEFAULT_PATH)
-WHERE = re.compile(r"^(?P<corner>\S+) temp=(?P<temp>-?[\d.]+) vdd=(?P<vdd>[\d.]+)$")
+
+
+class StudyError(Exception):
+    pass
+
 
 # run name, patch and what it moves
 ATTEMPTS = (
@@ -115,21 +119,22 @@ def simulate(attempt):
     if not values.exists():
         attempt.failure = f"signoff sim left no {values.relative_to(RUNS)}"
         return False
-    with open(values, newline="") as stream:
-        rows = list(csv.DictReader(stream))
-    for name in ("follower_margin", "triode_margin"):
-        found = [row for row in rows if row["row"] == name]
+    names = ("follower_margin", "triode_margin")
+    entries = spec_values.read_entries(values, StudyError, rows=set(names))
+    for name in names:
+        found = [entry for entry in entries if entry.row == name]
         if not found:
             attempt.failure = f"{values.relative_to(RUNS)} holds no value of {name}"
             return False
-        worst = min(found, key=lambda row: float(row["value"]))
-        attempt.least[name] = (float(worst["value"]), WHERE.match(worst["where"]), len(found))
+        worst = min(found, key=lambda entry: entry.value)
+        attempt.least[name] = (worst.value, worst.point, len(found))
     return True
 
 
 def device(attempt, name, where):
     """The instance that set the least margin at that point, from the region bench's own table."""
-    run = f"{where['corner']}_temp_{where['temp']}_vdd_{where['vdd']}"
+    corner, vdd, temp = where
+    run = f"{corner}_temp_{temp:g}_vdd_{vdd:.1f}"
     table = attempt.folder / "build/region/spec/region" / run / "region/region.csv"
     with open(table, newline="") as stream:
         rows = [row for row in csv.DictReader(stream) if row[name]]
@@ -161,7 +166,8 @@ def run_attempt(attempt):
 # report
 
 def place(where):
-    return f"{where['corner']}, {float(where['vdd']):.1f} V, {float(where['temp']):g} C"
+    corner, vdd, temp = where
+    return f"{corner}, {vdd:.1f} V, {temp:g} C"
 
 
 def margin_table(attempts, name):
