@@ -191,7 +191,7 @@ The two half_triode_width figures are from a later `make test` on this machine, 
 
 No body tie moved to ground can trip the follower_margin entry. Every follower's gate sits vcm + y above its half's floor (y taken with the follower's own sign) and its drain sits VDD/2 above that floor, so with vcm at VDD/2 its Vds is Vth,f + Vov,f - y. For these long devices the kit's Vdsat is about 0.77 of the overdrive, which leaves a follower margin of about Vth,f + 0.23 Vov,f - y. A follower's tie on vss raises its own threshold through the body effect, and its margin grows. A triode device's tie on vss raises the triode's threshold and lowers the branch current, so the follower's overdrive falls and its margin loses part of 0.23 Vov,f. Neither effect can close a margin of several hundred mV.
 
-The study body_tie_follower, at commit 58691fd, moves three upper-half ties to vss in turn and runs the region bench through `signoff sim` on each extracted copy at every corner, supply and temperature. Every patched copy passes DRC and fails LVS on the moved body, and signoff sim extracts it all the same.
+The study body_tie_follower (first run at commit 58691fd, last at commit 94922ea on the balanced layout, with the same figures) moves three upper-half ties to vss in turn and runs the region bench through `signoff sim` on each extracted copy at every corner, supply and temperature. Every patched copy passes DRC and fails LVS on the moved body, and signoff sim extracts it all the same.
 
 | run of body_tie_follower | tie on vss | least follower margin | where | least triode margin | where |
 |---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Body ties and the follower margin
 
-Written by run.py. Each run is a copy of the tracked tree in runs/NAME, taken with `git ls-files | tar -cf - -T - | tar -xf - -C runs/NAME`, with the run's patch applied and .venv linked to the project's. Every copy was taken at commit 8965c5e. No tracked file differed from it.
+Written by run.py. Each run is a copy of the tracked tree in runs/NAME, taken with `git ls-files | tar -cf - -T - | tar -xf - -C runs/NAME`, with the run's patch applied and .venv linked to the project's. Every copy was taken at commit 94922ea. No tracked file differed from it.
 
 In each copy `make -o .venv/.installed schematics benches gds` builds the views, `signoff run signoff/stacked_multiplier.toml --only drc,lvs --out build/drawn -j 2` checks the drawing, and `signoff sim signoff/stacked_multiplier.toml region --out build/region -j 2` extracts the layout and runs the region bench at every corner, supply and temperature (63 points a row). The figures come from each copy's build/region/spec/values.csv, and the device from the region.csv of that point's run. Every log is in runs/NAME.log.
 
@@ -56,21 +56,21 @@ Each triode device's least margin (mV) over every point and input corner:
 | run | command | exit | time (s) |
 |---|---|---|---|
 | baseline | `git ls-files \| tar -cf - -T - \| tar -xf - -C studies/body_tie_follower/runs/baseline` | 0 | 0.0 |
-| baseline | `make -o .venv/.installed schematics benches gds` | 0 | 1.3 |
-| baseline | `signoff run signoff/stacked_multiplier.toml --only drc,lvs --out build/drawn -j 2` | 0 | 5.8 |
-| baseline | `signoff sim signoff/stacked_multiplier.toml region --out build/region -j 2` | 0 | 16.1 |
+| baseline | `make -o .venv/.installed schematics benches gds` | 0 | 1.6 |
+| baseline | `signoff run signoff/stacked_multiplier.toml --only drc,lvs --out build/drawn -j 2` | 0 | 6.2 |
+| baseline | `signoff sim signoff/stacked_multiplier.toml region --out build/region -j 2` | 0 | 21.6 |
 | m1_tie_on_vss | `git ls-files \| tar -cf - -T - \| tar -xf - -C studies/body_tie_follower/runs/m1_tie_on_vss` | 0 | 0.0 |
 | m1_tie_on_vss | `patch -p1 -i ../../../../tests/faults/upper_body_tie_to_ground.patch` | 0 | 0.0 |
-| m1_tie_on_vss | `make -o .venv/.installed schematics benches gds` | 0 | 1.3 |
-| m1_tie_on_vss | `signoff run signoff/stacked_multiplier.toml --only drc,lvs --out build/drawn -j 2` | 1 | 4.9 |
-| m1_tie_on_vss | `signoff sim signoff/stacked_multiplier.toml region --out build/region -j 2` | 1 | 16.1 |
+| m1_tie_on_vss | `make -o .venv/.installed schematics benches gds` | 0 | 1.6 |
+| m1_tie_on_vss | `signoff run signoff/stacked_multiplier.toml --only drc,lvs --out build/drawn -j 2` | 1 | 6.8 |
+| m1_tie_on_vss | `signoff sim signoff/stacked_multiplier.toml region --out build/region -j 2` | 1 | 19.4 |
 | m3_tie_on_vss | `git ls-files \| tar -cf - -T - \| tar -xf - -C studies/body_tie_follower/runs/m3_tie_on_vss` | 0 | 0.0 |
 | m3_tie_on_vss | `patch -p1 -i ../../m3_body_tie_to_ground.patch` | 0 | 0.0 |
 | m3_tie_on_vss | `make -o .venv/.installed schematics benches gds` | 0 | 1.4 |
-| m3_tie_on_vss | `signoff run signoff/stacked_multiplier.toml --only drc,lvs --out build/drawn -j 2` | 1 | 6.0 |
-| m3_tie_on_vss | `signoff sim signoff/stacked_multiplier.toml region --out build/region -j 2` | 1 | 16.9 |
+| m3_tie_on_vss | `signoff run signoff/stacked_multiplier.toml --only drc,lvs --out build/drawn -j 2` | 1 | 5.0 |
+| m3_tie_on_vss | `signoff sim signoff/stacked_multiplier.toml region --out build/region -j 2` | 1 | 18.1 |
 | m5_tie_on_vss | `git ls-files \| tar -cf - -T - \| tar -xf - -C studies/body_tie_follower/runs/m5_tie_on_vss` | 0 | 0.0 |
 | m5_tie_on_vss | `patch -p1 -i ../../m5_body_tie_to_ground.patch` | 0 | 0.0 |
-| m5_tie_on_vss | `make -o .venv/.installed schematics benches gds` | 0 | 1.5 |
-| m5_tie_on_vss | `signoff run signoff/stacked_multiplier.toml --only drc,lvs --out build/drawn -j 2` | 1 | 6.3 |
-| m5_tie_on_vss | `signoff sim signoff/stacked_multiplier.toml region --out build/region -j 2` | 0 | 17.1 |
+| m5_tie_on_vss | `make -o .venv/.installed schematics benches gds` | 0 | 1.4 |
+| m5_tie_on_vss | `signoff run signoff/stacked_multiplier.toml --only drc,lvs --out build/drawn -j 2` | 1 | 7.1 |
+| m5_tie_on_vss | `signoff sim signoff/stacked_multiplier.toml region --out build/region -j 2` | 0 | 17.8 |
