@@ -5,7 +5,7 @@ from pathlib import Path
 
 from dramul import measure
 from dramul import offset as offset_sample
-from dramul.cell import INPUT_EDGE, INPUT_STEP, REFERENCE, STACKED
+from dramul.cell import DIFFERENTIAL, INPUT_EDGE, INPUT_STEP, REFERENCE, STACKED, input_copies
 from dramul.output import write_atomic
 from dramul.schematic import environment
 
@@ -18,19 +18,6 @@ SYMBOL_HALF_WIDTH = 120
 
 # pins that the bench ties to a fixed net instead of a net of the same name
 BENCH_NETS = {"vss": "0"}
-
-# input copies: each half's gate common mode is vcm above its own floor
-COPIES = (
-    ("xp_hi", "v(z)+v(vcm)+v(x)"),
-    ("xn_hi", "v(z)+v(vcm)-v(x)"),
-    ("yp_hi", "v(z)+v(vcm)+v(y)"),
-    ("yn_hi", "v(z)+v(vcm)-v(y)"),
-    ("xp_lo", "v(vcm)+v(x)"),
-    ("xn_lo", "v(vcm)-v(x)"),
-    ("yp_lo", "v(vcm)+v(y)"),
-    ("yn_lo", "v(vcm)-v(y)"),
-)
-
 
 @dataclass(frozen=True)
 class Bench:
@@ -66,6 +53,17 @@ HOLDERS = {
                                           "input copies: vcm +/- x and vcm +/- y"),
                            ("transfer", "region", "offset", "bandwidth"),
                            {"bandwidth": "bandwidth: Iout / y from the two y copies in antiphase at x = 100 mV"}),
+    DIFFERENTIAL.name: Holder("differential_", ("supply from the corner's vdd, zp and zn each held at VDD/2 as a "
+                                                "virtual ground",
+                                                "input copies: lower vcm +/- x, upper V(zp) or V(zn) + vcm +/- x, "
+                                                "the same for y"),
+                              tuple(bench.name for bench in BENCHES),
+                              {"transfer": "transfer: Id = I(zp) - I(zn), each output alone and the supply current "
+                                           "over the 13x13 grid of x and y",
+                               "offset": "offset: Id and both outputs at the centre, the corners of the input "
+                                         "square and the ends of both axes",
+                               "bandwidth": "bandwidth: Id / y from the six y copies in antiphase at x = 100 mV",
+                               "tempco": "tempco: Kd over the 13x13 grid at -40, 27 and 125 C"}),
 }
 
 
@@ -115,8 +113,8 @@ def sources(cell=STACKED):
 
 
 def copies(cell=STACKED):
-    inputs = {name for name, kind, _ in cell.pins if kind == "ipin"}
-    return tuple((net, function) for net, function in COPIES if net in inputs)
+    """Every input copy, vcm above the floor of the half that it drives."""
+    return input_copies(cell)
 
 
 def _bench_parts(cell):

@@ -1,4 +1,4 @@
-"""Devices and pins of the stacked multiplier and of the parallel reference of Fig. 1(a)."""
+"""Devices and pins of the stacked multiplier, the parallel reference of Fig. 1(a) and the differential block."""
 
 from dataclasses import dataclass
 
@@ -19,8 +19,10 @@ class Cell:
     name: str
     transistors: tuple
     pins: tuple             # (name, xschem pin symbol, description)
-    outputs: tuple          # Iout leaves a single output, or is the current into the first less that into the second
+    outputs: tuple          # Iout leaves a single output, or is the current of the first less that of the second
     supply_halves: tuple    # halves whose branch currents the supply carries
+    sense: str = "leaving"  # "leaving": output currents counted out of the cell; "entering": into it, fed from VDD
+    arrays: int = 1         # copies of the stacked cell's device arrays in the layout
 
     def transistor(self, name):
         for device in self.transistors:
@@ -85,9 +87,64 @@ REFERENCE = Cell(
     ),
     ("io1", "io2"),
     ("upper", "lower"),
+    "entering",
 )
 
-CELLS = {cell.name: cell for cell in (STACKED, REFERENCE)}
+
+def stack(devices, tag, output, exchange):
+    """A copy of the stacked cell's table for one stack of the differential block. The devices and the upper
+    copies take the tag (M1F, xp_hi_f), the internal nodes of the reversed stack an r (n1r), z becomes the
+    stack's own output, and with exchange the x copies swap in both halves."""
+    def net(name):
+        if name in ("vdd", "vss"):
+            return name
+        if name == "z":
+            return output
+        if exchange and name[0] == "x":
+            name = {"p": "xn", "n": "xp"}[name[1]] + name[2:]
+        if name.endswith("_lo"):
+            return name
+        if name.endswith("_hi"):
+            return f"{name}_{tag}"
+        return name + ("r" if exchange else "")
+
+    return tuple(Transistor(d.name + tag.upper(), d.role, d.half, net(d.gate), net(d.drain), net(d.source),
+                            net(d.body)) for d in devices)
+
+
+# Differential block: the forward stack of Fig. 2 on zp beside the reversed stack on zn, whose x copies are
+# exchanged in both halves. The lower copies are shared, and each stack has its own four upper copies on
+# its own output.
+DIFFERENTIAL_TRANSISTORS = stack(TRANSISTORS, "f", "zp", False) + stack(TRANSISTORS, "r", "zn", True)
+
+DIFFERENTIAL = Cell(
+    "differential_multiplier",
+    DIFFERENTIAL_TRANSISTORS,
+    (
+        ("vdd", "iopin", "supply, 3.0 to 5.0 V"),
+        ("vss", "iopin", "ground"),
+        ("zp", "iopin", "forward stack's current output into a VDD/2 virtual ground"),
+        ("zn", "iopin", "reversed stack's current output into a VDD/2 virtual ground"),
+        ("vcm", "opin", "VDD/2 from the divider, gate common mode of every half"),
+        ("xp_hi_f", "ipin", "V(zp) + vcm + x"),
+        ("xn_hi_f", "ipin", "V(zp) + vcm - x"),
+        ("yp_hi_f", "ipin", "V(zp) + vcm + y"),
+        ("yn_hi_f", "ipin", "V(zp) + vcm - y"),
+        ("xp_hi_r", "ipin", "V(zn) + vcm + x"),
+        ("xn_hi_r", "ipin", "V(zn) + vcm - x"),
+        ("yp_hi_r", "ipin", "V(zn) + vcm + y"),
+        ("yn_hi_r", "ipin", "V(zn) + vcm - y"),
+        ("xp_lo", "ipin", "vcm + x"),
+        ("xn_lo", "ipin", "vcm - x"),
+        ("yp_lo", "ipin", "vcm + y"),
+        ("yn_lo", "ipin", "vcm - y"),
+    ),
+    ("zp", "zn"),
+    ("upper",),
+    arrays=2,
+)
+
+CELLS = {cell.name: cell for cell in (STACKED, REFERENCE, DIFFERENTIAL)}
 
 # input square of the specification: x and y from -150 to +150 mV in 25 mV steps, in volts
 INPUT_EDGE = 0.15
@@ -96,3 +153,32 @@ INPUT_STEP = 0.025
 
 def transistor(name):
     return STACKED.transistor(name)
+
+
+def floor_of(cell, net):
+    """The net under the half whose devices an input copy drives: the source of the branch's triode."""
+    floors = set()
+    for device in cell.transistors:
+        if device.gate != net:
+            continue
+        triode = device
+        if device.role == "follower":
+            triode = next(d for d in cell.transistors if d.role == "triode" and d.drain == device.source)
+        floors.add(triode.source)
+    if len(floors) != 1:
+        raise ValueError(f"{cell.name}: input {net} drives {len(floors)} halves' gates, not one "
+                         f"({', '.join(sorted(floors)) or 'none'})")
+    return floors.pop()
+
+
+def input_copies(cell):
+    """Each input pin with its voltage as the benches build it: vcm above the floor of the half it drives,
+    plus or minus x or y (for example V(z) + vcm + x for xp_hi)."""
+    copies = []
+    for name, kind, _ in cell.pins:
+        if kind != "ipin":
+            continue
+        floor = floor_of(cell, name)
+        base = "v(vcm)" if floor == "vss" else f"v({floor})+v(vcm)"
+        copies.append((name, f"{base}{'+' if name[1] == 'p' else '-'}v({name[0]})"))
+    return tuple(copies)

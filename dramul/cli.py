@@ -16,6 +16,7 @@ def main(argv=None):
     render.add_argument("--cell", choices=CELLS, default=STACKED.name, help="cell (default %(default)s)")
     render.add_argument("--out", help="schematic file (default xschem/CELL.sch)")
     params = commands.add_parser("device-params", help="write the Tcl parameter file for layout/devices.tcl")
+    params.add_argument("--cell", choices=CELLS, default=STACKED.name, help="cell (default %(default)s)")
     params.add_argument("--out", default="build/gds/devices/devices_params.tcl")
     commands.add_parser("check-sizes", help="read the sizes file and report the first fault")
     sheets = commands.add_parser("benches", help="render a cell's symbol and the testbench sheets that hold it")
@@ -28,7 +29,7 @@ def main(argv=None):
             from dramul import benches
             benches.write(Path(args.out), CELLS[args.cell])
             return 0
-        loaded = sizes.load(args.sizes)
+        loaded = sizes.load(args.sizes, CELLS[getattr(args, "cell", STACKED.name)])
         if args.command == "schematic":
             # jinja2 lives in the project's venv only, and the layout steps run without it
             from dramul import schematic

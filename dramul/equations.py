@@ -6,7 +6,7 @@ from pathlib import Path
 
 import sympy as sp
 
-from dramul.cell import TRANSISTORS
+from dramul.cell import DIFFERENTIAL, STACKED
 from dramul.output import write_atomic
 
 DEFAULT_OUT = Path("build/equations/report.txt")
@@ -90,23 +90,61 @@ def node_voltages():
     return voltages
 
 
-def stacked_output(drain_of):
-    """Current leaving z of the stacked cell (Fig. 2), from absolute node voltages and the cell's connectivity.
+def net_voltage(net, outputs):
+    """Voltage of a floor or an input copy. An input copy is named by its level and half (xp_hi_f is X + x
+    above the upper floor), and every output sits at V_z."""
+    if net == "vss":
+        return sp.Integer(0)
+    if net in outputs:
+        return V_z
+    prefix, _, rest = net.partition("_")
+    half = rest.split("_")[0]
+    if prefix not in INPUTS or half not in FLOORS:
+        raise EquationsError(f"no voltage for net {net}")
+    return FLOORS[half] + INPUTS[prefix]
+
+
+def branches(devices, output):
+    """Each triode of the stack on an output with the follower above it."""
+    followers = {device.source: device for device in devices if device.role == "follower"}
+    for triode in (d for d in devices if d.role == "triode"):
+        follower = followers[triode.drain]
+        if output in (triode.source, follower.drain):
+            yield triode, follower
+
+
+def stacked_output(drain_of, cell=STACKED, output="z"):
+    """Current leaving one stack of Fig. 2 at its output, from absolute node voltages and the cell's connectivity.
 
     drain_of(a, b) gives a triode's drain above its source for triode drive a and follower drive b."""
-    voltages = node_voltages()
-    followers = {device.source: device for device in TRANSISTORS if device.role == "follower"}
-    into_z = out_of_z = sp.Integer(0)
-    for device in (d for d in TRANSISTORS if d.role == "triode"):
-        follower = followers[device.drain]
-        floor = voltages[device.source]
-        drive = voltages[device.gate] - floor
-        current = triode_current(drive, drain_of(drive, voltages[follower.gate] - floor))
-        if device.source == "z":
-            into_z += current
-        if follower.drain == "z":
-            out_of_z += current
-    return into_z - out_of_z
+    into_output = out_of_output = sp.Integer(0)
+    for triode, follower in branches(cell.transistors, output):
+        floor = net_voltage(triode.source, cell.outputs)
+        drive = net_voltage(triode.gate, cell.outputs) - floor
+        current = triode_current(drive, drain_of(drive, net_voltage(follower.gate, cell.outputs) - floor))
+        if triode.source == output:
+            into_output += current
+        if follower.drain == output:
+            out_of_output += current
+    return into_output - out_of_output
+
+
+def differential_outputs(drain_of, cell=DIFFERENTIAL):
+    """Current leaving each output of the differential block, forward stack first."""
+    return tuple(stacked_output(drain_of, cell, output) for output in cell.outputs)
+
+
+def triode_drives(cell, output):
+    return {triode.name: net_voltage(triode.gate, cell.outputs) - net_voltage(triode.source, cell.outputs)
+            for triode, _ in branches(cell.transistors, output)}
+
+
+def differential_current(drain_of, cell=DIFFERENTIAL):
+    """Id, the first output's current less the second's, once the second stack is found to be the first with
+    x -> -x."""
+    forward, reverse = differential_outputs(drain_of, cell)
+    require(f"I({cell.outputs[1]})", reverse, forward.subs(x, -x))
+    return forward - reverse
 
 
 def branch_current(drain_of):
@@ -268,6 +306,28 @@ def supply_section():
             "  branch and the least drain to the I4 branch. It is an estimate, as (6) is."]
 
 
+def differential_section(cell=DIFFERENTIAL):
+    forward, reverse = (sp.simplify(current) for current in differential_outputs(paper_drain, cell))
+    drives = [", ".join(f"{name} {sp.sstr(drive)}" for name, drive in triode_drives(cell, output).items())
+              for output in cell.outputs]
+    ideal = require("Id", sp.simplify(differential_current(paper_drain, cell)), 8 * K_n * x * y)
+    require("Id in the follower form", differential_current(follower_drain, cell), 2 * stacked_output(follower_drain))
+    return ["", "Differential block (Section II.C)",
+            "  The differential block places the forward stack of Fig. 2 on zp beside a reversed stack",
+            "  on zn. Stacking the halves in the other order amounts to exchanging the x copies in both",
+            "  halves, so the reversed stack is the forward one with x -> -x. Both outputs sit at VDD/2",
+            "  (V_z) and are counted leaving the block. The triode drives are read from its device table:",
+            line(f"{cell.outputs[0]} triodes", drives[0]),
+            line(f"{cell.outputs[1]} triodes", drives[1]),
+            line(f"I({cell.outputs[0]})", forward),
+            line(f"I({cell.outputs[1]})", f"{sp.sstr(reverse)} = I({cell.outputs[0]}) with x -> -x"),
+            line(f"Id = I({cell.outputs[0]}) - I({cell.outputs[1]})", ideal),
+            "  The same exchange holds in the follower form, and Iz is odd in x there too:",
+            equality("Id in the follower form", sp.Symbol("Id"), sp.sstr(2 * sp.Symbol("Iz"))),
+            "  If the x copies of the reversed stack were left unexchanged, it would copy the forward",
+            "  stack and Id would be 0."]
+
+
 def basis_section():
     return ["", "Checks against level-1 runs",
             "  tests/test_equations.py compares (5) with level-1 devices whose drains are forced to",
@@ -281,7 +341,7 @@ def basis_section():
 
 def report():
     sections = (symbols_section(), paper_section(), stacked_section(), follower_section(),
-                supply_section(), basis_section())
+                supply_section(), differential_section(), basis_section())
     header = ["Generated by dramul/equations.py (make equations); do not edit.", "",
               'Equations of "A Current-Reused Low-Power Four-Quadrant Multiplier with Single-Ended',
               'Current Output" for the stacked multiplier', ""]

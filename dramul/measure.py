@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from dramul import offset as offset_sample
-from dramul import spice
+from dramul import limits, spice
 from dramul.cell import CELLS, INPUT_EDGE, INPUT_STEP, STACKED
 
 
@@ -70,10 +70,10 @@ def transfer_columns(cell):
 
 
 def supply_current(cell, vdd_current, currents):
-    """The current drawn from the supply: from vdd, and for a cell of two outputs also the current into each,
-    which a real load feeds from VDD."""
+    """The current drawn from the supply: from vdd, and for a cell whose outputs take current in also the
+    current into each, which a real load feeds from VDD."""
     drawn = -vdd_current
-    if len(cell.outputs) > 1:
+    if cell.sense == "entering":
         for current in currents:
             drawn = drawn - current
     return drawn
@@ -121,11 +121,57 @@ def transfer_figures(path, output, supply):
     }
 
 
+# cells whose specification holds the two outputs to equal and opposite halves of the product
+BALANCED = {"differential_multiplier": Path(__file__).resolve().parent.parent
+            / "signoff/differential_multiplier.limits.toml"}
+BALANCE_ROW = "output_balance"
+
+
+def least_squares_gain(output):
+    x, y = np.meshgrid(GRID, GRID, indexing="ij")
+    product = x * y
+    return float(np.sum(output * product) / np.sum(product * product))
+
+
+def output_gains(path, columns, cell):
+    """Gains of each output's own current, in the cell's sense, so that Kd = K1 - K2."""
+    sense = 1 if cell.sense == "leaving" else -1
+    gains = []
+    for name in offset_sample.output_columns(cell):
+        own = np.empty((GRID.size, GRID.size))
+        own[grid_index(path, "v(x)", columns["v(x)"]), grid_index(path, "v(y)", columns["v(y)"])] = \
+            sense * columns[name]
+        gains.append(least_squares_gain(own))
+    return gains
+
+
+def balance_bound(cell):
+    try:
+        return limits.load(BALANCED[cell.name]).minimum(BALANCE_ROW)
+    except limits.LimitsError as error:
+        raise MeasureError(str(error)) from None
+
+
+def balance_figures(path, columns, cell, output, supply):
+    """Kd / (abs(K1) + abs(K2)) beside the supply. Under its bound the percentages are left out, because a fit
+    of an Id that is zero apart from solver noise has a random sign, and the run must still print a figure."""
+    first, second = output_gains(path, columns, cell)
+    if not all(math.isfinite(gain) for gain in (first, second)) or first == second == 0:
+        raise MeasureError(f"{path}: the outputs' own fits give {first:g} and {second:g} A/V2")
+    balance = least_squares_gain(output) / (abs(first) + abs(second))
+    found = {"kd_balance": balance, "k1_ua_per_v2": first * 1e6, "k2_ua_per_v2": second * 1e6}
+    if balance < balance_bound(cell):
+        return {"supply_ua": float(supply.max()) * 1e6, **found}
+    return {**transfer_figures(path, output, supply), **found}
+
+
 def transfer(path, cell=STACKED):
     """Supply current, gain, linearity and feedthrough from the transfer bench's 13x13 grid."""
     path = Path(path)
     columns = read_columns(path, transfer_columns(cell))
     output, supply = transfer_grid(path, columns, cell)
+    if cell.name in BALANCED:
+        return balance_figures(path, columns, cell, output, supply)
     return transfer_figures(path, output, supply)
 
 
@@ -242,7 +288,8 @@ def cell_instances(path, cell=STACKED):
         device, swapped = match_role(cell, gate, drain, source)
         if device is None:
             raise MeasureError(f"{path}: line {number}: {name} (gate {gate}, drain {drain}, source {source}) "
-                               f"matches no role of M1 to M8 in {cell.name} and is no dummy")
+                               f"matches no role of the {len(cell.transistors)} transistors of {cell.name} "
+                               "and is no dummy")
         instances.append(Instance(name, device.name, device.role, gate, drain, source, body, swapped))
 
     missing = [device.name for device in cell.transistors if not any(i.role == device.name for i in instances)]
@@ -260,7 +307,7 @@ def bench_body(path, cell=STACKED):
         lines = path.read_text().splitlines()
     except OSError as error:
         raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
-    body, inside, dut = [], False, None
+    body, inside, dut, call = [], False, None, None
     for line in lines[1:]:
         words = line.lower().split()
         if words and words[0] == ".subckt":
@@ -271,8 +318,14 @@ def bench_body(path, cell=STACKED):
             continue
         if inside or (words and words[0] == ".end"):
             continue
-        if words and words[0].startswith("x") and QUOTED.sub("q", line).split()[-1].lower() == cell.name:
-            dut = words[0]
+        # xschem continues a long call on + lines, so the cell's name can stand alone on the last of them
+        if words and words[0].startswith("x"):
+            call = words[0]
+        elif words and not words[0].startswith(("+", "*")):
+            call = None
+        tokens = QUOTED.sub("q", line).lstrip(" +").split()
+        if call and tokens and tokens[-1].lower() == cell.name:
+            dut = call
         body.append(line)
     if dut is None:
         raise MeasureError(f"{path}: no instance of {cell.name} outside its .subckt")
@@ -537,17 +590,21 @@ def tempco_data(temp):
     return f"tempco_{temperature_name(temp)}.txt"
 
 
-def tempco(folder):
+def tempco(folder, cell=STACKED):
     """Km from the 13x13 grid at each temperature, and the largest over the least."""
     folder = Path(folder)
-    gains = {temp: transfer(folder / tempco_data(temp))["km_ua_per_v2"] for temp in TEMPERATURES}
+    gains = {}
+    for temp in TEMPERATURES:
+        path = folder / tempco_data(temp)
+        output, supply = transfer_grid(path, read_columns(path, transfer_columns(cell)), cell)
+        gains[temp] = transfer_figures(path, output, supply)["km_ua_per_v2"]
     figures = {f"km_{temperature_name(temp)}_ua_per_v2": km for temp, km in gains.items()}
     figures["k_ratio"] = max(gains.values()) / min(gains.values())
     return figures
 
 
 def _tempco_command(args):
-    return tempco(Path(args.folder) if args.folder else run_folder())
+    return tempco(Path(args.folder) if args.folder else run_folder(), CELLS[args.cell])
 
 
 # bench sheets: title and template settings of each
@@ -575,6 +632,7 @@ def add_mismatch_and_ac_commands(benches):
 
     tempco_command = benches.add_parser("tempco", help="figures of the temperature bench")
     tempco_command.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    add_cell_option(tempco_command)
     tempco_command.set_defaults(handler=_tempco_command)
 
 

@@ -14,6 +14,7 @@ DATA = "offset.txt"
 AXIS = (-INPUT_EDGE, 0.0, INPUT_EDGE)
 POINTS = tuple((x, y) for x in AXIS for y in AXIS)
 POINT_TOLERANCE = 1e-6
+COMMON_MODE_CELLS = ("differential_multiplier",)     # cells whose specification bounds the output common mode
 
 
 class OffsetError(Exception):
@@ -62,13 +63,14 @@ def output_current(cell, currents):
     """Iout from the output sources' currents, taken in the order of output_columns.
 
     ngspice counts a source's current positive from its plus node into the source, so i(vz) is the
-    current that leaves the cell at z, and -i(vio1) the current that enters it at io1."""
+    current that leaves the cell at z, and -i(vio1) the current that enters it at io1. A cell of two outputs
+    gives the first output's current less the second's, each in the cell's sense."""
     if len(currents) != len(cell.outputs):
         raise ValueError(f"{cell.name} has {len(cell.outputs)} outputs, not {len(currents)}")
     if len(currents) == 1:
         return currents[0]
-    into_first, into_second = -currents[0], -currents[1]
-    return into_first - into_second
+    first, second = currents
+    return first - second if cell.sense == "leaving" else second - first
 
 
 def output_expression(cell):
@@ -77,7 +79,7 @@ def output_expression(cell):
     if len(columns) == 1:
         return columns[0]
     first, second = columns
-    return f"{second}-{first}"
+    return f"{first}-{second}" if cell.sense == "leaving" else f"{second}-{first}"
 
 
 def checked_km(path, km, source, failure):
@@ -125,10 +127,23 @@ def figures(path, found):
     }
 
 
+def common_mode(path, columns, cell, full_scale_ua):
+    """(I1 + I2) / 2 of a cell of two outputs at x = y = 0, each output's current in the cell's sense, in % of
+    the sample's full scale."""
+    for x, y, *values in zip(columns["v(x)"], columns["v(y)"], *(columns[name] for name in output_columns(cell))):
+        if abs(x) < POINT_TOLERANCE and abs(y) < POINT_TOLERANCE:
+            sense = 1 if cell.sense == "leaving" else -1
+            return 100 * sense * (values[0] + values[1]) / 2 / (full_scale_ua * 1e-6)
+    raise OffsetError(f"{path}: no operating point at x = y = 0")
+
+
 def offset(path, cell=STACKED):
     path = Path(path)
     columns = read_columns(path, ("v(x)", "v(y)", *output_columns(cell)))
-    return figures(path, currents(path, columns, cell))
+    found = figures(path, currents(path, columns, cell))
+    if len(cell.outputs) == 2 and cell.name in COMMON_MODE_CELLS:
+        found["common_mode_pct"] = common_mode(path, columns, cell, found["full_scale_ua"])
+    return found
 
 
 def usage():

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import jinja2
 
-from dramul.cell import REFERENCE, STACKED
+from dramul.cell import DIFFERENTIAL, REFERENCE, STACKED
 from dramul.output import write_atomic
 from dramul.sizes import divider_chain, format_um
 
@@ -25,6 +25,12 @@ SHEETS = {
                          "M6": (0, 130), "M2": (0, 250), "M8": (250, 130), "M4": (250, 250)}, 600, 1000),
     REFERENCE.name: Sheet({"M5": (0, -250), "M1": (0, -130), "M7": (250, -250), "M3": (250, -130),
                            "M6": (550, -250), "M2": (550, -130), "M8": (800, -250), "M4": (800, -130)}, 1100, 1500),
+    # the block's forward stack as the stacked cell, its reversed stack beside it
+    DIFFERENTIAL.name: Sheet({f"{name}{tag}": (x + shift, y)
+                              for tag, shift in (("F", 0), ("R", 550))
+                              for name, (x, y) in (("M5", (0, -250)), ("M1", (0, -130)), ("M7", (250, -250)),
+                                                   ("M3", (250, -130)), ("M6", (0, 130)), ("M2", (0, 250)),
+                                                   ("M8", (250, 130)), ("M4", (250, 250)))}, 1100, 1500),
 }
 
 

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from dramul.cell import TRANSISTORS
+from dramul.cell import STACKED
 from dramul.output import read_toml
 
 DEFAULT_PATH = Path("design/sizes.toml")
@@ -143,7 +143,7 @@ def _resistor(path, name, table):
     return Resistor(name, role, w, l)
 
 
-def load(path=DEFAULT_PATH):
+def load(path=DEFAULT_PATH, cell=STACKED):
     path = Path(path)
     data = read_toml(path, SizesError)
 
@@ -152,7 +152,7 @@ def load(path=DEFAULT_PATH):
     if not isinstance(device_tables, dict):
         raise SizesError(f"{path}: device table is missing")
     devices = {}
-    for transistor in TRANSISTORS:
+    for transistor in cell.transistors:
         if transistor.name not in device_tables:
             raise SizesError(f"{path}: device.{transistor.name} is missing")
         devices[transistor.name] = _device(path, transistor.name, device_tables[transistor.name], transistor.role)

@@ -19,6 +19,7 @@ import numpy as np
 from dramul import characterise, limits, placement, tables
 from dramul.devices import device_list
 from dramul.output import read_toml
+from dramul.cell import STACKED
 from dramul.sizes import Device, Resistor, Sizes
 
 LIMITS_PATH = Path("signoff/stacked_multiplier.limits.toml")
@@ -212,8 +213,9 @@ def routes(cell):
             output, through, entering = triode.source, "triode", -1
         else:
             output, through, entering = follower.drain, "follower", 1
-        # one output: Iout is the current that leaves it; two: the current into the first less that into the second
-        sign = -entering if len(cell.outputs) == 1 else entering * (1 if output == cell.outputs[0] else -1)
+        # Iout is the current that leaves a single output; of two, the first's less the second's in the cell's sense
+        sense = -entering if cell.sense == "leaving" else entering
+        sign = sense if len(cell.outputs) == 1 or output == cell.outputs[0] else -sense
         found.append(Route(triode.name, follower.name, triode.half, _input_sign(cell, triode, "x"),
                            _input_sign(cell, follower, "y"), output, through, sign,
                            triode.half in cell.supply_halves))
@@ -273,15 +275,13 @@ class Candidate:
         return (self.triode_length, self.follower_length, self.triode_fingers, self.follower_fingers,
                 self.triode_finger, self.follower_finger, self.segments)
 
-    def sizes(self, path=Path("candidate")):
-        """The candidate as the sizes loader gives it, every device of a role alike."""
-        devices = {}
-        for name, role, width, length, fingers in (
-                *((n, "triode", self.triode_width, self.triode_length, self.triode_fingers)
-                  for n in ("M1", "M2", "M3", "M4")),
-                *((n, "follower", self.follower_width, self.follower_length, self.follower_fingers)
-                  for n in ("M5", "M6", "M7", "M8"))):
-            devices[name] = Device(name, role, width, length, fingers)
+    def sizes(self, path=Path("candidate"), cell=STACKED):
+        """The candidate as the sizes loader gives it for the cell, every device of a role alike."""
+        shapes = {"triode": (self.triode_width, self.triode_length, self.triode_fingers),
+                  "follower": (self.follower_width, self.follower_length, self.follower_fingers)}
+        # triodes before followers, stack by stack, each in the order of its number (M1 to M4, M1F to M4F)
+        ordered = sorted(cell.transistors, key=lambda d: (d.role != "triode", d.name[2:], d.name))
+        devices = {device.name: Device(device.name, device.role, *shapes[device.role]) for device in ordered}
         resistors = {}
         for prefix, role in (("RU", "divider_upper"), ("RL", "divider_lower")):
             for index in range(1, self.segments + 1):
@@ -290,13 +290,14 @@ class Candidate:
         return Sizes(Path(path), devices, resistors)
 
 
-def area_um2(candidate):
-    """Cell area from the assembly's placement arithmetic, with the generator's unit outlines."""
+def area_um2(candidate, cell=STACKED):
+    """Cell area from the assembly's placement arithmetic, with the generator's unit outlines. The placement
+    draws the stacked cell's arrays, so a cell of several arrays is placed as that many copies of them."""
     sizes = candidate.sizes()
     outlines = {name: placement.unit_outline(cell["w"], cell["l"])
                 for name, cell in device_list(sizes).items() if cell["kind"] == "nfet"}
     segment = placement.segment_box(candidate.segment_width, candidate.segment_length)
-    return placement.cell_boundary(sizes, outlines, segment).area
+    return placement.cell_boundary(sizes, outlines, segment, cell.arrays).area
 
 
 # device tables
@@ -419,13 +420,23 @@ class Bias:
         return Bias(*(a[:, x_index, y_index] for a in (self.point, self.vcm, self.gate, self.y)))
 
 
-def bias(model, steps=INPUT_STEPS):
+def bias(model, steps=INPUT_STEPS, shift=0):
+    """Grid indices of the branch at every condition. shift raises the follower's gate above the triode's
+    common mode by whole grid steps, one value for every condition or one a condition."""
     offsets = np.arange(-steps, steps + 1)
     centre = np.array([round(c.vdd / 2 / model.step) for c in model.conditions])
     shape = (len(model.conditions), offsets.size, offsets.size)
+    shift = np.asarray(shift)
+    if shift.ndim > 1 or shift.size not in (1, len(model.conditions)) or shift.dtype.kind not in "iu":
+        raise SizingError(f"a shift is one whole number of grid steps or one a condition, not {shift!r}")
+    y = np.broadcast_to(offsets[None, None, :] + np.reshape(shift, (-1, 1, 1)), shape)
     vcm = np.broadcast_to(centre[:, None, None], shape)
-    return Bias(np.broadcast_to(model.point_of[:, None, None], shape), vcm, vcm + offsets[None, :, None],
-                np.broadcast_to(offsets[None, None, :], shape))
+    gates = vcm + y
+    if gates.min() < 0 or gates.max() >= model.grid.size:
+        raise SizingError(f"the follower's gate reaches {model.step * gates.min():.3f} to "
+                          f"{model.step * gates.max():.3f} V, off the tables' {model.grid[0]:g} to "
+                          f"{model.grid[-1]:g} V")
+    return Bias(np.broadcast_to(model.point_of[:, None, None], shape), vcm, vcm + offsets[None, :, None], y)
 
 
 @dataclass
@@ -452,8 +463,8 @@ def interpolate(model, device, field, point, indices, lower, fraction):
     return start + (end - start) * fraction
 
 
-def solve_branch(model, triode, follower, steps=INPUT_STEPS):
-    where = bias(model, steps)
+def solve_branch(model, triode, follower, steps=INPUT_STEPS, shift=0):
+    where = bias(model, steps, shift)
 
     def triode_current(k):
         return triode.width * triode.gather(model, "id_per_w", where.point, *where.triode(k))
@@ -471,6 +482,9 @@ def solve_branch(model, triode, follower, steps=INPUT_STEPS):
         high = np.where(below, high, middle)
     if np.any(high - low != 1):
         raise SizingError("the branch solve did not close on one grid interval")
+    # A node above the follower's gate means the bisection read a negative gate index, which numpy wraps.
+    if np.any(high > where.vcm + where.y):
+        raise SizingError("the branch solve rose past the follower's gate")
 
     t0, t1 = triode_current(low), triode_current(low + 1)
     f0, f1 = follower_current(low), follower_current(low + 1)
@@ -648,12 +662,13 @@ class Prediction:
     area: float
 
 
-def predict(model, candidate, cell):
-    """Every figure of the cell at the candidate's sizes. One branch solve serves every branch of either cell."""
+def predict(model, candidate, cell, shift=0):
+    """Every figure of the cell at the candidate's sizes. One branch solve serves every branch of either cell.
+    shift is the follower's gate common mode above the triode's, in grid steps (see bias)."""
     triode = unit(model, candidate.triode_length, candidate.triode_finger, candidate.triode_fingers)
     follower = unit(model, candidate.follower_length, candidate.follower_finger, candidate.follower_fingers)
-    branch = solve_branch(model, triode, follower)
+    branch = solve_branch(model, triode, follower, shift=shift)
     figures = transfer(model, branch, divider_current(model, candidate.segments), cell)
     figures.update(offset(model, candidate, triode, follower, branch, figures, cell))
     figures.update(bandwidth(model, triode, follower, branch, cell))
-    return Prediction(candidate, model.conditions, figures, area_um2(candidate))
+    return Prediction(candidate, model.conditions, figures, area_um2(candidate, cell))

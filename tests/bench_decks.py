@@ -36,6 +36,17 @@ def netlist_bench(name, folder):
     return folder / f"{name}.spice"
 
 
+def netlist_sheet(sheet, folder):
+    """A cell's sheet netlisted as a subcircuit, as the Makefile netlists it, into folder/NAME.spice."""
+    sheet, folder = Path(sheet), Path(folder)
+    (Path.home() / ".xschem").mkdir(exist_ok=True)
+    flags, settings = xschem_settings()
+    subprocess.run(["xschem", *flags, "--rcfile", str(RCFILE), "--tcl", f"set top_is_subckt 1; {settings}",
+                    "-o", str(folder), "-N", f"{sheet.stem}.spice", str(sheet)],
+                   cwd=folder, check=True, capture_output=True, timeout=120)
+    return folder / f"{sheet.stem}.spice"
+
+
 def cell_netlist(bench, path, cell="stacked_multiplier"):
     """The cell's .subckt that xschem copied into a bench netlist, written alone as signoff hands it over."""
     lines, inside = [], False

@@ -63,6 +63,22 @@ def measured(tmp_path, name):
     return measure.bandwidth(write_run(tmp_path / name, frequency, response(CASES[name], frequency)))
 
 
+def test_edge_on_a_coarse_sweep_meets_the_hand_interpolation():
+    # two points a decade, so the edge falls between 3.16 MHz (0.9) and 10 MHz (0.5), well away from either
+    frequency = 1e5 * 10 ** (np.arange(9) / 2)
+    gain = np.array([1, 1, 1, 0.9, 0.5, 0.3, 0.2, 0.1, 0.05])
+
+    inside, outside = 20 * math.log10(0.9), 20 * math.log10(0.5)
+    fraction = (-3 - inside) / (outside - inside)
+    hand = 10 ** (6.5 + fraction * (7.0 - 6.5))
+
+    band = measure.band_edge(frequency, gain)
+
+    assert hand / 1e6 == pytest.approx(5.06, abs=0.005)
+    assert band.edge_db == -3
+    assert band.hz == pytest.approx(hand, rel=1e-6)
+
+
 @pytest.mark.parametrize("name", [name for name, case in CASES.items() if case["leaves"] != "never"])
 def test_first_edge_is_placed_within_two_percent(tmp_path, name):
     band = measured(tmp_path, name)

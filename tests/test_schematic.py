@@ -1,11 +1,10 @@
 import re
-import subprocess
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from bench_decks import RCFILE, xschem_settings
+from bench_decks import netlist_sheet
 from dramul import schematic
 from dramul.cell import REFERENCE, STACKED, TRANSISTORS
 from dramul.sizes import load
@@ -108,13 +107,8 @@ def spice_lines(path):
 def test_xschem_netlist_matches_cell(sizes, tmp_path, cell):
     source = tmp_path / f"{cell.name}.sch"
     schematic.write(sizes, source, cell)
-    (Path.home() / ".xschem").mkdir(exist_ok=True)
 
-    flags, settings = xschem_settings()
-    subprocess.run(["xschem", *flags, "--rcfile", str(RCFILE), "--tcl", f"set top_is_subckt 1; {settings}",
-                    "-o", str(tmp_path), "-N", f"{cell.name}.spice", str(source)],
-                   cwd=tmp_path, check=True, capture_output=True, timeout=120)
-    lines = spice_lines(tmp_path / f"{cell.name}.spice")
+    lines = spice_lines(netlist_sheet(source, tmp_path))
 
     subckt = next(line.split() for line in lines if line.startswith(".subckt "))
     assert subckt[1] == cell.name

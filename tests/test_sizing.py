@@ -86,6 +86,61 @@ def test_branch_solve_meets_in_the_interval_it_names(fs_cold):
     assert np.all(np.diff(branch.node[0], axis=0) < 0)
 
 
+# the follower's gate raised above the triode's common mode
+
+def test_shifted_branch_matches_an_operating_point(fs_cold, tmp_path):
+    triode, follower = devices(fs_cold)
+    branch = sizing.solve_branch(fs_cold, triode, follower, shift=4)
+
+    # four 25 mV steps are the same branch with y 100 mV higher
+    result = spice.run(branch_deck("fs", -40, 3.0, 0.0, 0.1), ("v(n)", "i(vd)"), tmp_path / "op")
+
+    assert branch.current[0, 6, 6] == pytest.approx(-result["i(vd)"][0], rel=0.01)
+    assert branch.node[0, 6, 6] == pytest.approx(result["v(n)"][0], abs=0.002)
+
+
+def test_shift_moves_the_follower_gate_alone(fs_cold):
+    triode, follower = devices(fs_cold)
+    flat = sizing.bias(fs_cold)
+    raised = sizing.bias(fs_cold, shift=3)
+
+    assert np.array_equal(raised.vcm, flat.vcm) and np.array_equal(raised.gate, flat.gate)
+    assert np.array_equal(raised.y, flat.y + 3)
+    # a higher follower gate lifts the triode's drain, so the branch carries more
+    assert np.all(sizing.solve_branch(fs_cold, triode, follower, shift=3).node
+                  > sizing.solve_branch(fs_cold, triode, follower).node)
+    assert np.array_equal(sizing.bias(fs_cold, shift=np.array([3])).y, raised.y)
+
+
+def test_zero_shift_leaves_the_prediction_as_it_was(fs_cold):
+    triode, follower = devices(fs_cold)
+    plain = sizing.solve_branch(fs_cold, triode, follower)
+    zero = sizing.solve_branch(fs_cold, triode, follower, shift=0)
+    assert np.array_equal(plain.node, zero.node) and np.array_equal(plain.current, zero.current)
+
+
+@pytest.mark.parametrize("shift", [0.5, np.array([1, 2]), np.array([[1]])], ids=["fraction", "length", "shape"])
+def test_shift_that_is_not_whole_steps_a_condition_is_refused(fs_cold, shift):
+    with pytest.raises(SizingError, match="whole number of grid steps"):
+        sizing.bias(fs_cold, shift=shift)
+
+
+def test_shift_past_the_tables_is_refused(fs_cold):
+    # at 3.0 V the follower's gate spans 54 to 66 steps of the 0 to 3 V grid before the shift
+    for shift in (54, -54):
+        sizing.bias(fs_cold, shift=shift)
+    for shift in (55, -55):
+        with pytest.raises(SizingError, match="off the tables"):
+            sizing.bias(fs_cold, shift=shift)
+
+
+def test_follower_gate_below_the_node_range_is_refused(fs_cold):
+    # 750 mV under vcm the follower's gate sits below much of the range that the bisection reads
+    triode, follower = devices(fs_cold)
+    with pytest.raises(SizingError, match="rose past the follower's gate"):
+        sizing.solve_branch(fs_cold, triode, follower, shift=-30)
+
+
 # Km against the square law of the design notes
 
 def test_km_is_near_the_square_law(tt_room):

@@ -1,5 +1,6 @@
 import copy
 import csv
+import dataclasses
 import io
 import re
 import shutil
@@ -14,6 +15,7 @@ from dramul.verify import Compared, VerifyError
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = sizing.load_limits(ROOT / "signoff" / "stacked_multiplier.limits.toml")
 BANDS = sizing.load_bands(ROOT / "design" / "guard_bands.toml")
+BLOCK_BANDS = sizing.load_bands(ROOT / "design" / "differential_guard_bands.toml")
 TYPICAL = ("typical", 3.0, -40.0)
 SLOW = ("slow", 5.0, 125.0)
 
@@ -82,6 +84,17 @@ def test_supply_band_grows_only_past_its_band(simulated, grows):
         assert "round 1 (round1)" in band.history[-1] and "slow 5 V 125 C" in band.history[-1]
 
 
+# 10 mV under a 62 mV prediction and 5 uA over 250 uA sit exactly on their bands
+@pytest.mark.parametrize("row, figures, values", [
+    ("triode_margin", {}, {TYPICAL: [52.0], SLOW: [62.0]}),
+    ("supply_current", {"supply_ua": 250.0}, {TYPICAL: [255.0], SLOW: [250.0]}),
+])
+def test_figure_exactly_on_its_band_leaves_the_band(row, figures, values):
+    compared = verify.compare(LIMITS, prediction(**figures), {row: values})
+
+    assert verify.grown_bands(BANDS, compared, 1, "round1") == {}
+
+
 def test_margin_band_grows_where_the_schematic_reads_lower():
     compared = verify.compare(LIMITS, prediction(), {"triode_margin": {TYPICAL: [50.0], SLOW: [70.0]}})
 
@@ -125,6 +138,15 @@ def test_written_bands_load_with_their_history(tmp_path):
 
 def test_committed_bands_are_written_as_verify_writes_them():
     assert verify.bands_text(BANDS) == (ROOT / "design" / "guard_bands.toml").read_text()
+    assert verify.bands_text(BLOCK_BANDS, verify.DIFFERENTIAL) == \
+        (ROOT / "design" / "differential_guard_bands.toml").read_text()
+
+
+def test_block_bands_header_names_the_block_limits():
+    header = verify.bands_text(BLOCK_BANDS, verify.DIFFERENTIAL).split("\n\n")[0]
+
+    assert "signoff/differential_multiplier.limits.toml" in header
+    assert "signoff/stacked_multiplier.limits.toml" not in header
 
 
 # two lines of the spec/values.csv that `signoff sim offset --schematic --samples 40` left, with its table's
@@ -191,6 +213,56 @@ def test_missing_or_empty_prediction_names_the_file(tmp_path, text, named):
 
 
 # comparison and errors
+
+def block_limits():
+    request = dataclasses.replace(verify.DIFFERENTIAL, target=dataclasses.replace(
+        verify.DIFFERENTIAL.target, limits=ROOT / verify.DIFFERENTIAL.limits))
+    return verify.load_limits(request)
+
+
+def test_block_limits_add_the_balance_row_in_the_file_order():
+    limits, figures = block_limits()
+
+    assert list(limits.rows) == ["supply_current", "triode_margin", "follower_margin", "linearity", "output_balance",
+                                 "x_feedthrough", "y_feedthrough", "offset", "bandwidth"]
+    assert limits.rows["output_balance"].low == 0.99 and limits.rows["output_balance"].high is None
+    assert figures == {"output_balance": "kd_balance"}
+
+
+def test_binding_row_that_no_bench_measures_fails():
+    request = dataclasses.replace(verify.STACKED, target=dataclasses.replace(
+        verify.STACKED.target, limits=ROOT / verify.DIFFERENTIAL.limits))
+
+    with pytest.raises(VerifyError, match="differential_multiplier.limits.toml: no bench of the check measures "
+                                          "output_balance"):
+        verify.load_limits(request)
+
+
+# The model's balance is 1 by construction, so the row is read on the schematic alone, even where it misses.
+def test_unmodelled_balance_is_compared_without_a_prediction_and_grows_no_band():
+    limits, figures = block_limits()
+    values = {"output_balance": {TYPICAL: [0.9998], SLOW: [0.95]}, "linearity": {TYPICAL: [1.6], SLOW: [1.9]}}
+
+    compared = verify.compare(limits, prediction(), values, figures)
+
+    entry = compared[("output_balance", "kd_balance")]
+    assert (entry.side, entry.predicted, entry.worst(2)) == ("low", False, (SLOW, None, 0.95))
+    assert verify.grown_bands(BLOCK_BANDS, compared, 1, "round1") == {}
+
+
+# linearity's band is 0.3 absolute: 1.99 % against 1.7 % predicted stays inside, 2.01 % grows it to
+# 1.25 x 0.31, 0.4
+@pytest.mark.parametrize("simulated, grows", [(1.99, False), (2.01, True)])
+def test_block_linearity_band_grows_only_past_its_band(simulated, grows):
+    limits, figures = block_limits()
+    values = {"linearity": {TYPICAL: [1.6], SLOW: [simulated]}, "output_balance": {SLOW: [0.999]}}
+
+    grown = verify.grown_bands(BLOCK_BANDS, verify.compare(limits, prediction(), values, figures), 1, "round1")
+
+    assert list(grown) == (["linearity"] if grows else [])
+    if grows:
+        assert grown["linearity"].value == pytest.approx(0.4)
+        assert "linearity_pct 2.01 on the schematic against 1.7" in grown["linearity"].history[-1]
 
 @pytest.mark.parametrize("ends", ([-7.0, 5.0], [5.0, -7.0]))
 def test_offset_row_compares_each_end_with_its_own_prediction(ends):
@@ -270,22 +342,28 @@ def leave_run(target, bench, rows):
                                           f"km_ua_per_v2 = {km:g}\n")
 
 
+# the block's transfer post prints kd_balance, which signoff writes as output_balance
+BLOCK_SIMULATED = {**SIMULATED, "transfer": {**SIMULATED["transfer"],
+                                             "output_balance": {TYPICAL: [0.9998], SLOW: [0.9991]}}}
+
+
 class Signoff:
     """verify.run_command in place of make and signoff sim, leaving the files each would leave."""
 
-    def __init__(self, out):
+    def __init__(self, out, request=verify.STACKED):
         self.out = out
-        self.simulated = copy.deepcopy(SIMULATED)
+        self.request = request
+        self.simulated = copy.deepcopy(BLOCK_SIMULATED if request.cell == verify.DIFFERENTIAL.cell else SIMULATED)
         self.commands = []
 
     def __call__(self, command, log):
         self.commands.append(command)
         log.parent.mkdir(parents=True, exist_ok=True)
         log.write_text("")
-        if command[:3] == ["make", "--no-print-directory", "sizes"]:
+        if command[:3] == ["make", "--no-print-directory", self.request.sizes_goal]:
             self.out.mkdir(parents=True, exist_ok=True)
-            (self.out / "sizes.toml").write_text("# sized\n")
-            (self.out / "prediction.csv").write_text(prediction_csv())
+            self.request.built_sizes(self.out).write_text("# sized\n")
+            self.request.prediction(self.out).write_text(prediction_csv())
         elif command[:2] == ["signoff", "sim"]:
             bench = command[command.index("--schematic") - 1]
             leave_run(Path(command[command.index("--out") + 1]), bench, self.simulated[bench])
@@ -294,17 +372,28 @@ class Signoff:
         return [command for command in self.commands if command[0] == "signoff"]
 
 
-# The real design files are swapped for copies under tmp_path, because verify writes the sizes and bands.
+def local(request, tmp_path):
+    """The request with its sizes and guard bands swapped for copies under tmp_path, because verify writes them.
+    Both cells' bands are copied, so that a test can see which one the check wrote."""
+    for name in ("guard_bands.toml", "differential_guard_bands.toml"):
+        (tmp_path / "design").mkdir(exist_ok=True)
+        shutil.copyfile(ROOT / "design" / name, tmp_path / "design" / name)
+    target = dataclasses.replace(request.target, limits=ROOT / request.limits, bands=tmp_path / request.bands)
+    return dataclasses.replace(request, target=target, config=ROOT / request.config, sizes=tmp_path / request.sizes)
+
+
 @pytest.fixture
 def signoff(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    (tmp_path / "design").mkdir()
-    shutil.copyfile(ROOT / "design" / "guard_bands.toml", tmp_path / "design" / "guard_bands.toml")
-    monkeypatch.setattr(sizing, "LIMITS_PATH", ROOT / "signoff" / "stacked_multiplier.limits.toml")
-    monkeypatch.setattr(sizing, "BANDS_PATH", tmp_path / "design" / "guard_bands.toml")
-    monkeypatch.setattr(verify, "SIZES", tmp_path / "design" / "sizes.toml")
-    monkeypatch.setattr(verify, "CONFIG", ROOT / "signoff" / "stacked_multiplier.toml")
-    stub = Signoff(tmp_path / "sizing")
+    stub = Signoff(tmp_path / "sizing", local(verify.STACKED, tmp_path))
+    monkeypatch.setattr(verify, "run_command", stub)
+    return stub
+
+
+@pytest.fixture
+def block(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    stub = Signoff(tmp_path / "sizing", local(verify.DIFFERENTIAL, tmp_path))
     monkeypatch.setattr(verify, "run_command", stub)
     return stub
 
@@ -330,6 +419,8 @@ def test_failed_command_names_its_log_and_shows_its_end(tmp_path):
 
 def test_benches_are_those_the_config_names(tmp_path):
     assert verify.configured_benches(ROOT / "signoff" / "stacked_multiplier.toml") == list(verify.BENCHES)
+    assert verify.configured_benches(ROOT / "signoff" / "differential_multiplier.toml",
+                                     verify.DIFFERENTIAL_BENCHES) == list(verify.DIFFERENTIAL_BENCHES)
 
     config = tmp_path / "config.toml"
     config.write_text('[[bench]]\nname = "offset"\n\n[[bench]]\nname = "transfer"\n\n[[bench]]\nname = "tempco"\n')
@@ -340,20 +431,60 @@ def test_benches_are_those_the_config_names(tmp_path):
 
 
 def test_sizes_are_built_copied_and_netlisted(signoff, tmp_path):
-    verify.size_and_build(signoff.out, 3, tmp_path / "round1")
+    verify.size_and_build(signoff.out, 3, tmp_path / "round1", signoff.request)
 
     assert signoff.commands == [["make", "--no-print-directory", "sizes", "WORKERS=3"],
                                 ["make", "--no-print-directory", "schematics", "benches"]]
-    assert verify.SIZES.read_text() == "# sized\n"
+    assert (tmp_path / "design" / "sizes.toml").read_text() == "# sized\n"
+
+
+def test_block_sizes_are_built_copied_and_netlisted(block, tmp_path):
+    verify.size_and_build(block.out, 3, tmp_path / "round1", block.request)
+
+    assert block.commands == [["make", "--no-print-directory", "differential-sizes", "WORKERS=3"],
+                              ["make", "--no-print-directory", "differential-schematics", "differential-benches"]]
+    assert (tmp_path / "design" / "differential_sizes.toml").read_text() == "# sized\n"
+    assert not (tmp_path / "design" / "sizes.toml").exists()
+
+
+def test_stacked_request_is_the_one_make_verify_sizes_always_ran():
+    request = verify.STACKED
+
+    assert request.target is search.TARGETS["stacked_multiplier"]
+    assert (request.config, request.sizes) == (Path("signoff/stacked_multiplier.toml"), Path("design/sizes.toml"))
+    assert (request.limits, request.bands) == (sizing.LIMITS_PATH, sizing.BANDS_PATH)
+    assert (request.sizes_goal, request.build_goals) == ("sizes", ("schematics", "benches"))
+    assert request.benches is verify.BENCHES
+    out = Path("build/sizing")
+    assert request.prediction(out) == out / "prediction.csv"
+    assert request.report(out) == out / "report.md"
+    assert request.rounds(out) == out / "verify"
+
+
+def test_block_request_has_its_own_files_and_targets():
+    request = verify.DIFFERENTIAL
+
+    assert request.target is search.TARGETS["differential_multiplier"]
+    assert request.config == Path("signoff/differential_multiplier.toml")
+    assert request.sizes == Path("design/differential_sizes.toml")
+    assert request.limits == Path("signoff/differential_multiplier.limits.toml")
+    assert request.bands == Path("design/differential_guard_bands.toml")
+    assert (request.sizes_goal, request.build_goals) == \
+        ("differential-sizes", ("differential-schematics", "differential-benches"))
+    assert "output_balance" in request.benches["transfer"][0]
+    out = Path("build/sizing")
+    assert request.prediction(out) == out / "differential_prediction.csv"
+    assert request.report(out) == out / "differential_report.md"
+    assert request.rounds(out) == out / "differential_verify"
 
 
 def test_each_bench_is_simulated_once_on_the_schematic(signoff, tmp_path):
     folder = tmp_path / "round1"
 
-    values = verify.simulate(list(verify.BENCHES), 3, folder)
+    values = verify.simulate(list(verify.BENCHES), 3, folder, signoff.request)
 
     assert values == {name: points for rows in SIMULATED.values() for name, points in rows.items()}
-    config = str(verify.CONFIG)
+    config = str(signoff.request.config)
     assert signoff.simulations() == [
         ["signoff", "sim", "-j", "3", "--out", str(folder / "transfer"), config, "transfer", "--schematic"],
         ["signoff", "sim", "-j", "3", "--out", str(folder / "region"), config, "region", "--schematic"],
@@ -381,6 +512,16 @@ def test_bad_values_file_of_a_bench_is_named(tmp_path, monkeypatch, text, named)
         verify.simulate(["region"], 2, tmp_path / "round1")
     assert str(tmp_path / "round1" / "region" / "spec" / "values.csv") in str(caught.value)
     assert named in str(caught.value)
+
+
+# the stacked cell's transfer rows alone, as a block bench that printed no kd_balance would leave them
+def test_block_transfer_without_output_balance_fails(block, tmp_path):
+    block.simulated["transfer"].pop("output_balance")
+
+    with pytest.raises(VerifyError) as caught:
+        verify.simulate(["transfer"], 2, tmp_path / "round1", block.request)
+    assert str(tmp_path / "round1" / "transfer" / "spec" / "values.csv") in str(caught.value)
+    assert "no values of row output_balance" in str(caught.value)
 
 
 # model accuracy
@@ -450,7 +591,7 @@ def test_report_shows_worst_figures_errors_and_aims(supplies):
             f"40 at {hot} (270 against 310) | missed |") in lines
     assert ("| offset | offset_low_pct | at least -10 | relative 0.3 | -7.5 at slow 5 V 125 C | -7 at slow 5 V 125 C | "
             "0.5 at slow 5 V 125 C (-7.5 against -7) | met |") in lines
-    assert f"| bandwidth | | | | | | | not run: its bench is not in {verify.CONFIG} |" in lines
+    assert f"| bandwidth | | | | | | | not run: its bench is not in {verify.STACKED.config} |" in lines
     assert "| supply current | 2.00 % | typical 3 V -40 C | 270 | 275.4 | 2 % |" in lines
     assert "| linearity | 0.2 | slow 5 V 125 C | 1.7 | 1.9 |  |" in lines
     assert "| triode margin | 2 | slow 5 V 125 C | 62 | 60 | 10 mV |" in lines
@@ -460,23 +601,23 @@ def test_report_shows_worst_figures_errors_and_aims(supplies):
 # whole check
 
 def test_clean_round_writes_the_report(signoff):
-    path, missing = verify.verify(signoff.out, 2)
+    path, missing = verify.verify(signoff.out, 2, signoff.request)
 
     assert path == signoff.out / "report.md" and missing == []
     lines = path.read_text().splitlines()
     assert f"| 1 | {(signoff.out / 'verify' / 'round1').as_posix()} | none |" in lines
     assert "| offset sigma | x 1.071 | typical 3 V -40 C | 2.5 | 2.333 | x 1.3 |" in lines
     assert len(signoff.simulations()) == 4
-    assert sizing.load_bands(sizing.BANDS_PATH) == BANDS
+    assert sizing.load_bands(signoff.request.bands) == BANDS
 
 
 # 300 uA against 270 uA predicted is 30 uA past a 5.4 uA band, so the band grows to 1.25 x 30 / 270, 0.14
 def test_grown_band_sends_the_check_round_again(signoff):
     signoff.simulated["transfer"]["supply_current"][SLOW] = [300.0]
 
-    path, _ = verify.verify(signoff.out, 2)
+    path, _ = verify.verify(signoff.out, 2, signoff.request)
 
-    band = sizing.load_bands(sizing.BANDS_PATH)["supply_current"]
+    band = sizing.load_bands(signoff.request.bands)["supply_current"]
     assert band.value == 0.14 and band.history[-1].startswith("round 1 (")
     lines = path.read_text().splitlines()
     assert f"| 1 | {(signoff.out / 'verify' / 'round1').as_posix()} | supply_current |" in lines
@@ -487,16 +628,51 @@ def test_band_still_growing_in_the_last_round_fails(signoff):
     signoff.simulated["transfer"]["supply_current"][SLOW] = [300.0]
 
     with pytest.raises(VerifyError, match="bands still grew in round 1: supply_current"):
-        verify.verify(signoff.out, 2, rounds=1)
+        verify.verify(signoff.out, 2, signoff.request, rounds=1)
     assert (signoff.out / "report.md").is_file()
+
+
+def test_block_round_writes_its_own_report_with_the_balance_simulated_only(block, tmp_path):
+    path, missing = verify.verify(block.out, 2, block.request)
+
+    assert path == block.out / "differential_report.md" and missing == []
+    assert not (block.out / "report.md").exists()
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# Sizing check of the differential block"
+    assert f"| 1 | {(block.out / 'differential_verify' / 'round1').as_posix()} | none |" in lines
+    assert ("| output_balance | kd_balance | at least 0.99 | none | not modelled | 0.9991 at slow 5 V 125 C | "
+            "| met |") in lines
+    assert any("output_balance" in line and "1 by construction" in line for line in lines)
+    config = str(ROOT / "signoff" / "differential_multiplier.toml")
+    assert all(command[6] == config for command in block.simulations())
+
+
+@pytest.mark.parametrize("simulated, rounds", [(1.99, 1), (2.01, 2)])
+def test_block_check_grows_only_its_own_bands(block, tmp_path, simulated, rounds):
+    block.simulated["transfer"]["linearity"][SLOW] = [simulated]
+    block.simulated["transfer"]["output_balance"][SLOW] = [0.98]
+
+    path, _ = verify.verify(block.out, 2, block.request)
+
+    assert len(block.simulations()) == 4 * rounds
+    bands = sizing.load_bands(tmp_path / "design" / "differential_guard_bands.toml")
+    assert bands["linearity"].value == (0.4 if rounds == 2 else 0.3)
+    assert {name: band for name, band in bands.items() if name != "linearity"} == \
+        {name: band for name, band in BLOCK_BANDS.items() if name != "linearity"}
+    assert sizing.load_bands(tmp_path / "design" / "guard_bands.toml") == BANDS
+    text = path.read_text()
+    assert text.count("| output_balance | kd_balance | at least 0.99 | none | not modelled | 0.98 at slow 5 V 125 C | "
+                      "| missed |") == 1
+    header = (tmp_path / "design" / "differential_guard_bands.toml").read_text().splitlines()[0]
+    assert "signoff/differential_multiplier.limits.toml" in header
 
 
 def test_rows_of_an_unconfigured_bench_are_reported_missing(signoff, tmp_path, monkeypatch):
     config = tmp_path / "three_benches.toml"
     config.write_text("".join(f'[[bench]]\nname = "{bench}"\n\n' for bench in ("transfer", "region", "offset")))
-    monkeypatch.setattr(verify, "CONFIG", config)
+    request = dataclasses.replace(signoff.request, config=config)
 
-    path, missing = verify.verify(signoff.out, 2)
+    path, missing = verify.verify(signoff.out, 2, request)
 
     assert missing == ["bandwidth"]
     assert "bandwidth" not in [command[7] for command in signoff.simulations()]
@@ -507,23 +683,25 @@ def test_rows_of_an_unconfigured_bench_are_reported_missing(signoff, tmp_path, m
 
 def test_main_returns_0_and_names_the_report(tmp_path, monkeypatch, capsys):
     calls = []
-    def finish(out, workers):
-        calls.append((out, workers))
-        return Path(out) / "report.md", []
+    def finish(out, workers, request):
+        calls.append((out, workers, request))
+        return request.report(out), []
 
     monkeypatch.setattr(verify, "verify", finish)
 
     assert verify.main(["--out", str(tmp_path), "--workers", "3"]) == 0
-
-    assert calls == [(str(tmp_path), 3)]
     assert f"wrote {tmp_path / 'report.md'}" in capsys.readouterr().out
+    assert verify.main(["--cell", "differential_multiplier", "--workers", "5"]) == 0
+    assert "wrote build/sizing/differential_report.md" in capsys.readouterr().out
+
+    assert calls == [(str(tmp_path), 3, verify.STACKED), ("build/sizing", 5, verify.DIFFERENTIAL)]
 
 
 @pytest.mark.parametrize("outcome, said", [
     ((Path("report.md"), ["bandwidth"]), "rows not run, their benches are not configured: bandwidth"),
     (VerifyError("build/sizing/prediction.csv: no predicted figures"), "build/sizing/prediction.csv")])
 def test_main_returns_1_on_missing_rows_or_a_failure(monkeypatch, capsys, outcome, said):
-    def finish(out, workers):
+    def finish(out, workers, request):
         if isinstance(outcome, Exception):
             raise outcome
         return outcome

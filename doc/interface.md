@@ -68,3 +68,31 @@ Iout is the current flowing into io1 less the current flowing into io2, which is
 The branch currents reach the reference through its outputs, so its supply current is the current from vdd (the divider's alone) plus the currents into io1 and io2. The transfer bench reports the largest of that sum over the 13x13 grid. It counts all four branches, where the stacked cell's supply counts only the two of its upper half, which is the saving that Section II.C of the paper claims for the stacked cell.
 
 The reference's testbenches (`reference_transfer`, `reference_region`, `reference_offset` and `reference_bandwidth`, built by `make reference-schematics reference-benches`) run only through `signoff sim signoff/parallel_reference.toml BENCH --schematic --out build/...`. Its rows in `signoff/parallel_reference.rows.toml` are the stacked cell's rows under the names `reference_NAME`, written by `python -m dramul.reference_rows`, without the temperature and area rows, for which the reference has no bench. Because the configuration includes the locked limits as well, signoff reports the stacked cell's own rows as not measured, and `signoff sim` exits with 1 even when every reference row is met. Read the figures from `spec/values.csv` of the run instead of the exit code.
+
+## Differential block
+
+`differential_multiplier` gives the product as two currents of opposite sign. It holds the forward stack of Fig. 2 with its mid node on zp (M1F to M8F, the stacked cell's devices) and the reversed stack on zn (M1R to M8R), which is the same stack with its x copies exchanged in both halves. Section II.C of the paper notes that the reversed order reverses the output current, so Id = I(zp) - I(zn) = 2 Km x y, with Km one stack's gain. One res_xhigh_po divider gives vcm for both stacks. Each output's current is counted positive where it leaves the block, as z's is in the stacked cell, and both outputs must be held at VDD/2 by their loads.
+
+| pin | kind | level | description |
+|---|---|---|---|
+| vdd | supply | 3.0 to 5.0 V | supply of both stacks and of the divider |
+| vss | supply | 0 V | ground, the lower halves' floor |
+| zp | output | VDD/2 | forward stack's current output into a virtual ground |
+| zn | output | VDD/2 | reversed stack's current output into a virtual ground |
+| vcm | output | VDD/2 | common-mode reference from the divider |
+| xp_hi_f | input | V(zp) + vcm + x | gate of M1F |
+| xn_hi_f | input | V(zp) + vcm - x | gate of M3F |
+| yp_hi_f | input | V(zp) + vcm + y | gate of M5F |
+| yn_hi_f | input | V(zp) + vcm - y | gate of M7F |
+| xp_hi_r | input | V(zn) + vcm + x | gate of M3R |
+| xn_hi_r | input | V(zn) + vcm - x | gate of M1R |
+| yp_hi_r | input | V(zn) + vcm + y | gate of M5R |
+| yn_hi_r | input | V(zn) + vcm - y | gate of M7R |
+| xp_lo | input | vcm + x | gates of M4F and M2R |
+| xn_lo | input | vcm - x | gates of M2F and M4R |
+| yp_lo | input | vcm + y | gates of M6F and M6R |
+| yn_lo | input | vcm - y | gates of M8F and M8R |
+
+Both lower halves stand on vss, so the four lower copies are shared. Each upper half stands on its own output, so each stack takes its own four upper copies built on that output's voltage. Shared upper copies would put any difference between the two virtual grounds onto one upper half's gate common mode, at 3 to 10 % of a stack's full scale per millivolt. With the block's own copies, zn held 1 mV above zp moves Id(0, 0) by 0.005 % of full scale at tt, 5.0 V, 27 C and by 0.009 % at sf, 5.0 V, 125 C, while copies shared on V(zp) give 2.2 % and 2.5 % (tests/test_differential_runs.py, `test_one_millivolt_between_outputs_keeps_the_offset_small`). The driver rail of the upper copies is that of the stacked cell, 150 mV above vdd plus the driver's own headroom.
+
+The block draws its supply through both upper halves and the divider. Its benches (`differential_transfer`, `differential_region`, `differential_offset`, `differential_bandwidth` and `differential_tempco`, built by `make differential-schematics differential-benches`) hold zp and zn each with an ideal VDD/2 source and take Id as i(vzp) - i(vzn). The transfer bench also fits each output alone (k1_ua_per_v2 and k2_ua_per_v2) and prints kd_balance = Kd / (abs(K1) + abs(K2)), which is 1 for a sound block, near 0 with the reversed stack uncrossed and -1 with the outputs swapped. The offset bench also prints the output common mode (I(zp) + I(zn)) / 2 at x = y = 0 as common_mode_pct.

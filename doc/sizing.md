@@ -112,7 +112,7 @@ The follower-to-triode W/L ratio is 1.262. Of 233 candidates none keeps every ro
 | linearity | 1.72 % | 2.02 % | at most 3 % | fast, 3.0 V, 27 C | |
 | bandwidth | 12.59 MHz | 1.26 MHz | at least 10 MHz | slow, 3.0 V, 125 C | missed, 87.4 % of the limit past it |
 
-The bandwidth row is missed with its 90 % band only: 12.59 MHz is above the 10 MHz limit, but the band asks for 100 MHz. That band was set for the stacked cell, whose model stays flat where its benches leave the band upwards, while the reference's model rolls off. The reference's own bandwidth bench on its schematic, in the `make reference` run of commit 0d27afe, gives at least 17.67 MHz at every point (fs, 3.0 V, 125 C the least), so the row itself holds there (doc/comparison.md). The closest any candidate came to the band is 38.02 MHz (fs, 3.0 V, 125 C), with the triode at 10/10 um and the follower at 12.46/10 um, which misses the supply and the offset rows as well. The widest bandwidth comes from the shortest devices, and supply and offset together need long ones, so no candidate of the list keeps all three. The reference's Km at tt, 27 C is 124.2 uA/V2 at 3.3 V and 109.6 uA/V2 at 5.0 V, its divider draws at most 4.67 uA and its estimated area is 18,177 um2.
+The bandwidth row is missed with its 90 % band only: 12.59 MHz is above the 10 MHz limit, but the band asks for 100 MHz. That band was set for the stacked cell, whose model stays flat where its benches leave the band upwards, while the reference's model rolls off. The reference's own bandwidth bench on its schematic, in the `make reference` run of commit 0d27afe, gives at least 17.67 MHz at every point (fs, 3.0 V, 125 C the least), so the row itself holds there (Stacked cell against the parallel reference). The closest any candidate came to the band is 38.02 MHz (fs, 3.0 V, 125 C), with the triode at 10/10 um and the follower at 12.46/10 um, which misses the supply and the offset rows as well. The widest bandwidth comes from the shortest devices, and supply and offset together need long ones, so no candidate of the list keeps all three. The reference's Km at tt, 27 C is 124.2 uA/V2 at 3.3 V and 109.6 uA/V2 at 5.0 V, its divider draws at most 4.67 uA and its estimated area is 18,177 um2.
 
 ## Guard bands
 
@@ -126,9 +126,11 @@ This is where the triode margin binds. vcm is 1.5 V, grid index 60. At x = -150 
 
 `make verify-sizes` runs outside CI. It sizes, renders and netlists the schematic and benches from the sizer's output, and runs `signoff sim signoff/stacked_multiplier.toml BENCH --schematic` once a bench, with 40 mismatch samples for the offset bench, at every corner, supply and temperature. It reads the row figures from the spec/values.csv that signoff leaves (and Km from each transfer run's printed figures), and writes build/sizing/report.md with predicted against simulated figures for every row and the largest error of each. A band that grows sends the check back to the sizer, for at most three rounds.
 
+`make differential-verify-sizes` runs the same check on the differential block, with signoff/differential_multiplier.toml, the block's own limits and design/differential_guard_bands.toml, and writes build/sizing/differential_report.md with its rounds under build/sizing/differential_verify. It never reads or grows design/guard_bands.toml. The block has one binding row more than the stacked cell, output_balance (kd_balance of the transfer post, at least 0.99). The sizer has no figure for it, because its model gives both outputs equal and opposite halves of the product, so the balance is 1 by construction. The row is therefore read on the schematic alone, the report says so, and it never grows a band.
+
 ## Sizing check result
 
-`make verify-sizes WORKERS=8` at commit ae6fc5b ran one round in 175 s and grew no band (build/sizing/report.md). Every binding row's prediction is set against `signoff sim --schematic` at all 63 points, with 40 samples for the offset.
+`make verify-sizes WORKERS=8` at commit ae6fc5b ran one round in 175 s and grew no band (build/sizing/report.md). Every binding row's prediction is set against `signoff sim --schematic` at all 63 points, with 40 samples for the offset. `make verify-sizes WORKERS=5` at commit 4b643ad, after the check learned to take other cells, wrote the same report path with the same figures in one round of 253 s.
 
 | row | worst predicted | worst on the schematic | where |
 |---|---|---|---|
@@ -150,7 +152,40 @@ The largest errors of the table model against the schematic over all 63 points m
 | follower margin | 3.3 mV | 10 mV |
 | offset sigma | a factor of 1.02 | a factor of 1.3 |
 
-The bandwidth model has no aim and misses by far, as its section says, which the row's 90 % band absorbs. Note that the sizing check runs on the schematic. On the extracted cell of that time the offset read -8.29 / +9.28 % and the bandwidth 125.3 MHz at the same corner (the CI job at commit 7c0243c, before the channel was balanced), so the offset's 30 % band is what kept the extracted cell inside its row. The balanced channel reads -5.91 / +7.41 % and 754.3 MHz (doc/design.md, Sign-off). A first run of the check read the offset's two ends in spec/values.csv as if they were samples and grew the offset band to 4.03. That was a fault of the check, mended before the run above, and tests/test_verify.py now reads a copy of those lines.
+The bandwidth model has no aim and misses by far, as its section says, which the row's 90 % band absorbs. Note that the sizing check runs on the schematic. On the extracted cell of that time the offset read -8.29 / +9.28 % and the bandwidth 125.3 MHz at the same corner (the CI job at commit 7c0243c, before the channel was balanced), so the offset's 30 % band is what kept the extracted cell inside its row. The balanced channel reads -5.91 / +7.41 % and 754.3 MHz (design notes, Sign-off). A first run of the check read the offset's two ends in spec/values.csv as if they were samples and grew the offset band to 4.03. That was a fault of the check, mended before the run above, and tests/test_verify.py now reads a copy of those lines.
+
+## Differential block sizing check result
+
+`make differential-verify-sizes WORKERS=1` at commit 1babc10 sized the block to its committed sizes (triode 11/17.5 um and follower 11.98/15 um, two fingers each, ratio 1.271, four divider segments a string), so design/differential_sizes.toml did not change. It then ran every bench of the block on the sized schematic at all 63 points, the offset with 40 samples at every corner (2,520 runs), in one round (build/sizing/differential_verify/round1) that grew no band, and wrote build/sizing/differential_report.md in 756 s on one core. Every binding row holds on the schematic at all 63 points.
+
+An earlier run of the check at commit 4b643ad stopped at the region bench, because the region post read the instance line of the cell alone, and xschem wraps the block's 17 pins onto a `+` continuation line. The post now joins continuation lines (tests/test_differential.py), and every figure of this run in the two tables below equals, to the digits shown, those of the three separate `signoff sim` runs that stood in for the check at commit 4b643ad.
+
+| row | worst predicted | worst on the schematic | where |
+|---|---|---|---|
+| supply_current | 289.2 uA | 289.1 uA | slow_nmos_fast_pmos, 5.0 V, -40 C |
+| triode_margin | 61.6 mV | 63.8 mV | fast_nmos_slow_pmos, 3.0 V, -40 C |
+| follower_margin | 583.8 mV | 585.2 mV | slow_nmos_fast_pmos, 3.0 V, 125 C |
+| linearity | 1.69 % | 1.67 % | fast_nmos_slow_pmos, 3.3 V, -40 C |
+| output_balance | not modelled | 1 (to six digits) | every point |
+| x_feedthrough | 0 (symmetric) | 1.9e-8 % | fast, 5.0 V, 125 C |
+| y_feedthrough | 0 (symmetric) | 1.1e-8 % | slow, 5.0 V, 125 C |
+| offset, mean - 3 sigma | -5.51 % | -5.77 % | slow_nmos_fast_pmos, 5.0 V, 125 C |
+| offset, mean + 3 sigma | +5.51 % | +5.30 % | slow_nmos_fast_pmos, 5.0 V, 125 C |
+| bandwidth | 1000 MHz (top of sweep) | 305.5 MHz | fast_nmos_slow_pmos, 3.0 V, 125 C |
+
+The table model meets every aim on the block as well:
+
+| figure | largest error | aim |
+|---|---|---|
+| supply current | 0.65 % | 2 % |
+| Km | 0.24 % | 2 % |
+| triode margin | 3.4 mV | 10 mV |
+| follower margin | 1.6 mV | 10 mV |
+| offset sigma | a factor of 1.006 | a factor of 1.3 |
+
+The bandwidth is again the row the model misses by most, 1000 MHz predicted against 305.5 MHz on the schematic, which is well inside its 90 % band. The stacked cell's schematic reads 574.8 MHz at the same corner.
+
+The stretch row k_temperature_ratio is missed at every one of its 21 points in one run of the tempco bench on the schematic at commit 4b643ad (build/sizing/verify_tempco). The worst ratio is 2.644 at fast_nmos_slow_pmos, 3.3 V, where Kd falls from 393.2 uA/V2 at -40 C to 148.7 uA/V2 at 125 C, against a limit of 1.5. The offset bench's stretch rows, which signoff reads at the typical corner alone, hold there (common mode -2.85 to +2.82 %, feedthrough under mismatch within +/-0.63 %).
 
 ## Run time
 
