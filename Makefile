@@ -26,31 +26,47 @@ REFERENCE_SYMBOL := xschem/$(REFERENCE).sym
 REFERENCE_BENCHES := transfer region offset bandwidth
 REFERENCE_BENCH_SHEETS := $(REFERENCE_BENCHES:%=xschem/reference_%.sch)
 REFERENCE_BENCH_NETLISTS := $(REFERENCE_BENCHES:%=build/benches/reference_%.spice)
+DIFFERENTIAL := differential_multiplier
+DIFFERENTIAL_SIZES := design/differential_sizes.toml
+DIFFERENTIAL_SCHEMATIC := xschem/$(DIFFERENTIAL).sch
+DIFFERENTIAL_NETLIST := build/netlist/$(DIFFERENTIAL).spice
+DIFFERENTIAL_SYMBOL := xschem/$(DIFFERENTIAL).sym
+DIFFERENTIAL_BENCH_SHEETS := $(BENCHES:%=xschem/differential_%.sch)
+DIFFERENTIAL_BENCH_NETLISTS := $(BENCHES:%=build/benches/differential_%.spice)
 DEVICE_PARAMS := build/gds/devices/devices_params.tcl
 DEVICES_STAMP := build/gds/devices/.done
 GDS := build/gds/$(CELL).gds
 LAYOUT_CHECK := build/layout_check/report.txt
+DIFFERENTIAL_DEVICE_PARAMS := build/gds/differential_devices/devices_params.tcl
+DIFFERENTIAL_DEVICES_STAMP := build/gds/differential_devices/.done
+DIFFERENTIAL_GDS := build/gds/$(DIFFERENTIAL).gds
+DIFFERENTIAL_LAYOUT_CHECK := build/layout_check/$(DIFFERENTIAL)/report.txt
 PICTURE := doc/$(CELL)_layout.png
+DIFFERENTIAL_PICTURE := doc/$(DIFFERENTIAL)_layout.png
 TABLES := $(foreach process,tt ss ff sf fs,$(foreach temp,-40 27 125,build/tables/nfet_g5v0d10v5_$(process)_$(temp).npz))
 SIZING := build/sizing
 CHARACTERISATION := $(SIZING)/characterisation.npz
 BUILT_SIZES := $(SIZING)/sizes.toml
 BUILT_REFERENCE_SIZES := $(SIZING)/reference_sizes.toml
+BUILT_DIFFERENTIAL_SIZES := $(SIZING)/differential_sizes.toml
 
 include xschem/flags.mk
 XSCHEM_RCFILE := $(KIT)/libs.tech/xschem/xschemrc
 
-.PHONY: all venv equations tables sizes reference-sizes verify-sizes schematics benches devices gds layout-check \
-	tap-probe picture signoff reference coupling datasheet test unit clean
+.PHONY: all venv equations tables sizes reference-sizes differential-sizes verify-sizes differential-verify-sizes \
+	schematics benches devices gds layout-check differential-gds differential-layout-check \
+	tap-probe picture differential-picture signoff differential-signoff signoffs reference coupling differential-coupling \
+	datasheet differential-datasheet test unit clean
 .DELETE_ON_ERROR:
 
-# The comparison, the coupling check and the datasheet read what sign-off left, so they run after it even under -j.
-# Each runs after a failed one before it, and the first failure's exit status wins.
-all: equations tables sizes layout-check signoff
+# The comparison, the coupling checks and the datasheets read what the sign-offs left, so they run after them even
+# under -j. Each runs after a failed one before it, and the first failure's exit status wins.
+all: equations tables sizes layout-check differential-layout-check signoffs
 	$(MAKE) --no-print-directory reference; compared=$$?; \
 	$(MAKE) --no-print-directory coupling; coupled=$$?; \
+	$(MAKE) --no-print-directory differential-coupling; differential=$$?; \
 	$(MAKE) --no-print-directory datasheet; written=$$?; \
-	[ $$compared -ne 0 ] && exit $$compared; [ $$coupled -ne 0 ] && exit $$coupled; exit $$written
+	for status in $$compared $$coupled $$differential; do [ $$status -ne 0 ] && exit $$status; done; exit $$written
 
 venv: $(VENV)/.installed
 
@@ -126,6 +142,39 @@ $(REFERENCE_BENCH_NETLISTS): build/benches/%.spice: xschem/%.sch $(REFERENCE_SYM
 	grep -q '^xdut .* $(REFERENCE)$$' $@ || { echo "xschem placed no xdut of $(REFERENCE) in $@"; exit 1; }
 	! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; exit 1; }
 
+# differential block: forward and reversed stacks, schematic and netlist from its own sizes
+.PHONY: differential-schematics differential-benches
+differential-schematics: $(DIFFERENTIAL_NETLIST)
+
+$(DIFFERENTIAL_SCHEMATIC): $(DIFFERENTIAL_SIZES) templates/$(DIFFERENTIAL).sch.j2 templates/$(CELL).sch.j2 dramul/*.py \
+		| venv
+	$(DRAMUL) --sizes $(DIFFERENTIAL_SIZES) schematic --cell $(DIFFERENTIAL) --out $@
+
+$(DIFFERENTIAL_NETLIST): $(DIFFERENTIAL_SCHEMATIC) xschem/flags.mk
+	mkdir -p $(dir $@) $(HOME)/.xschem
+	rm -f $@
+	xschem $(XSCHEM_FLAGS) --rcfile $(XSCHEM_RCFILE) --tcl 'set top_is_subckt 1; $(XSCHEM_TCL)' \
+		-o $(abspath $(dir $@)) -N $(notdir $@) $(DIFFERENTIAL_SCHEMATIC) > build/netlist/$(DIFFERENTIAL).log 2>&1 \
+		|| { cat build/netlist/$(DIFFERENTIAL).log; exit 1; }
+	grep -q '^.subckt $(DIFFERENTIAL) ' $@ || { echo "xschem wrote no $(DIFFERENTIAL) subcircuit"; exit 1; }
+
+# differential block's testbenches
+differential-benches: $(DIFFERENTIAL_BENCH_NETLISTS)
+
+$(DIFFERENTIAL_SYMBOL) $(DIFFERENTIAL_BENCH_SHEETS) &: templates/bench.sch.j2 templates/$(CELL).sym.j2 \
+		templates/$(DIFFERENTIAL).sym.j2 $(BENCHES:%=templates/%.sch.j2) dramul/*.py | venv
+	$(DRAMUL) benches --cell $(DIFFERENTIAL) --out xschem
+
+$(DIFFERENTIAL_BENCH_NETLISTS): build/benches/%.spice: xschem/%.sch $(DIFFERENTIAL_SYMBOL) $(DIFFERENTIAL_SCHEMATIC) \
+		xschem/flags.mk
+	mkdir -p $(dir $@) $(HOME)/.xschem
+	rm -f $@
+	xschem $(XSCHEM_FLAGS) --rcfile $(XSCHEM_RCFILE) --tcl 'set top_is_subckt 0; $(XSCHEM_TCL); append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+		-o $(abspath $(dir $@)) -N $(notdir $@) $< > build/benches/$*.log 2>&1 \
+		|| { cat build/benches/$*.log; exit 1; }
+	grep -A1 '^xdut ' $@ | grep -q ' $(DIFFERENTIAL)$$' || { echo "xschem placed no xdut of $(DIFFERENTIAL) in $@"; exit 1; }
+	! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; exit 1; }
+
 # device views
 devices: $(DEVICES_STAMP)
 
@@ -150,6 +199,27 @@ $(GDS): $(DEVICES_STAMP) layout/assemble.py $(SIZES) dramul/*.py
 layout-check: $(GDS)
 	PYTHONPATH=$(CURDIR) $(PYTHON_EXE) -m dramul.layout_check --gds $(GDS) --sizes $(SIZES) --out $(LAYOUT_CHECK)
 
+# differential block: its own device views, so that the stacked cell's build is left alone
+$(DIFFERENTIAL_DEVICE_PARAMS): $(DIFFERENTIAL_SIZES) dramul/*.py
+	PYTHONPATH=$(CURDIR) $(PYTHON_EXE) -m dramul.cli --sizes $(DIFFERENTIAL_SIZES) device-params \
+		--cell $(DIFFERENTIAL) --out $@
+
+$(DIFFERENTIAL_DEVICES_STAMP): $(DIFFERENTIAL_DEVICE_PARAMS) layout/devices.tcl
+	cd $(dir $@) && DRAMUL_DEVICES=$(notdir $(DIFFERENTIAL_DEVICE_PARAMS)) magic -dnull -noconsole \
+		-rcfile $(KIT)/libs.tech/magic/sky130A.magicrc $(abspath layout/devices.tcl) > magic.log 2>&1 \
+		|| { cat magic.log; exit 1; }
+	touch $@
+
+differential-gds: $(DIFFERENTIAL_GDS)
+
+$(DIFFERENTIAL_GDS): $(DIFFERENTIAL_DEVICES_STAMP) layout/assemble.py $(DIFFERENTIAL_SIZES) dramul/*.py
+	PYTHONPATH=$(CURDIR) $(PYTHON_EXE) layout/assemble.py --cell $(DIFFERENTIAL) --sizes $(DIFFERENTIAL_SIZES) \
+		--devices $(dir $(DIFFERENTIAL_DEVICES_STAMP)) --out $@
+
+differential-layout-check: $(DIFFERENTIAL_GDS)
+	PYTHONPATH=$(CURDIR) $(PYTHON_EXE) -m dramul.layout_check --cell $(DIFFERENTIAL) --gds $(DIFFERENTIAL_GDS) \
+		--sizes $(DIFFERENTIAL_SIZES) --out $(DIFFERENTIAL_LAYOUT_CHECK)
+
 # A copy of the project with the n-well 0.1 um from every p+ tie ring, built under build/tap_probe.
 # Sign-off's DRC passes it although diff/tap.11 asks for 0.13 um, so the layout check measures that spacing.
 TAP_PROBE := build/tap_probe
@@ -162,6 +232,10 @@ tap-probe:
 
 picture: $(GDS)
 	klayout -zz -r doc/layout_picture.py -rd gds=$(GDS) -rd png=$(PICTURE)
+
+# the block is eight times as wide as it is high, so its picture is lower
+differential-picture: $(DIFFERENTIAL_GDS)
+	klayout -zz -r doc/layout_picture.py -rd gds=$(DIFFERENTIAL_GDS) -rd png=$(DIFFERENTIAL_PICTURE) -rd height=420
 
 # device tables, WORKERS ngspice runs at a time (default DRAMUL_WORKERS or half the cores)
 tables: $(TABLES)
@@ -187,13 +261,34 @@ $(BUILT_REFERENCE_SIZES): $(TABLES) $(CHARACTERISATION) dramul/sizing.py dramul/
 		dramul/sizes.py dramul/devices.py signoff/$(CELL).limits.toml design/guard_bands.toml | venv
 	$(PYTHON) -m dramul.search --cell parallel_reference --out $(SIZING) $(if $(WORKERS),--workers $(WORKERS))
 
+# the differential block, sized from its own limits and guard bands; design/differential_sizes.toml must equal it
+differential-sizes: $(BUILT_DIFFERENTIAL_SIZES)
+
+$(BUILT_DIFFERENTIAL_SIZES): $(TABLES) $(CHARACTERISATION) dramul/sizing.py dramul/search.py dramul/cell.py \
+		dramul/placement.py dramul/sizes.py dramul/devices.py signoff/$(DIFFERENTIAL).limits.toml \
+		design/differential_guard_bands.toml | venv
+	$(PYTHON) -m dramul.search --cell $(DIFFERENTIAL) --out $(SIZING) $(if $(WORKERS),--workers $(WORKERS))
+
 # sizing check, outside CI: the benches on the sized schematic through signoff sim, at most three rounds
 verify-sizes: $(TABLES) | venv
 	$(PYTHON) -m dramul.verify --workers $(or $(WORKERS),2)
 
+# the differential block's check, growing only design/differential_guard_bands.toml
+differential-verify-sizes: $(TABLES) | venv
+	$(PYTHON) -m dramul.verify --cell $(DIFFERENTIAL) --workers $(or $(WORKERS),2)
+
 # sign-off
 signoff: $(BUILT_SIZES) $(BUILT_REFERENCE_SIZES) $(NETLIST) $(BENCH_NETLISTS) $(GDS)
 	signoff run signoff/$(CELL).toml
+
+# the differential block's sign-off on its extracted layout
+differential-signoff: $(BUILT_DIFFERENTIAL_SIZES) $(DIFFERENTIAL_NETLIST) $(DIFFERENTIAL_BENCH_NETLISTS) $(DIFFERENTIAL_GDS)
+	signoff run signoff/$(DIFFERENTIAL).toml
+
+# Both sign-offs run side by side. The stacked cell's fault entries run one at a time and leave a core idle for
+# about 20 minutes on two cores, and the block's spec runs fill it. Each run's output is printed when it ends.
+signoffs:
+	$(MAKE) --no-print-directory -j2 -k --output-sync=target signoff differential-signoff
 
 # parallel reference of Fig. 1(a) against the stacked cell, on values.csv of the sign-off above
 REFERENCE_CONFIG := signoff/parallel_reference.toml
@@ -232,24 +327,39 @@ COUPLING_REPORT := build/coupling/report.txt
 coupling: | venv
 	$(PYTHON) -m dramul.coupling --netlist $(COUPLING_NETLIST) --out $(COUPLING_REPORT)
 
-# datasheet from one sign-off run, checked against this tree's commit (doc/datasheet.md and doc/datasheet/)
+differential-coupling: | venv
+	$(PYTHON) -m dramul.coupling --cell $(DIFFERENTIAL)
+
+# Datasheets, each from its cell's own sign-off run and checked against this tree's commit: doc/datasheet.md and
+# doc/datasheet/ for the stacked cell, doc/differential_datasheet.md and doc/differential_datasheet/ for the block.
+# The block's is written even after the stacked cell's failed, and the first failure's exit status wins.
 DATASHEET_RUN ?= build/signoff/$(CELL)
+DIFFERENTIAL_DATASHEET_RUN ?= build/signoff/$(DIFFERENTIAL)
 DATASHEET_TREE ?= .
+DATASHEET = $(PYTHON) -m dramul.datasheet --tree $(DATASHEET_TREE) --out doc
+DIFFERENTIAL_DATASHEET = $(DATASHEET) --cell $(DIFFERENTIAL) --run $(DIFFERENTIAL_DATASHEET_RUN)
 
 datasheet: | venv
-	$(PYTHON) -m dramul.datasheet --run $(DATASHEET_RUN) --tree $(DATASHEET_TREE) --out doc
+	$(DATASHEET) --cell $(CELL) --run $(DATASHEET_RUN); written=$$?; \
+	$(DIFFERENTIAL_DATASHEET); differential=$$?; \
+	[ $$written -ne 0 ] && exit $$written; exit $$differential
+
+differential-datasheet: | venv
+	$(DIFFERENTIAL_DATASHEET)
 
 # the unit tests run first, so that they see the committed schematic before make renders it again
 unit: venv
 	$(PYTHON) -m pytest -q
 
-# the comparison and the coupling check run even after a failed step, and the first failure's exit status wins
-test: unit $(EQUATIONS) $(TABLES) $(BUILT_SIZES) $(BUILT_REFERENCE_SIZES) $(NETLIST) $(BENCH_NETLISTS) $(GDS) \
-		layout-check
-	signoff run signoff/$(CELL).toml; signed=$$?; \
+# the comparison and the coupling checks run even after a failed sign-off, and the first failure's exit status wins
+test: unit $(EQUATIONS) $(TABLES) $(BUILT_SIZES) $(BUILT_REFERENCE_SIZES) $(BUILT_DIFFERENTIAL_SIZES) $(NETLIST) \
+		$(BENCH_NETLISTS) $(GDS) $(DIFFERENTIAL_NETLIST) $(DIFFERENTIAL_BENCH_NETLISTS) $(DIFFERENTIAL_GDS) \
+		layout-check differential-layout-check
+	$(MAKE) --no-print-directory signoffs; signed=$$?; \
 	$(MAKE) --no-print-directory reference; compared=$$?; \
 	$(MAKE) --no-print-directory coupling; coupled=$$?; \
-	[ $$signed -ne 0 ] && exit $$signed; [ $$compared -ne 0 ] && exit $$compared; exit $$coupled
+	$(MAKE) --no-print-directory differential-coupling; differential=$$?; \
+	for status in $$signed $$compared $$coupled; do [ $$status -ne 0 ] && exit $$status; done; exit $$differential
 
 clean:
 	rm -rf build

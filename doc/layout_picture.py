@@ -1,4 +1,4 @@
-# Renders the cell's layout to PNG: klayout -zz -r doc/layout_picture.py -rd gds=... -rd png=...
+# Renders a cell's layout to PNG: klayout -zz -r doc/layout_picture.py -rd gds=... -rd png=... [-rd height=PIXELS]
 import os
 
 import pya
@@ -15,5 +15,5 @@ view.max_hier()
 view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.save_image_with_options(png, 2400, 900, 0, 0, 0, pya.DBox(), False)
+view.save_image_with_options(png, 2400, int(globals().get("height", "900")), 0, 0, 0, pya.DBox(), False)
 print(f"wrote {png}")

@@ -1,4 +1,5 @@
-"""Layout check of the stacked multiplier: p-well ties, guard rings, centroids and the p+ tap to n-well spacing."""
+"""Layout check of the stacked multiplier or the differential block: p-well ties, guard rings, centroids and the
+p+ tap to n-well spacing."""
 
 import argparse
 import csv
@@ -10,12 +11,13 @@ from pathlib import Path
 import klayout.db as db
 
 from dramul import sizes as sizes_module
-from dramul.cell import transistor
+from dramul.cell import CELLS, STACKED
 from dramul.output import read_text, write_atomic
 from dramul.sizes import GRID
 
-CELL = "stacked_multiplier"
+CELL = STACKED.name
 PLACEMENT_COLUMNS = ["unit", "device", "cell", "row", "x_um", "y_um"]
+STACK_COLUMN = "stack"     # only in the placement of a cell of two stacks
 UNIT_LETTERS = "abcd"
 DIVIDER_CELL = "divider_segment"
 
@@ -46,6 +48,7 @@ class Tile:
     role: str               # triode or follower
     x: float
     y: float
+    stack: str = ""         # F or R in the differential block
 
 
 @dataclass
@@ -117,13 +120,13 @@ def _tile(path, index, row, sizes):
         if device or not row["cell"].startswith("dummy_") or role not in ("triode", "follower"):
             raise InputError(f"{path}: row {index}: a dummy must name no device and a dummy_triode or "
                              f"dummy_follower cell, not {row['device']!r} and {row['cell']!r}")
-        return Tile(f"dummy at {position(x, y)}", "", role, x, y)
+        return Tile(f"dummy at {position(x, y)}", "", role, x, y, row.get(STACK_COLUMN, ""))
     if device not in sizes.devices:
         raise InputError(f"{path}: row {index}: device {device!r} is not a device of {sizes.path}")
     if len(row["unit"]) != len(device) + 1 or not row["unit"].startswith(device) \
             or row["unit"][-1] not in UNIT_LETTERS:
         raise InputError(f"{path}: row {index}: unit {row['unit']!r} is not a unit name of {device}")
-    return Tile(row["unit"], device, sizes.devices[device].role, x, y)
+    return Tile(row["unit"], device, sizes.devices[device].role, x, y, row.get(STACK_COLUMN, ""))
 
 
 def _compare_units(path, tiles, segments, sizes):
@@ -155,12 +158,13 @@ def read_placement(path, sizes):
     text = read_text(path, InputError, "; make gds writes it beside the GDS")
 
     reader = csv.DictReader(text.splitlines())
-    if reader.fieldnames != PLACEMENT_COLUMNS:
-        raise InputError(f"{path}: the header must be {','.join(PLACEMENT_COLUMNS)}, not {reader.fieldnames}")
+    if reader.fieldnames not in (PLACEMENT_COLUMNS, PLACEMENT_COLUMNS + [STACK_COLUMN]):
+        raise InputError(f"{path}: the header must be {','.join(PLACEMENT_COLUMNS)}, with {STACK_COLUMN} after it "
+                         f"for two stacks, not {reader.fieldnames}")
     tiles, segments, seen = [], [], set()
     for index, row in enumerate(reader, start=2):
         if None in row or None in row.values():
-            raise InputError(f"{path}: row {index} does not have {len(PLACEMENT_COLUMNS)} fields")
+            raise InputError(f"{path}: row {index} does not have {len(reader.fieldnames)} fields")
         if row["cell"] == DIVIDER_CELL:
             segments.append((row["unit"], _number(path, index, row, "x_um"), _number(path, index, row, "y_um")))
             continue
@@ -175,7 +179,7 @@ def read_placement(path, sizes):
     return Plan(tiles, segments)
 
 
-def read_layout(path):
+def read_layout(path, name=CELL):
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path}: file not found; run make gds")
@@ -184,9 +188,9 @@ def read_layout(path):
         layout.read(str(path))
     except RuntimeError as error:
         raise InputError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
-    top = layout.cell(CELL)
+    top = layout.cell(name)
     if top is None:
-        raise InputError(f"{path}: holds no cell {CELL}")
+        raise InputError(f"{path}: holds no cell {name}")
     top.flatten(-1, True)
     return layout, top
 
@@ -267,16 +271,16 @@ def find_transistors(extraction):
 
 # checks
 
-def expected_wiring(name):
-    """Gate and diffusion nets of a device, or of a dummy for no name."""
+def expected_wiring(name, cell=STACKED):
+    """Gate and diffusion nets of a device of the cell's table, or of a dummy for no name."""
     if not name:
         return GROUND, (GROUND, GROUND)
-    device = transistor(name)
+    device = cell.transistor(name)
     return device.gate, tuple(sorted((device.drain, device.source)))
 
 
-def expected_tie(tile):
-    return transistor(tile.device).source if tile.device else GROUND
+def expected_tie(tile, cell=STACKED):
+    return cell.transistor(tile.device).source if tile.device else GROUND
 
 
 def wiring_text(found):
@@ -306,9 +310,9 @@ def tiles_in(extraction, polygon, plan):
             if polygon.inside(db.Point(extraction.dbu(tile.x), extraction.dbu(tile.y)))]
 
 
-def check_unit(extraction, plan, tile, matched):
+def check_unit(extraction, plan, tile, matched, cell=STACKED):
     found = matched[tile.name]
-    gate, diffusions = expected_wiring(tile.device)
+    gate, diffusions = expected_wiring(tile.device, cell)
     wanted = f"wired as {tile.device}" if tile.device else "wired as a dummy"
     at = f"at {position(tile.x, tile.y)} " if tile.device else ""
     if len(found) != 1:
@@ -332,7 +336,7 @@ def check_unit(extraction, plan, tile, matched):
     return Line(True, tile.name, f"{at}{wanted} ({wiring_text(unit)}), alone in its isolated p-well")
 
 
-def check_tie_ring(extraction, plan, tile):
+def check_tie_ring(extraction, plan, tile, cell=STACKED):
     """The p+ ring around the unit: one polygon with a hole round the unit, and on the source's net."""
     subject = tile.name
     spot = db.Point(extraction.dbu(tile.x), extraction.dbu(tile.y))
@@ -345,7 +349,7 @@ def check_tie_ring(extraction, plan, tile):
         state = "open" if candidates else "missing"
         return Line(False, subject, f"p+ tie ring {state}")
     net = net_at(extraction, "ptap", closed[0])
-    expected = expected_tie(tile)
+    expected = expected_tie(tile, cell)
     if net != expected:
         return Line(False, subject, f"p+ tie ring closed, on {net_text(net)}, expected {expected}")
     return Line(True, subject, f"p+ tie ring closed, on {net}")
@@ -403,18 +407,19 @@ def check_substrate_ring(extraction, plan):
     return Line(True, subject, f"p+ ring closed around the cell, on {GROUND}")
 
 
-def array_centre(plan, role):
-    tiles = [tile for tile in plan.tiles if tile.role == role]
+def array_centre(plan, role, stack=""):
+    tiles = [tile for tile in plan.tiles if tile.role == role and tile.stack == stack]
     xs, ys = [tile.x for tile in tiles], [tile.y for tile in tiles]
     return (min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2
 
 
-def check_centroids(plan, sizes, transistors):
-    """Each device's units, found by their wiring wherever they are, centred on their array's middle."""
+def check_centroids(plan, sizes, transistors, cell=STACKED):
+    """Each device's units, found by their wiring wherever they are, centred on the middle of the array that
+    the plan puts them in."""
     lines = []
     for name, device in sizes.devices.items():
         subject = f"{name} centroid"
-        wiring = expected_wiring(name)
+        wiring = expected_wiring(name, cell)
         units = [found for found in transistors if (found.gate, found.diffusions) == wiring]
         if len(units) != device.fingers:
             lines.append(Line(False, subject, f"{len(units)} units wired as {name} found, "
@@ -422,7 +427,8 @@ def check_centroids(plan, sizes, transistors):
             continue
         x = sum(unit.x for unit in units) / len(units)
         y = sum(unit.y for unit in units) / len(units)
-        centre_x, centre_y = array_centre(plan, device.role)
+        stack = next((tile.stack for tile in plan.tiles if tile.device == name), "")
+        centre_x, centre_y = array_centre(plan, device.role, stack)
         passed = abs(x - centre_x) <= CENTROID_TOLERANCE + 1e-9 and abs(y - centre_y) <= CENTROID_TOLERANCE + 1e-9
         lines.append(Line(passed, subject, f"{position(x, y)} from {len(units)} units, {device.role} array centre "
                                            f"{position(centre_x, centre_y)}, tolerance {CENTROID_TOLERANCE} um"))
@@ -448,26 +454,26 @@ def check_tap_spacing(extraction):
     return Line(under == 0 and least >= TAP_TO_NWELL - 1e-9, subject, text)
 
 
-def check(extraction, plan, sizes):
+def check(extraction, plan, sizes, cell=STACKED):
     transistors = find_transistors(extraction)
     matched, extra = match_tiles(plan, transistors)
     lines = []
     for tile in plan.tiles:
-        lines.append(check_unit(extraction, plan, tile, matched))
-        lines.append(check_tie_ring(extraction, plan, tile))
+        lines.append(check_unit(extraction, plan, tile, matched, cell))
+        lines.append(check_tie_ring(extraction, plan, tile, cell))
         lines.append(check_enclosure(extraction, plan, tile))
     for found in extra:
         lines.append(Line(False, f"transistor at {position(found.x, found.y)}",
                           f"{wiring_text(found)}, at no planned position"))
     lines.append(check_substrate_ring(extraction, plan))
-    lines += check_centroids(plan, sizes, transistors)
+    lines += check_centroids(plan, sizes, transistors, cell)
     lines.append(check_tap_spacing(extraction))
     return lines
 
 
-def write_report(lines, out, sources):
+def write_report(lines, out, sources, name=CELL):
     failed = [line for line in lines if not line.passed]
-    text = [f"# layout check of {CELL} from {', '.join(str(s) for s in sources)}"]
+    text = [f"# layout check of {name} from {', '.join(str(s) for s in sources)}"]
     text += [str(line) for line in lines]
     text.append(f"# {len(failed)} of {len(lines)} lines failed")
     write_atomic(out, "\n".join(text) + "\n")
@@ -476,25 +482,28 @@ def write_report(lines, out, sources):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dramul.layout_check")
-    parser.add_argument("--gds", default=f"build/gds/{CELL}.gds")
+    parser.add_argument("--cell", choices=CELLS, default=CELL)
+    parser.add_argument("--gds", help="default build/gds/CELL.gds")
     parser.add_argument("--sizes", default=str(sizes_module.DEFAULT_PATH))
     parser.add_argument("--placement", help="default: the placement file beside the GDS")
     parser.add_argument("--out", default="build/layout_check/report.txt")
     args = parser.parse_args(argv)
-    placement = Path(args.placement or Path(args.gds).with_suffix(".placement.csv"))
+    cell = CELLS[args.cell]
+    gds = args.gds or f"build/gds/{cell.name}.gds"
+    placement = Path(args.placement or Path(gds).with_suffix(".placement.csv"))
 
     # a stale report must not outlive a run that could not read its inputs
     Path(args.out).unlink(missing_ok=True)
     try:
-        sizes = sizes_module.load(args.sizes)
+        sizes = sizes_module.load(args.sizes, cell)
         plan = read_placement(placement, sizes)
-        layout, top = read_layout(args.gds)
+        layout, top = read_layout(gds, cell.name)
     except (sizes_module.SizesError, InputError) as error:
         print(f"layout_check: {error}", file=sys.stderr)
         return 2
 
-    lines = check(extract(layout, top), plan, sizes)
-    failed = write_report(lines, args.out, (args.gds, args.sizes, placement))
+    lines = check(extract(layout, top), plan, sizes, cell)
+    failed = write_report(lines, args.out, (gds, args.sizes, placement), cell.name)
     for line in failed:
         print(line)
     print(f"layout check: {len(failed)} of {len(lines)} lines failed, report in {args.out}")

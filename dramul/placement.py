@@ -3,6 +3,7 @@
 import math
 from dataclasses import dataclass
 
+from dramul.cell import STACKED
 from dramul.devices import unit_cell
 from dramul.sizes import GRID, divider_chain
 
@@ -118,6 +119,17 @@ class Tile:
     row: str
 
 
+@dataclass(frozen=True)
+class Stack:
+    """One copy of the stacked cell's arrays in a cell, under the cell's own device and net names."""
+
+    devices: dict           # stacked cell's device name to the cell's
+    nets: dict              # stacked cell's net to the cell's
+    transistors: dict       # the cell's device name to its Transistor
+    side: int = 1           # -1 for a copy reflected in x about the cell's centre
+    tag: str = ""           # what the cell's device names add to the stacked cell's (M1F: F)
+
+
 @dataclass
 class Placement:
     tiles: list
@@ -126,7 +138,53 @@ class Placement:
     half_height: dict       # row name to the half height of its holes
     channels: list          # one dict a channel, net to the y of each of its tracks, top first
     vss_tracks: dict        # active row name to its vss track, on the n-well wall on the far side from its channel
+    stack: Stack = None
 
+    @property
+    def side(self):
+        return self.stack.side
+
+    @property
+    def tracks(self):
+        return tuple(self.stack.nets[net] for net in TRACKS)
+
+    def transistor(self, name):
+        return self.stack.transistors[name]
+
+
+def stacks_of(cell):
+    """The stacks of a cell, from its transistor table against the stacked cell's. M1F and M1R are the
+    stacked cell's M1 in the stacks tagged F and R. The first stack faces right and a second one is its
+    reflection, so a cell holds one or two."""
+    template = {device.name: device for device in STACKED.transistors}
+    found = {}
+    for device in cell.transistors:
+        base = next((name for name in template if device.name.startswith(name)), None)
+        if base is None:
+            raise PlacementError(f"{cell.name}: {device.name} is no device of the stacked cell's arrays")
+        devices, nets, transistors = found.setdefault(device.name[len(base):], ({}, {}, {}))
+        devices[base] = device.name
+        transistors[device.name] = device
+        for terminal in ("gate", "drain", "source", "body"):
+            ours, theirs = getattr(template[base], terminal), getattr(device, terminal)
+            if nets.setdefault(ours, theirs) != theirs:
+                raise PlacementError(f"{cell.name}: {device.name}.{terminal} is {theirs}, but its stack "
+                                     f"already takes {ours} to {nets[ours]}")
+
+    if len(found) not in (1, 2):
+        raise PlacementError(f"{cell.name}: {len(found)} stacks, but a cell is drawn with one or two")
+    for tag, (devices, _, _) in found.items():
+        missing = sorted(set(template) - set(devices))
+        if missing:
+            raise PlacementError(f"{cell.name}: the stack tagged {tag!r} has no {missing[0]}{tag}")
+    return tuple(Stack(devices, nets, transistors, 1 if index == 0 else -1, tag)
+                 for index, (tag, (devices, nets, transistors)) in enumerate(found.items()))
+
+
+
+# the stacked cell's own stack, and its reflection for the area of a cell of two
+STACK = stacks_of(STACKED)[0]
+REFLECTED = Stack(STACK.devices, STACK.nets, STACK.transistors, -1, "R")
 
 def rows_for(pairs):
     """Rows top to bottom, a dummy row at each end. Each pair of rows faces its own channel, the first
@@ -139,12 +197,14 @@ def rows_for(pairs):
     return tuple(rows)
 
 
-def unit_counts(sizes):
+def unit_counts(sizes, stack=None):
     """Units a device in each array, from the finger counts in the sizes."""
+    stack = stack or STACK
     counts = {}
     for role, devices in ARRAYS:
-        first = sizes.devices[devices[0]]
+        first = sizes.devices[stack.devices[devices[0]]]
         for name in devices:
+            name = stack.devices[name]
             fingers = sizes.devices[name].fingers
             if fingers not in UNIT_COUNTS:
                 raise PlacementError(f"{sizes.path}: device.{name}.fingers is {fingers}, but the "
@@ -157,11 +217,12 @@ def unit_counts(sizes):
     return counts
 
 
-def _columns(sizes, outlines, counts, rows):
+def _columns(sizes, outlines, counts, rows, stack):
     tiles = []
     columns = []
     x = 0.0
     for role, devices in ARRAYS:
+        devices = [stack.devices[name] for name in devices]
         cells = [unit_cell(sizes, name) for name in devices] + [f"dummy_{role}"]
         half_width = max(outlines[cell].half_width for cell in cells) + HOLE_MARGIN
         for column in range(len(devices) + 2):
@@ -181,11 +242,14 @@ def _columns(sizes, outlines, counts, rows):
     return tiles, columns
 
 
-def place(sizes, outlines):
-    """Places every unit. outlines maps each device cell that the sizes name to its Outline."""
-    counts = unit_counts(sizes)
+def place(sizes, outlines, stack=None, shift=0.0):
+    """Places every unit of a stack, by default the stacked cell's own. outlines maps each device cell that the
+    sizes name to its Outline. The stack stands shift um right of the stacked cell's place, and a stack that
+    faces left is then reflected about x = 0."""
+    stack = stack or STACK
+    counts = unit_counts(sizes, stack)
     rows = rows_for(max(counts.values()) // 2)
-    tiles, columns = _columns(sizes, outlines, counts, rows)
+    tiles, columns = _columns(sizes, outlines, counts, rows, stack)
 
     half = {}
     for tile in tiles:
@@ -204,7 +268,7 @@ def place(sizes, outlines):
             channel = first_track + (len(TRACKS) - 1) * TRACK_PITCH + last_track
             row_y[row.name] = row_y[above.name] - channel
             tracks = {}
-            for index, net in enumerate(TRACKS):
+            for index, net in enumerate(stack.nets[net] for net in TRACKS):
                 tracks[net] = tracks.get(net, ()) + (row_y[above.name] - first_track - index * TRACK_PITCH,)
             channels.append(tracks)
         else:
@@ -215,8 +279,23 @@ def place(sizes, outlines):
                     vss_tracks[beside.name] = wall
 
     for tile in tiles:
+        tile.x = stack.side * (tile.x + shift)
         tile.y = row_y[tile.row]
-    return Placement(tiles, columns, rows, half, channels, vss_tracks)
+    columns = [(stack.side * (x + shift), half_width) for x, half_width in columns][::stack.side]
+    return Placement(tiles, columns, rows, half, channels, vss_tracks, stack)
+
+
+def place_stacks(sizes, outlines, stacks):
+    """Places every stack of a cell. Two stacks meet at x = 0, the first to the right with its n-well mesh
+    starting there and the second its reflection, so the two share one mesh."""
+    if len(stacks) == 1:
+        return [place(sizes, outlines, stacks[0])]
+    counts = [unit_counts(sizes, stack) for stack in stacks]
+    if any(count != counts[0] for count in counts):
+        raise PlacementError(f"{sizes.path}: the stacks hold different unit counts ({counts[0]} and "
+                             f"{next(c for c in counts if c != counts[0])}), so they can't mirror each other")
+    shift = -mesh_box(place(sizes, outlines, stacks[0])).left
+    return [place(sizes, outlines, stack, shift) for stack in stacks]
 
 
 def mirror(net):
@@ -278,9 +357,16 @@ def thick_oxide_box(mesh):
     return mesh.enlarged(HVI_MARGIN)
 
 
-def units_top(placement, outlines):
+def block_mesh(placements):
+    """One n-well mesh under every stack."""
+    meshes = [mesh_box(placement) for placement in placements]
+    return Box(min(m.left for m in meshes), min(m.bottom for m in meshes),
+               max(m.right for m in meshes), max(m.top for m in meshes))
+
+
+def units_top(placements, outlines):
     """Top edge of the highest gate strip."""
-    return max(tile.y + outlines[tile.cell].gate_above for tile in placement.tiles)
+    return max(tile.y + outlines[tile.cell].gate_above for placement in placements for tile in placement.tiles)
 
 
 @dataclass
@@ -361,10 +447,15 @@ def boundary(ring_outer):
     return ring_outer.enlarged(IMPLANT_ENCLOSURE)
 
 
-def cell_boundary(sizes, outlines, segment):
-    """The cell's boundary from the placement alone, as the assembly draws it."""
-    placement = place(sizes, outlines)
-    mesh = mesh_box(placement)
-    divider = place_divider(sizes, segment, mesh, units_top(placement, outlines))
+def cell_boundary(sizes, outlines, segment, arrays=1):
+    """The cell's boundary from the placement alone, as the assembly draws it. The sizes name the stacked cell's
+    devices, and with two arrays (the differential block's stacks) the second is the first reflected about
+    their shared mesh edge, with the divider beside the first."""
+    if arrays not in (1, 2):
+        raise PlacementError(f"a cell is drawn with one or two stacks, not {arrays}")
+    placements = place_stacks(sizes, outlines, (STACK, REFLECTED)[:arrays])
+    mesh = block_mesh(placements)
+    divider = place_divider(sizes, segment, mesh, units_top(placements, outlines))
     _, outer = ring_boxes(thick_oxide_box(mesh), divider)
     return boundary(outer)
+

@@ -1,24 +1,22 @@
-"""Assembles the stacked multiplier from the device views that layout/devices.tcl drew."""
+"""Assembles the stacked multiplier or the differential block from the device views that layout/devices.tcl drew."""
 
 import argparse
 import math
 import os
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import klayout.db as db
 
 from dramul import sizes as sizes_module
-from dramul.cell import transistor
+from dramul.cell import CELLS, STACKED
 from dramul.devices import device_list
 from dramul.output import write_atomic
-from dramul.placement import (IMPLANT_ENCLOSURE, PAD, TRACK_PITCH, TRACK_WIDTH, TRACKS, Box, Outline, PlacementError,
-                              boundary, hole_boxes, landing, mesh_box, place, place_divider, ring_boxes,
-                              thick_oxide_box, unit_counts, units_top)
+from dramul.placement import (IMPLANT_ENCLOSURE, PAD, TRACK_PITCH, TRACK_WIDTH, Box, Outline, PlacementError,
+                              block_mesh, boundary, hole_boxes, landing, place_divider, place_stacks, ring_boxes,
+                              stacks_of, thick_oxide_box, unit_counts, units_top)
 from dramul.sizes import GRID
-
-CELL = "stacked_multiplier"
 
 # GDS layers of sky130
 LAYERS = {
@@ -107,9 +105,16 @@ def read_geometry(layout, cell):
 
 @dataclass
 class Builder:
+    """Draws into the top cell. A builder facing left (side -1) reflects everything it draws about x = 0, so a
+    reflected stack is drawn with the same steps as the first."""
+
     layout: db.Layout
     top: db.Cell
     layers: dict = field(default_factory=dict)
+    side: int = 1
+
+    def facing(self, side):
+        return replace(self, side=side)
 
     def layer(self, name):
         if name not in self.layers:
@@ -117,14 +122,20 @@ class Builder:
         return self.layers[name]
 
     def rect(self, name, dbox):
+        if self.side < 0:
+            dbox = db.DBox(-dbox.right, dbox.bottom, -dbox.left, dbox.top)
         self.top.shapes(self.layer(name)).insert(dbox.to_itype(self.layout.dbu))
 
     def region(self, name, region):
         self.top.shapes(self.layer(name)).insert(region)
 
     def label(self, name, text, x, y):
-        trans = db.Trans(db.Point(round(x / self.layout.dbu), round(y / self.layout.dbu)))
+        trans = db.Trans(db.Point(round(self.side * x / self.layout.dbu), round(y / self.layout.dbu)))
         self.top.shapes(self.layer(name)).insert(db.Text(text, trans))
+
+    def instance(self, cell, x, y):
+        mirror = db.DTrans.M90 if self.side < 0 else db.DTrans.R0
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(mirror, self.side * x, y)))
 
     def to_region(self, dbox):
         return db.Region(dbox.to_itype(self.layout.dbu))
@@ -179,14 +190,14 @@ def strap_points(tile, geometry, downward):
 
 
 def tie_source_to_ring(builder, tile, geometry):
-    half = min(1.0, geometry.source.height() / 4)
+    half = snap(min(1.0, geometry.source.height() / 4))
     builder.rect("li", box(tile.x + geometry.ring_inner.left - 0.05, tile.y - half,
                            tile.x + geometry.source_li.center().x, tile.y + half))
 
 
 def tie_dummy(builder, tile, geometry):
     tie_source_to_ring(builder, tile, geometry)
-    half = min(1.0, geometry.drain.height() / 4)
+    half = snap(min(1.0, geometry.drain.height() / 4))
     builder.rect("li", box(tile.x + geometry.drain_li.center().x, tile.y - half,
                            tile.x + geometry.ring_inner.right + 0.05, tile.y + half))
     gate = geometry.gate_top
@@ -236,19 +247,24 @@ def read_devices(sizes, device_dir):
     return layout, cells
 
 
+def local_tiles(placement):
+    """The tiles of a stack as its builder sees them, before any reflection."""
+    return [replace(tile, x=placement.side * tile.x) for tile in placement.tiles]
+
+
 def place_rows(builder, placement, device_cells):
-    for tile in placement.tiles:
-        cell = device_cells[tile.cell]
-        builder.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(tile.x, tile.y)))
+    for tile in local_tiles(placement):
+        builder.instance(device_cells[tile.cell], tile.x, tile.y)
 
 
-def draw_wells(builder, placement):
+def draw_wells(builder, placements):
     """Isolated p-wells as holes in one n-well mesh over a deep n-well. Returns the mesh and the thick-oxide marker."""
     holes = db.Region()
-    for tile, plain in zip(placement.tiles, hole_boxes(placement)):
-        hole = dbox(plain)
-        holes += builder.to_region(hole)
-    mesh = mesh_box(placement)
+    for placement in placements:
+        for tile, plain in zip(placement.tiles, hole_boxes(placement)):
+            hole = dbox(plain)
+            holes += builder.to_region(hole)
+    mesh = block_mesh(placements)
     builder.region("nwell", builder.to_region(dbox(mesh)) - holes)
     builder.rect("dnwell", dbox(mesh.enlarged(-DNWELL_INSET)))
     thick_oxide = thick_oxide_box(mesh)
@@ -303,13 +319,13 @@ def route_units(builder, placement, geometries, ring):
     """Straps each unit's terminals to its channel, or to the vss track behind its row, and dummies to vss.
     Returns the strap positions of each net."""
     rows = {row.name: row for row in placement.rows}
-    used = {net: [] for net in (*TRACKS, "vss")}
-    for tile in placement.tiles:
+    used = {net: [] for net in (*placement.tracks, "vss")}
+    for tile in local_tiles(placement):
         geometry = geometries[tile.cell]
         row = rows[tile.row]
         points = strap_points(tile, geometry, row.downward)
         if tile.device:
-            device = transistor(tile.device)
+            device = placement.transistor(tile.device)
             tie_source_to_ring(builder, tile, geometry)
             for terminal, point in points.items():
                 net = getattr(device, terminal)
@@ -328,20 +344,20 @@ def route_units(builder, placement, geometries, ring):
     return used
 
 
-def draw_channel(builder, placement, used, ring, divider):
-    """met1 tracks across the straps, with both vdd copies over to a trunk up to the divider, and the vss tracks
-    behind the rows out to the ring. A second channel joins the first on met2 straps beyond the track ends,
-    one a signal net."""
+def draw_channel(builder, placement, used, divider, trunk=True):
+    """met1 tracks across the straps, with both vdd copies over to a trunk up to the divider. A second channel
+    joins the first on met2 straps beyond the track ends, one a signal net. A stack without the trunk gets its
+    vdd from the other one's (see bridge_stacks)."""
     left = min(min(xs) for xs in used.values() if xs) - 1.0
     right = max(max(xs) for xs in used.values() if xs) + 1.0
     joins = {}
     if len(placement.channels) > 1:
-        signals = [net for net in dict.fromkeys(TRACKS) if net != "vdd"]
+        signals = [net for net in dict.fromkeys(placement.tracks) if net != "vdd"]
         joins = {net: right + TRUNK_OFFSET + index * TRACK_PITCH for index, net in enumerate(signals)}
     trunk_x = max(joins.values(), default=right) + TRUNK_OFFSET
     for tracks in placement.channels:
         for net, ys in tracks.items():
-            if net == "vdd":
+            if net == "vdd" and trunk:
                 end = trunk_x + PAD / 2
             elif net in joins:
                 end = joins[net] + PAD / 2
@@ -349,11 +365,11 @@ def draw_channel(builder, placement, used, ring, divider):
                 end = right
             for y in ys:
                 builder.rect("met1", box(left, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2))
-    for y in sorted(set(placement.vss_tracks.values())):
-        builder.rect("met1", box(ring.inner.left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2))
     for net, x in joins.items():
         for upper, lower in zip(placement.channels, placement.channels[1:]):
             builder.strap(x, upper[net][0], lower[net][0])
+    if not trunk:
+        return Span(left, right, None)
 
     # trunk through every vdd copy
     vdd_track = divider.tracks[("top", "vdd")]
@@ -364,6 +380,57 @@ def draw_channel(builder, placement, used, ring, divider):
     vdd_xs = [x for side, x, net in divider.ends if side == "top" and net == "vdd"]
     builder.rect("met1", box(trunk_x, vdd_track - TRACK_WIDTH / 2, max(vdd_xs), vdd_track + TRACK_WIDTH / 2))
     return Span(left, right, trunk_x)
+
+
+def draw_vss_tracks(builder, placements, spans, ring):
+    """The vss tracks behind the rows, from the ring's left side through every stack. Reflected stacks share
+    the first one's walls, so one track serves both."""
+    right = max(placement.side * span.right for placement, span in zip(placements, spans))
+    for y in sorted({y for placement in placements for y in placement.vss_tracks.values()}):
+        builder.rect("met1", box(ring.inner.left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2))
+
+
+def bridge_stacks(builder, placements, spans):
+    """Joins the nets that both stacks carry across the gap between their channels at x = 0. A net on the same
+    track in both stacks goes straight over. The two x copies that the reversed stack exchanges change tracks
+    on met2: the first steps down at the middle, and the second climbs to a free track between them, passes
+    that step and climbs on to its track on the other side."""
+    if len(placements) < 2:
+        return
+    first, second = placements
+    reach = min(span.left for span in spans)
+    for near, far in zip(first.channels, second.channels):
+        shared = [net for net in near if net in far]
+        straight = [net for net in shared if near[net] == far[net]]
+        crossed = [net for net in shared if net not in straight]
+        for net in straight:
+            for y in near[net]:
+                builder.rect("met1", box(-reach, y - TRACK_WIDTH / 2, reach, y + TRACK_WIDTH / 2))
+        if not crossed:
+            continue
+
+        stepping, climbing = sorted(crossed, key=lambda net: -near[net][0])
+        if len(crossed) != 2 or len(near[stepping]) != 1 or far[stepping] != near[climbing] \
+                or far[climbing] != near[stepping]:
+            raise PlacementError(f"the stacks carry {', '.join(crossed)} on tracks that no bridge can join")
+        upper, lower = near[stepping][0], near[climbing][0]
+        taken = {y for net in straight for y in near[net]} | {upper, lower}
+        free = [y for ys in near.values() for y in ys if lower < y < upper and y not in taken]
+        if not free:
+            raise PlacementError(f"no free track between {stepping} and {climbing} to cross them on")
+        middle = free[0]
+        pitch = TRACK_PITCH
+        half = TRACK_WIDTH / 2
+
+        builder.rect("met1", box(0.0, upper - half, reach, upper + half))
+        builder.strap(0.0, upper, lower)
+        builder.rect("met1", box(-reach, lower - half, 0.0, lower + half))
+
+        builder.rect("met1", box(pitch, lower - half, reach, lower + half))
+        builder.strap(pitch, lower, middle)
+        builder.rect("met1", box(-pitch, middle - half, pitch, middle + half))
+        builder.strap(-pitch, middle, upper)
+        builder.rect("met1", box(-reach, upper - half, -pitch, upper + half))
 
 
 def draw_well_taps(builder, placement, span):
@@ -385,23 +452,33 @@ def draw_well_taps(builder, placement, span):
         builder.rect("nsdm", implant.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
 
 
-def label_nets(builder, placement, span, divider):
-    tracks = placement.channels[0]
-    for net, ys in tracks.items():
-        builder.label("met1_label", net, span.right - 0.5, ys[0])
-    builder.label("met1_label", "vss", span.right - 0.5, placement.vss_tracks["upper"])
+def label_nets(builder, placements, spans, divider):
+    """A label on the first channel's copy of every net, a net that both stacks carry labelled once, so that
+    LVS finds a broken bridge."""
+    labelled = set()
+    for placement, span in zip(placements, spans):
+        facing = builder.facing(placement.side)
+        for net, ys in placement.channels[0].items():
+            if net not in labelled:
+                facing.label("met1_label", net, span.right - 0.5, ys[0])
+                labelled.add(net)
+    builder.label("met1_label", "vss", spans[0].right - 0.5, placements[0].vss_tracks["upper"])
     side = "top" if ("top", "vcm") in divider.tracks else "bottom"
     xs = [x for s, x, n in divider.ends if s == side and n == "vcm"]
     builder.label("met1_label", "vcm", sum(xs) / len(xs), divider.tracks[(side, "vcm")])
 
 
-def write_outputs(layout, placement, divider, out_path):
-    """The placement beside the GDS, each written whole or not at all."""
+def write_outputs(layout, placements, divider, out_path):
+    """The placement beside the GDS, each written whole or not at all. A cell of two stacks adds the stack of
+    every unit, so that the layout check knows which array a dummy stands in."""
     out_path = Path(out_path)
-    rows = ["unit,device,cell,row,x_um,y_um"]
-    rows += [f"{t.name},{t.device},{t.cell},{t.row},{t.x:.3f},{t.y:.3f}" for t in placement.tiles]
+    several = len(placements) > 1
+    rows = ["unit,device,cell,row,x_um,y_um" + (",stack" if several else "")]
+    for placement in placements:
+        stack = f",{placement.stack.tag}" if several else ""
+        rows += [f"{t.name},{t.device},{t.cell},{t.row},{t.x:.3f},{t.y:.3f}{stack}" for t in placement.tiles]
     rows += [f"{entry[0].name if entry else 'dummy'},{entry[0].name if entry else ''},divider_segment,divider,"
-             f"{x:.3f},{divider.y:.3f}" for entry, x in zip(divider.order, divider.x)]
+             f"{x:.3f},{divider.y:.3f}{',' if several else ''}" for entry, x in zip(divider.order, divider.x)]
     write_atomic(out_path.with_suffix(".placement.csv"), "\n".join(rows) + "\n")
 
     partial = out_path.with_name(out_path.name + ".partial")
@@ -411,37 +488,48 @@ def write_outputs(layout, placement, divider, out_path):
     os.replace(partial, out_path)
 
 
-def build(sizes, device_dir, out_path):
+def build(sizes, device_dir, out_path, cell=STACKED):
     layout, device_cells = read_devices(sizes, device_dir)
-    geometries = {name: read_geometry(layout, cell)
-                  for name, cell in device_cells.items() if name != "divider_segment"}
+    geometries = {name: read_geometry(layout, view)
+                  for name, view in device_cells.items() if name != "divider_segment"}
     outlines = {name: outline(geometry) for name, geometry in geometries.items()}
-    placement = place(sizes, outlines)
-    builder = Builder(layout, layout.create_cell(CELL))
+    placements = place_stacks(sizes, outlines, stacks_of(cell))
+    builder = Builder(layout, layout.create_cell(cell.name))
 
-    place_rows(builder, placement, device_cells)
-    mesh, thick_oxide = draw_wells(builder, placement)
-    divider = draw_divider(builder, sizes, device_cells["divider_segment"], mesh, units_top(placement, outlines))
+    for placement in placements:
+        place_rows(builder.facing(placement.side), placement, device_cells)
+    mesh, thick_oxide = draw_wells(builder, placements)
+    divider = draw_divider(builder, sizes, device_cells["divider_segment"], mesh, units_top(placements, outlines))
     ring = draw_substrate_ring(builder, thick_oxide, divider)
-    used = route_units(builder, placement, geometries, ring)
-    span = draw_channel(builder, placement, used, ring, divider)
-    draw_well_taps(builder, placement, span)
-    label_nets(builder, placement, span, divider)
 
-    write_outputs(layout, placement, divider, out_path)
+    # the first stack faces the divider and carries the vdd trunk
+    spans = []
+    for placement in placements:
+        facing = builder.facing(placement.side)
+        used = route_units(facing, placement, geometries, ring)
+        spans.append(draw_channel(facing, placement, used, divider, trunk=placement is placements[0]))
+        draw_well_taps(facing, placement, spans[-1])
+    draw_vss_tracks(builder, placements, spans, ring)
+    bridge_stacks(builder, placements, spans)
+    label_nets(builder, placements, spans, divider)
+
+    write_outputs(layout, placements, divider, out_path)
     print(f"wrote {out_path}: {ring.outer.width():.2f} x {ring.outer.height():.2f} um")
 
 
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("--cell", choices=CELLS, default=STACKED.name)
     parser.add_argument("--sizes", default="design/sizes.toml")
     parser.add_argument("--devices", default="build/gds/devices")
-    parser.add_argument("--out", default=f"build/gds/{CELL}.gds")
+    parser.add_argument("--out", help="default build/gds/CELL.gds")
     args = parser.parse_args()
+    cell = CELLS[args.cell]
     try:
-        loaded = sizes_module.load(args.sizes)
-        unit_counts(loaded)  # refused before any device view is read
-        build(loaded, args.devices, args.out)
+        loaded = sizes_module.load(args.sizes, cell)
+        for stack in stacks_of(cell):
+            unit_counts(loaded, stack)  # refused before any device view is read
+        build(loaded, args.devices, args.out or f"build/gds/{cell.name}.gds", cell)
     except (sizes_module.SizesError, PlacementError) as error:
         print(f"assemble.py: {error}", file=sys.stderr)
         return 1

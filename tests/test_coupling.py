@@ -6,13 +6,17 @@ from pathlib import Path
 
 import pytest
 
+from bench_decks import netlist_sheet
 from conftest import KIT_PYTHON, ROOT
 from dramul import coupling
-from dramul.cell import STACKED
-from dramul.coupling import MIRRORED_DEVICES, MirrorError, mirror_map
+from dramul.cell import DIFFERENTIAL, STACKED
+from dramul.coupling import (BLOCK_CROSSED, BLOCK_MIRROR, BLOCK_STACKS, MIRROR, MIRRORED_DEVICES, SYMMETRIES,
+                             MirrorError, Symmetry, compose, mirror_map, net_map, symmetry_map, twins)
 
 CASES = ROOT / "tests" / "cases" / "coupling"
 BALANCED = CASES / "balanced.spice"
+BLOCK_BALANCED = CASES / "differential_balanced.spice"
+BLOCK_STACKS_OFF = CASES / "differential_stacks_off.spice"
 
 # The netlist that signoff run left in build/signoff/stacked_multiplier/netlists of the main checkout. Its layout
 # matches the one that commit 7c0243c builds on every layer.
@@ -41,10 +45,16 @@ class Run:
     def failed(self):
         return [row for row in self.rows() if row[0] == "FAIL"]
 
+    def mapped(self, name, nets):
+        """The block's report line of a pair under one map, found by either of its couplings."""
+        found = [row for row in self.rows() if row[1] == name and nets in (row[2], row[4])]
+        assert len(found) == 1, f"{nets} is on {len(found)} lines of the report under {name}"
+        return found[0]
 
-def check(tmp_path, netlist, capsys):
+
+def check(tmp_path, netlist, capsys, cell=STACKED):
     out = tmp_path / "coupling" / "report.txt"
-    returncode = coupling.main(["--netlist", str(netlist), "--out", str(out)])
+    returncode = coupling.main(["--cell", cell.name, "--netlist", str(netlist), "--out", str(out)])
     captured = capsys.readouterr()
     return Run(returncode, captured.out, captured.err, out.read_text() if out.exists() else None)
 
@@ -88,6 +98,145 @@ def test_a_table_that_maps_one_net_two_ways_is_refused():
 def test_a_pair_naming_no_device_is_refused():
     with pytest.raises(MirrorError, match="no device M9"):
         mirror_map(pairs=(("M1", "M9"),))
+
+
+def test_a_pair_of_two_roles_is_refused():
+    with pytest.raises(MirrorError, match="M1 is the upper triode and M5 the upper follower"):
+        mirror_map(pairs=(("M1", "M5"),))
+
+
+def test_stacked_cell_keeps_its_one_map():
+    assert SYMMETRIES[STACKED.name] == (MIRROR,)
+    assert symmetry_map(STACKED, MIRROR) == mirror_map()
+
+
+# maps of the differential block
+
+BLOCK_MAPS = {
+    "mirror": {
+        "xp_hi_f": "xn_hi_f", "xn_hi_f": "xp_hi_f", "yp_hi_f": "yn_hi_f", "yn_hi_f": "yp_hi_f",
+        "xp_hi_r": "xn_hi_r", "xn_hi_r": "xp_hi_r", "yp_hi_r": "yn_hi_r", "yn_hi_r": "yp_hi_r",
+        "xp_lo": "xn_lo", "xn_lo": "xp_lo", "yp_lo": "yn_lo", "yn_lo": "yp_lo",
+        "n1": "n3", "n3": "n1", "n2": "n4", "n4": "n2", "n1r": "n3r", "n3r": "n1r", "n2r": "n4r", "n4r": "n2r",
+        "zp": "zp", "zn": "zn", "vdd": "vdd", "vss": "vss",
+    },
+    "stacks": {
+        "xp_hi_f": "xn_hi_r", "xn_hi_r": "xp_hi_f", "xn_hi_f": "xp_hi_r", "xp_hi_r": "xn_hi_f",
+        "yp_hi_f": "yp_hi_r", "yp_hi_r": "yp_hi_f", "yn_hi_f": "yn_hi_r", "yn_hi_r": "yn_hi_f",
+        "xp_lo": "xn_lo", "xn_lo": "xp_lo", "yp_lo": "yp_lo", "yn_lo": "yn_lo",
+        "n1": "n1r", "n1r": "n1", "n3": "n3r", "n3r": "n3", "n2": "n2r", "n2r": "n2", "n4": "n4r", "n4r": "n4",
+        "zp": "zn", "zn": "zp", "vdd": "vdd", "vss": "vss",
+    },
+    "stacks-mirror": {
+        "xp_hi_f": "xp_hi_r", "xp_hi_r": "xp_hi_f", "xn_hi_f": "xn_hi_r", "xn_hi_r": "xn_hi_f",
+        "yp_hi_f": "yn_hi_r", "yn_hi_r": "yp_hi_f", "yn_hi_f": "yp_hi_r", "yp_hi_r": "yn_hi_f",
+        "xp_lo": "xp_lo", "xn_lo": "xn_lo", "yp_lo": "yn_lo", "yn_lo": "yp_lo",
+        "n1": "n3r", "n3r": "n1", "n3": "n1r", "n1r": "n3", "n2": "n4r", "n4r": "n2", "n4": "n2r", "n2r": "n4",
+        "zp": "zn", "zn": "zp", "vdd": "vdd", "vss": "vss",
+    },
+}
+
+
+@pytest.mark.parametrize("symmetry", SYMMETRIES[DIFFERENTIAL.name], ids=lambda symmetry: symmetry.name)
+def test_block_maps_come_from_the_transistor_table(symmetry):
+    assert symmetry_map(DIFFERENTIAL, symmetry) == BLOCK_MAPS[symmetry.name]
+
+
+def test_stacks_mirror_is_the_other_two_in_turn():
+    mirror, stacks = (symmetry_map(DIFFERENTIAL, symmetry) for symmetry in (BLOCK_MIRROR, BLOCK_STACKS))
+
+    assert symmetry_map(DIFFERENTIAL, BLOCK_CROSSED) == {net: mirror[stacks[net]] for net in stacks}
+    assert dict(BLOCK_CROSSED.signs) == {"x": 1, "y": -1}
+
+
+def netlist_devices(path):
+    """(name, (gate, drain, source, body)) of each transistor and the nodes of each divider segment."""
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    transistors, segments = [], []
+    for words in (line.split() for line in lines if line.startswith("X")):
+        if "nfet" in words[5]:
+            drain, gate, source, body = words[1:5]
+            transistors.append((words[0], (gate, drain, source, body)))
+        else:
+            segments.append(words[1:4])
+    return transistors, segments
+
+
+@pytest.fixture(scope="module")
+def block_netlist(tmp_path_factory):
+    """The committed sheet of the block netlisted as the Makefile netlists it."""
+    folder = tmp_path_factory.mktemp("netlist")
+    return netlist_devices(netlist_sheet(ROOT / "xschem" / f"{DIFFERENTIAL.name}.sch", folder))
+
+
+@pytest.mark.parametrize("symmetry", SYMMETRIES[DIFFERENTIAL.name], ids=lambda symmetry: symmetry.name)
+def test_each_map_takes_the_block_netlist_onto_itself(block_netlist, symmetry):
+    transistors, segments = block_netlist
+    image = symmetry_map(DIFFERENTIAL, symmetry)
+
+    found = twins(transistors, image)
+
+    assert len(transistors) == len(DIFFERENTIAL.transistors) and len(segments) == 8
+    for name, twin in found.items():
+        assert twin == "X" + symmetry.partner(name[1:]) and twin != name, f"{symmetry.name} sends {name} onto {twin}"
+    for nodes in segments:
+        assert [image.get(net, net) for net in nodes] == nodes
+
+
+def test_swapping_the_outputs_alone_fails_the_self_map(block_netlist):
+    transistors, _ = block_netlist
+
+    found = twins(transistors, {"zp": "zn", "zn": "zp"})
+
+    assert found["XM1F"] is None
+    assert {name for name, twin in found.items() if twin is None} == {
+        f"XM{number}{tag}" for number in (1, 3, 6, 8) for tag in "FR"}
+
+
+def uncross(net):
+    return {"p": "xn", "n": "xp"}[net[1]] + net[2:] if net[0] == "x" else net
+
+
+# the reversed stack drawn as a copy of the forward one, gates xp_hi_r on M1R and xn_lo on M2R
+UNCROSSED = replace(DIFFERENTIAL, transistors=tuple(
+    replace(device, gate=uncross(device.gate)) if device.name.endswith("R") else device
+    for device in DIFFERENTIAL.transistors))
+
+
+def test_stacks_of_an_uncrossed_table_are_refused():
+    assert UNCROSSED.transistor("M1R").gate == "xp_hi_r" and UNCROSSED.transistor("M2R").gate == "xn_lo"
+
+    with pytest.raises(MirrorError, match="stacks sends input xn_hi_f onto xn_hi_r, which does not give x -> -x"):
+        symmetry_map(UNCROSSED, BLOCK_STACKS)
+
+
+def test_stacks_map_fails_the_self_map_of_an_uncrossed_table():
+    devices = [(device.name, coupling.terminals(device)) for device in UNCROSSED.transistors]
+
+    found = twins(devices, symmetry_map(DIFFERENTIAL, BLOCK_STACKS))
+
+    assert found["M1F"] is None and found["M2F"] is None
+
+
+def test_x_alone_within_the_stacks_is_refused():
+    triodes = Symmetry("triodes", "x -> -x in each stack",
+                       coupling.in_each_stack((("M1", "M3"), ("M2", "M4"))), (("x", -1), ("y", 1)))
+
+    assert net_map(DIFFERENTIAL.transistors, triodes.pairs)["n1"] == "n3"
+    with pytest.raises(MirrorError, match="triodes sends M5F onto gate, drain, source and body yp_hi_f, vdd, n3, n3"):
+        symmetry_map(DIFFERENTIAL, triodes)
+
+
+def test_a_composition_that_is_no_exchange_is_refused():
+    first, second = Symmetry("first", "", (("M1", "M3"),)), Symmetry("second", "", (("M3", "M5"),))
+
+    with pytest.raises(MirrorError, match="first after second is no exchange"):
+        compose("both", "", first, second)
 
 
 # balance
@@ -149,6 +298,80 @@ def test_a_small_coupling_without_its_mirror_passes(tmp_path, capsys):
 
     assert run.returncode == 0
     assert run.row("n4-yp_hi") == ["pass", "n4-yp_hi", "0.90", "n2-yn_hi", "0.00", "0.90", "100.0"]
+
+
+# balance of the differential block
+
+def test_a_balanced_block_passes_under_each_map(tmp_path, capsys):
+    run = check(tmp_path, BLOCK_BALANCED, capsys, DIFFERENTIAL)
+
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert run.failed() == []
+    assert run.mapped("mirror", "n1-zp") == ["pass", "mirror", "n1-zp", "2.18", "n3-zp", "2.18", "0.00", "0.0"]
+    assert run.mapped("stacks", "n1-zp")[4] == "n1r-zn"
+    assert run.mapped("stacks-mirror", "n1-zp")[4] == "n3r-zn"
+    assert run.mapped("mirror", "n1-n3") == ["pass", "mirror", "n1-n3", "14.26", "itself"]
+    assert run.mapped("stacks", "xn_lo-xp_lo") == ["pass", "stacks", "xn_lo-xp_lo", "1.20", "itself"]
+    assert run.mapped("stacks-mirror", "net_24_2-vss")[4] == "itself"
+    for symmetry in SYMMETRIES[DIFFERENTIAL.name]:
+        assert f"\n# {symmetry.name} under {symmetry.description}: " in run.report
+    assert "coupling check: 0 of 49 pairs failed" in run.stdout
+
+
+def test_a_coupling_off_its_stacks_image_fails_naming_the_map(tmp_path, capsys):
+    run = check(tmp_path, BLOCK_STACKS_OFF, capsys, DIFFERENTIAL)
+
+    assert run.returncode == 1
+    assert run.failed() == [["FAIL", "stacks", "n1-n3", "14.26", "n1r-n3r", "12.00", "2.26", "15.8"],
+                            ["FAIL", "stacks-mirror", "n1-n3", "14.26", "n1r-n3r", "12.00", "2.26", "15.8"]]
+    assert run.mapped("mirror", "n1r-n3r") == ["pass", "mirror", "n1r-n3r", "12.00", "itself"]
+
+
+@pytest.mark.parametrize("larger_on", ["n1-n3", "n1r-n3r"])
+@pytest.mark.parametrize("larger, smaller, passed", LIMIT_CASES.values(), ids=LIMIT_CASES.keys())
+def test_block_limits_in_both_orders(tmp_path, capsys, larger, smaller, passed, larger_on):
+    forward, reversed_ = (larger, smaller) if larger_on == "n1-n3" else (smaller, larger)
+    netlist = edited(tmp_path, ("Cf0 n1 n3 14.26f", f"Cf0 n1 n3 {forward}f"),
+                     ("Cr0 n1r n3r 14.26f", f"Cr0 n1r n3r {reversed_}f"), source=BLOCK_BALANCED)
+
+    run = check(tmp_path, netlist, capsys, DIFFERENTIAL)
+
+    smaller_on = "n1r-n3r" if larger_on == "n1-n3" else "n1-n3"
+    for name in ("stacks", "stacks-mirror"):
+        assert run.mapped(name, "n1-n3")[:6] == ["pass" if passed else "FAIL", name, larger_on, f"{larger:.2f}",
+                                                 smaller_on, f"{smaller:.2f}"]
+    assert run.returncode == (0 if passed else 1)
+    assert len(run.failed()) == (0 if passed else 2)
+
+
+def test_block_failures_come_worst_first(tmp_path, capsys):
+    netlist = edited(tmp_path, ("Cf5 yp_hi_f yp_lo 14.15f", "Cf5 yp_hi_f yp_lo 20f"), source=BLOCK_STACKS_OFF)
+
+    run = check(tmp_path, netlist, capsys, DIFFERENTIAL)
+
+    assert [row[1:3] + row[6:] for row in run.failed()] == [
+        ["mirror", "yp_hi_f-yp_lo", "5.85", "29.3"],
+        ["stacks", "yp_hi_f-yp_lo", "5.85", "29.3"],
+        ["stacks-mirror", "yp_hi_f-yp_lo", "5.85", "29.3"],
+        ["stacks", "n1-n3", "2.26", "15.8"],
+        ["stacks-mirror", "n1-n3", "2.26", "15.8"],
+    ]
+
+
+def test_the_block_report_goes_to_its_own_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+
+    returncode = coupling.main(["--cell", DIFFERENTIAL.name, "--netlist", str(BLOCK_BALANCED)])
+
+    assert returncode == 0
+    assert (tmp_path / "build" / "coupling" / f"{DIFFERENTIAL.name}.txt").exists()
+    assert not (tmp_path / "build" / "coupling" / "report.txt").exists()
+    assert "report in build/coupling/differential_multiplier.txt" in capsys.readouterr().out
+
+
+def test_the_stacked_cell_netlist_is_no_block(tmp_path, capsys):
+    run = check(tmp_path, BALANCED, capsys, DIFFERENTIAL)
+    assert_unreadable(run, str(BALANCED), "line 2", "one flat subcircuit differential_multiplier")
 
 
 # pieces of one net
@@ -233,6 +456,13 @@ def test_a_capacitor_value_that_is_no_number_fails(tmp_path, capsys, value):
 def test_a_line_of_another_kind_fails(tmp_path, capsys):
     netlist = edited(tmp_path, ("Cw0 n1 n3 1.426e-14", "M0 n1 n3 z z nfet"))
     assert_unreadable(check(tmp_path, netlist, capsys), str(netlist), "line 17", "M0 n1 n3 z z nfet")
+
+
+def test_a_netlist_closed_by_end_is_read():
+    elements = coupling.read_netlist(CASES / "ends_with_end.spice")
+
+    assert [(element.name, element.nodes) for element in elements] == [("Cw0", ("z", "vss"))]
+    assert elements[0].value == pytest.approx(1.5)
 
 
 def test_a_netlist_without_the_cell_fails(tmp_path, capsys):

@@ -5,9 +5,12 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import matplotlib.pyplot as plt
+import numpy as np
 import pytest
+from matplotlib.colors import to_rgba
 
-from dramul import datasheet
+from dramul import datasheet, measure
 from dramul.datasheet import DatasheetError, Row
 from dramul.measure import MeasureError
 from dramul.spec_values import Line
@@ -45,8 +48,7 @@ def git(tree, *words):
                     *words], check=True, capture_output=True)
 
 
-@pytest.fixture
-def job(tmp_path):
+def lay_out(tmp_path):
     """The fixture's run under tmp_path/run with a committed tree beside it. The fixture keeps one data file a
     bench, so the typical point's transfer.txt and bandwidth.txt are copies of the worst point's."""
     run = tmp_path / "run"
@@ -64,6 +66,11 @@ def job(tmp_path):
     git(tree, "add", ".")
     git(tree, "commit", "-q", "-m", "run inputs")
     return run, tree, tmp_path / "out", tmp_path / "comparison.md"
+
+
+@pytest.fixture
+def job(tmp_path):
+    return lay_out(tmp_path)
 
 
 def generate(job):
@@ -121,6 +128,25 @@ def test_takes_the_comparison_of_the_same_job(job):
     assert "| reference_supply_current | at most 300 | 288 |" in text
 
 
+# make datasheet passes no --comparison, so the one under build/reference beside the run's own folder is read
+def test_command_takes_the_comparison_beside_the_run_by_default(job, monkeypatch):
+    run, tree, out, _ = job
+    build = run.parent / "build"
+    shutil.copytree(run, build / "signoff" / "stacked_multiplier")
+    comparison = build / "reference" / "comparison.md"
+    comparison.parent.mkdir()
+    comparison.write_text(COMPARISON)
+    made = (build / "signoff" / "stacked_multiplier" / "report.json").stat().st_mtime
+    os.utime(comparison, (made, made))
+    monkeypatch.chdir(run.parent)
+
+    assert datasheet.main(["--tree", str(tree), "--out", str(out)]) == 0
+
+    text = (out / "datasheet.md").read_text()
+    assert "- Ratio, extracted stacked / reference over 3 points: least 0.502" in text
+    assert "From `make reference` after the same run, `build/reference/comparison.md`." in text
+
+
 def test_leaves_out_a_comparison_older_than_the_run(job):
     run, _, out, comparison = job
     comparison.write_text(COMPARISON)
@@ -138,6 +164,137 @@ def test_comparison_without_its_sections_fails(job):
     job[3].write_text("# Stacked cell against the parallel reference\n")
 
     assert "comparison.md: no two 'Ratio, ...' lines" in failure(job)
+
+
+# the text and plots against the run's figures
+
+# the fixture keeps Km at five of the run's seven corners
+CORNERS = {"typical", "fast", "slow_nmos_fast_pmos", "fast_nmos_slow_pmos", "slow_passives_high"}
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    """The datasheet of the fixture's run, with each plot's figure caught in place of its file."""
+    run, tree, out, comparison = lay_out(tmp_path_factory.mktemp("written"))
+    figures = {}
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(datasheet, "finish", lambda figure, path, origin: figures.setdefault(path.name, figure))
+        datasheet.generate(run, out, tree, comparison)
+    yield run, (out / "datasheet.md").read_text(), figures
+    for figure in figures.values():
+        plt.close(figure)
+
+
+def section_text(text, heading):
+    return text.split(f"\n## {heading}\n", 1)[1].split("\n## ", 1)[0]
+
+
+def figure_content(figure):
+    """What a figure shows, without its pixels: each panel's title, labels, limits, lines, texts and legend."""
+    def values(data):
+        return [float(f"{value:.10g}") for value in np.asarray(data, dtype=float).ravel()]
+
+    panels = []
+    for axis in figure.axes:
+        legend = axis.get_legend()
+        panels.append({
+            "title": axis.get_title(), "xlabel": axis.get_xlabel(), "ylabel": axis.get_ylabel(),
+            "xscale": axis.get_xscale(), "xlim": values(axis.get_xlim()), "ylim": values(axis.get_ylim()),
+            "lines": [{"label": line.get_label(), "x": values(line.get_xdata()), "y": values(line.get_ydata()),
+                       "colour": values(to_rgba(line.get_color())), "marker": str(line.get_marker()),
+                       "style": line.get_linestyle()} for line in axis.get_lines()],
+            "texts": [text.get_text() for text in axis.texts],
+            "legend": [text.get_text() for text in legend.get_texts()] if legend else [],
+        })
+    return {"panels": panels, "legends": [[text.get_text() for text in legend.get_texts()]
+                                          for legend in figure.legends],
+            "size": values(figure.get_size_inches())}
+
+
+# the stacked cell's datasheet and plots as the generator of commit 7cccfc7 wrote them from the fixture, before the
+# differential block had a datasheet of its own
+STACKED_CASE = Path(__file__).parent / "cases" / "stacked_datasheet"
+
+
+def test_stacked_datasheet_is_as_before_the_block_had_one(written):
+    run, text, figures = written
+    commit = subprocess.run(["git", "-C", str(run.parent / "tree"), "rev-parse", "HEAD"], capture_output=True,
+                            text=True).stdout[:7]
+
+    assert text.replace(str(run.parent), "TMP").replace(commit, "COMMIT") == \
+        (STACKED_CASE / "datasheet.md").read_text()
+    assert {name: figure_content(figure) for name, figure in figures.items()} == \
+        json.loads((STACKED_CASE / "figures.json").read_text())
+
+
+def test_stacked_datasheet_leaves_the_block_files_alone(job):
+    out = job[2]
+
+    generate(job)
+
+    assert sorted(path.name for path in out.iterdir()) == ["datasheet", "datasheet.md"]
+    assert sorted(path.name for path in (out / "datasheet").iterdir()) == sorted(PLOTS)
+
+
+@pytest.mark.parametrize("heading, words", [
+    ("Transfer", "at the linearity row's worst point, fast, 3.0 V, 27 C."),
+    ("Transfer", "(1.698 % of full scale at the worst point). Km is 234.2 and 241.2 uA/V2 at the two points."),
+    ("Region margins", "the triode margin of 62.91 mV at fast_nmos_slow_pmos, 3.0 V, -40 C."),
+    ("Bandwidth", "754.3 MHz at fast_nmos_slow_pmos, 3.0 V, 125 C, the least of the run."),
+    ("Gain over temperature", "(k_temperature_ratio) is 2.65 at fast_nmos_slow_pmos, 3.3 V, against its stretch "
+                              "limit (at most 1.5)."),
+], ids=["transfer_point", "transfer_km", "triode_margin", "bandwidth", "k_temperature_ratio"])
+def test_each_section_gives_its_own_rows_figure(written, heading, words):
+    assert words in section_text(written[1], heading)
+
+
+def test_transfer_curves_are_the_grid_columns_they_are_labelled(written):
+    run, _, figures = written
+    output = datasheet.transfer_grid(run / WORST_TRANSFER / "transfer.txt")
+    axes = figures["transfer.png"].axes
+
+    assert len(axes) == 4
+    for axis in axes[:2]:
+        curves = [line for line in axis.get_lines() if line.get_label().startswith("y = ")]
+        assert [line.get_label() for line in curves] == [f"y = {y:+d} mV" for y in (-150, -100, -50, 0, 50, 100, 150)]
+        for line in curves:
+            (column,) = np.flatnonzero(np.isclose(measure.GRID * 1e3, float(line.get_label()[4:-3])))
+            assert np.array_equal(line.get_xdata(), measure.GRID * 1e3)
+            assert np.allclose(line.get_ydata(), output[:, column] * 1e6, rtol=1e-12, atol=0)
+
+
+def test_margin_panels_mark_the_least_of_each_row(written):
+    axes = written[2]["margins.png"].axes
+
+    assert [axis.get_title() for axis in axes] == [f"{row} margin, {temp} C" for row in ("triode", "follower")
+                                                   for temp in (-40, 27, 125)]
+    assert [text.get_text() for text in axes[0].texts] == ["least 62.9 mV\nfast_nmos_slow_pmos, 3.0 V"]
+    assert [text.get_text() for text in axes[5].texts] == ["least 591.2 mV\nslow_nmos_fast_pmos, 3.0 V"]
+
+
+def test_corners_have_colours_of_their_own_and_never_the_limit_red(written):
+    red = to_rgba("tab:red")
+    for name in ("margins.png", "km.png"):
+        lines = [line for axis in written[2][name].axes for line in axis.get_lines()]
+        colours = {line.get_label(): to_rgba(line.get_color()) for line in lines if line.get_label() in CORNERS}
+
+        assert set(colours) == CORNERS
+        assert len(set(colours.values())) == len(CORNERS)
+        assert red not in colours.values()
+
+
+def test_bandwidth_plot_has_a_panel_for_each_response(written):
+    run, _, figures = written
+    axes = figures["bandwidth.png"].axes
+
+    assert [axis.get_title() for axis in axes] == ["typical, 3.3 V, 27 C",
+                                                   "fast_nmos_slow_pmos, 3.0 V, 125 C, the least bandwidth"]
+    for axis, folder in zip(axes, (TYPICAL_BANDWIDTH, WORST_BANDWIDTH)):
+        frequency, gain = measure.ac_response(run / folder / "bandwidth.txt")
+        (response,) = [line for line in axis.get_lines() if line.get_label() == "abs(Iout / y)"]
+        assert np.array_equal(response.get_xdata(), frequency)
+        assert np.allclose(response.get_ydata(), gain * 1e6, rtol=1e-12, atol=0)
+    assert "bandwidth 754.3 MHz" in [line.get_label() for line in axes[1].get_lines()]
 
 
 # worst values
@@ -409,3 +566,486 @@ def test_command_fails_with_the_file_named(job, capsys):
     assert status == 1
     assert f"{run / 'report.json'}: file not found" in capsys.readouterr().err
     assert not (out / "datasheet.md").exists()
+
+
+# the differential block, from its own run cut down by trim.py beside it
+
+BLOCK_CASE = Path(__file__).parent / "cases" / "differential_datasheet"
+BLOCK = "differential_multiplier"
+BLOCK_PLOTS = ("transfer.png", "outputs.png", "margins.png", "offset.png", "common_mode.png", "bandwidth.png",
+               "kd.png")
+BLOCK_TYPICAL_TRANSFER = "spec/transfer/typical_temp_27_vdd_3.3/transfer.txt"
+
+
+def block_report():
+    return json.loads((BLOCK_CASE / "run" / "report.json").read_text())
+
+
+def block_worst(name):
+    """The worst place of a row as report.json words it, item or stretch note."""
+    spec = block_report()["checks"]["spec"]
+    texts = [item["text"] for item in spec["items"] if item["name"] == name]
+    texts += [note.split(": ", 1)[1] for note in spec["notes"] if note.startswith(f"stretch row {name},")]
+    (text,) = texts
+    return text.split(") at ", 1)[1].split(";")[0]
+
+
+def bench_folder(bench, where, sample=None):
+    corner, temp, vdd = where.split(",")[0].split()
+    name = f"spec/{bench}/{corner}_temp_{temp.split('=')[1]}_vdd_{vdd.split('=')[1]}"
+    return name + (f"_sample_{sample}" if sample else "")
+
+
+def lay_out_block(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(BLOCK_CASE / "run", run)
+    tree = tmp_path / "tree"
+    shutil.copytree(BLOCK_CASE / "tree", tree)
+    (tree / "doc").mkdir()
+    (tree / "doc" / "differential_multiplier_layout.png").write_bytes(b"stand-in for the block's layout picture")
+    git(tree, "init", "-q")
+    git(tree, "add", ".")
+    git(tree, "commit", "-q", "-m", "run inputs")
+    return run, tree, tmp_path / "out", tmp_path / "comparison.md"
+
+
+@pytest.fixture
+def block_job(tmp_path):
+    return lay_out_block(tmp_path)
+
+
+def generate_block(job, cell=BLOCK):
+    run, tree, out, comparison = job
+    return datasheet.generate(run, out, tree, comparison, cell)
+
+
+def block_failure(job, error=DatasheetError):
+    with pytest.raises(error) as caught:
+        generate_block(job)
+    return str(caught.value)
+
+
+@pytest.fixture(scope="module")
+def block_written(tmp_path_factory):
+    run, tree, out, comparison = lay_out_block(tmp_path_factory.mktemp("block"))
+    figures = {}
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(datasheet, "finish", lambda figure, path, origin: figures.setdefault(path.name, figure))
+        datasheet.generate(run, out, tree, comparison, BLOCK)
+    yield run, (out / "differential_datasheet.md").read_text(), figures
+    for figure in figures.values():
+        plt.close(figure)
+
+
+def raw_columns(path):
+    """The columns of a wrdata file by name, read here without dramul.measure."""
+    header, *rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    return {name: np.array([float(row[index]) for row in rows]) for index, name in enumerate(header)}
+
+
+def on_grid(columns, name):
+    grid = np.empty((13, 13))
+    x = np.rint(columns["v(x)"] / 0.025).astype(int) + 6
+    y = np.rint(columns["v(y)"] / 0.025).astype(int) + 6
+    grid[x, y] = columns[name]
+    return grid
+
+
+def block_headings(text):
+    return [line[3:] for line in text.splitlines() if line.startswith("## ")]
+
+
+def test_block_datasheet_and_its_plots_are_written_beside_the_cells(block_job):
+    run, tree, out, _ = block_job
+    commit = subprocess.run(["git", "-C", str(tree), "rev-parse", "HEAD"], capture_output=True, text=True).stdout
+
+    generate_block(block_job)
+
+    text = (out / "differential_datasheet.md").read_text()
+    first = text.splitlines()[0]
+    assert "Generated by `python -m dramul.datasheet" in first and commit[:7] in first
+    assert text.splitlines()[2] == "# differential_multiplier datasheet"
+    assert f"`signoff run signoff/differential_multiplier.toml` on the inputs of commit {commit[:7]}" in text
+    assert sorted(path.name for path in out.iterdir()) == ["differential_datasheet", "differential_datasheet.md"]
+    assert sorted(path.name for path in (out / "differential_datasheet").iterdir()) == sorted(BLOCK_PLOTS)
+    for name in BLOCK_PLOTS:
+        assert (out / "differential_datasheet" / name).read_bytes()[:4] == b"\x89PNG"
+        assert f"(differential_datasheet/{name})" in text
+
+
+def test_block_has_the_cells_sections_and_the_output_common_mode(written, block_written):
+    cell = block_headings(written[1])
+
+    assert block_headings(block_written[1]) == [*cell[:cell.index("Bandwidth")], "Output common mode",
+                                                *cell[cell.index("Bandwidth"):]]
+    assert "### Each output on its own" in section_text(block_written[1], "Transfer")
+    assert "compares the parallel reference of Fig. 1(a) with stacked_multiplier alone" in \
+        section_text(block_written[1], "Against the parallel reference")
+
+
+def test_block_specification_table_holds_every_row_of_the_run(block_written):
+    table = section_text(block_written[1], "Specification")
+    names = [line.split(" | ")[0][2:].removesuffix(" (stretch)") for line in table.splitlines()
+             if line.startswith("| ") and not line.startswith("| row ")]
+    spec = block_report()["checks"]["spec"]
+    binding = [item["name"] for item in spec["items"] if f"spec.{item['name']}" in block_report()["figures"]]
+    stretch = [note.split()[2].rstrip(",") for note in spec["notes"] if note.startswith("stretch row ")]
+
+    assert names == binding + stretch
+    assert "output_balance" in binding and "output_common_mode" in stretch
+
+
+def test_block_transfer_curves_are_id_from_both_outputs(block_written):
+    run, _, figures = block_written
+    axes = figures["transfer.png"].axes
+    places = ("typical temp=27 vdd=3.3", block_worst("linearity"))
+
+    assert len(axes) == 4
+    assert [axis.get_ylabel() for axis in axes] == ["Id (uA)"] * 2 + ["Id - Kd x y (% of differential full scale)"] * 2
+    for axis, where in zip(axes[:2], places):
+        columns = raw_columns(run / bench_folder("transfer", where) / "transfer.txt")
+        difference = on_grid(columns, "i(vzp)") - on_grid(columns, "i(vzn)")
+        curves = [line for line in axis.get_lines() if line.get_label().startswith("y = ")]
+        assert [line.get_label() for line in curves] == [f"y = {y:+d} mV" for y in (-150, -100, -50, 0, 50, 100, 150)]
+        for line in curves:
+            column = int(line.get_label()[4:-3]) // 25 + 6
+            assert np.array_equal(line.get_xdata(), measure.GRID * 1e3)
+            assert np.allclose(line.get_ydata(), difference[:, column] * 1e6, rtol=1e-12, atol=0)
+
+
+def test_block_output_panels_are_each_outputs_own_current(block_written):
+    run, _, figures = block_written
+    axes = figures["outputs.png"].axes
+    columns = raw_columns(run / BLOCK_TYPICAL_TRANSFER)
+    first, second = on_grid(columns, "i(vzp)"), on_grid(columns, "i(vzn)")
+
+    assert [axis.get_title() for axis in axes] == ["I(zp)", "I(zn)", "(I(zp) + I(zn)) / 2"]
+    assert axes[0].get_ylabel() == "current leaving the block (uA)"
+    for axis, current in zip(axes, (first, second, (first + second) / 2)):
+        curves = [line for line in axis.get_lines() if line.get_label().startswith("y = ")]
+        assert len(curves) == 7
+        for line in curves:
+            column = int(line.get_label()[4:-3]) // 25 + 6
+            assert np.allclose(line.get_ydata(), current[:, column] * 1e6, rtol=1e-12, atol=0)
+
+
+def test_block_gains_balance_and_common_mode_against_a_hand_fit(block_written):
+    # Kd = sum(Id x y) / sum((x y)^2) over the grid, the balance Kd / (abs(Kzp) + abs(Kzn)), and the common mode
+    # (I(zp) + I(zn)) / 2 at x = y = 0 over Kd (150 mV)^2, all from the typical transfer.txt read here
+    run, text, _ = block_written
+    columns = raw_columns(run / BLOCK_TYPICAL_TRANSFER)
+    x, y = np.meshgrid(np.arange(-6, 7) * 0.025, np.arange(-6, 7) * 0.025, indexing="ij")
+    product = x * y
+
+    def gain(grid):
+        return float(np.sum(grid * product) / np.sum(product ** 2))
+
+    first, second = on_grid(columns, "i(vzp)"), on_grid(columns, "i(vzn)")
+    kd = gain(first - second)
+    balance = kd / (abs(gain(first)) + abs(gain(second)))
+    common = 100 * (first[6, 6] + second[6, 6]) / 2 / (kd * 0.15 ** 2)
+    outputs = section_text(text, "Transfer").split("### Each output on its own", 1)[1]
+
+    assert f"At typical, 3.3 V, 27 C the block has Kd = {kd * 1e6:.4g} uA/V2, a differential full scale of " \
+           f"{kd * 0.15 ** 2 * 1e6:.4g} uA" in text
+    assert f"are {gain(first) * 1e6:.4g} and {gain(second) * 1e6:.4g} uA/V2" in outputs
+    assert f"is {balance:.6f} there" in outputs
+    assert f"At x = y = 0 it is {common:+.2g} % of the differential full scale without mismatch" in outputs
+
+
+def test_block_common_mode_plot_holds_the_samples_of_its_worst_point(block_written):
+    run, text, figures = block_written
+    where = block_worst("output_common_mode")
+    samples = []
+    for sample in range(1, 41):
+        log = (run / bench_folder("offset", where, sample) / "post.log").read_text()
+        (value,) = [float(line.split(" = ")[1]) for line in log.splitlines() if line.startswith("common_mode_pct = ")]
+        samples.append(value)
+    (axis,) = figures["common_mode.png"].axes
+    (points,) = [line for line in axis.get_lines() if line.get_label() == "40 samples"]
+
+    assert sorted(points.get_ydata()) == sorted(samples)
+    assert axis.get_ylabel() == "output common mode (% of the sample's own differential full scale)"
+    assert axis.get_title().startswith("output common mode at ")
+    assert f"mean of {np.mean(samples):+.3f} %" in section_text(text, "Output common mode")
+    assert "limits -10 and +10 %" in [line.get_label() for line in axis.get_lines()]
+
+
+def test_block_offset_plot_holds_the_offset_of_its_worst_point(block_written):
+    run, _, figures = block_written
+    where = block_worst("offset")
+    samples = [float(line.split(" = ")[1]) for sample in range(1, 41)
+               for line in (run / bench_folder("offset", where, sample) / "post.log").read_text().splitlines()
+               if line.startswith("offset_pct = ")]
+    (axis,) = figures["offset.png"].axes
+    (points,) = [line for line in axis.get_lines() if line.get_label() == "40 samples"]
+
+    assert len(samples) == 40
+    assert sorted(points.get_ydata()) == sorted(samples)
+    assert axis.get_ylabel() == "offset (% of the sample's own differential full scale)"
+
+
+@pytest.mark.parametrize("name, count", [("transfer.png", 4), ("outputs.png", 3), ("margins.png", 6),
+                                         ("offset.png", 1), ("common_mode.png", 1), ("bandwidth.png", 2),
+                                         ("kd.png", 6)])
+def test_block_plots_have_their_panels(block_written, name, count):
+    assert len(block_written[2][name].axes) == count
+
+
+@pytest.mark.parametrize("name", BLOCK_PLOTS)
+def test_block_data_series_are_never_the_limit_red(block_written, name):
+    red = to_rgba("tab:red")
+    for axis in block_written[2][name].axes:
+        for line in axis.get_lines():
+            if to_rgba(line.get_color()) == red:
+                assert len(set(np.asarray(line.get_ydata(), dtype=float))) == 1 or \
+                    len(set(np.asarray(line.get_xdata(), dtype=float))) == 1, \
+                    f"{name}: {line.get_label()} is drawn in the limit red"
+
+
+def test_block_bandwidth_panels_are_the_runs_responses(block_written):
+    run, _, figures = block_written
+    axes = figures["bandwidth.png"].axes
+    places = ("typical temp=27 vdd=3.3", block_worst("bandwidth"))
+
+    for axis, where in zip(axes, places):
+        columns = raw_columns(run / bench_folder("bandwidth", where) / "bandwidth.txt")
+        gain = np.hypot(columns["iout_re"], columns["iout_im"]) / np.hypot(columns["y_re"], columns["y_im"])
+        (response,) = [line for line in axis.get_lines() if line.get_label() == "abs(Id / y)"]
+        assert np.array_equal(response.get_xdata(), columns["frequency"])
+        assert np.allclose(response.get_ydata(), gain * 1e6, rtol=1e-12, atol=0)
+        assert axis.get_ylabel() == "abs(Id / y) (uA/V)"
+
+
+def test_block_gain_plot_has_a_line_for_each_corner(block_written):
+    axes = block_written[2]["kd.png"].axes
+    corners = {line.get_label() for axis in axes[:3] for line in axis.get_lines()}
+    values = [line.split(",")[1].split()[0] for line in
+              (BLOCK_CASE / "run" / "spec" / "values.csv").read_text().splitlines() if line.startswith("kd,")]
+
+    assert corners == set(values)
+    assert axes[0].get_ylabel() == "Kd (uA/V2)"
+
+
+# the block's worst values and inputs
+
+def test_block_worst_points_stay_when_values_csv_is_reversed(block_job):
+    run = block_job[0]
+    path = run / "spec" / "values.csv"
+    report = json.loads((run / "report.json").read_text())
+
+    # every output_balance of the run prints as 1, so its place is the first of equals and is left out
+    def worst_places():
+        lines = datasheet.read_values(path)
+        rows = datasheet.spec_rows(report, run / "report.json", {line.row for line in lines})
+        return {figure.row.name: figure.worst and (figure.worst.value, figure.worst.where)
+                for figure in datasheet.spec_figures(rows, lines, path)}
+
+    before = worst_places()
+    header, *lines = path.read_text().splitlines()
+    path.write_text("\n".join([header, *lines[::-1]]) + "\n")
+    after = worst_places()
+
+    assert after.pop("output_balance")[0] == before.pop("output_balance")[0] == 1.0
+    assert after == before
+    for name in ("linearity", "offset", "output_common_mode", "bandwidth"):
+        assert before[name][1] == block_worst(name)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_common_mode_worst_is_the_end_farther_out_in_either_order(reverse):
+    # the two ends signoff writes at one point, mean - 3 sigma and mean + 3 sigma, against the row's +/-10 %
+    row = Row("output_common_mode", -10.0, 10.0, "", "%", True, "met", -7.9)
+    ends = [line(-7.9, "typical temp=125 vdd=5.0"), line(5.8, "typical temp=125 vdd=5.0")]
+
+    assert datasheet.worst(ends[::-1] if reverse else ends, row).value == -7.9
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_balance_worst_is_the_least_in_either_order(reverse):
+    row = Row("output_balance", 0.99, None, "", "", False, "met", 0.9987)
+    lines = [line(0.99995, "typical temp=27 vdd=3.3"), line(0.9987, "fast temp=27 vdd=3.0")]
+
+    assert datasheet.worst(lines[::-1] if reverse else lines, row).value == 0.9987
+
+
+def test_block_missing_common_mode_line_fails(block_job):
+    run = block_job[0]
+    path = run / bench_folder("offset", block_worst("output_common_mode"), 12) / "post.log"
+    path.write_text("".join(text for text in path.read_text().splitlines(keepends=True)
+                            if not text.startswith("common_mode_pct")))
+
+    assert f"{path}: no common_mode_pct line" in block_failure(block_job)
+
+
+def test_block_garbled_common_mode_line_fails(block_job):
+    run = block_job[0]
+    path = run / bench_folder("offset", block_worst("output_common_mode"), 7) / "post.log"
+    text = path.read_text()
+    value = [line for line in text.splitlines() if line.startswith("common_mode_pct = ")][0]
+    path.write_text(text.replace(value, "common_mode_pct = -0.4.1"))
+
+    assert "'-0.4.1' is not a number" in block_failure(block_job)
+
+
+def test_block_missing_common_mode_sample_fails(block_job):
+    run = block_job[0]
+    folder = run / bench_folder("offset", block_worst("output_common_mode"), 40)
+    shutil.rmtree(folder)
+
+    assert f"{folder}: no such run folder" in block_failure(block_job)
+
+
+def test_block_common_mode_row_missing_from_values_fails(block_job):
+    run = block_job[0]
+    path = run / "spec" / "values.csv"
+    path.write_text("".join(text for text in path.read_text().splitlines(keepends=True)
+                            if not text.startswith("output_common_mode,")))
+
+    assert f"{path}: no row output_common_mode" in block_failure(block_job)
+
+
+def test_block_transfer_without_the_second_output_fails(block_job):
+    run = block_job[0]
+    path = run / BLOCK_TYPICAL_TRANSFER
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0].replace("i(vzn)", "i(vzq)"), *lines[1:]]) + "\n")
+
+    assert f"{path}: line 1 lacks column i(vzn)" in block_failure(block_job, MeasureError)
+
+
+def test_block_outputs_read_with_the_wrong_sense_fail(block_job):
+    # I(zp) and I(zn) exchanged in the typical transfer.txt turn Id over, which the run's Kd must catch
+    run = block_job[0]
+    path = run / BLOCK_TYPICAL_TRANSFER
+    lines = path.read_text().splitlines()
+    header = lines[0].replace("i(vzp)", "swap").replace("i(vzn)", "i(vzp)").replace("swap", "i(vzn)")
+    path.write_text("\n".join([header, *lines[1:]]) + "\n")
+
+    assert "Kd at typical, 3.3 V, 27 C is" in block_failure(block_job)
+    assert "so the two are not of one run" in block_failure(block_job)
+
+
+def test_block_balance_that_values_csv_does_not_give_fails(block_job):
+    run = block_job[0]
+    path = run / "spec" / "values.csv"
+    lines = path.read_text().splitlines()
+    (index,) = [number for number, text in enumerate(lines)
+                if text.startswith("output_balance,typical temp=27 vdd=3.3,")]
+    fields = lines[index].split(",")
+    fields[2] = f"{float(fields[2]) + 5e-4:.6g}"
+    lines[index] = ",".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+    assert "output_balance at typical, 3.3 V, 27 C is" in block_failure(block_job)
+
+
+def test_block_missing_picture_fails(block_job):
+    tree = block_job[1]
+    git(tree, "rm", "-q", "doc/differential_multiplier_layout.png")
+    git(tree, "commit", "-q", "-m", "no picture")
+
+    assert "differential_multiplier_layout.png: file not found (make differential-picture draws it)" in \
+        block_failure(block_job)
+
+
+def test_block_area_that_is_not_a_number_fails(block_job):
+    run = block_job[0]
+    edit_report(run, lambda report: report["figures"].update({"differential_multiplier.area_um2": "32654"}))
+
+    assert "figures.differential_multiplier.area_um2 is '32654', not a number" in block_failure(block_job)
+
+
+def test_run_of_the_other_cell_is_refused(job, tmp_path):
+    block_job = lay_out_block(tmp_path / "block")
+
+    with pytest.raises(DatasheetError, match="the run is of stacked_multiplier, not of differential_multiplier"):
+        generate_block(job)
+    with pytest.raises(DatasheetError, match="the run is of differential_multiplier, not of stacked_multiplier"):
+        generate_block(block_job, "stacked_multiplier")
+
+
+def test_run_of_a_cell_without_a_datasheet_is_refused(block_job):
+    edit_report(block_job[0], lambda report: report.update({"name": "parallel_reference"}))
+
+    assert "the run is of 'parallel_reference', and a datasheet is written for stacked_multiplier and " \
+           "differential_multiplier alone" in block_failure(block_job)
+
+
+# both datasheets into one folder, as make datasheet writes them
+
+def test_both_datasheets_go_into_one_doc_folder_of_one_tree(tmp_path):
+    run, tree, _, comparison = lay_out(tmp_path / "cell")
+    block_run = lay_out_block(tmp_path / "block")[0]
+    shutil.copytree(BLOCK_CASE / "tree", tree, dirs_exist_ok=True)
+    (tree / "doc" / "differential_multiplier_layout.png").write_bytes(b"stand-in for the block's layout picture")
+    git(tree, "add", ".")
+    git(tree, "commit", "-q", "-m", "the block's inputs")
+    out = tree / "doc"
+
+    assert datasheet.main(["--cell", "stacked_multiplier", "--run", str(run), "--tree", str(tree),
+                           "--out", str(out), "--comparison", str(comparison)]) == 0
+    assert datasheet.main(["--cell", BLOCK, "--run", str(block_run), "--tree", str(tree), "--out", str(out)]) == 0
+
+    assert sorted(path.name for path in out.iterdir()) == ["datasheet", "datasheet.md", "differential_datasheet",
+                                                           "differential_datasheet.md",
+                                                           "differential_multiplier_layout.png",
+                                                           "stacked_multiplier_layout.png"]
+    assert "(../doc/differential_multiplier_layout.png)" not in (out / "differential_datasheet.md").read_text()
+    assert "![layout of differential_multiplier](differential_multiplier_layout.png)" in \
+        (out / "differential_datasheet.md").read_text()
+
+
+def test_command_defaults_to_the_cells_own_run_folder(block_job, monkeypatch):
+    run, tree, out, _ = block_job
+    shutil.copytree(run, run.parent / "build" / "signoff" / BLOCK)
+    monkeypatch.chdir(run.parent)
+
+    assert datasheet.main(["--cell", BLOCK, "--tree", str(tree), "--out", str(out)]) == 0
+
+    assert "read from `build/signoff/differential_multiplier`" in (out / "differential_datasheet.md").read_text()
+
+
+@pytest.mark.parametrize("heading, words", [
+    ("Transfer", "at the linearity row's worst point, fast_nmos_slow_pmos, 3.3 V, -40 C."),
+    ("Transfer", "(1.666 % of differential full scale at the worst point). Kd is 251 and 393.8 uA/V2 at the two "
+                 "points."),
+    ("Transfer", "The least-squares gains of the two on their own are 125.5 and -125.5 uA/V2"),
+    ("Transfer", "It is 1.000000 at each of the 20 points of the run, against a limit of at least 0.99."),
+    ("Region margins", "the least (Vgs - Vth) - Vds of M1F to M4F and M1R to M4R, and the follower margin the least "
+                       "Vds - Vdsat of M5F to M8F and M5R to M8R"),
+    ("Region margins", "the triode margin of 62.73 mV at fast_nmos_slow_pmos, 3.0 V, -40 C."),
+    ("Offset", "at the offset row's worst point, slow_nmos_fast_pmos, 5.0 V, 125 C,"),
+    ("Offset", "The row takes mean +/- 3 sigma, -4.39 / +5.32 %, which is 3 sigma = 4.856 % about a mean of +0.462 %."),
+    ("Output common mode", "The plot sets the 40 samples at the row's worst point, typical, 5.0 V, 125 C,"),
+    ("Output common mode", "There the row gives -2.84 / +2.80 %, which is 3 sigma = 2.818 % about a mean of -0.022 %, "
+                           "and signoff reports the row met."),
+    ("Bandwidth", "abs(Id / y) with all six y copies driven in antiphase"),
+    ("Bandwidth", "It is 676.7 MHz at typical, 3.3 V, 27 C and 385.3 MHz at fast_nmos_slow_pmos, 3.0 V, 125 C, the "
+                  "least of the run."),
+    ("Gain over temperature", "(k_temperature_ratio) is 2.646 at fast_nmos_slow_pmos, 3.3 V, against its stretch "
+                              "limit (at most 1.5)."),
+    ("Layout", "The block's bounding box measures 32,654 um2. The picture is drawn by `make differential-picture`"),
+], ids=["transfer_point", "transfer_kd", "output_gains", "balance", "devices", "triode_margin", "offset_point",
+        "offset_row", "common_mode_point", "common_mode_row", "bandwidth_drive", "bandwidth", "k_temperature_ratio",
+        "area"])
+def test_each_block_section_gives_its_own_rows_figure(block_written, heading, words):
+    assert words in section_text(block_written[1], heading)
+
+
+@pytest.mark.parametrize("row, words", [
+    ("output_balance", "| output_balance | at least 0.99 | 1 | typical, 3.0 V, -40 C | 0.01 | 1 to 1, 20 values | met |"),
+    ("output_common_mode", "| output_common_mode (stretch) | at least -10, at most 10 % | -2.84 % | typical, 5.0 V, "
+                           "125 C (3sigma of 40 samples) | 7.16 % |"),
+    ("area", "| area (stretch) | at most 20000 um2 | 32,654 um2 | the bounding box of differential_multiplier | "
+             "-12,654 um2 | 32,654 um2, 1 value | missed |"),
+])
+def test_block_specification_rows_against_the_run(block_written, row, words):
+    assert words in section_text(block_written[1], "Specification")
+
+
+def test_balance_of_unequal_values_names_the_least():
+    row = Row("output_balance", 0.99, None, "at least 0.99", "", False, "met", 0.9987)
+    figure = datasheet.Figure(row, line(0.9987, "fast temp=27 vdd=3.0"), 0.9987, 1.0, 63)
+
+    assert datasheet.balance_words(figure) == "Its least over the run is 0.998700 at fast, 3.0 V, 27 C"

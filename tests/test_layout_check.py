@@ -202,6 +202,13 @@ def test_p_tap_to_n_well_spacing(tmp_path, cell, spacings, least, passed):
     assert len(run.failed()) == (0 if passed else 1)
 
 
+def test_p_taps_under_uhvi_leave_no_spacing_to_measure(tmp_path, cell):
+    run = check_broken(tmp_path, cell, "uhvi_over_cell")
+
+    assert run.about("diff/tap.11") == [("pass", "no p+ tap within 1.000 um of n-well, rule 0.13 um")]
+    assert run.returncode == 0 and run.failed() == []
+
+
 def test_a_transistor_at_no_planned_position_fails(tmp_path, cell):
     rows = cell.placement.read_text().splitlines()
     placement = tmp_path / "placement.csv"

@@ -11,7 +11,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parents[2]
 CELL = "stacked_multiplier"
 LAYERS = {"dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44),
-          "psdm": (94, 20), "poly": (66, 20), "li": (67, 20)}
+          "psdm": (94, 20), "poly": (66, 20), "li": (67, 20), "uhvi": (74, 21)}
 INNER_WALL = 1.0
 
 
@@ -124,12 +124,17 @@ def tap_spacing(cell, args):
     cell.replace("nwell", nwell)
 
 
+def uhvi_over_cell(cell, args):
+    """uhvi drawn over the whole cell, which takes every p+ tap out of diff/tap.11."""
+    cell.replace("uhvi", db.Region(cell.top.bbox()))
+
+
 def other_cell_name(cell, args):
     cell.write(args.out, name="not_the_cell")
 
 
 CASES = {case.__name__: case for case in (touching_wells, ring_gap, missing_enclosure, untapped_nwell, tie_to_drain,
-                                          no_substrate_ring, tap_spacing, other_cell_name)}
+                                          no_substrate_ring, tap_spacing, uhvi_over_cell, other_cell_name)}
 
 
 def moved_unit(args):
@@ -138,10 +143,11 @@ def moved_unit(args):
     spec = importlib.util.spec_from_file_location("assemble", ROOT / "layout" / "assemble.py")
     assemble = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(assemble)
-    place = assemble.place
+    place_stacks = assemble.place_stacks
 
-    def moved(sizes, outlines):
-        placement = place(sizes, outlines)
+    def moved(sizes, outlines, stacks):
+        placements = place_stacks(sizes, outlines, stacks)
+        placement = placements[0]
         unit = next(tile for tile in placement.tiles if tile.name == "M1a")
         if args.shift is None:
             neighbour = max((tile for tile in placement.tiles
@@ -151,9 +157,9 @@ def moved_unit(args):
             half = next(h for x, h in placement.columns if abs(x - unit.x) < 1e-6)
             unit.x = round(unit.x + args.shift, 3)
             placement.columns.append((unit.x, half))
-        return placement
+        return placements
 
-    assemble.place = moved
+    assemble.place_stacks = moved
     sizes = assemble.sizes_module.load(args.sizes)
     assemble.build(sizes, args.devices, args.out)
 

@@ -1,10 +1,10 @@
 # Stacked cell against the parallel reference
 
-The stacked cell exists to save supply current. "A Current-Reused Low-Power Four-Quadrant Multiplier with Single-Ended Current Output" (Section II.C) says that the parallel multiplier of Fig. 1(a) draws I1 + I3 through one load and I2 + I4 through the other from VDD, while the stacked cell draws only I1 + I3 from VDD and hands it on to the lower half, so its power is half. We built that reference from the same four branches and the same divider (doc/interface.md, Parallel reference), sized it to the same specification and ran the same benches on it, so that the saving can be read off our own cells rather than taken from the paper. The comparison gates nothing.
+The stacked cell exists to save supply current. "A Current-Reused Low-Power Four-Quadrant Multiplier with Single-Ended Current Output" (Section II.C) says that the parallel multiplier of Fig. 1(a) draws I1 + I3 through one load and I2 + I4 through the other from VDD, while the stacked cell draws only I1 + I3 from VDD and hands it on to the lower half, so its power is half. We built that reference from the same four branches and the same divider (interface notes, Parallel reference), sized it to the same specification and ran the same benches on it, so that the saving can be read off our own cells rather than taken from the paper. The comparison gates nothing.
 
 ## How each cell was sized
 
-Both cells come from the same search on the same device tables, limits and guard bands (doc/sizing.md). Only the supply and the small-signal path to the output differ, and both follow from the cell's transistor table.
+Both cells come from the same search on the same device tables, limits and guard bands (see the sizing notes). Only the supply and the small-signal path to the output differ, and both follow from the cell's transistor table.
 
 | | stacked cell | parallel reference |
 |---|---|---|
@@ -56,6 +56,6 @@ Every row of the specification, held to the reference on its schematic, in the s
 | x_feedthrough_mismatch (stretch) | -3 to +3 % | +0.78 % | slow_nmos_fast_pmos, 5.0 V, 125 C |
 | y_feedthrough_mismatch (stretch) | -3 to +3 % | +0.85 % | slow_nmos_fast_pmos, 5.0 V, 125 C |
 
-The reference meets every binding row on its schematic. The sizer's prediction missed only the bandwidth row's guard band, and the bench keeps 1.77 times the limit. The reference's bandwidth is far lower than the stacked cell's (754 MHz or more on the extracted cell of the balanced channel, doc/design.md), because its long devices carry more gate capacitance and its outputs see the followers' channel current, which rolls off as the follower's source follows its gate.
+The reference meets every binding row on its schematic. The sizer's prediction missed only the bandwidth row's guard band, and the bench keeps 1.77 times the limit. The reference's bandwidth is far lower than the stacked cell's (754 MHz or more on the extracted cell of the balanced channel, design notes), because its long devices carry more gate capacitance and its outputs see the followers' channel current, which rolls off as the follower's source follows its gate.
 
 The full offset of the reference, 40 samples at all seven corners and nine points (2,520 runs), ran once outside CI with `signoff sim -j 6 --out build/reference_offset_full signoff/parallel_reference.toml offset --schematic` at commit 0d27afe. Its worst is -7.24 / +6.75 % at slow_nmos_fast_pmos, 5.0 V, 125 C, the same point and figure as in CI, and both stretch rows stay within +/-0.85 %.
