@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from dramul import limits, spice
-from dramul.cell import TRANSISTORS
+from dramul.cell import STACKED, Cell, input_copies
 from dramul.output import write_atomic
 from dramul.sizes import Sizes, format_um
 from dramul.sizes import DEFAULT_PATH as SIZES_PATH
@@ -40,7 +40,6 @@ EDGE = float(GRID[-1])
 SHEET_OHMS = 2000.0
 
 PROBES = ("vgs", "vds", "vth", "vdsat")
-GRID_VECTORS = ("v(x)", "v(y)", "i(vz)", "i(vdd)")
 
 INPUTS = """Bxphi xp_hi 0 v=v(z)+v(vcm)+v(x)
 Bxnhi xn_hi 0 v=v(z)+v(vcm)-v(x)
@@ -119,10 +118,10 @@ def probe(unit, quantity):
     return f"@m.x{unit.lower()}.m{spice.DEVICE}[{quantity}]"
 
 
-def instances(cell_sizes, units=None):
+def instances(cell_sizes, units=None, cell=STACKED):
     """Every simulated instance as (name, transistor, W, nf). units splits a device into named units."""
     found = []
-    for transistor in TRANSISTORS:
+    for transistor in cell.transistors:
         device = cell_sizes.devices[transistor.name]
         names = (units or {}).get(transistor.name, (transistor.name,))
         if device.fingers % len(names):
@@ -132,9 +131,9 @@ def instances(cell_sizes, units=None):
     return found
 
 
-def netlist(cell_sizes, units=None, gate_shifts=None):
+def netlist(cell_sizes, units=None, gate_shifts=None, cell=STACKED):
     lines = []
-    for name, transistor, width, fingers in instances(cell_sizes, units):
+    for name, transistor, width, fingers in instances(cell_sizes, units, cell):
         gate = transistor.gate
         shift = (gate_shifts or {}).get(name, 0.0)
         if shift:
@@ -148,29 +147,47 @@ def netlist(cell_sizes, units=None, gate_shifts=None):
     return "\n".join(lines)
 
 
-def circuit(cell_sizes, vdd, *, vcm=None, x=0.0, y_ac=False, units=None, gate_shifts=None):
+def output_vectors(cell):
+    """The current of each output's virtual ground. Iout is the first less the second."""
+    if cell.sense != "leaving":
+        raise StudyError(f"{cell.name}: its outputs are fed from VDD, and the grid takes currents leaving the cell")
+    return tuple(f"i(v{output})" for output in cell.outputs)
+
+
+def grid_vectors(cell):
+    return ("v(x)", "v(y)", *output_vectors(cell), "i(vdd)")
+
+
+def inputs(cell):
+    if cell is STACKED:
+        return INPUTS
+    return "\n".join(f"B{name} {name} 0 v={expression}" for name, expression in input_copies(cell))
+
+
+def circuit(cell_sizes, vdd, *, vcm=None, x=0.0, y_ac=False, units=None, gate_shifts=None, cell=STACKED):
     half = vdd / 2
+    grounds = "\n".join(f"V{output} {output} 0 dc {half:g}" for output in cell.outputs)
     return f"""* supplies, divider load and virtual ground
 Vdd vdd 0 dc {vdd:g}
 Vss vss 0 dc 0
 Rdivider vdd vss {divider_ohms(cell_sizes):.6g}
 Vcm vcm 0 dc {half if vcm is None else vcm:.6g}
-Vz z 0 dc {half:g}
+{grounds}
 
 * inputs
 Vx x 0 dc {x:g}
 Vy y 0 dc 0{" ac 1" if y_ac else ""}
-{INPUTS}
+{inputs(cell)}
 
 * cell
-{netlist(cell_sizes, units, gate_shifts)}
+{netlist(cell_sizes, units, gate_shifts, cell)}
 """
 
 
 @dataclass(frozen=True)
 class Grid:
-    """One 13x13 DC grid of the cell. units splits devices into named instances, and gate_shifts
-    (series gate sources) or delvto (altered in the control block) shift their thresholds, in V."""
+    """One 13x13 DC grid of a cell, by default the stacked cell. units splits devices into named instances, and
+    gate_shifts (series gate sources) or delvto (altered in the control block) shift their thresholds, in V."""
     condition: Condition
     sizes: Sizes
     seed: int | None = None
@@ -178,12 +195,13 @@ class Grid:
     units: dict | None = None
     gate_shifts: dict | None = None
     delvto: dict | None = None
+    cell: Cell = STACKED
 
 
-def deck(name, header, body, saves, commands):
+def deck(name, header, body, saves, commands, title="stacked multiplier"):
     """A batch deck whose control block runs commands and writes the saved vectors to the run's raw file."""
     control = "\n".join(commands)
-    return f"""stacked multiplier {name}
+    return f"""{title} {name}
 {header}
 {body}
 .save {" ".join(saves)}
@@ -198,12 +216,15 @@ quit
 
 def grid_run(name, grid):
     """The deck of a grid, with every instance's region quantities saved at each point."""
-    probes = [probe(unit, q) for unit, *_ in instances(grid.sizes, grid.units) for q in PROBES]
+    probes = [probe(unit, q) for unit, *_ in instances(grid.sizes, grid.units, grid.cell) for q in PROBES]
     alters = [f"alter {probe(unit, 'delvto')}={shift:.6g}" for unit, shift in (grid.delvto or {}).items() if shift]
-    body = circuit(grid.sizes, grid.condition.vdd, vcm=grid.vcm, units=grid.units, gate_shifts=grid.gate_shifts)
+    body = circuit(grid.sizes, grid.condition.vdd, vcm=grid.vcm, units=grid.units, gate_shifts=grid.gate_shifts,
+                   cell=grid.cell)
     sweep = f"dc vx {-EDGE:g} {EDGE:g} {STEP:g} vy {-EDGE:g} {EDGE:g} {STEP:g}"
-    text = deck(name, grid.condition.header(grid.seed), body, GRID_VECTORS + tuple(probes), [*alters, sweep])
-    return spice.Run(name, text, GRID_VECTORS + tuple(f"v({p})" for p in probes))
+    saved = grid_vectors(grid.cell)
+    title = "stacked multiplier" if grid.cell is STACKED else grid.cell.name.replace("_", " ")
+    text = deck(name, grid.condition.header(grid.seed), body, saved + tuple(probes), [*alters, sweep], title)
+    return spice.Run(name, text, saved + tuple(f"v({p})" for p in probes))
 
 
 def workers():
@@ -223,8 +244,10 @@ def vector(vectors, name, where):
     return np.asarray(vectors[name], dtype=float)
 
 
-def transfer(vectors, where):
-    x, y, iout, ivdd = (vector(vectors, name, where) for name in GRID_VECTORS)
+def transfer(vectors, where, cell=STACKED):
+    x, y, ivdd = (vector(vectors, name, where) for name in ("v(x)", "v(y)", "i(vdd)"))
+    outputs = [vector(vectors, name, where) for name in output_vectors(cell)]
+    iout = outputs[0] - sum(outputs[1:])
     if x.size != GRID.size ** 2 or not (np.allclose(np.unique(np.round(x, 6)), GRID)
                                         and np.allclose(np.unique(np.round(y, 6)), GRID)):
         raise StudyError(f"{where}: the sweep does not cover the {GRID.size}x{GRID.size} grid")
@@ -234,7 +257,7 @@ def transfer(vectors, where):
         raise StudyError(f"{where}: Km is {km}, not a positive number")
     full_scale = km * EDGE ** 2
     centre = int(np.argmin(np.hypot(x, y)))
-    return {
+    result = {
         "km_ua_per_v2": km * 1e6,
         "full_scale_ua": full_scale * 1e6,
         "supply_ua": -ivdd.min() * 1e6,
@@ -243,15 +266,22 @@ def transfer(vectors, where):
         "offset_pct": 100 * iout[centre] / full_scale,
     }
 
+    # each output of a cell with two, its own gain and its current at the centre
+    if len(outputs) > 1:
+        for name, current in zip(cell.outputs, outputs):
+            result[f"{name}_k_ua_per_v2"] = np.dot(current, product) / np.dot(product, product) * 1e6
+            result[f"{name}_zero_na"] = current[centre] * 1e9
+    return result
 
-def region(vectors, cell_sizes, units, where):
+
+def region(vectors, cell_sizes, units, where, cell=STACKED):
     """Least triode and follower margins at the four corners of the input square, with where each falls."""
     x, y = vector(vectors, "v(x)", where), vector(vectors, "v(y)", where)
     corners = np.flatnonzero(np.isclose(np.abs(x), EDGE) & np.isclose(np.abs(y), EDGE))
     if corners.size != 4:
         raise StudyError(f"{where}: {corners.size} points at the corners of the input square, not 4")
     margins = {"triode": [], "follower": []}
-    for unit, transistor, *_ in instances(cell_sizes, units):
+    for unit, transistor, *_ in instances(cell_sizes, units, cell):
         value = {q: vector(vectors, f"v({probe(unit, q)})", where)[corners] for q in PROBES}
         if transistor.role == "triode":
             margin = value["vgs"] - value["vth"] - value["vds"]
@@ -269,7 +299,7 @@ def region(vectors, cell_sizes, units, where):
 
 
 def figures(vectors, grid, where=""):
-    return {**transfer(vectors, where), **region(vectors, grid.sizes, grid.units, where)}
+    return {**transfer(vectors, where, grid.cell), **region(vectors, grid.sizes, grid.units, where, grid.cell)}
 
 
 def measure(folder, plan):

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from dramul import spice, study
+from dramul.cell import DIFFERENTIAL, REFERENCE, STACKED
 from dramul.study import EDGE, GRID, Condition, StudyError
 
 SIZES = study.load_sizes(Path(__file__).parent / "cases" / "sizes_first_cut.toml")
@@ -166,3 +167,86 @@ def test_grid_margins_match_an_operating_point(tmp_path):
 
     assert margins["triode_worst"] == ("M1", -EDGE, EDGE)
     assert margins["triode_margin_mv"] == pytest.approx(1e3 * (m1["vgs"] - m1["vth"] - m1["vds"]), abs=0.01)
+
+
+# the differential block's grid
+
+BLOCK_SIZES = study.load_sizes(Path(__file__).parent.parent / "design" / "differential_sizes.toml", DIFFERENTIAL)
+
+
+def block_vectors(zp, zn):
+    x, y = sweep()
+    return {"v(x)": x, "v(y)": y, "i(vzp)": zp(x, y), "i(vzn)": zn(x, y), "i(vdd)": -(200e-6 + 0 * x)}
+
+
+def test_block_transfer_takes_id_as_zp_less_zn():
+    # I(zp) = 100 uA/V2 x y + 30 nA and I(zn) = -100 uA/V2 x y - 15 nA, so Kd = 200 uA/V2 and Id(0, 0) = 45 nA
+    figures = study.transfer(block_vectors(lambda x, y: 100e-6 * x * y + 30e-9, lambda x, y: -100e-6 * x * y - 15e-9),
+                             "hand", DIFFERENTIAL)
+
+    assert figures["km_ua_per_v2"] == pytest.approx(200.0)
+    assert figures["full_scale_ua"] == pytest.approx(4.5)
+    assert figures["iout_zero_na"] == pytest.approx(45.0)
+    assert figures["offset_pct"] == pytest.approx(1.0)
+    assert (figures["zp_k_ua_per_v2"], figures["zn_k_ua_per_v2"]) == pytest.approx((100.0, -100.0))
+    assert (figures["zp_zero_na"], figures["zn_zero_na"]) == pytest.approx((30.0, -15.0))
+
+
+def test_block_with_its_outputs_swapped_fails():
+    with pytest.raises(StudyError, match="Km"):
+        study.transfer(block_vectors(lambda x, y: -100e-6 * x * y, lambda x, y: 100e-6 * x * y), "swapped",
+                       DIFFERENTIAL)
+
+
+def test_block_without_its_second_output_fails():
+    vectors = block_vectors(lambda x, y: x * y, lambda x, y: -x * y)
+    del vectors["i(vzn)"]
+    with pytest.raises(StudyError, match=r"vector i\(vzn\) is missing"):
+        study.transfer(vectors, "missing", DIFFERENTIAL)
+
+
+def test_a_cell_fed_from_vdd_has_no_grid():
+    with pytest.raises(StudyError, match="parallel_reference"):
+        study.grid_vectors(REFERENCE)
+
+
+def test_block_circuit_holds_both_outputs_and_every_input_copy():
+    text = study.circuit(BLOCK_SIZES, 5.0, cell=DIFFERENTIAL)
+    lines = text.splitlines()
+
+    assert "Vzp zp 0 dc 2.5" in lines and "Vzn zn 0 dc 2.5" in lines and "Vz z 0 dc 2.5" not in lines
+    assert "Bxn_hi_r xn_hi_r 0 v=v(zn)+v(vcm)-v(x)" in lines
+    assert "Bxp_lo xp_lo 0 v=v(vcm)+v(x)" in lines
+    assert sum(line.startswith("B") for line in lines) == 12
+    assert sum(line.startswith("XM") for line in lines) == 16
+    assert any(line.startswith("XM1R n1r xn_hi_r zn zn ") for line in lines)
+
+
+def test_stacked_circuit_is_unchanged_by_the_cell_argument():
+    assert study.circuit(SIZES, 5.0) == study.circuit(SIZES, 5.0, cell=STACKED)
+    assert study.grid_vectors(STACKED) == ("v(x)", "v(y)", "i(vz)", "i(vdd)")
+
+
+def stack_sizes(tag):
+    """The stacked cell at the sizes of one of the block's stacks."""
+    devices = {name[:-1]: replace(device, name=name[:-1]) for name, device in BLOCK_SIZES.devices.items()
+               if name.endswith(tag)}
+    return replace(BLOCK_SIZES, devices=devices)
+
+
+# Second simulation of the block's grid: the reversed stack is the forward one with x negated, so
+# Id(x, y) = Iout(x, y) - Iout(-x, y) of one stack simulated alone.
+def test_block_grid_is_one_stack_less_its_x_negated_copy(tmp_path):
+    condition = Condition("tt", 3.3, study.ROOM)
+    plan = {"block": study.Grid(condition, BLOCK_SIZES, cell=DIFFERENTIAL),
+            "stack": study.Grid(condition, stack_sizes("F"))}
+
+    vectors = study.run(tmp_path, [study.grid_run(name, grid) for name, grid in plan.items()])
+
+    x, y = vectors["block"]["v(x)"], vectors["block"]["v(y)"]
+    point = int(np.flatnonzero(np.isclose(x, 0.1) & np.isclose(y, 0.05))[0])
+    mirror = int(np.flatnonzero(np.isclose(x, -0.1) & np.isclose(y, 0.05))[0])
+    block_id = vectors["block"]["i(vzp)"][point] - vectors["block"]["i(vzn)"][point]
+    alone = vectors["stack"]["i(vz)"][point] - vectors["stack"]["i(vz)"][mirror]
+    assert alone > 0
+    assert block_id == pytest.approx(alone, rel=1e-3)

@@ -1,6 +1,6 @@
 # stacked_multiplier design notes
 
-The cell is the current-reused four-quadrant multiplier of "A Current-Reused Low-Power Four-Quadrant Multiplier with Single-Ended Current Output" (Section II.B, Fig. 2), built from 5 V thick-oxide nfet_g5v0d10v5 devices. Each half of the stack holds two branches, and each branch is a triode device (M1 to M4, gate on x) under a source follower (M5 to M8, gate on y). The upper half runs from vdd to z and the lower half from z to vss, so the same supply current serves both halves, and the current leaving z is (I1 + I3) - (I2 + I4). Pins and the input interface are in doc/interface.md.
+The cell is the current-reused four-quadrant multiplier of "A Current-Reused Low-Power Four-Quadrant Multiplier with Single-Ended Current Output" (Section II.B, Fig. 2), built from 5 V thick-oxide nfet_g5v0d10v5 devices. Each half of the stack holds two branches, and each branch is a triode device (M1 to M4, gate on x) under a source follower (M5 to M8, gate on y). The upper half runs from vdd to z and the lower half from z to vss, so the same supply current serves both halves, and the current leaving z is (I1 + I3) - (I2 + I4). Pins and the input interface are in the interface notes.
 
 ## Equations
 
@@ -24,7 +24,7 @@ The loader checks each table's header (format, device, process, temperature, gri
 
 ## Sizes
 
-The sizes now come from the sizer, not from the studies' scale factor. `make sizes` solves every branch on the device tables at all 63 corner, supply and temperature points, scores a fixed list of candidates and keeps the smallest cell that holds every binding row with its guard band (doc/sizing.md). design/sizes.toml is its output, and the `[[rebuilt]]` entry of `signoff run` holds the two equal. Every device has two fingers, and every finger is drawn as a unit of its own.
+The sizes now come from the sizer, not from the studies' scale factor. `make sizes` solves every branch on the device tables at all 63 corner, supply and temperature points, scores a fixed list of candidates and keeps the smallest cell that holds every binding row with its guard band (see the sizing notes). design/sizes.toml is its output, and the `[[rebuilt]]` entry of `signoff run` holds the two equal. Every device has two fingers, and every finger is drawn as a unit of its own.
 
 | device | role | W (um) | L (um) | fingers | unit W (um) |
 |---|---|---|---|---|---|
@@ -60,7 +60,31 @@ Scaling every W and L by s keeps r, the currents and Km, and divides the thresho
 
 Gate capacitance grows as s^2 at constant current, so the bandwidth falls as 1/s^2. The study scaled_first_cut (run s1.75_bw_ss_3v_125c) gives the schematic-level bandwidth at 3.0 V ss 125 C from device capacitance alone, and its response dips in the tens of MHz and then rises out of the band rather than rolling off. The extracted wiring is not in that figure, so the bandwidth row is measured on the extracted netlist.
 
-The divider is two strings of four res_xhigh_po segments, 0.69 um wide and 50 um long, about 145 kohm each (2 kohm per square), so 1.16 Mohm in all carries about 4.3 uA at 5.0 V. Its errors move both halves' common mode together and give no offset. The study vcm_error (runs tt_5v_27c_vcm+5mv and tt_5v_27c_vcm-5mv) moves vcm by 5 mV and shows Iout(0, 0) staying far under 0.5 % of full scale.
+The divider is two strings of four res_xhigh_po segments, 0.69 um wide and 50 um long. The kit takes 0.056 um off the width and 0.059 um off the length, so a segment's body is 78.8 squares at 2 kohm a square, and with its two ends a segment measures 157.67 kohm (see Divider over temperature). The eight segments, 1.26 Mohm in all, draw 3.97 uA at 5.0 V, and 4.67 uA with low resistors. Its errors move both halves' common mode together and give no offset. The study vcm_error (runs tt_5v_27c_vcm+5mv and tt_5v_27c_vcm-5mv) moves vcm by 5 mV and shows Iout(0, 0) staying far under 0.5 % of full scale.
+
+### Divider over temperature
+
+signoff hands each corner's temperature to the deck as a `.temp` line in the model header, for example `.temp 125.0` in run.sp of `signoff sim signoff/stacked_multiplier.toml transfer --schematic --corner typical --at temp=-40,125 --at vdd=5.0 --out build/probe`, and dramul.spice.model_header writes the same line. tests/test_resistor_temperature.py runs one segment of design/sizes.toml that way, biased as the bottom segment of the lower string is at 5.0 V (0.625 V across, one end and the substrate on vss). It places the segment both as the schematic does (sky130_fd_pr__res_xhigh_po with w = 0.69 and l = 50) and as the extracted cell does (the kit's wrapper sky130_fd_pr__res_xhigh_po_0p69), which agree to every printed digit, and it pins each resistance within 0.1 %.
+
+| resistors | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| nominal | 157.666 kohm | 157.671 kohm | 157.640 kohm |
+| low | 134.021 kohm | 134.025 kohm | 133.997 kohm |
+| high | 181.312 kohm | 181.317 kohm | 181.282 kohm |
+
+The kit's segment is a subcircuit with a short end resistor at each contact (model reshead, about 92 ohm) and the body between them (model resbody). Both models carry tc1, tc2 and tnom = 25 C. The body's value is an expression of its own voltage and of the substrate bias, and ngspice rewrites a resistor whose value reads a node voltage into a behavioural current source, I = V / R(V). The rewrite keeps only a tc1 or tc2 written on the instance line and leaves the model card behind, so the body loses its coefficients. In the expanded netlist of a scratch run of the segment (`listing e`) the body is the B source b.xr1.brbody with no coefficient, beside an unused `.model resbody`. The end resistors stay ordinary resistors and follow their own model, and they make up the whole change in the table (31 ohm from 27 to 125 C at nominal). The body holds its 25 C value, 157.487 kohm, at every temperature, and the test checks that as well. A scratch run that set the temperature with `option temp` inside one deck, as the tempco bench does, gave the same resistances as separate decks.
+
+The same test writes the body model's tc1 and tc2 onto the body line of a copy of the subcircuit, and the copy's body then follows 1 + tc1 dT + tc2 dT^2 within 0.1 % at -40 and 125 C. Note that ngspice counts dT from 27 C there, because a behavioural source has no tnom. The lost model card is therefore the whole cause.
+
+The kit gives the body tc1 = -1.47e-3 - 5e-7 rs, with rs the sheet resistance (2000 ohm nominal, 1700 low, 2300 high), and tc2 = 2.7e-6. Were they to act, the nominal body would be 1.172 times its present value at -40 C and 0.780 times at 125 C (dT from 25 C). The divider draws 3.97 uA at 5.0 V with nominal resistors and 4.67 uA with low ones, at every temperature (runs divider_nominal_* and divider_low_* of `make sizes`, kept in build/sizing/characterisation.npz). Worked out from these coefficients, a working coefficient would change that current by
+
+| resistors | tc1 | -40 C | 125 C |
+|---|---|---|---|
+| nominal | -2.47e-3 | -0.58 uA | +1.12 uA |
+| low | -2.32e-3 | -0.65 uA | +1.20 uA |
+| high | -2.62e-3 | -0.53 uA | +1.06 uA |
+
+The supply row's worst point is at -40 C (273.7 uA at slow_nmos_fast_pmos, 5.0 V, under Sign-off, and 274.4 uA at the crossing slow_nmos_fast_pmos_passives_low in the study crossings), where the divider current would fall. Even the largest rise, 1.20 uA, added to 274.4 uA leaves 24.4 uA to the 300 uA limit. Km would not move either. Both strings sit at one temperature and scale together, so vcm, set by their ratio, stays where it is (2.5017 V at 5.0 V in every divider run of `make sizes`, 1.7 mV above VDD/2 from the upper string's substrate bias), and the divider's current runs from vdd to vss without passing z.
 
 ## Layout
 
@@ -127,9 +151,44 @@ After the change every one of the 71 pairs passes, and the largest difference le
 
 The kit's diff/tap.11 asks for 0.13 um between a p+ tap and n-well. A copy of the cell with every n-well 0.1 um from its p+ ring (`make tap-probe` builds it under build/tap_probe) passes the DRC of `signoff run`, while KLayout's own region check finds 192 edge pairs under 0.13 um there. Note that the kit's sky130A.lydrc ships with its front-end rules switched off. The layout check measures that spacing on the cell as the stand-in, and signoff/pending keeps a 'tool:' row for it. Our layout keeps 0.5 um, and the planted fault cut_well_spacing moves the n-well to 0.2 um from the n+ diffusion, which the 0.34 um rule catches.
 
+### Differential block
+
+The differential block is drawn by the same two steps, layout/devices.tcl and layout/assemble.py, from design/differential_sizes.toml (`make differential-gds`). Its device views go to build/gds/differential_devices/, so the stacked cell's build is not touched. dramul/placement.py reads the block's transistor table against the stacked cell's. M1F to M8F form the forward stack and M1R to M8R the reversed stack, and each stack maps the stacked cell's nets onto its own:
+
+| stacked cell | forward stack | reversed stack |
+|---|---|---|
+| z | zp | zn |
+| n1 to n4 | n1 to n4 | n1r to n4r |
+| xp_hi, xn_hi | xp_hi_f, xn_hi_f | xn_hi_r, xp_hi_r |
+| yp_hi, yn_hi | yp_hi_f, yn_hi_f | yp_hi_r, yn_hi_r |
+| xp_lo, xn_lo | xp_lo, xn_lo | xn_lo, xp_lo |
+| yp_lo, yn_lo, vdd, vss | the same | the same |
+
+Each stack is then placed and wired exactly like the stacked cell, with the same common-centroid arrays and edge dummies, every unit in its own isolated p-well with its ring on its source, and a channel whose track order is its own mirror under the stack's own net map. The stacked cell is the case of one stack under its own names, and its GDS and placement file come out unchanged.
+
+The forward stack stands to the right of x = 0 with the left edge of its n-well mesh on it, and the reversed stack is its reflection in x, device cells included. So every reversed unit sits at minus the x of its forward twin (M1Fa at 33.13 um, M1Ra at -33.13 um). The two meshes meet at x = 0 and form one mesh over one deep n-well, with 3.0 um of n-well between the innermost dummy columns. The divider stands to the right of the forward stack, and one substrate ring encloses everything.
+
+Only the first stack has the vdd trunk. The vss tracks behind the rows run from the ring's left side through both stacks, because both stacks have their walls at the same heights. The two channels face each other across a 3.63 um gap at x = 0, and the nets they share are joined there on met1. vdd, yp_lo and yn_lo have the same track in both channels and go straight across. xp_lo and xn_lo change tracks, because the reversed stack exchanges its x copies (M2R's gate is xp_lo on the track where M2F has xn_lo). xn_lo steps down on a met2 strap at x = 0 from the sixth track to the tenth. xp_lo climbs at x = +0.6 um to the free middle track, passes under that strap and climbs again at x = -0.6 um to the sixth track. This crossing is the only wiring that the two stacks don't mirror.
+
+Every pin and the internal nodes n1 to n4 and n1r to n4r are labelled on met1 on their channel. A net that both stacks carry is labelled once, on the forward channel, so that a broken bridge shows in LVS as a missing connection instead of being joined by its name.
+
+![layout of the differential block](differential_multiplier_layout.png)
+
+The picture is made by `make differential-picture` in the same way as the stacked cell's, here from the layout of commit 7cccfc7.
+
+The block is 516.60 x 63.21 um, or 32,654 um2, of which the two meshes take 488.08 x 49.00 um. `placement.cell_boundary(..., arrays=2)`, which the sizer uses for the block's area, gives exactly the drawn boundary, so design/differential_sizes.toml did not change. The block is over the 20,000 um2 of its area row (a stretch row), because each stack's arrays are as long as the stacked cell's and sit side by side.
+
+The placement file of the block has a stack column (F or R), and `make differential-layout-check` runs the layout check with `--cell differential_multiplier`. The expected gates, diffusions and tie nets then come from the block's table, and each device's centroid is compared with the middle of its own stack's array.
+
+| check | result |
+|---|---|
+| DRC, LVS and PEX (`signoff run signoff/differential_multiplier.toml --only drc,lvs,pex`) | pass, netgen: circuits match uniquely |
+| `make differential-layout-check` | 0 of 306 lines failed |
+| area | 32,654 um2 |
+
 ## Testbenches
 
-Each testbench is an xschem sheet rendered from a template in templates/ (dramul/benches.py) and netlisted in batch into build/benches/, so that the same deck runs on the schematic netlist (`signoff sim ... --schematic`) and on the extracted cell in `signoff run`. The cell is placed as the symbol xdut. vdd comes from {vdd}, z is held at VDD/2 by an ideal source (the virtual ground of doc/interface.md), and the eight gate copies are behavioural sources built from V(vcm), V(z), x and y. The ideal sources belong to the benches only, never to the cell.
+Each testbench is an xschem sheet rendered from a template in templates/ (dramul/benches.py) and netlisted in batch into build/benches/, so that the same deck runs on the schematic netlist (`signoff sim ... --schematic`) and on the extracted cell in `signoff run`. The cell is placed as the symbol xdut. vdd comes from {vdd}, z is held at VDD/2 by an ideal source (the virtual ground of the interface notes), and the eight gate copies are behavioural sources built from V(vcm), V(z), x and y. The ideal sources belong to the benches only, never to the cell.
 
 | bench | what it runs | figures |
 |---|---|---|
@@ -143,7 +202,7 @@ The figures are computed by dramul/measure.py (and dramul/offset.py, which the o
 
 The region bench reads the netlist that signoff hands it. Magic renumbers the devices of the extracted cell, so every nfet_g5v0d10v5 instance is mapped to its role (M1 to M8) by its gate, drain and source nets, and its body is read as data. A device whose body is tied wrongly therefore still gives a margin at its real threshold. A dummy (gate on vss or on its own source) is left out, and an instance that fits no role or a role with no instance fails the run. The triode margin of the specification is (Vgs - Vth) - Vds. Because the kit's Vdsat of these long devices lies about a quarter below Vgs - Vth, the bench also prints the triode margin against the model's own Vdsat (Vdsat - Vds) as a figure with no row. At the worst point it is negative (see Sign-off), so the model places that M4 unit in saturation while the specified margin still holds.
 
-The bandwidth is the lowest frequency at which abs(Iout / y) leaves +/-3 dB of its 1 kHz value, found by interpolation. The +3 dB edge counts, because the response of this cell rises at high frequency through capacitive feed-forward from the y copies. Where it never leaves the band, the figure is the top of the sweep with a printed note that it is a lower bound. The temperature bench changes the temperature inside one deck. The kit's resistor models read the temperature only when the deck is loaded, so the divider stays at the corner's temperature, which does not move Km because vcm is a ratio of equal strings.
+The bandwidth is the lowest frequency at which abs(Iout / y) leaves +/-3 dB of its 1 kHz value, found by interpolation. The +3 dB edge counts, because the response of this cell rises at high frequency through capacitive feed-forward from the y copies. Where it never leaves the band, the figure is the top of the sweep with a printed note that it is a lower bound. The temperature bench changes the temperature inside one deck with `option temp`. Its divider keeps the same resistance at every temperature, because ngspice drops the temperature coefficient of the kit's resistor body (see Divider over temperature).
 
 Each figure that signoff does not re-simulate was compared once with a second calculation:
 
@@ -156,7 +215,7 @@ Each figure that signoff does not re-simulate was compared once with a second ca
 
 ## Sign-off
 
-The figures below are from one `signoff run signoff/stacked_multiplier.toml` at commit ab869d7, the sizer's sizes on the extracted cell of the balanced channel, in build/signoff/stacked_multiplier/report.json and spec/table.md of that run. It ended in SIGNOFF OPEN, with DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and the `[[rebuilt]]` sizes passing, every binding row met at all seven corners, 3.0, 3.3 and 5.0 V and -40, 27 and 125 C, and one fault entry open as a listed miss. That run was made in a worktree without the locked folder beside it, so its lock check was not applicable, and the lock is held by every CI run. The study crossings (studies/crossings/results.md, runs at commit e113a88) ran the transfer and region benches on the extracted cell at six more corners, with the passives crossed against the transistors, and every row held there, the worst supply rising by 0.7 uA to 274.4 uA at slow_nmos_fast_pmos_passives_low, 5.0 V, -40 C.
+The figures below are from one `signoff run signoff/stacked_multiplier.toml` at commit ab869d7, the sizer's sizes on the extracted cell of the balanced channel, in build/signoff/stacked_multiplier/report.json and spec/table.md of that run. It ended in SIGNOFF OPEN, with DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and the `[[rebuilt]]` sizes passing, every binding row met at all seven corners, 3.0, 3.3 and 5.0 V and -40, 27 and 125 C, and one fault entry open as a listed miss. That run was made in a worktree without the locked folder beside it, so its lock check was not applicable, and the lock is held by every CI run. The study crossings (its results, runs at commit e113a88) ran the transfer and region benches on the extracted cell at six more corners, with the passives crossed against the transistors, and every row held there, the worst supply rising by 0.7 uA to 274.4 uA at slow_nmos_fast_pmos_passives_low, 5.0 V, -40 C.
 
 | row | limit | worst, extracted | where |
 |---|---|---|---|
@@ -222,7 +281,85 @@ The offset row takes mean +/- 3 sigma of 40 fixed seeds, so a reader of the tabl
 
 Over 300 samples the balanced cell keeps about 2.3 % of full scale on its worse side, and the seven blocks of 40 reach from 7.41 to 8.72 % on their worse side. On the earlier layout one block came within 0.05 % of the limit. The locked 40 seeds now give the best block of the seven, so the margin in the table above is partly the draw, and a change that moves the offset sigma up by even a few percent should be expected to fail the row.
 
+## Differential block sign-off
+
+The block differential_multiplier holds two stacks of the stacked cell's topology on one divider. The forward stack drives zp and the reversed stack, whose x copies are exchanged in both halves, drives zn, so the output is Id = I(zp) - I(zn) = 8 Kn x y in the ideal form (the interface document gives its pins). Both stacks must share the 300 uA budget, so the sizer solved the block afresh (Sizing, Differential block sizing check result). Each stack runs at about half the single cell's current on longer devices:
+
+| device | stacked cell | each stack of the block |
+|---|---|---|
+| triode, M1 to M4 | 11.86 / 10 um, two fingers | 11 / 17.5 um, two fingers |
+| follower, M5 to M8 | 18.6 / 12.5 um, two fingers | 11.98 / 15 um, two fingers |
+| gate area of one stack | 1,404 um2 | 1,489 um2 |
+
+The figures below are from one `signoff run signoff/differential_multiplier.toml` at commit 1babc10 on the extracted block, which ended in SIGNOFF PASS with DRC, LVS, extraction, the lock, the `[[rebuilt]]` sizes and the three fault entries passing and every row met at all 63 points. The spec rows took 281 s on four cores. The differential_multiplier datasheet is written from this run by `make datasheet`, with the transfer curves of Id and of each output and the output common mode under mismatch.
+
+| row | limit | worst, extracted | where |
+|---|---|---|---|
+| supply_current | at most 300 uA | 289.9 uA | slow_nmos_fast_pmos, 5.0 V, -40 C |
+| triode_margin | at least 50 mV | 62.7 mV | fast_nmos_slow_pmos, 3.0 V, -40 C |
+| follower_margin | at least 50 mV | 584.4 mV | slow_nmos_fast_pmos, 3.0 V, 125 C |
+| linearity | at most 3 % | 1.67 % | fast_nmos_slow_pmos, 3.3 V, -40 C |
+| output_balance | at least 0.99 | 1 | every point |
+| x_feedthrough | at most 3 % | 5.9e-8 % | typical, 5.0 V, 125 C |
+| y_feedthrough | at most 3 % | 5.6e-8 % | typical, 5.0 V, 125 C |
+| offset, mean +/- 3 sigma of 40 samples | -10 to +10 % | -4.39 / +5.32 % | slow_nmos_fast_pmos, 5.0 V, 125 C |
+| bandwidth | at least 10 MHz | 385.3 MHz | fast_nmos_slow_pmos, 3.0 V, 125 C |
+| x_feedthrough_mismatch (stretch) | -3 to +3 % | -0.79 % | typical, 5.0 V, 125 C |
+| y_feedthrough_mismatch (stretch) | -3 to +3 % | +0.44 % | typical, 5.0 V, 125 C |
+| output_common_mode (stretch) | -10 to +10 % | -2.84 % | typical, 5.0 V, 125 C |
+| k_temperature_ratio (stretch) | at most 1.5 | 2.646, missed | fast_nmos_slow_pmos, 3.3 V |
+| area (stretch) | at most 20,000 um2 | 32,654 um2, missed | |
+
+Kd at tt 27 C is 251.0 uA/V2 at 3.3 V and 221.0 uA/V2 at 5.0 V (full scale 5.65 and 4.97 uA), so each stack's Km is a little over half of the single cell's 234.2 and 205.9 uA/V2. In the sizer's solve (`make differential-sizes`) the offset row set the least width, the triode margin bounded the follower-to-triode ratio at 1.271, and the supply was left 5.0 uA inside its guard band. On the extracted block the supply comes closest to its limit, 10.1 uA under it, and the triode margin is 12.7 mV over its own. The output balance reads 1 to six digits at every point, so the two stacks give equal and opposite gains after extraction.
+
+Both stretch misses are listed in signoff/pending. k_temperature_ratio is the stacked cell's figure, because each stack's Km follows the carrier mobility in the same way, and the temperature-compensation study addresses it. The area misses because each stack keeps the single cell's array lengths (the longer triode devices make them longer still) and the two stacks stand side by side. A block that met 20,000 um2 would need shorter devices, and the supply row, which binds, needs the long ones at this current.
+
+The offset compares with the single cell's as the plan expects. Two independent stacks add their offset currents as sqrt(2) times one stack's, while the full scale doubles, so at equal mismatch per stack the block's offset in % of full scale should be 1/sqrt(2), or 0.71, of the single cell's. The block's sigma is 1.62 % (mean 0.46 %), and the single cell's at the same point, also from 40 samples, is 2.22 % (see Sign-off), a ratio of 0.73. Its gate area per stack is 6 % larger, which by itself would give about 0.69. The 40-sample blocks of the single cell's 300-sample run spread its worse side from 7.41 to 8.72 %, so the two figures agree within the draw.
+
+| fault entry | patch | caught by |
+|---|---|---|
+| uncrossed_reversed_stack | the reversed stack's x copies not exchanged, in the cell table, so schematic and layout agree | spec:output_balance, -6.5e-9 (63 points outside) |
+| uncrossed_reversed_stack_layout | the same change in the assembly alone | LVS, on n1r to n4r |
+| uncrossed_reversed_stack_layout_check | the same | `make differential-layout-check`, "gate xp_hi_r, diffusions n1r and zn, expected gate xn_hi_r" |
+
+## Temperature-compensated Km
+
+Km of the stacked cell falls by 2.65 from -40 to 125 C, and nearly all of that is the triode's Kn, which falls by 2.55 to 2.61 (about (T2/T1)^1.77). The follower's gain A = gm,f / (gm,f + gds,t) moves by 1.5 % at most, because both conductances follow the mobility and both thresholds fall together. A ratio of 1.5 therefore needs A to rise with heat by about 1.77, where it is flat today. The study temperature_compensation (its results, six `signoff sim` runs on the schematic at commit 7d2f6d8, each with the locked limits unchanged, so that every binding row is read beside the ratio) tried three schemes:
+
+| scheme | run | k_temperature_ratio, schematic | added block, by estimate |
+|---|---|---|---|
+| as designed | baseline | 2.647 | none |
+| (a) follower-to-triode W/L alone, follower 22.4/15 um | ratio | 2.646 | none |
+| (b) y common mode rising against x's with heat, design sizes | shift | 1.508 | y common-mode generator, about 10 uA |
+| (b) the same, follower re-chosen at 19/10 um | shift_ratio | 1.220 | y common-mode generator, about 10 uA |
+| (b) one shift for every supply, follower 19/10 um | shift_common | 1.827 | y common-mode generator, about 10 uA |
+| (c) ratio-metric output through eight triode devices | ratiometric | 1.494 | VDD/2 reference buffer, about 20 uA |
+
+The W/L ratio sets A alike at every temperature, so it can't help. The ratio-metric load cancels the mobility, but its output is a voltage of a few millivolts full scale and needs a reference buffer whose offset appears at the output in full. A y common mode that rises against x's with heat raises the triode's Vds when hot, which shrinks gds,t and lifts A. With the follower re-chosen at 19/10 um it gives 1.22 at slow_nmos_fast_pmos, 5.0 V (run shift_ratio), against 1.225 predicted on the tables, and every binding row holds in the same run, the supply at 225.1 uA before the generator's current.
+
+We build scheme (b) next. It needs a y common-mode generator as a block of its own, about 10 uA by estimate, whose shift runs from -200 mV at -40 C to +125 mV at 125 C at 3.0 V and from -350 to +350 mV at 5.0 V. Its slope must follow the supply as well, because one shift for every supply gives 1.83. The generator is neither designed nor simulated yet, and the study made the shift with ideal sources, so its own mismatch is not in these figures.
+
 ## Run times
+
+CI must end within 60 minutes on a 2-core machine. A fresh clone of commit d398c1c, with the shared folder beside it, ran `.ci/run` under `taskset -c 0,1` and ended with exit 0 in 2,115 s (35 min 15 s). Its log was stamped line by line with the seconds since the start, and the stages below are read from those stamps. The machine's other six cores were busy with other runs at the time.
+
+| stage | what runs | time |
+|---|---|---|
+| venv | `pip install -e '.[test]'` into a new .venv | 23 s |
+| unit tests | 896 cases | 62 s |
+| builds | equations, 15 device tables, the three sizes, netlists and benches of both cells, both layouts and their layout checks | 37 s |
+| both sign-offs side by side | `make signoffs` | 1,781 s |
+| of which the block's run | lock, rebuilt 0 s, DRC 19 s, LVS 7 s, PEX 6 s, spec 1,044 s, faults 67 s | 1,112 s |
+| of which the stacked cell's run | lock, rebuilt 0 s, DRC 13 s, LVS 3 s, PEX 3 s, spec 846 s, faults 934 s | 1,781 s |
+| reference comparison | `make reference` | 211 s |
+| coupling checks | `make coupling` and `make differential-coupling` | under 1 s |
+| whole job | `.ci/run` | 2,115 s |
+
+The stacked cell's fault entries set the length of the job. signoff runs a fault's simulations one at a time, so the half_triode_width_offset entry, which repeats the offset row's 2,520 runs, keeps one core busy for about 11 minutes after the block's run has ended, and the job leaves about 25 minutes of the hour unused.
+
+To see what running the two sign-offs side by side gives, the same clone then ran them one after the other under `taskset -c 0,1`, the block first. The block took 626 s (spec 549 s, faults 72 s) and the stacked cell 1,284 s (spec 468 s, faults 807 s), 1,910 s together against 1,781 s side by side. Side by side saves 129 s, or 7 %. The gain is small because the two spec groups only share the two cores, and the one idle core is in the stacked cell's serial fault phase, which the block's run overlapped for about 250 s. `make test` keeps them side by side, and the job fits the hour either way.
+
+### Eight cores
 
 Measured on this machine (8 cores) with the venv in place, each step from an empty output folder, while nothing else ran. The unit tests, the sign-off and the whole job are from the .ci/run of a fresh clone at commit 618f358, which ended with exit 0 and SIGNOFF OPEN. The steps above them were measured at earlier commits whose steps were the same.
 
@@ -239,11 +376,26 @@ Measured on this machine (8 cores) with the venv in place, each step from an emp
 | unit tests, 702 cases | `make unit` | 52 s |
 | sign-off: spec rows at every corner, 2,520 offset runs included | part of `signoff run` | 124 s |
 | sign-off: the seven fault entries | part of `signoff run` | 896 s |
-| parallel reference's kit figures and sizes, 233 candidates | `make reference-sizes WORKERS=2` | 14.2 s, with other work running (doc/sizing.md) |
+| parallel reference's kit figures and sizes, 233 candidates | `make reference-sizes WORKERS=2` | 14.2 s, with other work running (sizing notes, Parallel reference) |
 | reference comparison: 189 bench runs and 360 offset runs on the reference, 63 on the stacked schematic | `make reference WORKERS=2` | 118 s |
 | coupling check | `make coupling` | under 1 s |
-| datasheet and its five plots (outside CI) | `make datasheet` | 4 s |
+| both datasheets and their twelve plots (outside CI) | `make datasheet` | 6.9 s, at commit 08e9d97 with other work running |
 | sizing check, one round | `make verify-sizes WORKERS=8` (outside CI) | 175 s |
 | whole CI job on a fresh clone, venv install included | `.ci/run` | 19 min 47 s |
 
-signoff runs a fault's simulations one at a time, so the half_triode_width_offset entry, which repeats the offset row's 2,520 runs, takes about 16 minutes on any machine and is the longest part of CI. On a 2-core machine we expect the spec rows to take about four times as long (about 11 minutes), the faults about the same and `make reference` as measured here with two workers (about 2 minutes), so the CI job should take about 35 to 40 minutes, inside the 60-minute budget. That figure is an estimate from the runs above, and the job was not run on 2 cores.
+The half_triode_width_offset fault entry takes about 16 minutes on any machine, because its simulations run one at a time.
+
+### Deck cost of the block
+
+Each bench of both cells was run on its schematic at every point with one worker, `signoff sim -j 1 --out build/deck_timing/CELL/BENCH signoff/CELL.toml BENCH --schematic`, and the offset bench with 40 samples at its worst point (`--samples 40 --corner slow_nmos_fast_pmos --at vdd=5.0 --at temp=125`). The runs were made on one core at commit 1babc10 while other work ran on the remaining cores. The time per run below is the command's wall time over its runs, so it includes signoff's own handling of each run.
+
+| bench | runs | stacked cell | block |
+|---|---|---|---|
+| transfer | 63 | 0.50 s | 0.48 s |
+| region | 63 | 0.37 s | 0.38 s |
+| bandwidth | 63 | 0.38 s | 0.39 s |
+| tempco | 21 | 0.66 s | 0.60 s |
+| offset | 40 | 0.27 s | 0.28 s |
+
+The block's sixteen devices cost no more than the cell's eight. Run directly with `ngspice -b` on one core, ngspice takes 0.21 to 0.27 s for one transfer deck of either cell (slow, 5.0 V, 27 C), and 0.13 to 0.16 s of that is reading the kit's models and starting up, which the same deck with the cell replaced by one resistor also takes. The rest of the 0.48 s per run is signoff's own handling and the post script. The spec group of either cell is 189 transfer, region and bandwidth runs, 21 tempco runs and 2,520 offset runs, about 800 s of one core on the schematic, of which the offset takes 88 %. On the extracted block the same group took 281 s on four cores, or at most about 1,100 core-seconds, so the extracted decks cost at most about 40 % more than the schematic ones.
+

@@ -9,6 +9,7 @@ The first cut of the stacked multiplier's triode devices and followers was sized
 | offset_follower_length | 10/10 | 10/9 |
 | scaled_first_cut | 15/15, 17.5/17.5 and 20/20 | 15/13.5, 17.5/15.75 and 20/18 |
 | placement_gradient, vcm_error, body_tie_follower, crossings | design/sizes.toml | design/sizes.toml |
+| temperature_compensation | design/sizes.toml | design/sizes.toml, 22.4/15 and 19/10 |
 
 ## Running a study
 
@@ -18,7 +19,7 @@ Each study is rerun with make from the top of the repository, and make creates t
 make -C studies/early_sizes
 ```
 
-make reruns a study when its run.py, the dramul package, design/sizes.toml or the limits file change. `make -B` forces a rerun and `make clean` removes the runs. Two ngspice processes run at a time unless `DRAMUL_WORKERS` says otherwise. Every run gets its own folder under the study's runs/ (not committed) with its deck, .spiceinit, log and raw file. placement_gradient also needs the unit placement that `make gds` writes beside the layout, and its Makefile builds it when it is missing.
+make reruns a study when its run.py, the dramul package, design/sizes.toml or the limits file change. `make -B` forces a rerun and `make clean` removes the runs. Two ngspice processes run at a time unless `DRAMUL_WORKERS` says otherwise. Every run gets its own folder under the study's runs/ (not committed) with its deck, .spiceinit, log and raw file. placement_gradient also needs the unit placements that `make gds` and `make differential-gds` write beside the layouts, and its Makefile builds them when they are missing.
 
 ## How the decks are built
 
@@ -58,6 +59,8 @@ The bandwidths come from device capacitance alone, because the cell has no capac
 
 The unit positions are read from the placement that the layout build writes, and every unit of the design sizes is simulated as an instance of its own. A linear threshold gradient is applied through each unit's delvto, 1 mV across the follower array in x or in y and zero at the centre of the device units, and compared with a 1 mV follower step and with the followers unmatched (M5 and M7 in the left columns, M6 and M8 in the right). The drawn placement (M5 M6 M8 M7 over M7 M8 M6 M5) keeps every device's two units about the array's centre, one in each row, so both gradients leave the pair differences at zero. Iout(0, 0) moves by 0.017 nA under the x gradient, under 0.001 % of full scale, a second-order remainder of the units' unequal distances from the centre. The unmatched placement moves it by 2 %. The results list every follower unit's position in both placements.
 
+The study also runs the differential block at design/differential_sizes.toml on the placement that `make differential-gds` writes, under the stacked cell's gradients in uV/um, and reports I(zp), I(zn) and Id = I(zp) - I(zn) at (0, 0) with each output's gain. The x gradient moves both outputs by about 12 pA, and the mirrored stacks cancel all but 0.16 pA of it in Id (3e-6 % of full scale). The y gradient leaves every output at the femtoampere level.
+
 ## vcm_error
 
 The run behind finding R1 of the design review table. vcm is moved 5 mV above and below VDD/2 at 5.0 V tt 27 C with the design sizes, while every input copy is built from V(vcm) and z stays at VDD/2. Both halves move together, so Iout(0, 0) stays at zero to the printed digits and only the full scale moves. run.py exits non-zero, and so fails the make, if |Iout(0, 0)| reaches 0.5 % of full scale.
@@ -71,3 +74,9 @@ The runs behind the follower_margin miss of finding R7. Three upper-half p+ ring
 The shortest benches of both cells at the corners where the passives cross the transistors, run once outside CI. The locked specification already holds ss at -40 C and ff at 125 C at every supply, so the slow and cold and the fast and hot points are locked points, and only the six passive crossings are new: ff with res and cap high, ss with both low, and sf and fs each with both high and with both low. corners.toml lists them. crossings.toml includes it beside signoff/stacked_multiplier.toml, crossings_reference.toml beside signoff/parallel_reference.toml, and `signoff validate` accepts both. One `signoff sim` a cell then covers the seven locked corners and the six crossings at every supply and temperature: the transfer and region benches on the extracted stacked cell, and the transfer bench on the reference's schematic, each with its own `--out` under build/crossings and `-j 3`.
 
 Both cells meet every bounded row at every crossing (runs stacked and reference at commit e113a88). The DC benches see the passives only through the divider, so a crossing changes the supply by at most 0.70 uA and the margins by at most 0.001 mV against the locked corner of the same devices, and leaves the linearity and full scale where they were. The stacked cell's worst supply rises from 273.7 uA (slow_nmos_fast_pmos) to 274.4 uA (slow_nmos_fast_pmos_passives_low), both at 5.0 V and -40 C, and the reference's from 288.0 to 288.7 uA at the same points. The whole study took 1 min 10 s by make here.
+
+## temperature_compensation
+
+The study behind the temperature-compensated Km. model.py reads Kn, A and Km at every corner, supply and temperature from the sizer's tables at the design sizes, and run.py holds them against the tempco bench of the stacked cell's own configuration. Kn falls by 2.55 to 2.61 from -40 to 125 C and A stays within 1.5 %, so nearly all of Km's fall of 2.65 is the triode's mobility. The schemes are run through `signoff sim` on the schematic, each with a configuration that includes the locked limits file, so every binding row is read beside k_ratio. They are (a) the follower-to-triode W/L alone, (b) a y common mode that rises against x's with heat (at the design sizes, with the follower re-chosen, and with one shift for every supply), and (c) a ratio-metric output through a triode-device load. The last one is simulated as a cell of its own, ratiometric_multiplier, whose rows (ratiometric.rows.toml) are generated from the locked rows by the same generator as the reference's.
+
+The W/L alone leaves the ratio at 2.65. The shifted y common mode with the follower re-chosen at 19/10 um gives 1.22 with every binding row held (run shift_ratio at commit 7d2f6d8), and it is the scheme for the next block. Its shift must grow with the supply as well as with temperature, because one shift for every supply gives 1.83. The ratio-metric load reaches 1.49 with a voltage output. The study needs `make tables sizes schematics benches` first, and its six runs and the table model took about 39 min by make here on two cores. tests/test_temperature_compensation.py holds A, Kn, the load's conductance and the predicted ratio against second simulations.
