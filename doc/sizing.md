@@ -130,7 +130,7 @@ This is where the triode margin binds. vcm is 1.5 V, grid index 60. At x = -150 
 
 ## Sizing check result
 
-`make verify-sizes WORKERS=8` at commit ae6fc5b ran one round in 175 s and grew no band (build/sizing/report.md). Every binding row's prediction is set against `signoff sim --schematic` at all 63 points, with 40 samples for the offset. `make verify-sizes WORKERS=5` at commit 4b643ad, after the check learned to take other cells, wrote the same report path with the same figures in one round of 253 s.
+`make verify-sizes WORKERS=8` at commit ae6fc5b ran one round in 175 s and grew no band (build/sizing/report.md). Every binding row's prediction is set against `signoff sim --schematic` at all 63 points, with 40 samples for the offset. `make verify-sizes WORKERS=2` at commit 0521ece, after the check learned to take other cells, wrote the same report path with the same figures in one round of 530 s, while other runs shared the machine.
 
 | row | worst predicted | worst on the schematic | where |
 |---|---|---|---|
@@ -156,9 +156,9 @@ The bandwidth model has no aim and misses by far, as its section says, which the
 
 ## Differential block sizing check result
 
-`make differential-verify-sizes WORKERS=1` at commit 1babc10 sized the block to its committed sizes (triode 11/17.5 um and follower 11.98/15 um, two fingers each, ratio 1.271, four divider segments a string), so design/differential_sizes.toml did not change. It then ran every bench of the block on the sized schematic at all 63 points, the offset with 40 samples at every corner (2,520 runs), in one round (build/sizing/differential_verify/round1) that grew no band, and wrote build/sizing/differential_report.md in 756 s on one core. Every binding row holds on the schematic at all 63 points.
+`make differential-verify-sizes WORKERS=2` at commit 0521ece sized the block to its committed sizes (triode 11/17.5 um and follower 11.98/15 um, two fingers each, ratio 1.271, four divider segments a string), so design/differential_sizes.toml did not change. It then ran every bench of the block on the sized schematic at all 63 points, the offset with 40 samples at every corner (2,520 runs), in one round (build/sizing/differential_verify/round1) that grew no band, and wrote build/sizing/differential_report.md in 414 s with two workers. A run with one worker at an earlier commit, whose history was lost when its session's machine was shut down, took 756 s and gave the same figures. Every binding row holds on the schematic at all 63 points.
 
-An earlier run of the check at commit 4b643ad stopped at the region bench, because the region post read the instance line of the cell alone, and xschem wraps the block's 17 pins onto a `+` continuation line. The post now joins continuation lines (tests/test_differential.py), and every figure of this run in the two tables below equals, to the digits shown, those of the three separate `signoff sim` runs that stood in for the check at commit 4b643ad.
+A still earlier run of the check, in the same lost history, stopped at the region bench, because the region post read the instance line of the cell alone, and xschem wraps the block's 17 pins onto a `+` continuation line. The post now joins continuation lines (tests/test_differential.py), and every figure of this run in the two tables below equals, to the digits shown, those of the three separate `signoff sim` runs that stood in for the check then.
 
 | row | worst predicted | worst on the schematic | where |
 |---|---|---|---|
@@ -185,7 +185,7 @@ The table model meets every aim on the block as well:
 
 The bandwidth is again the row the model misses by most, 1000 MHz predicted against 305.5 MHz on the schematic, which is well inside its 90 % band. The stacked cell's schematic reads 574.8 MHz at the same corner.
 
-The stretch row k_temperature_ratio is missed at every one of its 21 points in one run of the tempco bench on the schematic at commit 4b643ad (build/sizing/verify_tempco). The worst ratio is 2.644 at fast_nmos_slow_pmos, 3.3 V, where Kd falls from 393.2 uA/V2 at -40 C to 148.7 uA/V2 at 125 C, against a limit of 1.5. The offset bench's stretch rows, which signoff reads at the typical corner alone, hold there (common mode -2.85 to +2.82 %, feedthrough under mismatch within +/-0.63 %).
+The stretch row k_temperature_ratio is missed at every one of its 21 points in one run of the tempco bench on the schematic at commit 0521ece (`signoff sim signoff/differential_multiplier.toml tempco --schematic --out build/sizing/verify_tempco`). The worst ratio is 2.644 at fast_nmos_slow_pmos, 3.3 V, where Kd falls from 393.2 uA/V2 at -40 C to 148.7 uA/V2 at 125 C, against a limit of 1.5. The offset bench's stretch rows, which signoff reads at the typical corner alone, hold in the check's offset run (build/sizing/differential_verify/round1/offset: common mode -2.85 to +2.82 %, feedthrough under mismatch within +/-0.63 %).
 
 ## Run time
 
