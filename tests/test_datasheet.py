@@ -211,7 +211,7 @@ def figure_content(figure):
             "size": values(figure.get_size_inches())}
 
 
-# the stacked cell's datasheet and plots as the generator of commit 7cccfc7 wrote them from the fixture, before the
+# the stacked cell's datasheet and plots as the generator of commit aa72ee5 writes them from the fixture, before the
 # differential block had a datasheet of its own
 STACKED_CASE = Path(__file__).parent / "cases" / "stacked_datasheet"
 
