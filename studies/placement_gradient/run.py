@@ -29,7 +29,7 @@ NOTES = (
     "of the upper followers M5 and M7 now both sit 24.6 um either side of the centre and those of the lower followers "
     "M6 and M8 8.2 um, where each half used to hold one far and one near device, so the second-order change of each "
     "unit pair no longer cancels between the halves.",
-    "The differential block was added and the whole study rerun at commit c3f3e2a with "
+    "The differential block was added and the whole study rerun at commit 0521ece with "
     "`make -C studies/placement_gradient`, which also needs the block's placement from `make differential-gds`. "
     "The stacked cell's figures came out as before. The block takes the stacked cell's gradients in uV/um, so its "
     "longer arrays see 8.72 mV across the outermost follower units in x. Under the x gradient each stack's output "

@@ -174,7 +174,7 @@ Every pin and the internal nodes n1 to n4 and n1r to n4r are labelled on met1 on
 
 ![layout of the differential block](differential_multiplier_layout.png)
 
-The picture is made by `make differential-picture` in the same way as the stacked cell's, here from the layout of commit 7cccfc7.
+The picture is made by `make differential-picture` in the same way as the stacked cell's, here from the layout of commit 0521ece.
 
 The block is 516.60 x 63.21 um, or 32,654 um2, of which the two meshes take 488.08 x 49.00 um. `placement.cell_boundary(..., arrays=2)`, which the sizer uses for the block's area, gives exactly the drawn boundary, so design/differential_sizes.toml did not change. The block is over the 20,000 um2 of its area row (a stretch row), because each stack's arrays are as long as the stacked cell's and sit side by side.
 
@@ -324,7 +324,7 @@ The offset compares with the single cell's as the plan expects. Two independent 
 
 ## Temperature-compensated Km
 
-Km of the stacked cell falls by 2.65 from -40 to 125 C, and nearly all of that is the triode's Kn, which falls by 2.55 to 2.61 (about (T2/T1)^1.77). The follower's gain A = gm,f / (gm,f + gds,t) moves by 1.5 % at most, because both conductances follow the mobility and both thresholds fall together. A ratio of 1.5 therefore needs A to rise with heat by about 1.77, where it is flat today. The study temperature_compensation (its results, six `signoff sim` runs on the schematic at commit 7d2f6d8, each with the locked limits unchanged, so that every binding row is read beside the ratio) tried three schemes:
+Km of the stacked cell falls by 2.65 from -40 to 125 C, and nearly all of that is the triode's Kn, which falls by 2.55 to 2.61 (about (T2/T1)^1.77). The follower's gain A = gm,f / (gm,f + gds,t) moves by 1.5 % at most, because both conductances follow the mobility and both thresholds fall together. A ratio of 1.5 therefore needs A to rise with heat by about 1.77, where it is flat today. The study temperature_compensation (its results, six `signoff sim` runs on the schematic at commit 0521ece, each with the locked limits unchanged, so that every binding row is read beside the ratio) tried three schemes:
 
 | scheme | run | k_temperature_ratio, schematic | added block, by estimate |
 |---|---|---|---|
