@@ -34,4 +34,4 @@ The block differential_multiplier at its own sizes (design/differential_sizes.to
 
 Rerun at commit 21f2c2b, after the rows became M1 M2 M4 M3 over M3 M4 M2 M1 and M5 M6 M8 M7 over M7 M8 M6 M5 for the balanced channel. Every device keeps its centroid, so both pair differences stay at zero. The x gradient now leaves 0.017 nA at Iout(0, 0), under 0.001 % of full scale, where the earlier rows left under 1 fA. The units of the upper followers M5 and M7 now both sit 24.6 um either side of the centre and those of the lower followers M6 and M8 8.2 um, where each half used to hold one far and one near device, so the second-order change of each unit pair no longer cancels between the halves.
 
-The differential block was added and the whole study rerun at commit c3f3e2a with `make -C studies/placement_gradient`, which also needs the block's placement from `make differential-gds`. The stacked cell's figures came out as before. The block takes the stacked cell's gradients in uV/um, so its longer arrays see 8.72 mV across the outermost follower units in x. Under the x gradient each stack's output moves by about 12 pA at (0, 0), close to the stacked cell's 16.5 pA, but the two stacks are mirrored about x = 0 and both outputs move the same way, so Id keeps 0.16 pA, about 1 % of either and 3e-6 % of full scale. The y gradient leaves both outputs and Id at the femtoampere level, as it leaves the stacked cell, because every reversed unit has the same y as its forward twin. The x gradient does pull the two stacks' gains 0.6 % apart (110.17 and 110.86 uA/V2), because each stack sees the gradient's mean over its own units as a common threshold shift of opposite sign, while Kd and the full scale stay as they are.
+The differential block was added and the whole study rerun at commit 0521ece with `make -C studies/placement_gradient`, which also needs the block's placement from `make differential-gds`. The stacked cell's figures came out as before. The block takes the stacked cell's gradients in uV/um, so its longer arrays see 8.72 mV across the outermost follower units in x. Under the x gradient each stack's output moves by about 12 pA at (0, 0), close to the stacked cell's 16.5 pA, but the two stacks are mirrored about x = 0 and both outputs move the same way, so Id keeps 0.16 pA, about 1 % of either and 3e-6 % of full scale. The y gradient leaves both outputs and Id at the femtoampere level, as it leaves the stacked cell, because every reversed unit has the same y as its forward twin. The x gradient does pull the two stacks' gains 0.6 % apart (110.17 and 110.86 uA/V2), because each stack sees the gradient's mean over its own units as a common threshold shift of opposite sign, while Kd and the full scale stay as they are.
