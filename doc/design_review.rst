@@ -145,7 +145,7 @@ Severity is high where the case would have made a sign-off row fail or a check g
      - The uncrossed planted case would crash instead of failing. With the reversed stack uncrossed, Id is zero apart from solver noise, so the fitted Kd has a random sign, and a negative one made the post script exit non-zero.
      - high: signoff counts a crash as no catch.
      - The locked row output_balance bounds kd_balance = Kd / (abs(K1) + abs(K2)) at 0.99. Under its bound the transfer post prints the supply and the balance figures, leaves the percentages out and exits zero.
-     - tests/test_differential.py, ``test_uncrossed_block_prints_a_balance_near_zero_and_passes`` (I(zp) = I(zn), with residues of either sign) and ``test_percentages_follow_the_balance_bound``. The fault entry uncrossed_reversed_stack in signoff/differential_multiplier.toml, which ``make test`` runs, failed spec:output_balance at -6.5e-9 at all 63 points in the block's ``signoff run`` at commit 1babc10 (design notes, Differential block sign-off).
+     - tests/test_differential.py, ``test_uncrossed_block_prints_a_balance_near_zero_and_passes`` (I(zp) = I(zn), with residues of either sign) and ``test_percentages_follow_the_balance_bound``. The fault entry uncrossed_reversed_stack in signoff/differential_multiplier.toml, which ``make test`` runs, failed spec:output_balance at -6.5e-9 at all 63 points in the block's ``signoff run`` of the CI job of commit 0521ece (design notes, Differential block sign-off).
      - built
    * - R24
      - The block's sizing check would rewrite the first block's guard bands, because ``make verify-sizes`` grew bands in design/guard_bands.toml, which the stacked cell's and the reference's solves read.

@@ -291,7 +291,7 @@ The block differential_multiplier holds two stacks of the stacked cell's topolog
 | follower, M5 to M8 | 18.6 / 12.5 um, two fingers | 11.98 / 15 um, two fingers |
 | gate area of one stack | 1,404 um2 | 1,489 um2 |
 
-The figures below are from one `signoff run signoff/differential_multiplier.toml` at commit 1babc10 on the extracted block, which ended in SIGNOFF PASS with DRC, LVS, extraction, the lock, the `[[rebuilt]]` sizes and the three fault entries passing and every row met at all 63 points. The spec rows took 281 s on four cores. The differential_multiplier datasheet is written from this run by `make datasheet`, with the transfer curves of Id and of each output and the output common mode under mismatch.
+The figures below are from the `signoff run signoff/differential_multiplier.toml` of the CI job of commit 0521ece (a fresh clone's `.ci/run` under `taskset -c 0,1`, Run times) on the extracted block, which ended in SIGNOFF PASS with DRC, LVS, extraction, the lock, the `[[rebuilt]]` sizes and the three fault entries passing and every row met at all 63 points. The spec rows took 1,345 s there, on two cores shared with the stacked cell's run. The differential_multiplier datasheet is written from this run by `make datasheet`, with the transfer curves of Id and of each output and the output common mode under mismatch.
 
 | row | limit | worst, extracted | where |
 |---|---|---|---|
@@ -387,15 +387,14 @@ The half_triode_width_offset fault entry takes about 16 minutes on any machine, 
 
 ### Deck cost of the block
 
-Each bench of both cells was run on its schematic at every point with one worker, `signoff sim -j 1 --out build/deck_timing/CELL/BENCH signoff/CELL.toml BENCH --schematic`, and the offset bench with 40 samples at its worst point (`--samples 40 --corner slow_nmos_fast_pmos --at vdd=5.0 --at temp=125`). The runs were made on one core at commit 1babc10 while other work ran on the remaining cores. The time per run below is the command's wall time over its runs, so it includes signoff's own handling of each run.
+Each bench of both cells was run on its schematic at every point with one worker, `signoff sim -j 1 --out build/deck_timing/CELL/BENCH signoff/CELL.toml BENCH --schematic`, and the offset bench with 40 samples at its worst point (`--samples 40 --corner slow_nmos_fast_pmos --at vdd=5.0 --at temp=125`). The runs were made on one core at commit 0521ece while the two sign-offs of the same commit ran one after the other on two other cores. The time per run below is the command's wall time over its runs, so it includes signoff's own handling of each run. A first pass of the same commands, while all eight cores were busy, took 0.30 to 1.06 s a run, so only figures of one pass should be set side by side.
 
 | bench | runs | stacked cell | block |
 |---|---|---|---|
-| transfer | 63 | 0.50 s | 0.48 s |
-| region | 63 | 0.37 s | 0.38 s |
-| bandwidth | 63 | 0.38 s | 0.39 s |
-| tempco | 21 | 0.66 s | 0.60 s |
-| offset | 40 | 0.27 s | 0.28 s |
+| transfer | 63 | 0.62 s | 0.63 s |
+| region | 63 | 0.46 s | 0.51 s |
+| bandwidth | 63 | 0.62 s | 0.49 s |
+| tempco | 21 | 0.94 s | 0.79 s |
+| offset | 40 | 0.40 s | 0.32 s |
 
-The block's sixteen devices cost no more than the cell's eight. Run directly with `ngspice -b` on one core, ngspice takes 0.21 to 0.27 s for one transfer deck of either cell (slow, 5.0 V, 27 C), and 0.13 to 0.16 s of that is reading the kit's models and starting up, which the same deck with the cell replaced by one resistor also takes. The rest of the 0.48 s per run is signoff's own handling and the post script. The spec group of either cell is 189 transfer, region and bandwidth runs, 21 tempco runs and 2,520 offset runs, about 800 s of one core on the schematic, of which the offset takes 88 %. On the extracted block the same group took 281 s on four cores, or at most about 1,100 core-seconds, so the extracted decks cost at most about 40 % more than the schematic ones.
-
+The block's sixteen devices cost no more than the cell's eight. Run directly with `ngspice -b` on one core, ngspice takes 0.26 to 0.31 s for one transfer deck of either cell (slow, 5.0 V, 27 C, three runs each, from the folders above), and 0.14 to 0.17 s of that is reading the kit's models and starting up, which the same deck with the cell replaced by two resistors also takes. The rest of the 0.63 s per run is signoff's own handling and the post script. The spec group of either cell is 189 transfer, region and bandwidth runs, 21 tempco runs and 2,520 offset runs, about 920 s (block) and 1,140 s (stacked cell) of one core on the schematic, of which the offset takes 87 to 89 %. On the extracted block the same group took 647 s on two cores in the block's own sign-off (Run times), or at most about 1,300 core-seconds, so the extracted decks cost at most about 40 % more than the schematic ones.
