@@ -163,7 +163,7 @@ Severity is high where the case would have made a sign-off row fail or a check g
      - A second sign-off may not fit the CI hour on two cores, where today's CI takes 2,215 s and the block repeats the first block's spec counts on decks with twice the devices.
      - medium: CI would run over its budget.
      - The block's decks were timed on the schematic, and each costs about what the stacked cell's does. ``make test`` runs the two sign-offs side by side.
-     - A fresh clone of commit d398c1c ran ``.ci/run`` under ``taskset -c 0,1`` in 2,115 s with exit 0, the block's sign-off included. The same clone ran the two sign-offs one after the other in 1,910 s against 1,781 s side by side (design notes, Run times).
+     - A fresh clone of commit 0521ece ran ``.ci/run`` under ``taskset -c 0,1`` in 2,545 s with exit 0, the block's sign-off included, while the other six cores were busy. The same clone, on an otherwise idle machine, ran the two sign-offs one after the other in 2,115 s against 1,906 s side by side (design notes, Run times).
      - built
    * - S1
      - Followers outside the common centroid. A 1 mV step between the upper and lower follower pairs moves Iout(0, 0) by a few percent of full scale (study ``follower_gradient`` at W/L 10/5 um, and study ``placement_gradient``, run follower_step, at the sizes of design/sizes.toml).

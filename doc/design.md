@@ -341,23 +341,23 @@ We build scheme (b) next. It needs a y common-mode generator as a block of its o
 
 ## Run times
 
-CI must end within 60 minutes on a 2-core machine. A fresh clone of commit d398c1c, with the shared folder beside it, ran `.ci/run` under `taskset -c 0,1` and ended with exit 0 in 2,115 s (35 min 15 s). Its log was stamped line by line with the seconds since the start, and the stages below are read from those stamps. The machine's other six cores were busy with other runs at the time.
+CI must end within 60 minutes on a 2-core machine. A fresh clone of commit 0521ece, with the shared folder beside it, ran `.ci/run` under `taskset -c 0,1` and ended with exit 0 in 2,545 s (42 min 25 s). Its log was stamped line by line with the seconds since the start, and the stages below are read from those stamps. The machine's other six cores were busy with other runs at the time (the temperature study and both sizing checks of Sizing), which slowed the job: the same sign-offs took 1,906 s side by side on an otherwise idle machine (below).
 
 | stage | what runs | time |
 |---|---|---|
-| venv | `pip install -e '.[test]'` into a new .venv | 23 s |
-| unit tests | 896 cases | 62 s |
-| builds | equations, 15 device tables, the three sizes, netlists and benches of both cells, both layouts and their layout checks | 37 s |
-| both sign-offs side by side | `make signoffs` | 1,781 s |
-| of which the block's run | lock, rebuilt 0 s, DRC 19 s, LVS 7 s, PEX 6 s, spec 1,044 s, faults 67 s | 1,112 s |
-| of which the stacked cell's run | lock, rebuilt 0 s, DRC 13 s, LVS 3 s, PEX 3 s, spec 846 s, faults 934 s | 1,781 s |
-| reference comparison | `make reference` | 211 s |
+| venv | `pip install -e '.[test]'` into a new .venv | 19 s |
+| unit tests | 993 cases | 66 s |
+| builds | equations, 15 device tables, the three sizes, netlists and benches of both cells, both layouts and their layout checks | 35 s |
+| both sign-offs side by side | `make signoffs` | 2,207 s |
+| of which the block's run | lock, rebuilt 0 s, DRC 20 s, LVS 7 s, PEX 6 s, spec 1,345 s, faults 106 s | 1,452 s |
+| of which the stacked cell's run | lock, rebuilt 0 s, DRC 14 s, LVS 3 s, PEX 2 s, spec 1,056 s, faults 1,149 s | 2,207 s |
+| reference comparison | `make reference` | 217 s |
 | coupling checks | `make coupling` and `make differential-coupling` | under 1 s |
-| whole job | `.ci/run` | 2,115 s |
+| whole job | `.ci/run` | 2,545 s |
 
-The stacked cell's fault entries set the length of the job. signoff runs a fault's simulations one at a time, so the half_triode_width_offset entry, which repeats the offset row's 2,520 runs, keeps one core busy for about 11 minutes after the block's run has ended, and the job leaves about 25 minutes of the hour unused.
+The stacked cell's fault entries set the length of the job. signoff runs a fault's simulations one at a time, so the half_triode_width_offset entry, which repeats the offset row's 2,520 runs, keeps one core busy for about 13 minutes (755 s) after the block's run has ended, and the job leaves about 17 minutes of the hour unused.
 
-To see what running the two sign-offs side by side gives, the same clone then ran them one after the other under `taskset -c 0,1`, the block first. The block took 626 s (spec 549 s, faults 72 s) and the stacked cell 1,284 s (spec 468 s, faults 807 s), 1,910 s together against 1,781 s side by side. Side by side saves 129 s, or 7 %. The gain is small because the two spec groups only share the two cores, and the one idle core is in the stacked cell's serial fault phase, which the block's run overlapped for about 250 s. `make test` keeps them side by side, and the job fits the hour either way.
+To see what running the two sign-offs side by side gives, the same clone then ran them twice more under `taskset -c 0,1` while the rest of the machine was idle but for one core, which ran the deck timing of Deck cost of the block during the first five minutes. One after the other, the block first (`make differential-signoff`, then `make signoff`), the block took 725 s (spec 647 s, faults 63 s) and the stacked cell 1,390 s (spec 482 s, faults 896 s), 2,115 s together. Side by side (`make signoffs`), the two took 1,906 s (block spec 1,137 s and faults 61 s, stacked cell spec 907 s and faults 995 s). Side by side saves 209 s, or 10 %. The gain is small because the two spec groups only share the two cores, and only the stacked cell's serial fault phase leaves a core idle, which the block's run can fill only until it ends. `make test` keeps them side by side, and the job fits the hour either way.
 
 ### Eight cores
 
@@ -379,7 +379,7 @@ Measured on this machine (8 cores) with the venv in place, each step from an emp
 | parallel reference's kit figures and sizes, 233 candidates | `make reference-sizes WORKERS=2` | 14.2 s, with other work running (sizing notes, Parallel reference) |
 | reference comparison: 189 bench runs and 360 offset runs on the reference, 63 on the stacked schematic | `make reference WORKERS=2` | 118 s |
 | coupling check | `make coupling` | under 1 s |
-| both datasheets and their twelve plots (outside CI) | `make datasheet` | 6.9 s, at commit 08e9d97 with other work running |
+| both datasheets and their twelve plots (outside CI) | `make datasheet` | 9.7 s, at commit 0521ece in the CI job's clone, from that job's runs |
 | sizing check, one round | `make verify-sizes WORKERS=8` (outside CI) | 175 s |
 | whole CI job on a fresh clone, venv install included | `.ci/run` | 19 min 47 s |
 
