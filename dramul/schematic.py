@@ -1,5 +1,6 @@
 """Renders a cell's xschem schematic from its template and the sizes."""
 
+import shlex
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,6 +11,12 @@ from dramul.output import write_atomic
 from dramul.sizes import divider_chain, format_um
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
+FLAGS = Path(__file__).resolve().parent.parent / "xschem" / "flags.mk"
+FLAG_KEYS = ("XSCHEM_FLAGS", "XSCHEM_TCL")
+
+
+class FlagsError(Exception):
+    pass
 
 
 @dataclass(frozen=True)
@@ -32,6 +39,27 @@ SHEETS = {
                                                    ("M3", (250, -130)), ("M6", (0, 130)), ("M2", (0, 250)),
                                                    ("M8", (250, 130)), ("M4", (250, 250)))}, 1100, 1500),
 }
+
+
+def xschem_flags(path=FLAGS):
+    """XSCHEM_FLAGS, split into words, and XSCHEM_TCL of the xschem flags file that the Makefile includes. Each line
+    that is neither blank nor a comment must be NAME := VALUE."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise FlagsError(f"{path}: cannot be read ({error.strerror})") from None
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        name, separator, value = line.partition(":=")
+        if not separator or not name.strip():
+            raise FlagsError(f"{path}: line {number} is not NAME := VALUE: {line!r}")
+        values[name.strip()] = value.strip()
+    for key in FLAG_KEYS:
+        if not values.get(key):
+            raise FlagsError(f"{path}: {key} is missing or empty")
+    return shlex.split(values["XSCHEM_FLAGS"]), values["XSCHEM_TCL"]
 
 
 def environment():

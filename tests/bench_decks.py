@@ -1,26 +1,13 @@
 """Helpers for the tests that netlist a bench with xschem and run it as signoff would."""
 
 import os
-import shlex
 import subprocess
 from pathlib import Path
 
-from dramul import spice
+from dramul import schematic, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RCFILE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem/xschemrc"
-
-
-def xschem_settings():
-    """XSCHEM_FLAGS and XSCHEM_TCL of xschem/flags.mk, which the Makefile includes."""
-    path = ROOT / "xschem" / "flags.mk"
-    values = {}
-    for line in path.read_text().splitlines():
-        name, _, value = line.partition(":=")
-        values[name.strip()] = value.strip()
-    if "XSCHEM_FLAGS" not in values or "XSCHEM_TCL" not in values:
-        raise AssertionError(f"{path}: XSCHEM_FLAGS or XSCHEM_TCL is missing")
-    return shlex.split(values["XSCHEM_FLAGS"]), values["XSCHEM_TCL"]
 
 
 def netlist_bench(name, folder):
@@ -28,7 +15,7 @@ def netlist_bench(name, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (Path.home() / ".xschem").mkdir(exist_ok=True)
-    flags, settings = xschem_settings()
+    flags, settings = schematic.xschem_flags()
     settings = f"set top_is_subckt 0; {settings}; append XSCHEM_LIBRARY_PATH :{ROOT / 'xschem'}"
     subprocess.run(["xschem", *flags, "--rcfile", str(RCFILE), "--tcl", settings,
                     "-o", str(folder), "-N", f"{name}.spice", str(ROOT / "xschem" / f"{name}.sch")],
@@ -40,7 +27,7 @@ def netlist_sheet(sheet, folder):
     """A cell's sheet netlisted as a subcircuit, as the Makefile netlists it, into folder/NAME.spice."""
     sheet, folder = Path(sheet), Path(folder)
     (Path.home() / ".xschem").mkdir(exist_ok=True)
-    flags, settings = xschem_settings()
+    flags, settings = schematic.xschem_flags()
     subprocess.run(["xschem", *flags, "--rcfile", str(RCFILE), "--tcl", f"set top_is_subckt 1; {settings}",
                     "-o", str(folder), "-N", f"{sheet.stem}.spice", str(sheet)],
                    cwd=folder, check=True, capture_output=True, timeout=120)

@@ -138,3 +138,57 @@ def test_committed_reference_schematic_matches_its_sizes(monkeypatch, root):
 
     assert named, committed.splitlines()[0]
     assert committed == schematic.render(load(named[1]), REFERENCE)
+
+
+# the xschem flags file that the Makefile includes and the tests and studies read
+
+FLAGS_TEXT = ("# xschem batch flags\n"
+              "XSCHEM_FLAGS := -n -s -q\n"
+              "XSCHEM_TCL := set undo_type memory; set bespice_listen_port {}\n")
+
+
+def test_committed_flags_file_gives_words_and_settings():
+    flags, settings = schematic.xschem_flags()
+
+    assert flags == ["-n", "-s", "-q", "-x", "-r"]
+    assert settings == "set undo_type memory; set bespice_listen_port {}"
+
+
+def test_flags_file_of_two_lines_and_a_comment_is_read(tmp_path):
+    path = tmp_path / "flags.mk"
+    path.write_text(FLAGS_TEXT)
+
+    assert schematic.xschem_flags(path) == (["-n", "-s", "-q"], "set undo_type memory; set bespice_listen_port {}")
+
+
+@pytest.mark.parametrize("key", schematic.FLAG_KEYS)
+def test_flags_file_without_a_key_fails_naming_file_and_key(tmp_path, key):
+    path = tmp_path / "flags.mk"
+    path.write_text("".join(line + "\n" for line in FLAGS_TEXT.splitlines() if not line.startswith(key)))
+
+    with pytest.raises(schematic.FlagsError, match=rf"{re.escape(str(path))}: {key} is missing or empty"):
+        schematic.xschem_flags(path)
+
+
+def test_flags_file_with_an_empty_value_fails(tmp_path):
+    path = tmp_path / "flags.mk"
+    path.write_text(FLAGS_TEXT.replace("XSCHEM_FLAGS := -n -s -q", "XSCHEM_FLAGS :="))
+
+    with pytest.raises(schematic.FlagsError, match="XSCHEM_FLAGS is missing or empty"):
+        schematic.xschem_flags(path)
+
+
+@pytest.mark.parametrize("line", ["XSCHEM_FLAGS = -n -s -q", "-n -s -q", ":= -n"])
+def test_flags_file_with_a_garbled_line_fails_naming_the_line(tmp_path, line):
+    path = tmp_path / "flags.mk"
+    path.write_text(FLAGS_TEXT + line + "\n")
+
+    with pytest.raises(schematic.FlagsError, match=rf"{re.escape(str(path))}: line 4 is not NAME := VALUE"):
+        schematic.xschem_flags(path)
+
+
+def test_missing_flags_file_fails_naming_it(tmp_path):
+    path = tmp_path / "flags.mk"
+
+    with pytest.raises(schematic.FlagsError, match=rf"{re.escape(str(path))}: cannot be read"):
+        schematic.xschem_flags(path)

@@ -2,7 +2,6 @@
 
 import os
 import re
-import shlex
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -54,18 +53,6 @@ def sizes_file(candidate, path):
     return load_sizes(path)
 
 
-def xschem_settings():
-    """XSCHEM_FLAGS and XSCHEM_TCL of xschem/flags.mk, which the Makefile includes."""
-    path = TOP / "xschem/flags.mk"
-    values = {}
-    for line in path.read_text().splitlines():
-        name, _, value = line.partition(":=")
-        values[name.strip()] = value.strip()
-    if "XSCHEM_FLAGS" not in values or "XSCHEM_TCL" not in values:
-        raise SchemeError(f"{path}: XSCHEM_FLAGS or XSCHEM_TCL is missing")
-    return shlex.split(values["XSCHEM_FLAGS"]), values["XSCHEM_TCL"]
-
-
 def netlist_cell(sizes, folder):
     """The stacked cell at other sizes, rendered and netlisted as `make schematics` does it."""
     folder = TOP / folder
@@ -74,7 +61,7 @@ def netlist_cell(sizes, folder):
     (Path.home() / ".xschem").mkdir(exist_ok=True)
     netlist = folder / f"{STACKED.name}.spice"
     netlist.unlink(missing_ok=True)
-    flags, settings = xschem_settings()
+    flags, settings = schematic.xschem_flags()
     result = subprocess.run(["xschem", *flags, "--rcfile", str(RCFILE), "--tcl", f"set top_is_subckt 1; {settings}",
                              "-o", str(folder), "-N", netlist.name, str(sheet)],
                             cwd=folder, capture_output=True, text=True, timeout=120)
