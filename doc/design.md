@@ -324,7 +324,7 @@ The offset compares with the single cell's as the plan expects. Two independent 
 
 ## Temperature-compensated Km
 
-Km of the stacked cell falls by 2.65 from -40 to 125 C, and nearly all of that is the triode's Kn, which falls by 2.55 to 2.61 (about (T2/T1)^1.77). The follower's gain A = gm,f / (gm,f + gds,t) moves by 1.5 % at most, because both conductances follow the mobility and both thresholds fall together. A ratio of 1.5 therefore needs A to rise with heat by about 1.77, where it is flat today. The study temperature_compensation (its results, six `signoff sim` runs on the schematic at commit 0521ece, each with the locked limits unchanged, so that every binding row is read beside the ratio) tried three schemes:
+Km of the stacked cell falls by 2.65 from -40 to 125 C, and nearly all of that is the triode's Kn, which falls by 2.55 to 2.61 (about (T2/T1)^1.77). The follower's gain A = gm,f / (gm,f + gds,t) moves by 1.5 % at most, because both conductances follow the mobility and both thresholds fall together. A ratio of 1.5 therefore needs A to rise with heat by about 1.77, where it is flat today. The study temperature_compensation (its results, six `signoff sim` runs on the schematic at commit b4ac179, each with the locked limits unchanged, so that every binding row is read beside the ratio) tried three schemes:
 
 | scheme | run | k_temperature_ratio, schematic | added block, by estimate |
 |---|---|---|---|

@@ -79,4 +79,4 @@ Both cells meet every bounded row at every crossing (runs stacked and reference 
 
 The study behind the temperature-compensated Km. model.py reads Kn, A and Km at every corner, supply and temperature from the sizer's tables at the design sizes, and run.py holds them against the tempco bench of the stacked cell's own configuration. Kn falls by 2.55 to 2.61 from -40 to 125 C and A stays within 1.5 %, so nearly all of Km's fall of 2.65 is the triode's mobility. The schemes are run through `signoff sim` on the schematic, each with a configuration that includes the locked limits file, so every binding row is read beside k_ratio. They are (a) the follower-to-triode W/L alone, (b) a y common mode that rises against x's with heat (at the design sizes, with the follower re-chosen, and with one shift for every supply), and (c) a ratio-metric output through a triode-device load. The last one is simulated as a cell of its own, ratiometric_multiplier, whose rows (ratiometric.rows.toml) are generated from the locked rows by the same generator as the reference's.
 
-The W/L alone leaves the ratio at 2.65. The shifted y common mode with the follower re-chosen at 19/10 um gives 1.22 with every binding row held (run shift_ratio at commit 0521ece), and it is the scheme for the next block. Its shift must grow with the supply as well as with temperature, because one shift for every supply gives 1.83. The ratio-metric load reaches 1.49 with a voltage output. The study needs `make tables sizes schematics benches` first, and its six runs and the table model took about 39 min by make here on two cores. tests/test_temperature_compensation.py holds A, Kn, the load's conductance and the predicted ratio against second simulations.
+The W/L alone leaves the ratio at 2.65. The shifted y common mode with the follower re-chosen at 19/10 um gives 1.22 with every binding row held (run shift_ratio at commit b4ac179), and it is the scheme for the next block. Its shift must grow with the supply as well as with temperature, because one shift for every supply gives 1.83. The ratio-metric load reaches 1.49 with a voltage output. The study needs `make tables sizes schematics benches` first, and its six runs and the table model took about 39 min by make here on two cores. tests/test_temperature_compensation.py holds A, Kn, the load's conductance and the predicted ratio against second simulations.

@@ -1,15 +1,15 @@
 # Temperature-compensated Km
 
-Written by run.py. Every run below was made from the top of the repository at commit 0521ece. No tracked file differed from it. Each `signoff sim` runs the five benches of its configuration on the schematic at the seven locked corners, at 3.0, 3.3 and 5.0 V and -40, 27 and 125 C, with 40 offset samples a point, and leaves spec/values.csv in its --out folder. Every configuration includes the stacked cell's locked limits file unchanged, and the logs are in runs/NAME.log.
+Written by run.py. Every run below was made from the top of the repository at commit b4ac179. No tracked file differed from it. Each `signoff sim` runs the five benches of its configuration on the schematic at the seven locked corners, at 3.0, 3.3 and 5.0 V and -40, 27 and 125 C, with 40 offset samples a point, and leaves spec/values.csv in its --out folder. Every configuration includes the stacked cell's locked limits file unchanged, and the logs are in runs/NAME.log.
 
 | run | configuration | command | exit | time (s) |
 |---|---|---|---|---|
-| baseline | signoff/stacked_multiplier.toml | `signoff sim signoff/stacked_multiplier.toml transfer region offset bandwidth tempco --schematic -j 4 --out build/temperature_compensation/runs/baseline` | 0 | 179 |
-| ratio | studies/temperature_compensation/ratio.toml | `signoff sim studies/temperature_compensation/ratio.toml transfer region offset bandwidth tempco --schematic -j 4 --out build/temperature_compensation/runs/ratio` | 0 | 201 |
-| shift | studies/temperature_compensation/shift.toml | `signoff sim studies/temperature_compensation/shift.toml transfer region offset bandwidth tempco --schematic -j 4 --out build/temperature_compensation/runs/shift` | 0 | 265 |
-| shift_ratio | studies/temperature_compensation/shift_ratio.toml | `signoff sim studies/temperature_compensation/shift_ratio.toml transfer region offset bandwidth tempco --schematic -j 4 --out build/temperature_compensation/runs/shift_ratio` | 0 | 280 |
-| shift_common | studies/temperature_compensation/shift_common.toml | `signoff sim studies/temperature_compensation/shift_common.toml transfer region offset bandwidth tempco --schematic -j 4 --out build/temperature_compensation/runs/shift_common` | 0 | 294 |
-| ratiometric | studies/temperature_compensation/ratiometric.toml | `signoff sim studies/temperature_compensation/ratiometric.toml transfer region offset bandwidth tempco --schematic -j 4 --out build/temperature_compensation/runs/ratiometric` | 1 | 290 |
+| baseline | signoff/stacked_multiplier.toml | `signoff sim signoff/stacked_multiplier.toml transfer region offset bandwidth tempco --schematic -j 6 --out build/temperature_compensation/runs/baseline` | 0 | 147 |
+| ratio | studies/temperature_compensation/ratio.toml | `signoff sim studies/temperature_compensation/ratio.toml transfer region offset bandwidth tempco --schematic -j 6 --out build/temperature_compensation/runs/ratio` | 0 | 135 |
+| shift | studies/temperature_compensation/shift.toml | `signoff sim studies/temperature_compensation/shift.toml transfer region offset bandwidth tempco --schematic -j 6 --out build/temperature_compensation/runs/shift` | 0 | 142 |
+| shift_ratio | studies/temperature_compensation/shift_ratio.toml | `signoff sim studies/temperature_compensation/shift_ratio.toml transfer region offset bandwidth tempco --schematic -j 6 --out build/temperature_compensation/runs/shift_ratio` | 0 | 142 |
+| shift_common | studies/temperature_compensation/shift_common.toml | `signoff sim studies/temperature_compensation/shift_common.toml transfer region offset bandwidth tempco --schematic -j 6 --out build/temperature_compensation/runs/shift_common` | 0 | 136 |
+| ratiometric | studies/temperature_compensation/ratiometric.toml | `signoff sim studies/temperature_compensation/ratiometric.toml transfer region offset bandwidth tempco --schematic -j 6 --out build/temperature_compensation/runs/ratiometric` | 1 | 140 |
 
 Each run is judged from its values.csv. signoff sim exits 1 on the ratio-metric cell because it reports the locked rows, which name stacked_multiplier, as not measured there. In every run the tempco bench's Km at each temperature agrees with the transfer bench's km row at that temperature to 0.000 % or better, so the shifted y copies follow the temperature of the run in both benches.
 
