@@ -101,11 +101,20 @@ def transfer_grid(path, columns, cell=STACKED):
     return output, supply
 
 
-def transfer_figures(path, output, supply):
+def grid_product():
     x, y = np.meshgrid(GRID, GRID, indexing="ij")
-    product = x * y
-    km = offset_sample.checked_km(path, float(np.sum(output * product) / np.sum(product * product)),
-                                  "the fit of Iout = Km x y gives", MeasureError)
+    return x * y
+
+
+def least_squares_gain(output):
+    """K of the least-squares fit of output = K x y over the grid."""
+    product = grid_product()
+    return float(np.sum(output * product) / np.sum(product * product))
+
+
+def transfer_figures(path, output, supply):
+    product = grid_product()
+    km = offset_sample.checked_km(path, least_squares_gain(output), "the fit of Iout = Km x y gives", MeasureError)
     full_scale = km * INPUT_EDGE ** 2
 
     centre = GRID.size // 2
@@ -125,12 +134,6 @@ def transfer_figures(path, output, supply):
 BALANCED = {"differential_multiplier": Path(__file__).resolve().parent.parent
             / "signoff/differential_multiplier.limits.toml"}
 BALANCE_ROW = "output_balance"
-
-
-def least_squares_gain(output):
-    x, y = np.meshgrid(GRID, GRID, indexing="ij")
-    product = x * y
-    return float(np.sum(output * product) / np.sum(product * product))
 
 
 def output_gains(path, columns, cell):
