@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of the design reviews of the stacked multiplier, from the first review of the plan (R1 to R10), the review of the work plan for the sizing flow (R11 to R15), the review of the reference, channel balance, crossings and datasheet steps (R16 to R21), the review of the differential block and the temperature study (R22 to R26) and the second review of the plan (S1 and S2). Each row gives the failing case, how bad it would have been, the fix or the reason there is none, and the test or run in this project that covers it. A row whose part is not built yet says so, and that part also stands in ``signoff/pending``.
+This table holds every finding of the design reviews of the stacked multiplier, from the first review of the plan (R1 to R10), the review of the work plan for the sizing flow (R11 to R15), the review of the reference, channel balance, crossings and datasheet steps (R16 to R21), the review of the differential block and the temperature study (R22 to R26), the conditions of the bandwidth and feedthrough figures (R27) and the second review of the plan (S1 and S2). Each row gives the failing case, how bad it would have been, the fix or the reason there is none, and the test or run in this project that covers it. A row whose part is not built yet says so, and that part also stands in ``signoff/pending``.
 
 Severity is high where the case would have made a sign-off row fail or a check give a wrong verdict, medium where it would have cost a run, a catch or a figure's accuracy, and low where the simulated effect was small.
 
@@ -164,6 +164,12 @@ Severity is high where the case would have made a sign-off row fail or a check g
      - medium: CI would run over its budget.
      - The block's decks were timed on the schematic, and each costs about what the stacked cell's does. ``make test`` runs the two sign-offs side by side.
      - A fresh clone of commit 0521ece ran ``.ci/run`` under ``taskset -c 0,1`` in 2,545 s with exit 0, the block's sign-off included, while the other six cores were busy. The same clone, on an otherwise idle machine, ran the two sign-offs one after the other in 2,115 s against 1,906 s side by side (design notes, Run times).
+     - built
+   * - R27
+     - The bandwidth and feedthrough figures omitted their conditions: ideal sources on the copies, a static grid.
+     - medium: drivers of tens of kilohms miss 10 MHz.
+     - The interface notes (Input copies) and the datasheets say both.
+     - tests/test_datasheet.py
      - built
    * - S1
      - Followers outside the common centroid. A 1 mV step between the upper and lower follower pairs moves Iout(0, 0) by a few percent of full scale (study ``follower_gradient`` at W/L 10/5 um, and study ``placement_gradient``, run follower_step, at the sizes of design/sizes.toml).

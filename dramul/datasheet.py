@@ -30,6 +30,7 @@ SIGNOFF = Path("build/signoff")
 OUT = Path("doc")
 COMPARISON = Path("reference/comparison.md")     # beside the run's own folder under build/
 GENERATOR = "python -m dramul.datasheet"
+IDEAL_SOURCES = f"{STACKED.name} interface, Input copies"     # where the drive of the copies is set out
 
 # rows and corners as both cells' configurations and limits files name them
 TYPICAL = ("typical", 3.3, 27.0)
@@ -82,6 +83,7 @@ class Block:
     pins: str
     placement: str
     band_edge: str          # ends the sentence on how the band is left
+    feedthrough: str        # what the Transfer section says of the feedthrough rows, or nothing
 
 
 STACKED_SHEET = Block(
@@ -92,13 +94,16 @@ STACKED_SHEET = Block(
     "followers are stacked between vdd and vss, so the same supply current serves both, and the current "
     "leaving the mid node z is Iout = Km x y. x and y are single-sided input deviations from -150 to +150 mV. "
     "The load must hold z at VDD/2, as the summing node of a transimpedance stage does. The cell works from "
-    "3.0 to 5.0 V and from -40 to 125 C. The design is explained in design.md and the input interface in "
-    "interface.md.",
+    f"3.0 to 5.0 V and from -40 to 125 C. The design is explained in the {STACKED.name} design notes and the "
+    f"input interface in the {STACKED.name} interface.",
     "Each input arrives as two differential copies, one for each half, with its common mode at vcm above the "
     "floor of its own half. The upper copies reach about 150 mV above vdd, so their driver needs a rail above "
-    "vdd (interface.md).",
-    "design.md describes the placement",
-    ", since the response of this cell rises at high frequency")
+    f"vdd ({STACKED.name} interface, Driver rail).",
+    f"the {STACKED.name} design notes (Layout) describe the placement",
+    ", since the response of this cell rises at high frequency",
+    "The feedthrough rows are static, from the 13x13 DC grid. With one input a full-scale sine and the other at "
+    "zero, the output also carries a tone at twice the input frequency from the gate charge of the pairs, which "
+    "grows in proportion to frequency and fails the 3 % limit at 10 MHz.")
 
 DIFFERENTIAL_SHEET = Block(
     DIFFERENTIAL, "differential_datasheet.md", "differential_datasheet", "block", "kd", "Kd", "Id",
@@ -119,6 +124,7 @@ DIFFERENTIAL_SHEET = Block(
     f"({STACKED.name} interface, Driver rail).",
     f"the {STACKED.name} design notes (Layout, Differential block) describe how the two stacks and the divider "
     "are placed",
+    "",
     "")
 
 BLOCKS = {block.cell.name: block for block in (STACKED_SHEET, DIFFERENTIAL_SHEET)}
@@ -1100,7 +1106,8 @@ def intro_section(sheet):
         "that report.json does not record, such as the sign-off configuration and the bench scripts, are not "
         "compared. At typical, 3.3 V, "
         f"27 C the {block.noun} has {block.gain} = {number(typical_gain)} uA/V2, a {block.full_scale} of "
-        f"{number(typical_gain * INPUT_EDGE ** 2)} uA and a bandwidth of {bandwidth_words(sheet.bandwidth[0][4])}.",
+        f"{number(typical_gain * INPUT_EDGE ** 2)} uA and a bandwidth of {bandwidth_words(sheet.bandwidth[0][4])}, "
+        f"with every input copy driven from an ideal source ({IDEAL_SOURCES}).",
     ]
 
 
@@ -1145,6 +1152,7 @@ def transfer_section(sheet):
         f"give the deviation from {block.gain} x y, whose largest size is the linearity figure "
         f"({number(linearity.worst.value)} % of {block.full_scale} at the worst point). {block.gain} is "
         f"{number(sheet.transfer[0][3])} and {number(sheet.transfer[1][3])} uA/V2 at the two points.",
+        *(["", block.feedthrough] if block.feedthrough else []),
         "",
         run_words(sheet, *(path for _, path, _, _ in sheet.transfer), sheet.source.run / "spec" / "values.csv"),
     ]
@@ -1270,7 +1278,9 @@ def bandwidth_section(sheet):
         f"x = {measure.BANDWIDTH_X * 1e3:g} mV, and the band of +/-{measure.BAND_DB:g} dB about its 1 kHz value. "
         f"The bandwidth is where the response first leaves the band, through either edge{block.band_edge}. It is "
         f"{bandwidth_words(sheet.bandwidth[0][4])} at typical, 3.3 V, 27 C and "
-        f"{bandwidth_words(bandwidth.worst.value)} at {where_words(bandwidth.worst.where)}, the least of the run.",
+        f"{bandwidth_words(bandwidth.worst.value)} at {where_words(bandwidth.worst.where)}, the least of the run. "
+        "The bench drives every input copy from an ideal source, and a driver's output resistance lowers the "
+        f"bandwidth ({IDEAL_SOURCES}).",
         "",
         run_words(sheet, *(path for _, path, _, _, _ in sheet.bandwidth), sheet.source.run / "spec" / "values.csv"),
     ]
@@ -1327,8 +1337,8 @@ def comparison_section(sheet):
         return lines + [f"`{sheet.comparison}` is older than the run's report.json, so it comes from another job "
                         "and is left out. `make reference` writes it again after `signoff run`."]
     return lines + ["The stacked cell's supply current per uA of full scale over that of the parallel reference "
-                    "of Fig. 1(a) on the same benches (comparison.md explains both), and the reference's own rows "
-                    "on its schematic:",
+                    "of Fig. 1(a) on the same benches (Stacked cell against the parallel reference explains both), "
+                    "and the reference's own rows on its schematic:",
                     "",
                     sheet.comparison_text,
                     "",

@@ -211,12 +211,14 @@ def figure_content(figure):
             "size": values(figure.get_size_inches())}
 
 
-# the stacked cell's datasheet and plots as the generator of commit aa72ee5 writes them from the fixture, before the
-# differential block had a datasheet of its own
+# the stacked cell's datasheet and plots as the generator writes them from the fixture. The generator of commit aa72ee5
+# wrote them before the differential block had a datasheet of its own; since then the text names the documents by
+# title, says that the bandwidth is for ideal sources on the copies and that the feedthrough rows are static, and the
+# plots are as they were
 STACKED_CASE = Path(__file__).parent / "cases" / "stacked_datasheet"
 
 
-def test_stacked_datasheet_is_as_before_the_block_had_one(written):
+def test_stacked_datasheet_is_its_committed_case(written):
     run, text, figures = written
     commit = subprocess.run(["git", "-C", str(run.parent / "tree"), "rev-parse", "HEAD"], capture_output=True,
                             text=True).stdout[:7]
@@ -681,6 +683,16 @@ def test_block_has_the_cells_sections_and_the_output_common_mode(written, block_
     assert "### Each output on its own" in section_text(block_written[1], "Transfer")
     assert "compares the parallel reference of Fig. 1(a) with stacked_multiplier alone" in \
         section_text(block_written[1], "Against the parallel reference")
+
+
+def test_block_bandwidth_is_for_ideal_sources_and_its_feedthrough_has_no_tone_note(written, block_written):
+    for text in (written[1], block_written[1]):
+        for part in (text.split("\n## ", 1)[0], section_text(text, "Bandwidth")):
+            assert "every input copy driven from an ideal source" in part or \
+                "drives every input copy from an ideal source" in part
+            assert "(stacked_multiplier interface, Input copies)." in part
+    assert "The feedthrough rows are static" in section_text(written[1], "Transfer")
+    assert "feedthrough" not in section_text(block_written[1], "Transfer")
 
 
 def test_block_specification_table_holds_every_row_of_the_run(block_written):

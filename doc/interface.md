@@ -28,6 +28,8 @@ Each input must arrive as two differential copies, one for each half, and each c
 - The lower half sits on vss, so its copies are vcm + x and vcm - x (and the same for y).
 - The upper half sits on z, so its copies are the same signal level-shifted by the output's voltage, V(z) + vcm + x and V(z) + vcm - x. With z at VDD/2 this is nominally vdd + x and vdd - x.
 
+Every copy must come from a low-impedance driver. The bandwidth figures of both datasheets are for ideal sources on every copy, as the bandwidth benches drive them. A driver's output resistance forms a pole with the gate capacitance behind its pin, and drivers of some tens of kilohms take the bandwidth below the specification's 10 MHz. Each copy of the stacked cell drives the gate of one device, and each shared lower copy of the differential block drives the gates of two, one in each stack (Differential block).
+
 Both halves are referred to vcm on purpose. The cell is very sensitive to a difference between the two halves' gate common modes: at 5.0 V, 1 mV of difference moves Iout(0, 0) by 3 to 10 % of full scale. When both copies are built from vcm, an error of the divider moves the common mode of both halves together. That changes the gain Km slightly but gives no offset. An error of z reaches the triode drains only through the followers' output conductance.
 
 The divider itself is two equal strings of res_xhigh_po segments, vdd to vcm and vcm to vss, drawn interleaved with a dummy segment at each end. Its budget is part of the interface:

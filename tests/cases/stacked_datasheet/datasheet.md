@@ -2,13 +2,13 @@
 
 # stacked_multiplier datasheet
 
-stacked_multiplier is a four-quadrant multiplier with a single-ended current output, built from SKY130 thick-oxide nfet_g5v0d10v5 devices and a res_xhigh_po divider. Two halves of triode devices under source followers are stacked between vdd and vss, so the same supply current serves both, and the current leaving the mid node z is Iout = Km x y. x and y are single-sided input deviations from -150 to +150 mV. The load must hold z at VDD/2, as the summing node of a transimpedance stage does. The cell works from 3.0 to 5.0 V and from -40 to 125 C. The design is explained in design.md and the input interface in interface.md.
+stacked_multiplier is a four-quadrant multiplier with a single-ended current output, built from SKY130 thick-oxide nfet_g5v0d10v5 devices and a res_xhigh_po divider. Two halves of triode devices under source followers are stacked between vdd and vss, so the same supply current serves both, and the current leaving the mid node z is Iout = Km x y. x and y are single-sided input deviations from -150 to +150 mV. The load must hold z at VDD/2, as the summing node of a transimpedance stage does. The cell works from 3.0 to 5.0 V and from -40 to 125 C. The design is explained in the stacked_multiplier design notes and the input interface in the stacked_multiplier interface.
 
-Every figure here is from one `signoff run signoff/stacked_multiplier.toml` on the inputs of commit COMMIT, on the extracted cell, read from `TMP/run`. The run ended in SIGNOFF OPEN. report.json holds no commit, so the run is named by the commit COMMIT of the tree in which each of the 1 inputs it recorded hashes the same. Files that report.json does not record, such as the sign-off configuration and the bench scripts, are not compared. At typical, 3.3 V, 27 C the cell has Km = 234.2 uA/V2, a full scale of 5.271 uA and a bandwidth of at least 1000 MHz (in band to the top of the sweep).
+Every figure here is from one `signoff run signoff/stacked_multiplier.toml` on the inputs of commit COMMIT, on the extracted cell, read from `TMP/run`. The run ended in SIGNOFF OPEN. report.json holds no commit, so the run is named by the commit COMMIT of the tree in which each of the 1 inputs it recorded hashes the same. Files that report.json does not record, such as the sign-off configuration and the bench scripts, are not compared. At typical, 3.3 V, 27 C the cell has Km = 234.2 uA/V2, a full scale of 5.271 uA and a bandwidth of at least 1000 MHz (in band to the top of the sweep), with every input copy driven from an ideal source (stacked_multiplier interface, Input copies).
 
 ## Pins
 
-Each input arrives as two differential copies, one for each half, with its common mode at vcm above the floor of its own half. The upper copies reach about 150 mV above vdd, so their driver needs a rail above vdd (interface.md).
+Each input arrives as two differential copies, one for each half, with its common mode at vcm above the floor of its own half. The upper copies reach about 150 mV above vdd, so their driver needs a rail above vdd (stacked_multiplier interface, Driver rail).
 
 | pin | direction | description |
 |---|---|---|
@@ -54,6 +54,8 @@ From `signoff run signoff/stacked_multiplier.toml` on the inputs of commit COMMI
 
 Iout against x for seven values of y, on the 13x13 grid of the transfer bench, at typical, 3.3 V, 27 C and at the linearity row's worst point, fast, 3.0 V, 27 C. The lower plots give the deviation from Km x y, whose largest size is the linearity figure (1.698 % of full scale at the worst point). Km is 234.2 and 241.2 uA/V2 at the two points.
 
+The feedthrough rows are static, from the 13x13 DC grid. With one input a full-scale sine and the other at zero, the output also carries a tone at twice the input frequency from the gate charge of the pairs, which grows in proportion to frequency and fails the 3 % limit at 10 MHz.
+
 From `signoff run signoff/stacked_multiplier.toml` on the inputs of commit COMMIT, `spec/transfer/typical_temp_27_vdd_3.3/transfer.txt`, `spec/transfer/fast_temp_27_vdd_3.0/transfer.txt` and `spec/values.csv` of `TMP/run`.
 
 ## Region margins
@@ -78,7 +80,7 @@ From `signoff run signoff/stacked_multiplier.toml` on the inputs of commit COMMI
 
 ![abs(Iout / y) against frequency](datasheet/bandwidth.png)
 
-abs(Iout / y) with all four y copies driven in antiphase at x = 100 mV, and the band of +/-3 dB about its 1 kHz value. The bandwidth is where the response first leaves the band, through either edge, since the response of this cell rises at high frequency. It is at least 1000 MHz (in band to the top of the sweep) at typical, 3.3 V, 27 C and 754.3 MHz at fast_nmos_slow_pmos, 3.0 V, 125 C, the least of the run.
+abs(Iout / y) with all four y copies driven in antiphase at x = 100 mV, and the band of +/-3 dB about its 1 kHz value. The bandwidth is where the response first leaves the band, through either edge, since the response of this cell rises at high frequency. It is at least 1000 MHz (in band to the top of the sweep) at typical, 3.3 V, 27 C and 754.3 MHz at fast_nmos_slow_pmos, 3.0 V, 125 C, the least of the run. The bench drives every input copy from an ideal source, and a driver's output resistance lowers the bandwidth (stacked_multiplier interface, Input copies).
 
 From `signoff run signoff/stacked_multiplier.toml` on the inputs of commit COMMIT, `spec/bandwidth/typical_temp_27_vdd_3.3/bandwidth.txt`, `spec/bandwidth/fast_nmos_slow_pmos_temp_125_vdd_3.0/bandwidth.txt` and `spec/values.csv` of `TMP/run`.
 
@@ -94,7 +96,7 @@ From `signoff run signoff/stacked_multiplier.toml` on the inputs of commit COMMI
 
 ![layout of stacked_multiplier](../tree/doc/stacked_multiplier_layout.png)
 
-The cell's bounding box measures 14,218 um2. The picture is drawn by `make picture` from the committed layout, and design.md describes the placement.
+The cell's bounding box measures 14,218 um2. The picture is drawn by `make picture` from the committed layout, and the stacked_multiplier design notes (Layout) describe the placement.
 
 From `signoff run signoff/stacked_multiplier.toml` on the inputs of commit COMMIT, `report.json` of `TMP/run`.
 
