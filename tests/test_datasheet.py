@@ -685,12 +685,12 @@ def test_block_has_the_cells_sections_and_the_output_common_mode(written, block_
         section_text(block_written[1], "Against the parallel reference")
 
 
-def test_block_bandwidth_is_for_ideal_sources_and_its_feedthrough_has_no_tone_note(written, block_written):
+def test_both_sheets_give_ideal_sources_and_the_cells_alone_the_tone_note(written, block_written):
     for text in (written[1], block_written[1]):
-        for part in (text.split("\n## ", 1)[0], section_text(text, "Bandwidth")):
-            assert "every input copy driven from an ideal source" in part or \
-                "drives every input copy from an ideal source" in part
-            assert "(stacked_multiplier interface, Input copies)." in part
+        assert "with every input copy driven from an ideal source (stacked_multiplier interface, Input copies)." \
+            in text.split("\n## ", 1)[0]
+        assert "The bench drives every input copy from an ideal source, and a driver's output resistance lowers the " \
+            "bandwidth (stacked_multiplier interface, Input copies)." in section_text(text, "Bandwidth")
     assert "The feedthrough rows are static" in section_text(written[1], "Transfer")
     assert "feedthrough" not in section_text(block_written[1], "Transfer")
 
